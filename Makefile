@@ -1,0 +1,50 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling clean
+
+all: rtl generated sizing
+
+rtl: build/rtl/wake_sequencer.spice
+
+build/rtl/wake_sequencer.spice: rtl/wake_sequencer.sv scripts/synth_sequencer.sh scripts/verilog_to_spice.py
+	bash scripts/synth_sequencer.sh
+
+netlists:
+	$(PYTHON) scripts/type_column.py
+	$(PYTHON) scripts/type_netlists.py
+
+stimulus:
+	$(PYTHON) scripts/type_stimulus.py
+
+# committed netlists and stimulus must equal what their scripts type out now
+generated:
+	rm -rf build/generated && mkdir -p build/generated
+	$(PYTHON) scripts/type_column.py build/generated/column.spice
+	$(PYTHON) scripts/type_netlists.py --out build/generated
+	$(PYTHON) scripts/type_stimulus.py --out build/generated
+	for file in build/generated/*; do diff -q $$file $$(ls cells/$$(basename $$file) benches/$$(basename $$file) 2>/dev/null | head -n 1) || exit 1; done
+
+sizing:
+	$(PYTHON) sizing/tables.py
+	$(PYTHON) sizing/first_cut.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/regfile.toml
+
+ci: all test
+	$(SIGNOFF) run signoff/regfile.toml; status=$$?; echo "pending:"; cat signoff/pending; exit $$status
+
+function: all
+	$(SIGNOFF) sim signoff/regfile.toml function --corner tt_1p20V_27C
+
+settling: all
+	for corner in ss_1p08V_m40C sf_1p08V_m40C; do \
+	  $(SIGNOFF) sim signoff/regfile.toml settling --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

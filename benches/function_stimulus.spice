@@ -1,0 +1,393 @@
+* stimulus of the function bench
+* typed out by scripts/type_stimulus.py; edit the script, not this file
+
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0} 290.950n {vdd*0} 291.050n {vdd*1} 295.950n {vdd*1} 296.050n {vdd*0} 300.950n {vdd*0} 301.050n {vdd*1} 305.950n {vdd*1} 306.050n {vdd*0} 310.950n {vdd*0} 311.050n {vdd*1} 315.950n {vdd*1} 316.050n {vdd*0} 320.950n {vdd*0} 321.050n {vdd*1} 325.950n {vdd*1} 326.050n {vdd*0} 330.950n {vdd*0} 331.050n {vdd*1} 335.950n {vdd*1} 336.050n {vdd*0} 340.950n {vdd*0} 341.050n {vdd*1} 345.950n {vdd*1} 346.050n {vdd*0} 350.950n {vdd*0} 351.050n {vdd*1} 355.950n {vdd*1} 356.050n {vdd*0} 360.950n {vdd*0} 361.050n {vdd*1} 365.950n {vdd*1} 366.050n {vdd*0} 370.950n {vdd*0} 371.050n {vdd*1} 375.950n {vdd*1} 376.050n {vdd*0} 380.950n {vdd*0} 381.050n {vdd*1} 385.950n {vdd*1} 386.050n {vdd*0} 390.950n {vdd*0} 391.050n {vdd*1} 395.950n {vdd*1} 396.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
+vre_source re_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 286.000n {vdd*1} 286.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 346.000n {vdd*1} 346.100n {vdd*0})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 326.000n {vdd*0} 326.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 376.000n {vdd*1} 376.100n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 216.000n {vdd*0} 216.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 216.000n {vdd*0} 216.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 226.000n {vdd*0} 226.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 376.000n {vdd*1} 376.100n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 376.000n {vdd*1} 376.100n {vdd*0})
+vwd_source wd_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0} 226.000n {vdd*0} 226.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 286.000n {vdd*1} 286.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 346.000n {vdd*1} 346.100n {vdd*0} 356.000n {vdd*0} 356.100n {vdd*1} 366.000n {vdd*1} 366.100n {vdd*0})
+
+.ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
+.ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
+.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
+.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
+.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
+.ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
+.ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
+.ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
+.ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
+.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
+.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
+.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
+.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
+.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
+.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
+.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
+.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
+.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
+.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
+.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
+.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
+.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
+.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
+.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
+.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
+.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
+.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
+.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
+.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
+.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
+.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
+.ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
+.ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
+.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
+.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
+.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
+.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
+.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
+.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
+.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
+.ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
+.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
+.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
+.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
+.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
+.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
+.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
+.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
+.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
+.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
+.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
+.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
+.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
+.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
+.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
+.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
+.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
+.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
+.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
+.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
+.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
+.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
+.ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
+.ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
+
+
+.tran 50p 392.000n
+
+.control
+set num_threads=1
+run
+meas tran supply_level find v(vdd) at=0.5n
+let half = supply_level/2
+let bits_read = 0
+let bits_wrong = 0
+let hold_wrong = 0
+let access_ns = 0
+let access_count = 0
+meas tran rd_before0 find v(rd) at=121.000n
+meas tran rd_early0 find v(rd) at=125.000n
+meas tran rd_late0 find v(rd) at=130.500n
+if rd_early0 > half | rd_late0 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before0 > half
+    meas tran clock0 when v(clk)=$&half rise=1 from=120.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=121.000n
+    let access0 = (rd_valid0 - clock0) * 1e9
+    let access_count = access_count + 1
+    if access0 > access_ns
+      let access_ns = access0
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before1 find v(rd) at=131.000n
+meas tran rd_early1 find v(rd) at=135.000n
+meas tran rd_late1 find v(rd) at=140.500n
+if rd_early1 < half | rd_late1 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before1 < half
+    meas tran clock1 when v(clk)=$&half rise=1 from=130.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=131.000n
+    let access1 = (rd_valid1 - clock1) * 1e9
+    let access_count = access_count + 1
+    if access1 > access_ns
+      let access_ns = access1
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before2 find v(rd) at=141.000n
+meas tran rd_early2 find v(rd) at=145.000n
+meas tran rd_late2 find v(rd) at=150.500n
+if rd_early2 > half | rd_late2 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before2 > half
+    meas tran clock2 when v(clk)=$&half rise=1 from=140.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=141.000n
+    let access2 = (rd_valid2 - clock2) * 1e9
+    let access_count = access_count + 1
+    if access2 > access_ns
+      let access_ns = access2
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before3 find v(rd) at=151.000n
+meas tran rd_early3 find v(rd) at=155.000n
+meas tran rd_late3 find v(rd) at=160.500n
+if rd_early3 < half | rd_late3 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before3 < half
+    meas tran clock3 when v(clk)=$&half rise=1 from=150.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=151.000n
+    let access3 = (rd_valid3 - clock3) * 1e9
+    let access_count = access_count + 1
+    if access3 > access_ns
+      let access_ns = access3
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before4 find v(rd) at=161.000n
+meas tran rd_early4 find v(rd) at=165.000n
+meas tran rd_late4 find v(rd) at=170.500n
+if rd_early4 > half | rd_late4 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before4 > half
+    meas tran clock4 when v(clk)=$&half rise=1 from=160.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=161.000n
+    let access4 = (rd_valid4 - clock4) * 1e9
+    let access_count = access_count + 1
+    if access4 > access_ns
+      let access_ns = access4
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before5 find v(rd) at=171.000n
+meas tran rd_early5 find v(rd) at=175.000n
+meas tran rd_late5 find v(rd) at=180.500n
+if rd_early5 < half | rd_late5 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before5 < half
+    meas tran clock5 when v(clk)=$&half rise=1 from=170.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=171.000n
+    let access5 = (rd_valid5 - clock5) * 1e9
+    let access_count = access_count + 1
+    if access5 > access_ns
+      let access_ns = access5
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before6 find v(rd) at=181.000n
+meas tran rd_early6 find v(rd) at=185.000n
+meas tran rd_late6 find v(rd) at=190.500n
+if rd_early6 > half | rd_late6 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before6 > half
+    meas tran clock6 when v(clk)=$&half rise=1 from=180.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=181.000n
+    let access6 = (rd_valid6 - clock6) * 1e9
+    let access_count = access_count + 1
+    if access6 > access_ns
+      let access_ns = access6
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before7 find v(rd) at=191.000n
+meas tran rd_early7 find v(rd) at=195.000n
+meas tran rd_late7 find v(rd) at=200.500n
+if rd_early7 < half | rd_late7 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before7 < half
+    meas tran clock7 when v(clk)=$&half rise=1 from=190.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=191.000n
+    let access7 = (rd_valid7 - clock7) * 1e9
+    let access_count = access_count + 1
+    if access7 > access_ns
+      let access_ns = access7
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before8 find v(rd) at=281.000n
+meas tran rd_early8 find v(rd) at=285.000n
+meas tran rd_late8 find v(rd) at=290.500n
+if rd_early8 > half | rd_late8 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before8 > half
+    meas tran clock8 when v(clk)=$&half rise=1 from=280.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=281.000n
+    let access8 = (rd_valid8 - clock8) * 1e9
+    let access_count = access_count + 1
+    if access8 > access_ns
+      let access_ns = access8
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before9 find v(rd) at=291.000n
+meas tran rd_early9 find v(rd) at=295.000n
+meas tran rd_late9 find v(rd) at=300.500n
+if rd_early9 < half | rd_late9 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before9 < half
+    meas tran clock9 when v(clk)=$&half rise=1 from=290.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=291.000n
+    let access9 = (rd_valid9 - clock9) * 1e9
+    let access_count = access_count + 1
+    if access9 > access_ns
+      let access_ns = access9
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before10 find v(rd) at=301.000n
+meas tran rd_early10 find v(rd) at=305.000n
+meas tran rd_late10 find v(rd) at=310.500n
+if rd_early10 > half | rd_late10 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before10 > half
+    meas tran clock10 when v(clk)=$&half rise=1 from=300.000n
+    meas tran rd_valid10 when v(rd)=$&half cross=1 from=301.000n
+    let access10 = (rd_valid10 - clock10) * 1e9
+    let access_count = access_count + 1
+    if access10 > access_ns
+      let access_ns = access10
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before11 find v(rd) at=311.000n
+meas tran rd_early11 find v(rd) at=315.000n
+meas tran rd_late11 find v(rd) at=320.500n
+if rd_early11 < half | rd_late11 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before11 < half
+    meas tran clock11 when v(clk)=$&half rise=1 from=310.000n
+    meas tran rd_valid11 when v(rd)=$&half cross=1 from=311.000n
+    let access11 = (rd_valid11 - clock11) * 1e9
+    let access_count = access_count + 1
+    if access11 > access_ns
+      let access_ns = access11
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before12 find v(rd) at=321.000n
+meas tran rd_early12 find v(rd) at=325.000n
+meas tran rd_late12 find v(rd) at=330.500n
+if rd_early12 > half | rd_late12 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before12 > half
+    meas tran clock12 when v(clk)=$&half rise=1 from=320.000n
+    meas tran rd_valid12 when v(rd)=$&half cross=1 from=321.000n
+    let access12 = (rd_valid12 - clock12) * 1e9
+    let access_count = access_count + 1
+    if access12 > access_ns
+      let access_ns = access12
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before13 find v(rd) at=331.000n
+meas tran rd_early13 find v(rd) at=335.000n
+meas tran rd_late13 find v(rd) at=340.500n
+if rd_early13 < half | rd_late13 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before13 < half
+    meas tran clock13 when v(clk)=$&half rise=1 from=330.000n
+    meas tran rd_valid13 when v(rd)=$&half cross=1 from=331.000n
+    let access13 = (rd_valid13 - clock13) * 1e9
+    let access_count = access_count + 1
+    if access13 > access_ns
+      let access_ns = access13
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before14 find v(rd) at=341.000n
+meas tran rd_early14 find v(rd) at=345.000n
+meas tran rd_late14 find v(rd) at=350.500n
+if rd_early14 > half | rd_late14 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before14 > half
+    meas tran clock14 when v(clk)=$&half rise=1 from=340.000n
+    meas tran rd_valid14 when v(rd)=$&half cross=1 from=341.000n
+    let access14 = (rd_valid14 - clock14) * 1e9
+    let access_count = access_count + 1
+    if access14 > access_ns
+      let access_ns = access14
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before15 find v(rd) at=351.000n
+meas tran rd_early15 find v(rd) at=355.000n
+meas tran rd_late15 find v(rd) at=360.500n
+if rd_early15 < half | rd_late15 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before15 < half
+    meas tran clock15 when v(clk)=$&half rise=1 from=350.000n
+    meas tran rd_valid15 when v(rd)=$&half cross=1 from=351.000n
+    let access15 = (rd_valid15 - clock15) * 1e9
+    let access_count = access_count + 1
+    if access15 > access_ns
+      let access_ns = access15
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before16 find v(rd) at=361.000n
+meas tran rd_early16 find v(rd) at=365.000n
+meas tran rd_late16 find v(rd) at=370.500n
+if rd_early16 < half | rd_late16 < half
+  let hold_wrong = hold_wrong + 1
+end
+meas tran rd_before17 find v(rd) at=371.000n
+meas tran rd_early17 find v(rd) at=375.000n
+meas tran rd_late17 find v(rd) at=380.500n
+if rd_early17 < half | rd_late17 < half
+  let hold_wrong = hold_wrong + 1
+end
+let bits_wrong = bits_wrong + hold_wrong
+echo bits_read = $&bits_read
+echo bits_wrong = $&bits_wrong
+echo hold_wrong = $&hold_wrong
+echo access_count = $&access_count
+if access_count > 0
+  echo access_ns = $&access_ns
+end
+.endc

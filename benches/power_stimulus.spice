@@ -1,0 +1,326 @@
+* stimulus of the power bench
+* typed out by scripts/type_stimulus.py; edit the script, not this file
+
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
+vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 56.000n {vdd*1} 56.100n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 96.000n {vdd*1} 96.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0})
+vwe_source we_source 0 pwl(0.000n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0})
+vwd_source wd_source 0 pwl(0.000n {vdd*0})
+
+.ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
+.ic v(xslice.xcolumn.xcell1.q)={vdd} v(xslice.xcolumn.xcell1.qb)=0
+.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
+.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
+.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
+.ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
+.ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
+.ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
+.ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
+.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
+.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
+.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
+.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
+.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
+.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
+.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
+.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
+.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
+.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
+.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
+.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
+.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
+.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
+.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
+.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
+.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
+.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
+.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
+.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
+.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
+.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
+.ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
+.ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
+.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
+.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
+.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
+.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
+.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
+.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
+.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
+.ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
+.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
+.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
+.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
+.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
+.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
+.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
+.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
+.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
+.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
+.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
+.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
+.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
+.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
+.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
+.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
+.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
+.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
+.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
+.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
+.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
+.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
+.ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
+.ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
+
+
+.tran 50p 172.000n
+
+.control
+set num_threads=1
+run
+meas tran supply_level find v(vdd) at=0.5n
+let half = supply_level/2
+let bits_read = 0
+let bits_wrong = 0
+let hold_wrong = 0
+let access_ns = 0
+let access_count = 0
+meas tran rd_before0 find v(rd) at=41.000n
+meas tran rd_early0 find v(rd) at=45.000n
+meas tran rd_late0 find v(rd) at=50.500n
+if rd_early0 > half | rd_late0 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before0 > half
+    meas tran clock0 when v(clk)=$&half rise=1 from=40.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=41.000n
+    let access0 = (rd_valid0 - clock0) * 1e9
+    let access_count = access_count + 1
+    if access0 > access_ns
+      let access_ns = access0
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before1 find v(rd) at=51.000n
+meas tran rd_early1 find v(rd) at=55.000n
+meas tran rd_late1 find v(rd) at=60.500n
+if rd_early1 < half | rd_late1 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before1 < half
+    meas tran clock1 when v(clk)=$&half rise=1 from=50.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=51.000n
+    let access1 = (rd_valid1 - clock1) * 1e9
+    let access_count = access_count + 1
+    if access1 > access_ns
+      let access_ns = access1
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before2 find v(rd) at=61.000n
+meas tran rd_early2 find v(rd) at=65.000n
+meas tran rd_late2 find v(rd) at=70.500n
+if rd_early2 > half | rd_late2 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before2 > half
+    meas tran clock2 when v(clk)=$&half rise=1 from=60.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=61.000n
+    let access2 = (rd_valid2 - clock2) * 1e9
+    let access_count = access_count + 1
+    if access2 > access_ns
+      let access_ns = access2
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before3 find v(rd) at=71.000n
+meas tran rd_early3 find v(rd) at=75.000n
+meas tran rd_late3 find v(rd) at=80.500n
+if rd_early3 < half | rd_late3 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before3 < half
+    meas tran clock3 when v(clk)=$&half rise=1 from=70.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=71.000n
+    let access3 = (rd_valid3 - clock3) * 1e9
+    let access_count = access_count + 1
+    if access3 > access_ns
+      let access_ns = access3
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before4 find v(rd) at=81.000n
+meas tran rd_early4 find v(rd) at=85.000n
+meas tran rd_late4 find v(rd) at=90.500n
+if rd_early4 > half | rd_late4 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before4 > half
+    meas tran clock4 when v(clk)=$&half rise=1 from=80.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=81.000n
+    let access4 = (rd_valid4 - clock4) * 1e9
+    let access_count = access_count + 1
+    if access4 > access_ns
+      let access_ns = access4
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before5 find v(rd) at=91.000n
+meas tran rd_early5 find v(rd) at=95.000n
+meas tran rd_late5 find v(rd) at=100.500n
+if rd_early5 < half | rd_late5 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before5 < half
+    meas tran clock5 when v(clk)=$&half rise=1 from=90.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=91.000n
+    let access5 = (rd_valid5 - clock5) * 1e9
+    let access_count = access_count + 1
+    if access5 > access_ns
+      let access_ns = access5
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before6 find v(rd) at=101.000n
+meas tran rd_early6 find v(rd) at=105.000n
+meas tran rd_late6 find v(rd) at=110.500n
+if rd_early6 > half | rd_late6 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before6 > half
+    meas tran clock6 when v(clk)=$&half rise=1 from=100.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=101.000n
+    let access6 = (rd_valid6 - clock6) * 1e9
+    let access_count = access_count + 1
+    if access6 > access_ns
+      let access_ns = access6
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before7 find v(rd) at=111.000n
+meas tran rd_early7 find v(rd) at=115.000n
+meas tran rd_late7 find v(rd) at=120.500n
+if rd_early7 < half | rd_late7 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before7 < half
+    meas tran clock7 when v(clk)=$&half rise=1 from=110.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=111.000n
+    let access7 = (rd_valid7 - clock7) * 1e9
+    let access_count = access_count + 1
+    if access7 > access_ns
+      let access_ns = access7
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before8 find v(rd) at=121.000n
+meas tran rd_early8 find v(rd) at=125.000n
+meas tran rd_late8 find v(rd) at=130.500n
+if rd_early8 > half | rd_late8 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before8 > half
+    meas tran clock8 when v(clk)=$&half rise=1 from=120.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=121.000n
+    let access8 = (rd_valid8 - clock8) * 1e9
+    let access_count = access_count + 1
+    if access8 > access_ns
+      let access_ns = access8
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before9 find v(rd) at=131.000n
+meas tran rd_early9 find v(rd) at=135.000n
+meas tran rd_late9 find v(rd) at=140.500n
+if rd_early9 < half | rd_late9 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before9 < half
+    meas tran clock9 when v(clk)=$&half rise=1 from=130.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=131.000n
+    let access9 = (rd_valid9 - clock9) * 1e9
+    let access_count = access_count + 1
+    if access9 > access_ns
+      let access_ns = access9
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before10 find v(rd) at=141.000n
+meas tran rd_early10 find v(rd) at=145.000n
+meas tran rd_late10 find v(rd) at=150.500n
+if rd_early10 > half | rd_late10 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before10 > half
+    meas tran clock10 when v(clk)=$&half rise=1 from=140.000n
+    meas tran rd_valid10 when v(rd)=$&half cross=1 from=141.000n
+    let access10 = (rd_valid10 - clock10) * 1e9
+    let access_count = access_count + 1
+    if access10 > access_ns
+      let access_ns = access10
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before11 find v(rd) at=151.000n
+meas tran rd_early11 find v(rd) at=155.000n
+meas tran rd_late11 find v(rd) at=160.500n
+if rd_early11 < half | rd_late11 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before11 < half
+    meas tran clock11 when v(clk)=$&half rise=1 from=150.000n
+    meas tran rd_valid11 when v(rd)=$&half cross=1 from=151.000n
+    let access11 = (rd_valid11 - clock11) * 1e9
+    let access_count = access_count + 1
+    if access11 > access_ns
+      let access_ns = access11
+    end
+  end
+end
+let bits_read = bits_read + 1
+let bits_wrong = bits_wrong + hold_wrong
+echo bits_read = $&bits_read
+echo bits_wrong = $&bits_wrong
+echo hold_wrong = $&hold_wrong
+echo access_count = $&access_count
+if access_count > 0
+  echo access_ns = $&access_ns
+end
+* the bit's gated current is read across its estimated 10 ohm rail
+meas tran q_vdd integ i(vdd) from=81.000n to=161.000n
+meas tran q_column integ i(vdd_col) from=81.000n to=161.000n
+let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)
+meas tran flux_bit integ rail_drop from=81.000n to=161.000n
+let q_bit_gated = flux_bit / 10
+let period = 10.0e-9
+let slice_mw = -(q_vdd + q_column) * supply_level / (8 * period) * 1e3
+let bit_mw = (-q_column + q_bit_gated) * supply_level / (8 * period) * 1e3
+let power_mw = slice_mw + 15 * bit_mw
+echo slice_mw = $&slice_mw
+echo bit_mw = $&bit_mw
+echo power_mw = $&power_mw
+.endc

@@ -1,0 +1,331 @@
+* stimulus of the wake bench
+* typed out by scripts/type_stimulus.py; edit the script, not this file
+
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0} 290.950n {vdd*0} 291.050n {vdd*1} 295.950n {vdd*1} 296.050n {vdd*0} 300.950n {vdd*0} 301.050n {vdd*1} 305.950n {vdd*1} 306.050n {vdd*0} 310.950n {vdd*0} 311.050n {vdd*1} 315.950n {vdd*1} 316.050n {vdd*0} 320.950n {vdd*0} 321.050n {vdd*1} 325.950n {vdd*1} 326.050n {vdd*0} 330.950n {vdd*0} 331.050n {vdd*1} 335.950n {vdd*1} 336.050n {vdd*0} 340.950n {vdd*0} 341.050n {vdd*1} 345.950n {vdd*1} 346.050n {vdd*0} 350.950n {vdd*0} 351.050n {vdd*1} 355.950n {vdd*1} 356.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 131.300n {vdd*1} 131.400n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 280.000n {vdd*1} 280.100n {vdd*0})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
+vre_source re_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 336.000n {vdd*1} 336.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1} 316.000n {vdd*1} 316.100n {vdd*0})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 316.000n {vdd*1} 316.100n {vdd*0} 326.000n {vdd*0} 326.100n {vdd*1} 336.000n {vdd*1} 336.100n {vdd*0})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 316.000n {vdd*1} 316.100n {vdd*0} 326.000n {vdd*0} 326.100n {vdd*1} 336.000n {vdd*1} 336.100n {vdd*0})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1} 316.000n {vdd*1} 316.100n {vdd*0})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1} 316.000n {vdd*1} 316.100n {vdd*0})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1} 316.000n {vdd*1} 316.100n {vdd*0})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
+vwd_source wd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0})
+
+.ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
+.ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
+.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
+.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
+.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
+.ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
+.ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
+.ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
+.ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
+.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
+.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
+.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
+.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
+.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
+.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
+.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
+.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
+.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
+.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
+.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
+.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
+.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
+.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
+.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
+.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
+.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
+.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
+.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
+.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
+.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
+.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
+.ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
+.ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
+.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
+.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
+.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
+.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
+.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
+.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
+.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
+.ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
+.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
+.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
+.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
+.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
+.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
+.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
+.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
+.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
+.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
+.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
+.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
+.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
+.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
+.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
+.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
+.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
+.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
+.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
+.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
+.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
+.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
+.ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
+.ic v(xslice.xcolumn.xcell63.q)={vdd} v(xslice.xcolumn.xcell63.qb)=0
+
+
+.tran 50p 352.000n
+
+.control
+set num_threads=1
+run
+meas tran supply_level find v(vdd) at=0.5n
+let half = supply_level/2
+let bits_read = 0
+let bits_wrong = 0
+let hold_wrong = 0
+let access_ns = 0
+let access_count = 0
+meas tran rd_before0 find v(rd) at=61.000n
+meas tran rd_early0 find v(rd) at=65.000n
+meas tran rd_late0 find v(rd) at=70.500n
+if rd_early0 < half | rd_late0 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before0 < half
+    meas tran clock0 when v(clk)=$&half rise=1 from=60.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=61.000n
+    let access0 = (rd_valid0 - clock0) * 1e9
+    let access_count = access_count + 1
+    if access0 > access_ns
+      let access_ns = access0
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before1 find v(rd) at=161.000n
+meas tran rd_early1 find v(rd) at=165.000n
+meas tran rd_late1 find v(rd) at=170.500n
+if rd_early1 < half | rd_late1 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before1 < half
+    meas tran clock1 when v(clk)=$&half rise=1 from=160.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=161.000n
+    let access1 = (rd_valid1 - clock1) * 1e9
+    let access_count = access_count + 1
+    if access1 > access_ns
+      let access_ns = access1
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before2 find v(rd) at=171.000n
+meas tran rd_early2 find v(rd) at=175.000n
+meas tran rd_late2 find v(rd) at=180.500n
+if rd_early2 < half | rd_late2 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before2 < half
+    meas tran clock2 when v(clk)=$&half rise=1 from=170.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=171.000n
+    let access2 = (rd_valid2 - clock2) * 1e9
+    let access_count = access_count + 1
+    if access2 > access_ns
+      let access_ns = access2
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before3 find v(rd) at=181.000n
+meas tran rd_early3 find v(rd) at=185.000n
+meas tran rd_late3 find v(rd) at=190.500n
+if rd_early3 < half | rd_late3 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before3 < half
+    meas tran clock3 when v(clk)=$&half rise=1 from=180.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=181.000n
+    let access3 = (rd_valid3 - clock3) * 1e9
+    let access_count = access_count + 1
+    if access3 > access_ns
+      let access_ns = access3
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before4 find v(rd) at=191.000n
+meas tran rd_early4 find v(rd) at=195.000n
+meas tran rd_late4 find v(rd) at=200.500n
+if rd_early4 < half | rd_late4 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before4 < half
+    meas tran clock4 when v(clk)=$&half rise=1 from=190.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=191.000n
+    let access4 = (rd_valid4 - clock4) * 1e9
+    let access_count = access_count + 1
+    if access4 > access_ns
+      let access_ns = access4
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before5 find v(rd) at=201.000n
+meas tran rd_early5 find v(rd) at=205.000n
+meas tran rd_late5 find v(rd) at=210.500n
+if rd_early5 < half | rd_late5 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before5 < half
+    meas tran clock5 when v(clk)=$&half rise=1 from=200.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=201.000n
+    let access5 = (rd_valid5 - clock5) * 1e9
+    let access_count = access_count + 1
+    if access5 > access_ns
+      let access_ns = access5
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before6 find v(rd) at=301.000n
+meas tran rd_early6 find v(rd) at=305.000n
+meas tran rd_late6 find v(rd) at=310.500n
+if rd_early6 > half | rd_late6 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before6 > half
+    meas tran clock6 when v(clk)=$&half rise=1 from=300.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=301.000n
+    let access6 = (rd_valid6 - clock6) * 1e9
+    let access_count = access_count + 1
+    if access6 > access_ns
+      let access_ns = access6
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before7 find v(rd) at=311.000n
+meas tran rd_early7 find v(rd) at=315.000n
+meas tran rd_late7 find v(rd) at=320.500n
+if rd_early7 < half | rd_late7 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before7 < half
+    meas tran clock7 when v(clk)=$&half rise=1 from=310.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=311.000n
+    let access7 = (rd_valid7 - clock7) * 1e9
+    let access_count = access_count + 1
+    if access7 > access_ns
+      let access_ns = access7
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before8 find v(rd) at=321.000n
+meas tran rd_early8 find v(rd) at=325.000n
+meas tran rd_late8 find v(rd) at=330.500n
+if rd_early8 < half | rd_late8 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before8 < half
+    meas tran clock8 when v(clk)=$&half rise=1 from=320.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=321.000n
+    let access8 = (rd_valid8 - clock8) * 1e9
+    let access_count = access_count + 1
+    if access8 > access_ns
+      let access_ns = access8
+    end
+  end
+end
+let bits_read = bits_read + 1
+meas tran rd_before9 find v(rd) at=331.000n
+meas tran rd_early9 find v(rd) at=335.000n
+meas tran rd_late9 find v(rd) at=340.500n
+if rd_early9 > half | rd_late9 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before9 > half
+    meas tran clock9 when v(clk)=$&half rise=1 from=330.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=331.000n
+    let access9 = (rd_valid9 - clock9) * 1e9
+    let access_count = access_count + 1
+    if access9 > access_ns
+      let access_ns = access9
+    end
+  end
+end
+let bits_read = bits_read + 1
+let bits_wrong = bits_wrong + hold_wrong
+echo bits_read = $&bits_read
+echo bits_wrong = $&bits_wrong
+echo hold_wrong = $&hold_wrong
+echo access_count = $&access_count
+if access_count > 0
+  echo access_ns = $&access_ns
+end
+let wake_ns = 0
+let vvdd_sleep_mv = 0
+let vvdd_e2_pct = 100
+let peak_idd_ma = 0
+meas tran pd_fall1 when v(pd)=$&half fall=1
+meas tran ready_rise1 when v(ready)=$&half rise=2
+let wake1 = (ready_rise1 - pd_fall1) * 1e9
+echo wake1_ns = $&wake1
+if wake1 > wake_ns
+  let wake_ns = wake1
+end
+meas tran vvdd_released1 find v(xslice.vvdd) at=$&pd_fall1
+if vvdd_released1 * 1e3 > vvdd_sleep_mv
+  let vvdd_sleep_mv = vvdd_released1 * 1e3
+end
+meas tran vvdd_second1 find v(xslice.vvdd) at=151.000n
+let vvdd_pct1 = vvdd_second1 / supply_level * 100
+echo vvdd_e2_pct1 = $&vvdd_pct1
+if vvdd_pct1 < vvdd_e2_pct
+  let vvdd_e2_pct = vvdd_pct1
+end
+let wake_end1 = pd_fall1 + 25n
+meas tran idd_min1 min i(vdd) from=$&pd_fall1 to=$&wake_end1
+if -idd_min1 * 1e3 > peak_idd_ma
+  let peak_idd_ma = -idd_min1 * 1e3
+end
+meas tran pd_fall2 when v(pd)=$&half fall=2
+meas tran ready_rise2 when v(ready)=$&half rise=3
+let wake2 = (ready_rise2 - pd_fall2) * 1e9
+echo wake2_ns = $&wake2
+if wake2 > wake_ns
+  let wake_ns = wake2
+end
+meas tran vvdd_released2 find v(xslice.vvdd) at=$&pd_fall2
+if vvdd_released2 * 1e3 > vvdd_sleep_mv
+  let vvdd_sleep_mv = vvdd_released2 * 1e3
+end
+meas tran vvdd_second2 find v(xslice.vvdd) at=291.000n
+let vvdd_pct2 = vvdd_second2 / supply_level * 100
+echo vvdd_e2_pct2 = $&vvdd_pct2
+if vvdd_pct2 < vvdd_e2_pct
+  let vvdd_e2_pct = vvdd_pct2
+end
+let wake_end2 = pd_fall2 + 25n
+meas tran idd_min2 min i(vdd) from=$&pd_fall2 to=$&wake_end2
+if -idd_min2 * 1e3 > peak_idd_ma
+  let peak_idd_ma = -idd_min2 * 1e3
+end
+echo wake_ns = $&wake_ns
+echo vvdd_sleep_mv = $&vvdd_sleep_mv
+echo vvdd_e2_pct = $&vvdd_e2_pct
+echo peak_idd_ma = $&peak_idd_ma
+.endc

@@ -1,0 +1,64 @@
+* phase generator: one delay chain from the buffered clock sets every edge of the cycle
+
+.subckt phase_stage a y vvdd vss
+* long channel sets about 120 ps a stage at tt and tracks the logic over corners
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.4u
+xp y a vvdd vvdd sg13_lv_pmos w=0.6u l=0.4u
+.ends phase_stage
+
+.subckt phase_generator clk re_l we_q wl_en ck en_r en_w wfire pch refg rblg az amp le vvdd vss
+
+* clock buffer, also clocks the input registers
+xckin ckb clk vvdd vss sg13g2_inv_2
+xckout ck ckb vvdd vss sg13g2_inv_8
+
+* delay chain
+xs1 ck c1 vvdd vss phase_stage
+xs2 c1 c2 vvdd vss phase_stage
+xs3 c2 c3 vvdd vss phase_stage
+xs4 c3 c4 vvdd vss phase_stage
+xs5 c4 c5 vvdd vss phase_stage
+xs6 c5 c6 vvdd vss phase_stage
+xs7 c6 c7 vvdd vss phase_stage
+xs8 c7 c8 vvdd vss phase_stage
+xs9 c8 c9 vvdd vss phase_stage
+
+* taps, squared up by kit gates
+xtr d_reference ck vvdd vss sg13g2_buf_1
+xtb d_fire c1 vvdd vss sg13g2_inv_1
+xtc d_release c2 vvdd vss sg13g2_buf_1
+xtd1 d_sample_b c5 vvdd vss sg13g2_buf_1
+xtd2 d_sample c5 vvdd vss sg13g2_inv_1
+xtd3 d_sample_late_b d_sample vvdd vss sg13g2_inv_1
+xtd4 d_sample_later d_sample_late_b vvdd vss sg13g2_inv_1
+xtd5 d_sample_last_b d_sample_later vvdd vss sg13g2_inv_1
+xte d_amp_b c8 vvdd vss sg13g2_inv_1
+xtf d_latch c9 vvdd vss sg13g2_inv_1
+
+* wordline windows, held off by the sequencer until the rail is up
+xenr en_r_raw ck re_l wl_en vvdd vss sg13g2_and3_1
+xbenr en_r en_r_raw vvdd vss sg13g2_buf_4
+xenw en_w_raw ck we_q wl_en vvdd vss sg13g2_and3_1
+xbenw en_w en_w_raw vvdd vss sg13g2_buf_4
+
+* write fire, then rbl release from the same chain
+* the fire is not cut at the clock fall, so it outlasts the write wordline, which falls a decoder delay later
+xfire wfire_raw d_fire we_q vvdd vss sg13g2_and2_1
+xbfire wfire wfire_raw vvdd vss sg13g2_buf_4
+xrel pch_raw ck d_release re_l vvdd vss sg13g2_nand3_1
+xbrel pch pch_raw vvdd vss sg13g2_buf_4
+
+* precharge phase: auto-zero opens first, then the reference gate, then the rbl gate closes
+xaz az_raw ck re_l d_sample_b vvdd vss sg13g2_and3_1
+xbaz az az_raw vvdd vss sg13g2_buf_4
+xref refg_raw d_reference re_l d_sample_late_b vvdd vss sg13g2_and3_1
+xbref refg refg_raw vvdd vss sg13g2_buf_4
+xrblg rblg_raw ck re_l d_sample_last_b vvdd vss sg13g2_nand3_1
+xbrblg rblg rblg_raw vvdd vss sg13g2_buf_4
+
+* amplify, and output latch window
+xamp amp_raw ck re_l d_amp_b vvdd vss sg13g2_nand3_1
+xbamp amp amp_raw vvdd vss sg13g2_buf_4
+xle le_raw ck re_l d_latch vvdd vss sg13g2_and3_1
+xble le le_raw vvdd vss sg13g2_buf_4
+.ends phase_generator

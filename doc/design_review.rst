@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the requirements and the plan. Each finding
+below names the case that breaks the plan, its severity, the fix that the design carries, and the bench or
+test that covers it. A second reading of the plan added the cases R1 to R5. Status gives what has been run
+so far; "open" means the covering run has not been made or has not passed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - Asleep at ff 1.32 V 85 C with VVDD collapsed, the PMOS halves of the RBL and reference gates conduct
+       and join the held RBLs to VREF (36 to 80 uA), and PMOS wells on VVDD are forward-biased.
+     - serious
+     - The last drivers of the RBL gate, reference gate and precharge are on VDD and forced by iso. Every
+       PMOS that touches RBL or VREF has its well on VDD.
+     - sleep bench (VDD and VREF pin currents)
+     - see results
+   * - DR2
+     - The gated periphery leaks too little to collapse VVDD within a bench, so the wake rows pass without
+       a wake.
+     - serious
+     - An always-on NMOS discharges VVDD once both headers are off and lets go when PD falls, before the
+       weak header turns on.
+     - wake bench (VVDD before PD falls, VVDD at E2, peak VDD current)
+     - see results
+   * - DR3
+     - A write and a read sampled together with PD were cut short by clamps and isolation at the same edge.
+     - serious
+     - The access sampled with PD completes. Enables and clamps follow at N+1, isolation, headers off and
+       discharge at N+2.
+     - wake bench writes row 5 (then row 6) and reads row 0 in the PD cycle, reads row 5 (row 6) after wake
+     - see results
+   * - DR4
+     - NMOS auto-zero switches passing the trip point barely conduct at ss 1.08 V -40 C and cannot settle in
+       the precharge phase.
+     - serious
+     - Auto-zero switches are CMOS transmission gates with half-size dummies.
+     - settling bench (make settling) at ss and sf cold, from both previous states
+     - open at cold
+   * - DR5
+     - NMOS latch switches cannot pull a latch node above the trip point at ss -40 C, so the latch never
+       regenerates.
+     - serious
+     - Latch switches are CMOS transmission gates, closed while the RBL gate stays on.
+     - function bench at ss and sf cold
+     - open at cold
+   * - DR6
+     - The mean offset of switch injection (23 to 28 mV toward a 0) was missing from the read margin.
+     - serious
+     - Half-size dummies and a 4.1 fF C1, and VREF recentred at VDD - 130 mV. The offset benches print each
+       sample, so the mean is reported beside the sigma.
+     - offset and offset_plain benches
+     - see results
+   * - DR7
+     - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
+     - serious
+     - One chain fires the write drivers and then releases the RBL precharge. The column's estimated loads
+       carry RBL to WBL coupling with a shield line between them.
+     - function bench writes row 40 with the data that pulls WBL low in every cycle that reads a 1
+     - see results
+   * - DR8
+     - Large sense inverters leave the plain latch too well matched for the cancellation ratio.
+     - serious
+     - The sense inverters are Wn 0.3 um, Wp 0.6 um at L 0.13 um, and the residual is cut with dummies and
+       capacitor size.
+     - offset and offset_plain benches at tt
+     - see results
+   * - DR9
+     - A one-cycle PD pulse made the entry and wake tables collide.
+     - moderate
+     - Once PD falls before N+2 no header turns off, and READY returns at the next edge.
+     - sequencer smoke run in Icarus; self-checking sequencer bench not built yet
+     - open
+   * - DR10
+     - A clock that stops when READY falls leaves the periphery powered.
+     - moderate
+     - Two CLK rises after READY falls reach the sleep state, and the port table requires them.
+     - sequencer smoke run in Icarus; self-checking sequencer bench not built yet
+     - open
+   * - DR11
+     - Cycles without a read sensed undriven RBLs and overwrote RD.
+     - moderate
+     - PRE, SMP, AMP and the output latch enable are qualified by RE.
+     - function bench, a read followed by two write-only cycles with RD unchanged
+     - see results
+   * - DR12
+     - The kit latch and AND2 at the slow corner are over the output budget.
+     - moderate
+     - The access budget carries 0.65 ns for the output path, and the latch opens as AMP resolves.
+     - function bench access at every corner
+     - open at corners
+   * - DR13
+     - VREF carried a data-dependent load through its source resistance.
+     - moderate
+     - NET4 returns to VDD with its RBL before PRE, and VREF has 10 pF on chip.
+     - function bench feeds VREF through 2 kOhm
+     - see results
+   * - DR14
+     - The model's access time carried a bitline term that the circuit does not have.
+     - moderate
+     - The model follows the circuit's terms, and the bitline swing enters only the failure probability.
+     - model bench, not built yet
+     - open
+   * - DR15
+     - The CI estimate left out the faults' reruns, and kind models judges no layout.
+     - moderate
+     - The estimate counts each fault's row, and the drawn slice gets its own configuration of kind analog.
+     - CPU time of every bench in each closing note
+     - open
+   * - R1
+     - PD falling 1 ns before a CLK rise leaves the rail one clock period from main header on to READY.
+     - serious
+     - The header and VVDD decoupling bring VVDD to 95% within one period of main header on.
+     - wake bench, second sleep released 1 ns before an edge, first released just after one
+     - see results
+   * - R2
+     - Accesses presented while READY is low are still executed.
+     - serious
+     - RE and WE are ANDed with READY ahead of the input registers.
+     - wake bench holds RE and WE high on other rows while READY is low and reads row 63 back
+     - see results
+   * - R3
+     - PD rising again between E1 and E2 turns the discharge on against the main header.
+     - serious
+     - PD drives the header and discharge directly only in the sleep state. Once E1 is taken, the wake
+       runs to READY and PD is sampled again after it.
+     - sequencer smoke run in Icarus; self-checking sequencer bench not built yet
+     - open
+   * - R4
+     - A cycle without a read leaves every sense inverter biased at its trip point.
+     - moderate
+     - PRE is qualified by RE from a latch that is transparent while CLK is low. Without a read the sense
+       latch stays closed.
+     - idle and stopped-clock current runs, not built yet
+     - open
+   * - R5
+     - With no reset, first power-up can leave the sequencer with a header and the discharge both on.
+     - serious
+     - An asynchronous active-low reset puts the sequencer in its sleep state.
+     - sequencer smoke run in Icarus from unknown flip-flops; the slice benches start from reset
+     - open

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Types out cells/regfile_slice.spice and cells/regfile.spice from the blocks under cells/."""
+
+import argparse
+import pathlib
+
+ROWS = 64
+BITS = 16
+READ_ROWS = (0, 1, 5, 6, 7, 8, 31, 32, 62, 63)
+WRITE_ROWS = READ_ROWS + (40,)
+PHASE_SIGNALS = ("pch", "refg", "rblg", "az", "amp")
+
+
+def group_lines(prefix, row):
+    return [f"{prefix}{group}_{(row >> (2 * group)) & 3}" for group in range(3)]
+
+
+def predecoders(kind, address, enable):
+    lines = []
+    for group in range(3):
+        outputs = " ".join(f"{kind}p{group}_{k}" for k in range(4))
+        lines.append(
+            f"x{kind}pre{group} {address}{2 * group} {address}{2 * group + 1} {enable} "
+            f"{outputs} vvdd vss wordline_predecoder"
+        )
+    return lines
+
+
+def predecode_loads(kind, rows_built):
+    lines = []
+    for group in range(3):
+        for k in range(4):
+            built = sum(1 for row in rows_built if (row >> (2 * group)) & 3 == k)
+            missing = 16 - built
+            if missing:
+                lines.append(
+                    f"x{kind}load{group}_{k} {kind}p{group}_{k} vvdd vss predecode_load gates={missing}"
+                )
+    return lines
+
+
+def header_lines(title):
+    return [f"* {title}", "* typed out by scripts/type_netlists.py from the blocks under cells/; edit the script, not this file", ""]
+
+
+def common_front():
+    return [
+        "* always-on control",
+        "xsequencer clk pd rst_n ready wl_en clamp iso weak_on main_on discharge vdd vss wake_sequencer",
+        "xheader weak_on main_on discharge vref vdd vvdd vss header",
+        "xisolation_b iso_b iso vdd vss sg13g2_inv_2",
+        "",
+        "* accesses are refused while ready is low",
+        "xre_gate re_ready re ready vvdd vss sg13g2_and2_1",
+        "xwe_gate we_ready we ready vvdd vss sg13g2_and2_1",
+        "",
+        "* read enable latch, transparent while the clock is low, so the precharge phase is qualified at the clock edge",
+        "xre_latch re_l re_ready ck vvdd vvdd vss sg13g2_dllrq_1",
+        "",
+        "* input registers",
+        "xwe_register we_q ck we_ready vvdd vvdd vss sg13g2_dfrbpq_1",
+    ] + [
+        f"xra_register{k} raq{k} ck ra{k} vvdd vvdd vss sg13g2_dfrbpq_1" for k in range(6)
+    ] + [
+        f"xwa_register{k} waq{k} ck wa{k} vvdd vvdd vss sg13g2_dfrbpq_1" for k in range(6)
+    ] + [
+        "",
+        "* phase generator",
+        "xphase clk re_l we_q wl_en ck en_r en_w wfire pch refg rblg az amp le vvdd vss phase_generator",
+        "",
+        "* predecoders",
+    ] + predecoders("r", "raq", "en_r") + predecoders("w", "waq", "en_w")
+
+
+def load_subckts():
+    return [
+        ".subckt phase_load in vdd vss count=15",
+        "* gate load of the sense slices that a bench does not build, one kit inv_1 input each",
+        "xn vss in vss vss sg13_lv_nmos w={count*0.74u} l=0.13u",
+        "xp vdd in vdd vdd sg13_lv_pmos w={count*1.12u} l=0.13u",
+        ".ends phase_load",
+        "",
+    ]
+
+
+def bit_lines(suffix, array_supply, gated_supply, read_rows=range(ROWS), write_rows=range(ROWS)):
+    wwl = " ".join(f"wwl{row}" if row in write_rows else "vss" for row in range(ROWS))
+    rwl = " ".join(f"rwl{row}" if row in read_rows else "vss" for row in range(ROWS))
+    b = suffix
+    return [
+        f"xcolumn{b} {wwl} {rwl} wbl{b} wblb{b} rbl{b} {array_supply} vss column",
+        f"xwd_register{b} wdq{b} ck wd{b} {gated_supply} {gated_supply} vss sg13g2_dfrbpq_1",
+        f"xwrite{b} wfire wdq{b} wbl{b} wblb{b} {gated_supply} vss write_driver",
+        f"xsense{b} rbl{b} vref pch refg rblg az amp iso sao{b} {array_supply} {gated_supply} vss sense_slice",
+        f"xoutput_latch{b} rdq{b} sao{b} le {gated_supply} vss sg13g2_dlhq_1",
+        f"xoutput_iso{b} rd{b} rdq{b} iso_b {array_supply} vss sg13g2_and2_1",
+    ]
+
+
+def slice_netlist():
+    lines = header_lines("critical slice: bit 15, farthest from the wordline drivers, with the whole periphery")
+    lines += load_subckts()
+    ports = "clk pd rst_n re " + " ".join(f"ra{k}" for k in range(6)) + " we " + " ".join(
+        f"wa{k}" for k in range(6)) + " wd rd ready vref vdd vdd_col vss"
+    lines.append(f".subckt regfile_slice {ports}")
+    lines.append("")
+    lines += common_front()
+    lines += predecode_loads("r", READ_ROWS) + predecode_loads("w", WRITE_ROWS)
+    lines.append("")
+    lines.append("* row drivers of the rows that the benches select")
+    lines.append("* the wordlines of every other row are tied to vss, where their off drivers hold them")
+    for row in range(ROWS):
+        if row in READ_ROWS:
+            lines.append(f"xrwl{row} {' '.join(group_lines('rp', row))} clamp rwl{row} vvdd vss wordline_driver")
+        if row in WRITE_ROWS:
+            lines.append(f"xwwl{row} {' '.join(group_lines('wp', row))} clamp wwl{row} vvdd vss wordline_driver")
+        if row in READ_ROWS or row in WRITE_ROWS:
+            rwl = f"rwl{row}" if row in READ_ROWS else "vss"
+            lines.append(f"xrow_load{row} wwl{row} {rwl} vdd vss row_load")
+    lines.append("")
+    lines.append("* critical bit")
+    lines.append("* estimated rail resistance from the header mesh to one slice; the power bench reads the bit's gated current across it")
+    lines.append("rrail_bit vvdd vvdd_bit 10")
+    lines += bit_lines("", "vdd_col", "vvdd_bit", READ_ROWS, WRITE_ROWS)
+    lines += [
+        "",
+        "* loads of the 15 bits that are not built",
+    ]
+    for signal in PHASE_SIGNALS + ("wfire", "le"):
+        lines.append(f"xload_{signal} {signal} vvdd vss phase_load")
+    lines.append("xload_ck ck vvdd vss phase_load count=15")
+    lines.append("* estimated gated capacitance of the 15 bits that are not built")
+    lines.append("cperiphery_bits vvdd vss 1p")
+    lines.append(".ends regfile_slice")
+    return "\n".join(lines) + "\n"
+
+
+def macro_netlist():
+    lines = header_lines("whole macro, 64 words by 16 bits")
+    ports = ("clk pd rst_n re " + " ".join(f"ra{k}" for k in range(6)) + " we " + " ".join(
+        f"wa{k}" for k in range(6)) + " " + " ".join(f"wd{b}" for b in range(BITS)) + " " + " ".join(
+        f"rd{b}" for b in range(BITS)) + " ready vref vdd vss")
+    lines.append(f".subckt regfile {ports}")
+    lines.append("")
+    lines += common_front()
+    lines.append("")
+    lines.append("* row drivers")
+    for row in range(ROWS):
+        lines.append(f"xrwl{row} {' '.join(group_lines('rp', row))} clamp rwl{row} vvdd vss wordline_driver")
+        lines.append(f"xwwl{row} {' '.join(group_lines('wp', row))} clamp wwl{row} vvdd vss wordline_driver")
+    lines.append("")
+    lines.append("* bits")
+    for bit in range(BITS):
+        lines += bit_lines(str(bit), "vdd", "vvdd")
+    lines.append(".ends regfile")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="cells", help="folder to write into")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    (out / "regfile_slice.spice").write_text(slice_netlist())
+    (out / "regfile.spice").write_text(macro_netlist())
+
+
+if __name__ == "__main__":
+    main()

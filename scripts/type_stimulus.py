@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""Types out the cycle-by-cycle stimulus, initial cell states and read checks of the slice benches."""
+
+import argparse
+import pathlib
+
+PERIOD_NS = 10.0
+FIRST_RISE_NS = 1.0
+EDGE_NS = 0.1
+STROBE_NS = 4.0
+LATE_STROBE_NS = 9.5
+ROWS = 64
+READ_ROWS = (0, 1, 7, 8, 31, 32, 62, 63)
+AGGRESSOR_ROW = 40
+PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
+
+
+def checkerboard_bit(row, inverse):
+    """Bit 15 of 0x5555 on even rows and 0xaaaa on odd rows, or the inverse."""
+    return (row & 1) ^ int(inverse)
+
+
+class Plan:
+    """Inputs of each cycle, applied at the clock fall before the edge that samples them."""
+
+    def __init__(self):
+        self.cycles = []
+        self.checks = []
+        self.changes = {}
+        self.clock_cycles = None
+        self.extra_control = []
+        self.step_ns = 0.05
+
+    def cycle(self, pd=0, read=None, write=None, expect=None, hold=None, pd_change_ns=None):
+        levels = {"pd": pd, "rst_n": 1, "re": 0, "we": 0, "wd": 0}
+        levels.update({f"ra{k}": 0 for k in range(6)})
+        levels.update({f"wa{k}": 0 for k in range(6)})
+        if read is not None:
+            levels["re"] = 1
+            levels.update({f"ra{k}": (read >> k) & 1 for k in range(6)})
+        if write is not None:
+            row, data = write
+            levels["we"] = 1
+            levels["wd"] = data
+            levels.update({f"wa{k}": (row >> k) & 1 for k in range(6)})
+        index = len(self.cycles)
+        self.cycles.append(levels)
+        if pd_change_ns is not None:
+            self.changes[(index, "pd")] = pd_change_ns
+        if expect is not None:
+            self.checks.append(("read", index, read, expect))
+        if hold is not None:
+            self.checks.append(("hold", index, None, hold))
+        return index
+
+    def edge_ns(self, index):
+        return FIRST_RISE_NS + PERIOD_NS * index
+
+    def stop_ns(self):
+        return self.edge_ns(len(self.cycles)) + 1.0
+
+
+def pwl_lines(plan, reset_ns=2.0):
+    lines = []
+    clock = []
+    clock_cycles = len(plan.cycles) + 1 if plan.clock_cycles is None else plan.clock_cycles
+    for index in range(clock_cycles):
+        rise = plan.edge_ns(index)
+        fall = rise + PERIOD_NS / 2
+        clock += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1), (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
+    lines.append(pwl("clk", [(0, 0)] + clock))
+    for pin in PINS:
+        points = []
+        previous = None
+        for index, levels in enumerate(plan.cycles):
+            level = levels[pin]
+            if pin == "rst_n" and index == 0:
+                points += [(0, 0), (reset_ns, 0), (reset_ns + EDGE_NS, 1)]
+                previous = 1
+                continue
+            change = plan.edge_ns(index) + plan.changes.get((index, pin), -PERIOD_NS / 2)
+            if previous is None:
+                points.append((0, level))
+            elif level != previous:
+                points += [(change, previous), (change + EDGE_NS, level)]
+            previous = level
+        lines.append(pwl(pin, points))
+    return lines
+
+
+def pwl(pin, points):
+    body = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in points)
+    return f"v{pin}_source {pin}_source 0 pwl({body})"
+
+
+def initial_states(data):
+    lines = []
+    for row in range(ROWS):
+        bit = data.get(row, 0)
+        q = "{vdd}" if bit else "0"
+        qb = "0" if bit else "{vdd}"
+        lines.append(f".ic v(xslice.xcolumn.xcell{row}.q)={q} v(xslice.xcolumn.xcell{row}.qb)={qb}")
+    return lines
+
+
+def check_lines(plan):
+    """Control lines that strobe rd at 4.0 ns and at the end of each checked cycle.
+
+    Access is taken only where rd had to change, from the clock pin's rise to rd crossing half supply.
+    """
+    control = [
+        "meas tran supply_level find v(vdd) at=0.5n",
+        "let half = supply_level/2",
+        "let bits_read = 0", "let bits_wrong = 0", "let hold_wrong = 0",
+        "let access_ns = 0", "let access_count = 0",
+    ]
+    for number, (kind, index, row, expect) in enumerate(plan.checks):
+        edge = plan.edge_ns(index)
+        wrong = "hold_wrong" if kind == "hold" else "bits_wrong"
+        low = "<" if expect else ">"
+        control += [
+            f"meas tran rd_before{number} find v(rd) at={edge:.3f}n",
+            f"meas tran rd_early{number} find v(rd) at={edge + STROBE_NS:.3f}n",
+            f"meas tran rd_late{number} find v(rd) at={edge + LATE_STROBE_NS:.3f}n",
+            f"if rd_early{number} {low} half | rd_late{number} {low} half",
+            f"  let {wrong} = {wrong} + 1",
+        ]
+        if kind == "read":
+            control += [
+                f"else",
+                f"  if rd_before{number} {low} half",
+                f"    meas tran clock{number} when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
+                f"    meas tran rd_valid{number} when v(rd)=$&half cross=1 from={edge:.3f}n",
+                f"    let access{number} = (rd_valid{number} - clock{number}) * 1e9",
+                f"    let access_count = access_count + 1",
+                f"    if access{number} > access_ns",
+                f"      let access_ns = access{number}",
+                f"    end",
+                f"  end",
+            ]
+        control.append("end")
+        if kind == "read":
+            control.append("let bits_read = bits_read + 1")
+    control += [
+        "let bits_wrong = bits_wrong + hold_wrong",
+        "echo bits_read = $&bits_read",
+        "echo bits_wrong = $&bits_wrong",
+        "echo hold_wrong = $&hold_wrong",
+        "echo access_count = $&access_count",
+        "if access_count > 0",
+        "  echo access_ns = $&access_ns",
+        "end",
+    ]
+    return [], control
+
+
+def function_plan():
+    plan = Plan()
+    for _ in range(4):
+        plan.cycle()
+    for inverse in (False, True):
+        for row in READ_ROWS:
+            plan.cycle(write=(row, checkerboard_bit(row, inverse)))
+        order = (0, 1, 8, 7, 32, 31, 62, 63) if not inverse else (1, 0, 7, 8, 31, 32, 63, 62)
+        for row in order:
+            expect = checkerboard_bit(row, inverse)
+            plan.cycle(read=row, write=(AGGRESSOR_ROW, 0 if expect else 1), expect=expect)
+    last = checkerboard_bit(62, True)
+    plan.cycle(write=(AGGRESSOR_ROW, 1), hold=last)
+    plan.cycle(write=(AGGRESSOR_ROW, 0), hold=last)
+    plan.cycle()
+    return plan, {}
+
+
+def wake_plan():
+    """Two sleeps: the first released just after an edge (longest wake), the second 1 ns before one (shortest rail time)."""
+    plan = Plan()
+    refused = dict(read=1, write=(63, 0))
+    for _ in range(4):
+        plan.cycle()
+    plan.cycle(write=(0, 1))
+    plan.cycle(write=(0, 1))
+    control = ["let wake_ns = 0", "let vvdd_sleep_mv = 0", "let vvdd_e2_pct = 100", "let peak_idd_ma = 0"]
+    for episode, (release_ns, first_read) in enumerate(((-PERIOD_NS + 0.3, (5, 1)), (-1.0, (6, 0))), start=1):
+        plan.cycle(pd=1, write=(first_read[0], first_read[1]), read=0, expect=1)
+        for _ in range(7):
+            plan.cycle(pd=1, **refused)
+        plan.cycle(pd=0, pd_change_ns=release_ns, **refused)
+        second_edge = plan.edge_ns(plan.cycle(**refused))
+        control += [
+            f"meas tran pd_fall{episode} when v(pd)=$&half fall={episode}",
+            f"meas tran ready_rise{episode} when v(ready)=$&half rise={episode + 1}",
+            f"let wake{episode} = (ready_rise{episode} - pd_fall{episode}) * 1e9",
+            f"echo wake{episode}_ns = $&wake{episode}",
+            f"if wake{episode} > wake_ns",
+            f"  let wake_ns = wake{episode}",
+            "end",
+            f"meas tran vvdd_released{episode} find v(xslice.vvdd) at=$&pd_fall{episode}",
+            f"if vvdd_released{episode} * 1e3 > vvdd_sleep_mv",
+            f"  let vvdd_sleep_mv = vvdd_released{episode} * 1e3",
+            "end",
+            f"meas tran vvdd_second{episode} find v(xslice.vvdd) at={second_edge:.3f}n",
+            f"let vvdd_pct{episode} = vvdd_second{episode} / supply_level * 100",
+            f"echo vvdd_e2_pct{episode} = $&vvdd_pct{episode}",
+            f"if vvdd_pct{episode} < vvdd_e2_pct",
+            f"  let vvdd_e2_pct = vvdd_pct{episode}",
+            "end",
+            f"let wake_end{episode} = pd_fall{episode} + 25n",
+            f"meas tran idd_min{episode} min i(vdd) from=$&pd_fall{episode} to=$&wake_end{episode}",
+            f"if -idd_min{episode} * 1e3 > peak_idd_ma",
+            f"  let peak_idd_ma = -idd_min{episode} * 1e3",
+            "end",
+        ]
+        row, data = first_read
+        plan.cycle(read=row, expect=data)
+        plan.cycle(read=63, expect=1)
+        plan.cycle(read=0, expect=1)
+        plan.cycle(read=row, expect=data)
+    plan.cycle()
+    plan.extra_control = control + [
+        "echo wake_ns = $&wake_ns", "echo vvdd_sleep_mv = $&vvdd_sleep_mv",
+        "echo vvdd_e2_pct = $&vvdd_e2_pct", "echo peak_idd_ma = $&peak_idd_ma",
+    ]
+    return plan, {63: 1}
+
+
+def sleep_plan():
+    """Reset into sleep with pd high and the clock stopped, every cell storing 0 (the leakiest data)."""
+    plan = Plan()
+    for _ in range(15):
+        plan.cycle(pd=1)
+    plan.clock_cycles = 0
+    plan.step_ns = 1.0
+    start, stop = plan.stop_ns() - 60, plan.stop_ns() - 1
+    plan.extra_control = [
+        f"meas tran i_vdd avg i(vdd) from={start:.3f}n to={stop:.3f}n",
+        f"meas tran i_column avg i(vdd_col) from={start:.3f}n to={stop:.3f}n",
+        f"meas tran i_vref avg i(vref_source) from={start:.3f}n to={stop:.3f}n",
+        f"meas tran vvdd_asleep find v(xslice.vvdd) at={stop:.3f}n",
+        "let shared_ua = -i_vdd * 1e6",
+        "let column_ua = -i_column * 1e6",
+        "let vref_ua = -i_vref * 1e6",
+        "let sleep_ua = shared_ua + 16 * column_ua",
+        "let vvdd_asleep_mv = vvdd_asleep * 1e3",
+        "echo shared_ua = $&shared_ua", "echo column_ua = $&column_ua", "echo vref_ua = $&vref_ua",
+        "echo vvdd_asleep_mv = $&vvdd_asleep_mv", "echo sleep_ua = $&sleep_ua",
+    ]
+    return plan, {}
+
+
+def power_plan():
+    """A read every cycle, alternating a 0 and a 1 so that rd toggles."""
+    plan = Plan()
+    for _ in range(4):
+        plan.cycle()
+    for number in range(12):
+        row = number & 1
+        plan.cycle(read=row, expect=row)
+    plan.cycle()
+    start, stop = plan.edge_ns(8), plan.edge_ns(16)
+    cycles = 8
+    plan.extra_control = [
+        "* the bit's gated current is read across its estimated 10 ohm rail",
+        f"meas tran q_vdd integ i(vdd) from={start:.3f}n to={stop:.3f}n",
+        f"meas tran q_column integ i(vdd_col) from={start:.3f}n to={stop:.3f}n",
+        "let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)",
+        f"meas tran flux_bit integ rail_drop from={start:.3f}n to={stop:.3f}n",
+        "let q_bit_gated = flux_bit / 10",
+        f"let period = {PERIOD_NS}e-9",
+        f"let slice_mw = -(q_vdd + q_column) * supply_level / ({cycles} * period) * 1e3",
+        f"let bit_mw = (-q_column + q_bit_gated) * supply_level / ({cycles} * period) * 1e3",
+        "let power_mw = slice_mw + 15 * bit_mw",
+        "echo slice_mw = $&slice_mw", "echo bit_mw = $&bit_mw", "echo power_mw = $&power_mw",
+    ]
+    return plan, {1: 1}
+
+
+def write_bench(name, plan, data, out):
+    lines, control = check_lines(plan)
+    text = [f"* stimulus of the {name} bench",
+            "* typed out by scripts/type_stimulus.py; edit the script, not this file", ""]
+    text += pwl_lines(plan) + [""] + initial_states(data) + [""] + lines + [""]
+    text += [f".tran {plan.step_ns * 1e3:.0f}p {plan.stop_ns():.3f}n", "", ".control", "set num_threads=1", "run"]
+    text += control + plan.extra_control + [".endc"]
+    (out / f"{name}_stimulus.spice").write_text("\n".join(text) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches", help="folder to write into")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    for name, make in (("function", function_plan), ("wake", wake_plan), ("sleep", sleep_plan), ("power", power_plan)):
+        plan, data = make()
+        write_bench(name, plan, data, out)
+
+
+if __name__ == "__main__":
+    main()

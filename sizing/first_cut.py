@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Print the first-cut sizes of the cell, the wordline driver and the write driver from the sizing tables."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# loads from the loads testbench at tt, schematic with estimated wire loads
+RBL_FF = 62.0
+WBL_FF = 50.0
+WORDLINE_FF = 22.0
+
+# targets
+READ_SWING_V = 0.43
+READ_TIME_NS = {"tt_1p20V_27C": 0.4, "ss_1p08V_m40C": 0.5}
+WRITE_RATIO = 2.0
+PULL_UP_UM = 0.15
+WORDLINE_RISE_NS = 0.2
+BITLINE_FALL_NS = 0.15
+GRID_UM = 0.05
+
+# the column testbench at ss cold gave 0.42 of the table current for a 0.5 um stack, because rwl
+# still ramps during the first 0.2 ns and the upper device loses gate drive to the stack node
+STACK_DERATE = 0.42
+
+
+def read_table(path: pathlib.Path) -> dict[str, list[float]]:
+    if not path.is_file():
+        raise SystemExit(f"missing table {path}; run sizing/tables.py first")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SystemExit(f"{path} holds no rows")
+    names = lines[0]
+    columns: dict[str, list[float]] = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise SystemExit(f"{path}:{number}: {len(fields)} fields against {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SystemExit(f"{path}:{number}: not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def at(columns: dict[str, list[float]], scale: str, name: str, x: float) -> float:
+    """Linear interpolation of column name against column scale."""
+    xs, ys = columns[scale], columns[name]
+    pairs = sorted(zip(xs, ys))
+    if not pairs[0][0] <= x <= pairs[-1][0]:
+        raise SystemExit(f"{scale} = {x} lies outside the table")
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return pairs[-1][1]
+
+
+def up(width_um: float) -> float:
+    return math.ceil(width_um / GRID_UM - 1e-9) * GRID_UM
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("tables", nargs="?", default=str(ROOT / "build" / "sizing"))
+    args = parser.parse_args()
+    tables = pathlib.Path(args.tables)
+
+    corners = {}
+    for corner in ("tt_1p20V_27C", "ss_1p08V_m40C", "sf_1p08V_m40C"):
+        corners[corner] = {
+            "nmos": read_table(tables / corner / "gmid_nmos.txt"),
+            "pmos": read_table(tables / corner / "gmid_pmos.txt"),
+            "inverter": read_table(tables / corner / "inverter.txt"),
+            "vdd": float(corner.split("_")[1].replace("p", ".").rstrip("V")),
+        }
+
+    # read stack, two series devices taken as one of twice the length
+    widths = []
+    for corner, time_ns in READ_TIME_NS.items():
+        table, vdd = corners[corner]["nmos"], corners[corner]["vdd"]
+        current_ua = RBL_FF * READ_SWING_V / time_ns
+        per_um = STACK_DERATE * at(table, "vgs", "idw_l260n", vdd)
+        widths.append(current_ua / per_um)
+        print(f"{corner}: read needs {current_ua:.0f} uA, the stack gives {per_um:.0f} uA/um after derating")
+    print(f"read stack w = {up(max(widths)):.2f} um: {READ_SWING_V * 1000:.0f} mV on {RBL_FF:.0f} fF in time")
+
+    # write access against the pull-up, strong pmos and weak nmos
+    sf = corners["sf_1p08V_m40C"]
+    access_per_um = at(sf["nmos"], "vgs", "idw_l130n", sf["vdd"])
+    pull_up_per_um = at(sf["pmos"], "vsg", "idw_l130n", sf["vdd"])
+    access = WRITE_RATIO * PULL_UP_UM * pull_up_per_um / access_per_um
+    print(f"write access w = {up(access):.2f} um: {WRITE_RATIO:g}x the {PULL_UP_UM} um pull-up current at sf cold")
+
+    # wordline driver pmos for the far-end rise at ss cold
+    ss = corners["ss_1p08V_m40C"]
+    current_ua = WORDLINE_FF * 0.9 * ss["vdd"] / WORDLINE_RISE_NS
+    driver = current_ua / at(ss["pmos"], "vsg", "idw_l130n", ss["vdd"])
+    print(f"wordline driver pmos w = {up(driver):.2f} um: {WORDLINE_FF:.0f} fF to 90% in {WORDLINE_RISE_NS} ns at ss cold")
+
+    # write driver nmos for the bitline fall at sf cold
+    current_ua = WBL_FF * 0.5 * sf["vdd"] / BITLINE_FALL_NS
+    pull_down = current_ua / access_per_um
+    print(f"write driver nmos w = {up(pull_down):.2f} um: {WBL_FF:.0f} fF to half supply in {BITLINE_FALL_NS} ns at sf cold")
+
+    # stage delay for the phase budget
+    for corner, data in corners.items():
+        inverter = data["inverter"]
+        rows = [k for k in range(len(inverter["wn_um"]))
+                if inverter["wp_wn"][k] == 2 and inverter["fanout"][k] == 4]
+        if not rows:
+            raise SystemExit(f"{corner}: inverter table has no fanout-of-4 row at wp/wn = 2")
+        delays = [(inverter["tphl"][k] + inverter["tplh"][k]) / 2 for k in rows]
+        trip = inverter["trip"][rows[0]]
+        print(f"{corner}: fanout-of-4 delay {1e12 * sum(delays) / len(delays):.0f} ps, trip point {trip:.3f} V at wp/wn = 2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
