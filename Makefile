@@ -43,7 +43,7 @@ function: all
 
 settling: all
 	for corner in ss_1p08V_m40C sf_1p08V_m40C; do \
-	  $(SIGNOFF) sim signoff/regfile.toml settling --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim benches/targets.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
 	done
 
 clean:

@@ -91,22 +91,47 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000
 .control
 set num_threads=1
 run
+let measure_failures = 0
+let supply_level = -1e9
 meas tran supply_level find v(vdd) at=0.5n
+if supply_level = -1e9
+  let measure_failures = measure_failures + 1
+end
 let half = supply_level/2
 let bits_read = 0
 let bits_wrong = 0
 let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
+let rd_before0 = -1e9
 meas tran rd_before0 find v(rd) at=121.000n
+if rd_before0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early0 = -1e9
 meas tran rd_early0 find v(rd) at=125.000n
+if rd_early0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late0 = -1e9
 meas tran rd_late0 find v(rd) at=130.500n
+if rd_late0 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early0 > half | rd_late0 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before0 > half
+    let clock0 = -1e9
     meas tran clock0 when v(clk)=$&half rise=1 from=120.000n
+    if clock0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid0 = -1e9
     meas tran rd_valid0 when v(rd)=$&half cross=1 from=121.000n
+    if rd_valid0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access0 = (rd_valid0 - clock0) * 1e9
     let access_count = access_count + 1
     if access0 > access_ns
@@ -115,15 +140,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before1 = -1e9
 meas tran rd_before1 find v(rd) at=131.000n
+if rd_before1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early1 = -1e9
 meas tran rd_early1 find v(rd) at=135.000n
+if rd_early1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late1 = -1e9
 meas tran rd_late1 find v(rd) at=140.500n
+if rd_late1 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early1 < half | rd_late1 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before1 < half
+    let clock1 = -1e9
     meas tran clock1 when v(clk)=$&half rise=1 from=130.000n
+    if clock1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid1 = -1e9
     meas tran rd_valid1 when v(rd)=$&half cross=1 from=131.000n
+    if rd_valid1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access1 = (rd_valid1 - clock1) * 1e9
     let access_count = access_count + 1
     if access1 > access_ns
@@ -132,15 +177,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before2 = -1e9
 meas tran rd_before2 find v(rd) at=141.000n
+if rd_before2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early2 = -1e9
 meas tran rd_early2 find v(rd) at=145.000n
+if rd_early2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late2 = -1e9
 meas tran rd_late2 find v(rd) at=150.500n
+if rd_late2 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early2 > half | rd_late2 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before2 > half
+    let clock2 = -1e9
     meas tran clock2 when v(clk)=$&half rise=1 from=140.000n
+    if clock2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid2 = -1e9
     meas tran rd_valid2 when v(rd)=$&half cross=1 from=141.000n
+    if rd_valid2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access2 = (rd_valid2 - clock2) * 1e9
     let access_count = access_count + 1
     if access2 > access_ns
@@ -149,15 +214,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before3 = -1e9
 meas tran rd_before3 find v(rd) at=151.000n
+if rd_before3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early3 = -1e9
 meas tran rd_early3 find v(rd) at=155.000n
+if rd_early3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late3 = -1e9
 meas tran rd_late3 find v(rd) at=160.500n
+if rd_late3 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early3 < half | rd_late3 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before3 < half
+    let clock3 = -1e9
     meas tran clock3 when v(clk)=$&half rise=1 from=150.000n
+    if clock3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid3 = -1e9
     meas tran rd_valid3 when v(rd)=$&half cross=1 from=151.000n
+    if rd_valid3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access3 = (rd_valid3 - clock3) * 1e9
     let access_count = access_count + 1
     if access3 > access_ns
@@ -166,15 +251,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before4 = -1e9
 meas tran rd_before4 find v(rd) at=161.000n
+if rd_before4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early4 = -1e9
 meas tran rd_early4 find v(rd) at=165.000n
+if rd_early4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late4 = -1e9
 meas tran rd_late4 find v(rd) at=170.500n
+if rd_late4 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early4 > half | rd_late4 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before4 > half
+    let clock4 = -1e9
     meas tran clock4 when v(clk)=$&half rise=1 from=160.000n
+    if clock4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid4 = -1e9
     meas tran rd_valid4 when v(rd)=$&half cross=1 from=161.000n
+    if rd_valid4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access4 = (rd_valid4 - clock4) * 1e9
     let access_count = access_count + 1
     if access4 > access_ns
@@ -183,15 +288,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before5 = -1e9
 meas tran rd_before5 find v(rd) at=171.000n
+if rd_before5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early5 = -1e9
 meas tran rd_early5 find v(rd) at=175.000n
+if rd_early5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late5 = -1e9
 meas tran rd_late5 find v(rd) at=180.500n
+if rd_late5 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early5 < half | rd_late5 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before5 < half
+    let clock5 = -1e9
     meas tran clock5 when v(clk)=$&half rise=1 from=170.000n
+    if clock5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid5 = -1e9
     meas tran rd_valid5 when v(rd)=$&half cross=1 from=171.000n
+    if rd_valid5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access5 = (rd_valid5 - clock5) * 1e9
     let access_count = access_count + 1
     if access5 > access_ns
@@ -200,15 +325,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before6 = -1e9
 meas tran rd_before6 find v(rd) at=181.000n
+if rd_before6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early6 = -1e9
 meas tran rd_early6 find v(rd) at=185.000n
+if rd_early6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late6 = -1e9
 meas tran rd_late6 find v(rd) at=190.500n
+if rd_late6 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early6 > half | rd_late6 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before6 > half
+    let clock6 = -1e9
     meas tran clock6 when v(clk)=$&half rise=1 from=180.000n
+    if clock6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid6 = -1e9
     meas tran rd_valid6 when v(rd)=$&half cross=1 from=181.000n
+    if rd_valid6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access6 = (rd_valid6 - clock6) * 1e9
     let access_count = access_count + 1
     if access6 > access_ns
@@ -217,15 +362,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before7 = -1e9
 meas tran rd_before7 find v(rd) at=191.000n
+if rd_before7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early7 = -1e9
 meas tran rd_early7 find v(rd) at=195.000n
+if rd_early7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late7 = -1e9
 meas tran rd_late7 find v(rd) at=200.500n
+if rd_late7 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early7 < half | rd_late7 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before7 < half
+    let clock7 = -1e9
     meas tran clock7 when v(clk)=$&half rise=1 from=190.000n
+    if clock7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid7 = -1e9
     meas tran rd_valid7 when v(rd)=$&half cross=1 from=191.000n
+    if rd_valid7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access7 = (rd_valid7 - clock7) * 1e9
     let access_count = access_count + 1
     if access7 > access_ns
@@ -234,15 +399,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before8 = -1e9
 meas tran rd_before8 find v(rd) at=281.000n
+if rd_before8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early8 = -1e9
 meas tran rd_early8 find v(rd) at=285.000n
+if rd_early8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late8 = -1e9
 meas tran rd_late8 find v(rd) at=290.500n
+if rd_late8 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early8 > half | rd_late8 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before8 > half
+    let clock8 = -1e9
     meas tran clock8 when v(clk)=$&half rise=1 from=280.000n
+    if clock8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid8 = -1e9
     meas tran rd_valid8 when v(rd)=$&half cross=1 from=281.000n
+    if rd_valid8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access8 = (rd_valid8 - clock8) * 1e9
     let access_count = access_count + 1
     if access8 > access_ns
@@ -251,15 +436,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before9 = -1e9
 meas tran rd_before9 find v(rd) at=291.000n
+if rd_before9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early9 = -1e9
 meas tran rd_early9 find v(rd) at=295.000n
+if rd_early9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late9 = -1e9
 meas tran rd_late9 find v(rd) at=300.500n
+if rd_late9 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early9 < half | rd_late9 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before9 < half
+    let clock9 = -1e9
     meas tran clock9 when v(clk)=$&half rise=1 from=290.000n
+    if clock9 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid9 = -1e9
     meas tran rd_valid9 when v(rd)=$&half cross=1 from=291.000n
+    if rd_valid9 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access9 = (rd_valid9 - clock9) * 1e9
     let access_count = access_count + 1
     if access9 > access_ns
@@ -268,15 +473,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before10 = -1e9
 meas tran rd_before10 find v(rd) at=301.000n
+if rd_before10 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early10 = -1e9
 meas tran rd_early10 find v(rd) at=305.000n
+if rd_early10 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late10 = -1e9
 meas tran rd_late10 find v(rd) at=310.500n
+if rd_late10 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early10 > half | rd_late10 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before10 > half
+    let clock10 = -1e9
     meas tran clock10 when v(clk)=$&half rise=1 from=300.000n
+    if clock10 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid10 = -1e9
     meas tran rd_valid10 when v(rd)=$&half cross=1 from=301.000n
+    if rd_valid10 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access10 = (rd_valid10 - clock10) * 1e9
     let access_count = access_count + 1
     if access10 > access_ns
@@ -285,15 +510,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before11 = -1e9
 meas tran rd_before11 find v(rd) at=311.000n
+if rd_before11 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early11 = -1e9
 meas tran rd_early11 find v(rd) at=315.000n
+if rd_early11 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late11 = -1e9
 meas tran rd_late11 find v(rd) at=320.500n
+if rd_late11 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early11 < half | rd_late11 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before11 < half
+    let clock11 = -1e9
     meas tran clock11 when v(clk)=$&half rise=1 from=310.000n
+    if clock11 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid11 = -1e9
     meas tran rd_valid11 when v(rd)=$&half cross=1 from=311.000n
+    if rd_valid11 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access11 = (rd_valid11 - clock11) * 1e9
     let access_count = access_count + 1
     if access11 > access_ns
@@ -302,15 +547,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before12 = -1e9
 meas tran rd_before12 find v(rd) at=321.000n
+if rd_before12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early12 = -1e9
 meas tran rd_early12 find v(rd) at=325.000n
+if rd_early12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late12 = -1e9
 meas tran rd_late12 find v(rd) at=330.500n
+if rd_late12 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early12 > half | rd_late12 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before12 > half
+    let clock12 = -1e9
     meas tran clock12 when v(clk)=$&half rise=1 from=320.000n
+    if clock12 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid12 = -1e9
     meas tran rd_valid12 when v(rd)=$&half cross=1 from=321.000n
+    if rd_valid12 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access12 = (rd_valid12 - clock12) * 1e9
     let access_count = access_count + 1
     if access12 > access_ns
@@ -319,15 +584,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before13 = -1e9
 meas tran rd_before13 find v(rd) at=331.000n
+if rd_before13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early13 = -1e9
 meas tran rd_early13 find v(rd) at=335.000n
+if rd_early13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late13 = -1e9
 meas tran rd_late13 find v(rd) at=340.500n
+if rd_late13 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early13 < half | rd_late13 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before13 < half
+    let clock13 = -1e9
     meas tran clock13 when v(clk)=$&half rise=1 from=330.000n
+    if clock13 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid13 = -1e9
     meas tran rd_valid13 when v(rd)=$&half cross=1 from=331.000n
+    if rd_valid13 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access13 = (rd_valid13 - clock13) * 1e9
     let access_count = access_count + 1
     if access13 > access_ns
@@ -336,15 +621,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before14 = -1e9
 meas tran rd_before14 find v(rd) at=341.000n
+if rd_before14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early14 = -1e9
 meas tran rd_early14 find v(rd) at=345.000n
+if rd_early14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late14 = -1e9
 meas tran rd_late14 find v(rd) at=350.500n
+if rd_late14 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early14 > half | rd_late14 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before14 > half
+    let clock14 = -1e9
     meas tran clock14 when v(clk)=$&half rise=1 from=340.000n
+    if clock14 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid14 = -1e9
     meas tran rd_valid14 when v(rd)=$&half cross=1 from=341.000n
+    if rd_valid14 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access14 = (rd_valid14 - clock14) * 1e9
     let access_count = access_count + 1
     if access14 > access_ns
@@ -353,15 +658,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before15 = -1e9
 meas tran rd_before15 find v(rd) at=351.000n
+if rd_before15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early15 = -1e9
 meas tran rd_early15 find v(rd) at=355.000n
+if rd_early15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late15 = -1e9
 meas tran rd_late15 find v(rd) at=360.500n
+if rd_late15 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early15 < half | rd_late15 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before15 < half
+    let clock15 = -1e9
     meas tran clock15 when v(clk)=$&half rise=1 from=350.000n
+    if clock15 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid15 = -1e9
     meas tran rd_valid15 when v(rd)=$&half cross=1 from=351.000n
+    if rd_valid15 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access15 = (rd_valid15 - clock15) * 1e9
     let access_count = access_count + 1
     if access15 > access_ns
@@ -370,24 +695,52 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before16 = -1e9
 meas tran rd_before16 find v(rd) at=361.000n
+if rd_before16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early16 = -1e9
 meas tran rd_early16 find v(rd) at=365.000n
+if rd_early16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late16 = -1e9
 meas tran rd_late16 find v(rd) at=370.500n
+if rd_late16 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early16 < half | rd_late16 < half
   let hold_wrong = hold_wrong + 1
 end
+let rd_before17 = -1e9
 meas tran rd_before17 find v(rd) at=371.000n
+if rd_before17 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early17 = -1e9
 meas tran rd_early17 find v(rd) at=375.000n
+if rd_early17 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late17 = -1e9
 meas tran rd_late17 find v(rd) at=380.500n
+if rd_late17 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early17 < half | rd_late17 < half
   let hold_wrong = hold_wrong + 1
 end
 let bits_wrong = bits_wrong + hold_wrong
-echo bits_read = $&bits_read
-echo bits_wrong = $&bits_wrong
-echo hold_wrong = $&hold_wrong
-echo access_count = $&access_count
-if access_count > 0
+if access_count = 0
+  let measure_failures = measure_failures + 1
+end
+echo measure_failures = $&measure_failures
+if measure_failures = 0
+  echo bits_read = $&bits_read
+  echo bits_wrong = $&bits_wrong
+  echo hold_wrong = $&hold_wrong
+  echo access_count = $&access_count
   echo access_ns = $&access_ns
 end
 .endc

@@ -94,13 +94,13 @@ xnexttrip nexttrip saotrip vdrive 0 sg13g2_inv_1
 
 .tran 5e-12 {tstop}
 
-* inl and inr against their trip points as the auto-zero switches start to open
-.meas tran inl_one find v(xafterone.inl) when v(az)={0.9*vdd} fall=2
-.meas tran inr_one find v(xafterone.inr) when v(az)={0.9*vdd} fall=2
-.meas tran inl_zero find v(xafterzero.inl) when v(az)={0.9*vdd} fall=2
-.meas tran inr_zero find v(xafterzero.inr) when v(az)={0.9*vdd} fall=2
-.meas tran inl_trip find v(xtrip.inl) when v(az)={0.9*vdd} fall=2
-.meas tran inr_trip find v(xtrip.inr) when v(az)={0.9*vdd} fall=2
+* inl and inr against their trip points at the end of the precharge phase, as the az driver starts
+.meas tran inl_one find v(xafterone.inl) at={t1+tsmp}
+.meas tran inr_one find v(xafterone.inr) at={t1+tsmp}
+.meas tran inl_zero find v(xafterzero.inl) at={t1+tsmp}
+.meas tran inr_zero find v(xafterzero.inr) at={t1+tsmp}
+.meas tran inl_trip find v(xtrip.inl) at={t1+tsmp}
+.meas tran inr_trip find v(xtrip.inr) at={t1+tsmp}
 .meas tran inl_settle_1_mv param='1000*(inl_one - inl_trip)'
 .meas tran inr_settle_1_mv param='1000*(inr_one - inr_trip)'
 .meas tran inl_settle_0_mv param='1000*(inl_zero - inl_trip)'
@@ -114,11 +114,16 @@ xnexttrip nexttrip saotrip vdrive 0 sg13g2_inv_1
 .meas tran reads_wrong param='(one_first < vdd/2 ? 1 : 0) + (one_second > vdd/2 ? 1 : 0) + (zero_first > vdd/2 ? 1 : 0) + (zero_second < vdd/2 ? 1 : 0)'
 
 * latch to 90 % of the rails after amp, second read
+* A read of a 0 can reach the rails during sampling, before amp, and then counts as 0 ns.
 .meas tran amp_second when v(amp)={vdd/2} rise=1 td={t1}
-.meas tran rails_read_0 when v(xafterone.out,xafterone.outb)={0.9*vdd} rise=1 td={t1}
-.meas tran rails_read_1 when v(xafterzero.outb,xafterzero.out)={0.9*vdd} rise=1 td={t1}
-.meas tran latch_read_0_ns param='1e9*(rails_read_0 - amp_second)'
-.meas tran latch_read_1_ns param='1e9*(rails_read_1 - amp_second)'
+.meas tran high_read_0 when v(xafterone.out)={0.9*vdd} rise=1 td={t1}
+.meas tran low_read_0 when v(xafterone.outb)={0.1*vdd} fall=1 td={t1}
+.meas tran high_read_1 when v(xafterzero.outb)={0.9*vdd} rise=1 td={t1}
+.meas tran low_read_1 when v(xafterzero.out)={0.1*vdd} fall=1 td={t1}
+.meas tran rails_read_0 param='high_read_0 > low_read_0 ? high_read_0 : low_read_0'
+.meas tran rails_read_1 param='high_read_1 > low_read_1 ? high_read_1 : low_read_1'
+.meas tran latch_read_0_ns param='rails_read_0 > amp_second ? 1e9*(rails_read_0 - amp_second) : 0'
+.meas tran latch_read_1_ns param='rails_read_1 > amp_second ? 1e9*(rails_read_1 - amp_second) : 0'
 
 * energy of the second cycle, and the supply current once the latch has settled
 .meas tran charge_vdd_read_0 integ i(vddone) from={t1} to={t1+period}
@@ -135,6 +140,7 @@ xnexttrip nexttrip saotrip vdrive 0 sg13g2_inv_1
 .control
 set num_threads=1
 run
+quit
 .endc
 
 .end

@@ -91,33 +91,44 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0})
 .control
 set num_threads=1
 run
+let measure_failures = 0
+let supply_level = -1e9
 meas tran supply_level find v(vdd) at=0.5n
-let half = supply_level/2
-let bits_read = 0
-let bits_wrong = 0
-let hold_wrong = 0
-let access_ns = 0
-let access_count = 0
-let bits_wrong = bits_wrong + hold_wrong
-echo bits_read = $&bits_read
-echo bits_wrong = $&bits_wrong
-echo hold_wrong = $&hold_wrong
-echo access_count = $&access_count
-if access_count > 0
-  echo access_ns = $&access_ns
+if supply_level = -1e9
+  let measure_failures = measure_failures + 1
 end
+let half = supply_level/2
+let i_vdd = -1e9
 meas tran i_vdd avg i(vdd) from=92.000n to=151.000n
+if i_vdd = -1e9
+  let measure_failures = measure_failures + 1
+end
+let i_column = -1e9
 meas tran i_column avg i(vdd_col) from=92.000n to=151.000n
+if i_column = -1e9
+  let measure_failures = measure_failures + 1
+end
+let i_vref = -1e9
 meas tran i_vref avg i(vref_source) from=92.000n to=151.000n
+if i_vref = -1e9
+  let measure_failures = measure_failures + 1
+end
+let vvdd_asleep = -1e9
 meas tran vvdd_asleep find v(xslice.vvdd) at=151.000n
+if vvdd_asleep = -1e9
+  let measure_failures = measure_failures + 1
+end
 let shared_ua = -i_vdd * 1e6
 let column_ua = -i_column * 1e6
 let vref_ua = -i_vref * 1e6
 let sleep_ua = shared_ua + 16 * column_ua
 let vvdd_asleep_mv = vvdd_asleep * 1e3
-echo shared_ua = $&shared_ua
-echo column_ua = $&column_ua
-echo vref_ua = $&vref_ua
-echo vvdd_asleep_mv = $&vvdd_asleep_mv
-echo sleep_ua = $&sleep_ua
+echo measure_failures = $&measure_failures
+if measure_failures = 0
+  echo shared_ua = $&shared_ua
+  echo column_ua = $&column_ua
+  echo vref_ua = $&vref_ua
+  echo vvdd_asleep_mv = $&vvdd_asleep_mv
+  echo sleep_ua = $&sleep_ua
+end
 .endc

@@ -91,22 +91,47 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 66.000
 .control
 set num_threads=1
 run
+let measure_failures = 0
+let supply_level = -1e9
 meas tran supply_level find v(vdd) at=0.5n
+if supply_level = -1e9
+  let measure_failures = measure_failures + 1
+end
 let half = supply_level/2
 let bits_read = 0
 let bits_wrong = 0
 let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
+let rd_before0 = -1e9
 meas tran rd_before0 find v(rd) at=61.000n
+if rd_before0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early0 = -1e9
 meas tran rd_early0 find v(rd) at=65.000n
+if rd_early0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late0 = -1e9
 meas tran rd_late0 find v(rd) at=70.500n
+if rd_late0 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early0 < half | rd_late0 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before0 < half
+    let clock0 = -1e9
     meas tran clock0 when v(clk)=$&half rise=1 from=60.000n
+    if clock0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid0 = -1e9
     meas tran rd_valid0 when v(rd)=$&half cross=1 from=61.000n
+    if rd_valid0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access0 = (rd_valid0 - clock0) * 1e9
     let access_count = access_count + 1
     if access0 > access_ns
@@ -115,15 +140,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before1 = -1e9
 meas tran rd_before1 find v(rd) at=161.000n
+if rd_before1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early1 = -1e9
 meas tran rd_early1 find v(rd) at=165.000n
+if rd_early1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late1 = -1e9
 meas tran rd_late1 find v(rd) at=170.500n
+if rd_late1 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early1 < half | rd_late1 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before1 < half
+    let clock1 = -1e9
     meas tran clock1 when v(clk)=$&half rise=1 from=160.000n
+    if clock1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid1 = -1e9
     meas tran rd_valid1 when v(rd)=$&half cross=1 from=161.000n
+    if rd_valid1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access1 = (rd_valid1 - clock1) * 1e9
     let access_count = access_count + 1
     if access1 > access_ns
@@ -132,15 +177,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before2 = -1e9
 meas tran rd_before2 find v(rd) at=171.000n
+if rd_before2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early2 = -1e9
 meas tran rd_early2 find v(rd) at=175.000n
+if rd_early2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late2 = -1e9
 meas tran rd_late2 find v(rd) at=180.500n
+if rd_late2 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early2 < half | rd_late2 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before2 < half
+    let clock2 = -1e9
     meas tran clock2 when v(clk)=$&half rise=1 from=170.000n
+    if clock2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid2 = -1e9
     meas tran rd_valid2 when v(rd)=$&half cross=1 from=171.000n
+    if rd_valid2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access2 = (rd_valid2 - clock2) * 1e9
     let access_count = access_count + 1
     if access2 > access_ns
@@ -149,15 +214,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before3 = -1e9
 meas tran rd_before3 find v(rd) at=181.000n
+if rd_before3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early3 = -1e9
 meas tran rd_early3 find v(rd) at=185.000n
+if rd_early3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late3 = -1e9
 meas tran rd_late3 find v(rd) at=190.500n
+if rd_late3 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early3 < half | rd_late3 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before3 < half
+    let clock3 = -1e9
     meas tran clock3 when v(clk)=$&half rise=1 from=180.000n
+    if clock3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid3 = -1e9
     meas tran rd_valid3 when v(rd)=$&half cross=1 from=181.000n
+    if rd_valid3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access3 = (rd_valid3 - clock3) * 1e9
     let access_count = access_count + 1
     if access3 > access_ns
@@ -166,15 +251,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before4 = -1e9
 meas tran rd_before4 find v(rd) at=191.000n
+if rd_before4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early4 = -1e9
 meas tran rd_early4 find v(rd) at=195.000n
+if rd_early4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late4 = -1e9
 meas tran rd_late4 find v(rd) at=200.500n
+if rd_late4 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early4 < half | rd_late4 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before4 < half
+    let clock4 = -1e9
     meas tran clock4 when v(clk)=$&half rise=1 from=190.000n
+    if clock4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid4 = -1e9
     meas tran rd_valid4 when v(rd)=$&half cross=1 from=191.000n
+    if rd_valid4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access4 = (rd_valid4 - clock4) * 1e9
     let access_count = access_count + 1
     if access4 > access_ns
@@ -183,15 +288,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before5 = -1e9
 meas tran rd_before5 find v(rd) at=201.000n
+if rd_before5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early5 = -1e9
 meas tran rd_early5 find v(rd) at=205.000n
+if rd_early5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late5 = -1e9
 meas tran rd_late5 find v(rd) at=210.500n
+if rd_late5 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early5 < half | rd_late5 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before5 < half
+    let clock5 = -1e9
     meas tran clock5 when v(clk)=$&half rise=1 from=200.000n
+    if clock5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid5 = -1e9
     meas tran rd_valid5 when v(rd)=$&half cross=1 from=201.000n
+    if rd_valid5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access5 = (rd_valid5 - clock5) * 1e9
     let access_count = access_count + 1
     if access5 > access_ns
@@ -200,15 +325,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before6 = -1e9
 meas tran rd_before6 find v(rd) at=301.000n
+if rd_before6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early6 = -1e9
 meas tran rd_early6 find v(rd) at=305.000n
+if rd_early6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late6 = -1e9
 meas tran rd_late6 find v(rd) at=310.500n
+if rd_late6 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early6 > half | rd_late6 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before6 > half
+    let clock6 = -1e9
     meas tran clock6 when v(clk)=$&half rise=1 from=300.000n
+    if clock6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid6 = -1e9
     meas tran rd_valid6 when v(rd)=$&half cross=1 from=301.000n
+    if rd_valid6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access6 = (rd_valid6 - clock6) * 1e9
     let access_count = access_count + 1
     if access6 > access_ns
@@ -217,15 +362,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before7 = -1e9
 meas tran rd_before7 find v(rd) at=311.000n
+if rd_before7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early7 = -1e9
 meas tran rd_early7 find v(rd) at=315.000n
+if rd_early7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late7 = -1e9
 meas tran rd_late7 find v(rd) at=320.500n
+if rd_late7 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early7 < half | rd_late7 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before7 < half
+    let clock7 = -1e9
     meas tran clock7 when v(clk)=$&half rise=1 from=310.000n
+    if clock7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid7 = -1e9
     meas tran rd_valid7 when v(rd)=$&half cross=1 from=311.000n
+    if rd_valid7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access7 = (rd_valid7 - clock7) * 1e9
     let access_count = access_count + 1
     if access7 > access_ns
@@ -234,15 +399,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before8 = -1e9
 meas tran rd_before8 find v(rd) at=321.000n
+if rd_before8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early8 = -1e9
 meas tran rd_early8 find v(rd) at=325.000n
+if rd_early8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late8 = -1e9
 meas tran rd_late8 find v(rd) at=330.500n
+if rd_late8 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early8 < half | rd_late8 < half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before8 < half
+    let clock8 = -1e9
     meas tran clock8 when v(clk)=$&half rise=1 from=320.000n
+    if clock8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid8 = -1e9
     meas tran rd_valid8 when v(rd)=$&half cross=1 from=321.000n
+    if rd_valid8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access8 = (rd_valid8 - clock8) * 1e9
     let access_count = access_count + 1
     if access8 > access_ns
@@ -251,15 +436,35 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before9 = -1e9
 meas tran rd_before9 find v(rd) at=331.000n
+if rd_before9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early9 = -1e9
 meas tran rd_early9 find v(rd) at=335.000n
+if rd_early9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late9 = -1e9
 meas tran rd_late9 find v(rd) at=340.500n
+if rd_late9 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if rd_early9 > half | rd_late9 > half
   let bits_wrong = bits_wrong + 1
 else
   if rd_before9 > half
+    let clock9 = -1e9
     meas tran clock9 when v(clk)=$&half rise=1 from=330.000n
+    if clock9 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid9 = -1e9
     meas tran rd_valid9 when v(rd)=$&half cross=1 from=331.000n
+    if rd_valid9 = -1e9
+      let measure_failures = measure_failures + 1
+    end
     let access9 = (rd_valid9 - clock9) * 1e9
     let access_count = access_count + 1
     if access9 > access_ns
@@ -269,63 +474,107 @@ else
 end
 let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
-echo bits_read = $&bits_read
-echo bits_wrong = $&bits_wrong
-echo hold_wrong = $&hold_wrong
-echo access_count = $&access_count
-if access_count > 0
-  echo access_ns = $&access_ns
+if access_count = 0
+  let measure_failures = measure_failures + 1
 end
 let wake_ns = 0
 let vvdd_sleep_mv = 0
 let vvdd_e2_pct = 100
 let peak_idd_ma = 0
+let pd_fall1 = -1e9
 meas tran pd_fall1 when v(pd)=$&half fall=1
+if pd_fall1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let ready_rise1 = -1e9
 meas tran ready_rise1 when v(ready)=$&half rise=2
+if ready_rise1 = -1e9
+  let measure_failures = measure_failures + 1
+end
 let wake1 = (ready_rise1 - pd_fall1) * 1e9
-echo wake1_ns = $&wake1
 if wake1 > wake_ns
   let wake_ns = wake1
 end
+let vvdd_released1 = -1e9
 meas tran vvdd_released1 find v(xslice.vvdd) at=$&pd_fall1
+if vvdd_released1 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if vvdd_released1 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released1 * 1e3
 end
+let vvdd_second1 = -1e9
 meas tran vvdd_second1 find v(xslice.vvdd) at=151.000n
+if vvdd_second1 = -1e9
+  let measure_failures = measure_failures + 1
+end
 let vvdd_pct1 = vvdd_second1 / supply_level * 100
-echo vvdd_e2_pct1 = $&vvdd_pct1
 if vvdd_pct1 < vvdd_e2_pct
   let vvdd_e2_pct = vvdd_pct1
 end
 let wake_end1 = pd_fall1 + 25n
+let idd_min1 = -1e9
 meas tran idd_min1 min i(vdd) from=$&pd_fall1 to=$&wake_end1
+if idd_min1 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if -idd_min1 * 1e3 > peak_idd_ma
   let peak_idd_ma = -idd_min1 * 1e3
 end
+let pd_fall2 = -1e9
 meas tran pd_fall2 when v(pd)=$&half fall=2
+if pd_fall2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let ready_rise2 = -1e9
 meas tran ready_rise2 when v(ready)=$&half rise=3
+if ready_rise2 = -1e9
+  let measure_failures = measure_failures + 1
+end
 let wake2 = (ready_rise2 - pd_fall2) * 1e9
-echo wake2_ns = $&wake2
 if wake2 > wake_ns
   let wake_ns = wake2
 end
+let vvdd_released2 = -1e9
 meas tran vvdd_released2 find v(xslice.vvdd) at=$&pd_fall2
+if vvdd_released2 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if vvdd_released2 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released2 * 1e3
 end
+let vvdd_second2 = -1e9
 meas tran vvdd_second2 find v(xslice.vvdd) at=291.000n
+if vvdd_second2 = -1e9
+  let measure_failures = measure_failures + 1
+end
 let vvdd_pct2 = vvdd_second2 / supply_level * 100
-echo vvdd_e2_pct2 = $&vvdd_pct2
 if vvdd_pct2 < vvdd_e2_pct
   let vvdd_e2_pct = vvdd_pct2
 end
 let wake_end2 = pd_fall2 + 25n
+let idd_min2 = -1e9
 meas tran idd_min2 min i(vdd) from=$&pd_fall2 to=$&wake_end2
+if idd_min2 = -1e9
+  let measure_failures = measure_failures + 1
+end
 if -idd_min2 * 1e3 > peak_idd_ma
   let peak_idd_ma = -idd_min2 * 1e3
 end
-echo wake_ns = $&wake_ns
-echo vvdd_sleep_mv = $&vvdd_sleep_mv
-echo vvdd_e2_pct = $&vvdd_e2_pct
-echo peak_idd_ma = $&peak_idd_ma
+echo measure_failures = $&measure_failures
+if measure_failures = 0
+  echo bits_read = $&bits_read
+  echo bits_wrong = $&bits_wrong
+  echo hold_wrong = $&hold_wrong
+  echo access_count = $&access_count
+  echo access_ns = $&access_ns
+  echo wake1_ns = $&wake1
+  echo vvdd_e2_pct1 = $&vvdd_pct1
+  echo wake2_ns = $&wake2
+  echo vvdd_e2_pct2 = $&vvdd_pct2
+  echo wake_ns = $&wake_ns
+  echo vvdd_sleep_mv = $&vvdd_sleep_mv
+  echo vvdd_e2_pct = $&vvdd_e2_pct
+  echo peak_idd_ma = $&peak_idd_ma
+end
 .endc

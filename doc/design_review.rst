@@ -45,7 +45,7 @@ so far; "open" means the covering run has not been made or has not passed yet.
      - serious
      - Auto-zero switches are CMOS transmission gates with half-size dummies.
      - settling bench (make settling) at ss and sf cold, from both previous states
-     - open at cold
+     - open: INR is 33 mV from its trip point at ss and 6.9 mV at sf cold, 1.24 mV at tt
    * - DR5
      - NMOS latch switches cannot pull a latch node above the trip point at ss -40 C, so the latch never
        regenerates.
@@ -70,8 +70,8 @@ so far; "open" means the covering run has not been made or has not passed yet.
    * - DR8
      - Large sense inverters leave the plain latch too well matched for the cancellation ratio.
      - serious
-     - The sense inverters are Wn 0.3 um, Wp 0.6 um at L 0.13 um, and the residual is cut with dummies and
-       capacitor size.
+     - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
+       cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
      - see results
    * - DR9

@@ -28,3 +28,39 @@ Subcircuit parameter named ln
 Enumerated states in Icarus
    Icarus rejected a conditional expression that returned enumerated values without a cast. Fix: the
    sequencer's states are localparam codes.
+
+Read current too low at ss cold
+   With a 0.5 um over 0.5 um read stack the RBL fell only 305 mV in 0.4 ns at ss 1.08 V -40 C. Cause: the
+   gm/ID tables overestimate the stack current by about 2.4 times, because RWL is still rising and the
+   upper device loses gate drive to the stack node. Fix: the stack is 0.6 um over 0.9 um, and the sizing
+   script carries the measured derating of 0.42.
+
+Wordline path too slow
+   The first wordline path took 0.42 ns from the enable at tt. Fix: the predecoder NAND3, its buffers, the
+   row NAND3 and the driver were resized for their critical edges, which gives 0.32 ns.
+
+Write fire ended before the write wordline
+   The write drivers released the bitlines at the clock fall while the write wordline fell a decoder delay
+   later, which leaves the cell with both bitlines high and a pull-down to access ratio of 1. Fix: the fire
+   is qualified by the delayed clock alone and ends 0.45 ns after the clock fall.
+
+Weak cancellation with the smallest inverters
+   With 0.3 um over 0.6 um sense inverters the cancelled offset sigma was 10 mV. Cause: closing the latch
+   shares charge between INL and OUTB and between INR and OUT, which brings the trip mismatch back, and the
+   short sampling window does not divide it down. Fix: inverters at 0.45 um over 0.9 um, a smaller load on
+   OUT and tighter gaps between the phase edges, which cut the pass-through from 0.6 to 0.25 of the trip
+   shift.
+
+Offset bisection pinned near zero
+   The first offset bench tied the previous read to the sign of the trial step, so the threshold stuck near
+   0 mV. Fix: two bisections per sample, one after a read of 1 and one after a read of 0, and their midpoint
+   is the offset.
+
+Mid-line asterisk in SPICE
+   A size comment after a device line started with an asterisk, which ngspice does not take as a comment.
+   Fix: size comments start with a semicolon.
+
+Missing measures counted as passes
+   A control-section measure that finds nothing keeps its old value, and a first version of the read checks
+   went on to print bits_wrong = 0. Fix: every measure starts from a sentinel, a measure left at the sentinel
+   is counted, and no figure is printed when any measure failed.

@@ -11,6 +11,7 @@ STROBE_NS = 4.0
 LATE_STROBE_NS = 9.5
 ROWS = 64
 READ_ROWS = (0, 1, 7, 8, 31, 32, 62, 63)
+SENTINEL = "-1e9"
 AGGRESSOR_ROW = 40
 PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
 
@@ -141,15 +142,18 @@ def check_lines(plan):
         control.append("end")
         if kind == "read":
             control.append("let bits_read = bits_read + 1")
+    if not plan.checks:
+        return [], control[:2]
     control += [
         "let bits_wrong = bits_wrong + hold_wrong",
         "echo bits_read = $&bits_read",
         "echo bits_wrong = $&bits_wrong",
         "echo hold_wrong = $&hold_wrong",
         "echo access_count = $&access_count",
-        "if access_count > 0",
-        "  echo access_ns = $&access_ns",
+        "if access_count = 0",
+        "  let measure_failures = measure_failures + 1",
         "end",
+        "echo access_ns = $&access_ns",
     ]
     return [], control
 
@@ -249,16 +253,22 @@ def sleep_plan():
 
 
 def power_plan():
-    """A read every cycle, alternating a 0 and a 1 so that rd toggles."""
+    """A read every cycle, alternating a 0 and a 1 so that rd toggles, then idle cycles, then the clock stopped."""
     plan = Plan()
     for _ in range(4):
         plan.cycle()
     for number in range(12):
         row = number & 1
         plan.cycle(read=row, expect=row)
-    plan.cycle()
-    start, stop = plan.edge_ns(8), plan.edge_ns(16)
+    for _ in range(5):
+        plan.cycle()
+    plan.clock_cycles = len(plan.cycles)
+    for _ in range(4):
+        plan.cycle()
     cycles = 8
+    start, stop = plan.edge_ns(8), plan.edge_ns(8 + cycles)
+    idle_start, idle_stop = plan.edge_ns(17), plan.edge_ns(19)
+    stopped_start, stopped_stop = plan.edge_ns(21), plan.stop_ns() - 1
     plan.extra_control = [
         "* the bit's gated current is read across its estimated 10 ohm rail",
         f"meas tran q_vdd integ i(vdd) from={start:.3f}n to={stop:.3f}n",
@@ -270,9 +280,49 @@ def power_plan():
         f"let slice_mw = -(q_vdd + q_column) * supply_level / ({cycles} * period) * 1e3",
         f"let bit_mw = (-q_column + q_bit_gated) * supply_level / ({cycles} * period) * 1e3",
         "let power_mw = slice_mw + 15 * bit_mw",
+        f"meas tran q_idle_vdd integ i(vdd) from={idle_start:.3f}n to={idle_stop:.3f}n",
+        f"meas tran q_idle_column integ i(vdd_col) from={idle_start:.3f}n to={idle_stop:.3f}n",
+        f"meas tran flux_idle_bit integ rail_drop from={idle_start:.3f}n to={idle_stop:.3f}n",
+        "let idle_slice = -(q_idle_vdd + q_idle_column)",
+        "let idle_bit = -q_idle_column + flux_idle_bit / 10",
+        f"let idle_power_uw = (idle_slice + 15 * idle_bit) * supply_level / ({idle_stop - idle_start:.3f}e-9) * 1e6",
+        f"meas tran i_stopped_vdd avg i(vdd) from={stopped_start:.3f}n to={stopped_stop:.3f}n",
+        f"meas tran i_stopped_column avg i(vdd_col) from={stopped_start:.3f}n to={stopped_stop:.3f}n",
+        f"meas tran drop_stopped avg rail_drop from={stopped_start:.3f}n to={stopped_stop:.3f}n",
+        "let stopped_clock_ua = (-(i_stopped_vdd + i_stopped_column) + 15 * (-i_stopped_column + drop_stopped / 10)) * 1e6",
         "echo slice_mw = $&slice_mw", "echo bit_mw = $&bit_mw", "echo power_mw = $&power_mw",
+        "echo idle_power_uw = $&idle_power_uw", "echo stopped_clock_ua = $&stopped_clock_ua",
     ]
     return plan, {1: 1}
+
+
+def guarded(control):
+    """Every measure starts from a sentinel, so one that finds nothing is counted instead of keeping an old value.
+
+    Figures are echoed at the end, and only when no measure failed.
+    """
+    body = ["let measure_failures = 0"]
+    figures = []
+    for line in control:
+        stripped = line.strip()
+        indent = line[: len(line) - len(stripped)]
+        if stripped.startswith("echo "):
+            figures.append(stripped)
+        elif stripped.startswith("meas tran "):
+            result = stripped.split()[2]
+            body += [
+                f"{indent}let {result} = {SENTINEL}",
+                line,
+                f"{indent}if {result} = {SENTINEL}",
+                f"{indent}  let measure_failures = measure_failures + 1",
+                f"{indent}end",
+            ]
+        else:
+            body.append(line)
+    body += ["echo measure_failures = $&measure_failures", "if measure_failures = 0"]
+    body += [f"  {line}" for line in figures]
+    body.append("end")
+    return body
 
 
 def write_bench(name, plan, data, out):
@@ -281,7 +331,7 @@ def write_bench(name, plan, data, out):
             "* typed out by scripts/type_stimulus.py; edit the script, not this file", ""]
     text += pwl_lines(plan) + [""] + initial_states(data) + [""] + lines + [""]
     text += [f".tran {plan.step_ns * 1e3:.0f}p {plan.stop_ns():.3f}n", "", ".control", "set num_threads=1", "run"]
-    text += control + plan.extra_control + [".endc"]
+    text += guarded(control + plan.extra_control) + [".endc"]
     (out / f"{name}_stimulus.spice").write_text("\n".join(text) + "\n")
 
 

@@ -1,0 +1,104 @@
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import type_stimulus as stimulus  # noqa: E402
+
+
+def run_checks(tmp_path, plan, rd_points, node="rd"):
+    """Runs the typed-out read checks on a clock and an rd waveform with a known answer."""
+    supply = 1.2
+    clock = [line for line in stimulus.pwl_lines(plan) if line.startswith("vclk_source")]
+    rd = " ".join(f"{time}n {level * supply}" for time, level in rd_points)
+    _, control = stimulus.check_lines(plan)
+    deck = [
+        "read checks on known waveforms",
+        f".param vdd={supply}",
+        *clock,
+        "rclk clk_source clk 200",
+        "cclk clk 0 5f",
+        f"vdd vdd 0 {supply}",
+        f"vrd {node} 0 pwl({rd})",
+        f".tran 20p {plan.stop_ns():.3f}n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        *stimulus.guarded(control),
+        ".endc",
+        ".end",
+    ]
+    path = tmp_path / "checks.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return {name: float(value) for name, value in figures.items() if value not in ("",)}
+
+
+def two_reads():
+    plan = stimulus.Plan()
+    plan.cycle()
+    plan.cycle(read=0, expect=1)
+    plan.cycle(read=1, expect=0)
+    plan.cycle()
+    return plan
+
+
+def edges(plan, first_delay, second_delay, edge=0.05):
+    rise = plan.edge_ns(1) + first_delay
+    fall = plan.edge_ns(2) + second_delay
+    return [(0, 0), (rise - edge, 0), (rise + edge, 1), (fall - edge, 1), (fall + edge, 0)]
+
+
+def test_known_access_and_no_wrong_bits(tmp_path):
+    plan = two_reads()
+    figures = run_checks(tmp_path, plan, edges(plan, 2.0, 3.0))
+    assert figures["measure_failures"] == 0
+    assert figures["bits_read"] == 2
+    assert figures["bits_wrong"] == 0
+    assert figures["access_count"] == 2
+    assert figures["access_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_worst_access_in_either_order(tmp_path):
+    plan = two_reads()
+    figures = run_checks(tmp_path, plan, edges(plan, 3.0, 2.0))
+    assert figures["access_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_late_data_is_a_wrong_bit(tmp_path):
+    plan = two_reads()
+    figures = run_checks(tmp_path, plan, edges(plan, 4.5, 2.0))
+    assert figures["bits_wrong"] == 1
+
+
+def test_data_that_never_arrives_is_a_wrong_bit(tmp_path):
+    plan = two_reads()
+    rise = plan.edge_ns(1) + 2.0
+    figures = run_checks(tmp_path, plan, [(0, 0), (rise, 0), (rise + 0.1, 1)])
+    assert figures["bits_wrong"] == 1
+    assert figures["access_ns"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_rd_moving_in_a_hold_cycle_is_counted(tmp_path):
+    plan = stimulus.Plan()
+    plan.cycle()
+    plan.cycle(read=0, expect=1)
+    plan.cycle(hold=1)
+    plan.cycle()
+    drop = plan.edge_ns(2) + 2.0
+    figures = run_checks(tmp_path, plan, [(0, 0), (plan.edge_ns(1) + 2.0, 0), (plan.edge_ns(1) + 2.1, 1),
+                                          (drop, 1), (drop + 0.1, 0)])
+    assert figures["hold_wrong"] == 1
+    assert figures["bits_wrong"] == 1
+
+
+def test_absent_rd_gives_no_figures(tmp_path):
+    plan = two_reads()
+    figures = run_checks(tmp_path, plan, edges(plan, 2.0, 3.0), node="rd_elsewhere")
+    assert figures["measure_failures"] > 0
+    assert "bits_wrong" not in figures
+    assert "access_ns" not in figures
