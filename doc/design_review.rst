@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan. Each finding
-below names the case that breaks the plan, its severity, the fix that the design carries, and the bench or
-test that covers it. A second reading of the plan added the cases R1 to R5. Status gives what has been run
-so far; "open" means the covering run has not been made or has not passed yet.
+The architecture was reviewed before design by readers who had only the requirements and the architecture
+document. Each finding below names the case that breaks the architecture as first written, its severity, the
+fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
+R5. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+passed yet.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ so far; "open" means the covering run has not been made or has not passed yet.
      - The last drivers of the RBL gate, reference gate and precharge are on VDD and forced by iso. Every
        PMOS that touches RBL or VREF has its well on VDD.
      - sleep bench (VDD and VREF pin currents)
-     - see results
+     - met: 4.74 uA at ff 1.32 V 85 C, VREF pin 2.06 uA (decoupling gate leakage)
    * - DR2
      - The gated periphery leaks too little to collapse VVDD within a bench, so the wake rows pass without
        a wake.
@@ -31,14 +32,14 @@ so far; "open" means the covering run has not been made or has not passed yet.
      - An always-on NMOS discharges VVDD once both headers are off and lets go when PD falls, before the
        weak header turns on.
      - wake bench (VVDD before PD falls, VVDD at E2, peak VDD current)
-     - see results
+     - met at all five corners: VVDD at most 0.8 mV before PD falls, 99.99% at E2, peak 4.9 mA
    * - DR3
      - A write and a read sampled together with PD were cut short by clamps and isolation at the same edge.
      - serious
      - The access sampled with PD completes. Enables and clamps follow at N+1, isolation, headers off and
        discharge at N+2.
      - wake bench writes row 5 (then row 6) and reads row 0 in the PD cycle, reads row 5 (row 6) after wake
-     - see results
+     - met at all five corners
    * - DR4
      - NMOS auto-zero switches passing the trip point barely conduct at ss 1.08 V -40 C and cannot settle in
        the precharge phase.
@@ -59,51 +60,53 @@ so far; "open" means the covering run has not been made or has not passed yet.
      - Half-size dummies and a 4.1 fF C1, and VREF recentred at VDD - 130 mV. The offset benches print each
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
-     - see results
+     - mean 1.24 mV, sigma 4.96 mV at tt; cold not measured
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
      - One chain fires the write drivers and then releases the RBL precharge. The column's estimated loads
        carry RBL to WBL coupling with a shield line between them.
      - function bench writes row 40 with the data that pulls WBL low in every cycle that reads a 1
-     - see results
+     - met at all five corners
    * - DR8
      - Large sense inverters leave the plain latch too well matched for the cancellation ratio.
      - serious
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - see results
+     - met: 29.9 mV plain against 4.96 mV cancelled, ratio 0.166
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
      - Once PD falls before N+2 no header turns off, and READY returns at the next edge.
-     - sequencer smoke run in Icarus; self-checking sequencer bench not built yet
-     - open
+     - sequencer smoke test in Icarus on the RTL and the gate-level netlist (make test); the self-checking
+       sequencer bench is not built yet
+     - smoke test passes
    * - DR10
      - A clock that stops when READY falls leaves the periphery powered.
      - moderate
      - Two CLK rises after READY falls reach the sleep state, and the port table requires them.
-     - sequencer smoke run in Icarus; self-checking sequencer bench not built yet
-     - open
+     - sequencer smoke test in Icarus on the RTL and the gate-level netlist (make test); the self-checking
+       sequencer bench is not built yet
+     - smoke test passes
    * - DR11
      - Cycles without a read sensed undriven RBLs and overwrote RD.
      - moderate
      - PRE, SMP, AMP and the output latch enable are qualified by RE.
      - function bench, a read followed by two write-only cycles with RD unchanged
-     - see results
+     - met at all five corners
    * - DR12
      - The kit latch and AND2 at the slow corner are over the output budget.
      - moderate
      - The access budget carries 0.65 ns for the output path, and the latch opens as AMP resolves.
      - function bench access at every corner
-     - open at corners
+     - met: 2.86 ns at ss 1.08 V -40 C
    * - DR13
      - VREF carried a data-dependent load through its source resistance.
      - moderate
      - NET4 returns to VDD with its RBL before PRE, and VREF has 10 pF on chip.
      - function bench feeds VREF through 2 kOhm
-     - see results
+     - met at all five corners
    * - DR14
      - The model's access time carried a bitline term that the circuit does not have.
      - moderate
@@ -121,30 +124,32 @@ so far; "open" means the covering run has not been made or has not passed yet.
      - serious
      - The header and VVDD decoupling bring VVDD to 95% within one period of main header on.
      - wake bench, second sleep released 1 ns before an edge, first released just after one
-     - see results
+     - met at all five corners
    * - R2
      - Accesses presented while READY is low are still executed.
      - serious
      - RE and WE are ANDed with READY ahead of the input registers.
      - wake bench holds RE and WE high on other rows while READY is low and reads row 63 back
-     - see results
+     - met at all five corners
    * - R3
      - PD rising again between E1 and E2 turns the discharge on against the main header.
      - serious
      - PD drives the header and discharge directly only in the sleep state. Once E1 is taken, the wake
        runs to READY and PD is sampled again after it.
-     - sequencer smoke run in Icarus; self-checking sequencer bench not built yet
-     - open
+     - sequencer smoke test in Icarus on the RTL and the gate-level netlist (make test); the self-checking
+       sequencer bench is not built yet
+     - smoke test passes
    * - R4
      - A cycle without a read leaves every sense inverter biased at its trip point.
      - moderate
      - PRE is qualified by RE from a latch that is transparent while CLK is low. Without a read the sense
        latch stays closed.
-     - idle and stopped-clock current runs, not built yet
-     - open
+     - power bench, idle cycles and a stopped clock after the reads
+     - met at tt: 107 uW idle against 545 uW reading, 0.21 uA with the clock stopped
    * - R5
      - With no reset, first power-up can leave the sequencer with a header and the discharge both on.
      - serious
      - An asynchronous active-low reset puts the sequencer in its sleep state.
-     - sequencer smoke run in Icarus from unknown flip-flops; the slice benches start from reset
-     - open
+     - sequencer smoke test in Icarus from unknown flip-flops; the slice benches start from reset, and the
+       sleep bench resets into sleep with PD high and the clock stopped
+     - smoke test passes, sleep met

@@ -43,32 +43,35 @@ the macro back in two clock cycles.
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (transistor-level blocks with estimated wire loads; nothing is
-drawn yet), run with `signoff sim signoff/regfile.toml BENCH --corner NAME` on the netlists of this
-commit. The closing sign-off run prints the same rows for every corner.
+Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, nothing drawn
+yet) in the sign-off run of `make ci` (`signoff run signoff/regfile.toml`) on a clean clone. The table gives
+the typical corner, and the last column the worst of all five corners where the row runs at every corner.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | tt 1.2 V 27 C | Worst corner | Bench |
 |---|---|---|---|---|
-| function_tt, bits wrong of 16 reads and 2 hold checks | 0 | 0 | tt 1.2 V 27 C | function |
-| access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 1.95 ns | tt 1.2 V 27 C | function |
-| access_ns, worst of the other four corners | at most 4.0 ns | 2.86 ns | ss 1.08 V -40 C | function |
-| offset_sigma_tt, 40 fixed-seed samples (mean 1.24 mV) | at most 8 mV | 4.96 mV | tt 1.2 V 27 C | offset |
-| offset_sigma_plain_tt, same samples with plain latch sensing | none (ratio at most 0.4) | 29.9 mV, ratio 0.17 | tt 1.2 V 27 C | offset_plain |
-| offset_sigma_cold, 40 samples | at most 8 mV | not measured, 22 samples outside the 40 mV bracket | ss 1.08 V -40 C | offset |
-| wake_ns, PD fall to READY | at most 30 ns | 19.84 ns | tt 1.2 V 27 C | wake |
-| wake_access_ns, first read launched on READY | at most 4.0 ns | 1.95 ns | tt 1.2 V 27 C | wake |
-| wake_bits_wrong | 0 | 0 | tt 1.2 V 27 C | wake |
-| sleep_current_ua, 16 columns plus shared parts | at most 25 uA | 4.74 uA | ff 1.32 V 85 C | sleep |
-| active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.545 mW | tt 1.2 V 27 C | power |
+| function_tt and function_corners, bits wrong of 16 reads and 2 hold checks | 0 | 0 | 0 | function |
+| access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 1.95 ns | 2.86 ns (ss 1.08 V -40 C) | function |
+| offset_sigma_tt, 40 fixed-seed samples | at most 8 mV | 4.96 mV | | offset |
+| offset_sigma_plain_tt, plain latch sensing | none | 29.9 mV | | offset_plain |
+| offset_cancel_ratio | at most 0.4 | 0.166 | | offset, offset_plain |
+| offset_sigma_cold, 40 samples at ss 1.08 V -40 C | at most 8 mV | | not measured | offset |
+| wake_ns, PD fall to READY | at most 30 ns | 19.84 ns | 19.95 ns (ss 1.08 V -40 C) | wake |
+| wake_access_ns, first read launched on READY | at most 4.0 ns | 1.95 ns | 2.81 ns (ss 1.08 V -40 C) | wake |
+| wake_bits_wrong | 0 | 0 | 0 | wake |
+| sleep_current_ua, 16 columns plus shared parts | at most 25 uA | | 4.74 uA (ff 1.32 V 85 C) | sleep |
+| active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.545 mW | | power |
 
-Figures that no row bounds, from the same runs: VVDD before PD falls 0.5 mV and at E2 100% of VDD, peak
-VDD current at wake 3.2 mA (wake, tt); VREF pin current asleep 0.21 uA at tt and 2.06 uA at ff, which is the
-gate leakage of the VREF MOS decoupling (sleep); idle cycles 107 uW and a stopped clock 0.21 uA (power, tt).
+The cold offset is not measured because 22 of the 40 samples fall outside the bench's 40 mV bisection
+bracket. The auto-zero settling run (`make settling`, a make target outside CI) shows the cause: INL and INR
+end the precharge phase within 1.24 mV of their trip points at tt, but up to 33 mV off at ss 1.08 V -40 C and
+6.9 mV off at sf 1.08 V -40 C.
 
-The auto-zero settling run (`make settling`, a make target outside CI) left INL and INR within 1.24 mV of
-their trip points at tt, but 33 mV off at ss 1.08 V -40 C and 6.9 mV at sf 1.08 V -40 C, so the settling
-requirement is not met at the cold corners. The rows still open, and every part not built yet, are listed
-in `signoff/pending`.
+Figures that no row bounds, from the same run: VVDD before PD falls at most 0.8 mV and at E2 at least 99.99%
+of VDD, peak VDD current at wake 3.2 mA at tt and 4.9 mA at ff (wake); VREF pin current asleep 2.06 uA at ff,
+which is the gate leakage of the VREF MOS decoupling (sleep); idle cycles 107 uW and a stopped clock 0.21 uA
+at tt (power). The sense offset mean at tt is 1.24 mV (offset, 40 samples, run with the same deck outside CI).
+
+The rows still open, and every part not built yet, are listed in `signoff/pending`.
 
 ## Commands
 
