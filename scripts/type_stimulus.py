@@ -143,7 +143,7 @@ def check_lines(plan):
         if kind == "read":
             control.append("let bits_read = bits_read + 1")
     if not plan.checks:
-        return [], control[:2]
+        return control[:2]
     control += [
         "let bits_wrong = bits_wrong + hold_wrong",
         "echo bits_read = $&bits_read",
@@ -155,7 +155,7 @@ def check_lines(plan):
         "end",
         "echo access_ns = $&access_ns",
     ]
-    return [], control
+    return control
 
 
 def function_plan():
@@ -326,10 +326,10 @@ def guarded(control):
 
 
 def write_bench(name, plan, data, out):
-    lines, control = check_lines(plan)
+    control = check_lines(plan)
     text = [f"* stimulus of the {name} bench",
             "* typed out by scripts/type_stimulus.py; edit the script, not this file", ""]
-    text += pwl_lines(plan) + [""] + initial_states(data) + [""] + lines + [""]
+    text += pwl_lines(plan) + [""] + initial_states(data) + [""] + [""]
     text += [f".tran {plan.step_ns * 1e3:.0f}p {plan.stop_ns():.3f}n", "", ".control", "set num_threads=1", "run"]
     text += guarded(control + plan.extra_control) + [".endc"]
     (out / f"{name}_stimulus.spice").write_text("\n".join(text) + "\n")

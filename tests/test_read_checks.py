@@ -14,7 +14,7 @@ def run_checks(tmp_path, plan, rd_points, node="rd"):
     supply = 1.2
     clock = [line for line in stimulus.pwl_lines(plan) if line.startswith("vclk_source")]
     rd = " ".join(f"{time}n {level * supply}" for time, level in rd_points)
-    _, control = stimulus.check_lines(plan)
+    control = stimulus.check_lines(plan)
     deck = [
         "read checks on known waveforms",
         f".param vdd={supply}",
