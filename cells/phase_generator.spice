@@ -24,9 +24,9 @@ xs8 c7 c8 vvdd vss phase_stage
 xs9 c8 c9 vvdd vss phase_stage
 
 * taps, squared up by kit gates
-xtr d_reference ck vvdd vss sg13g2_buf_1
 xtb d_fire c1 vvdd vss sg13g2_inv_1
 xtc d_release c2 vvdd vss sg13g2_buf_1
+xtp d_park c4 vvdd vss sg13g2_inv_1
 xtd1 d_sample_b c5 vvdd vss sg13g2_buf_1
 xtd2 d_sample c5 vvdd vss sg13g2_inv_1
 xtd3 d_sample_late_b d_sample vvdd vss sg13g2_inv_1
@@ -48,16 +48,21 @@ xbfire wfire wfire_raw vvdd vss sg13g2_buf_4
 xrel pch_raw ck d_release re_l vvdd vss sg13g2_nand3_1
 xbrel pch pch_raw vvdd vss sg13g2_buf_4
 
-* precharge phase: auto-zero opens first, then the reference gate, then the rbl gate closes
-xaz az_raw ck re_l d_sample_b vvdd vss sg13g2_and3_1
+* precharge phase, from the clock fall before a read to the sample instant
+* The window opens on the chain's falling wave, after the output latch has closed, and
+* closes on its rising wave, so auto-zero gets half a period at every corner. The rbl
+* gate parks first and the reference gate follows, at both ends of the window.
+xaz az_raw re_l d_sample_b vvdd vss sg13g2_and2_1
 xbaz az az_raw vvdd vss sg13g2_buf_4
-xref refg_raw d_reference re_l d_sample_late_b vvdd vss sg13g2_and3_1
+xref refg_raw re_l d_sample_late_b vvdd vss sg13g2_and2_1
 xbref refg refg_raw vvdd vss sg13g2_buf_4
-xrblg rblg_raw ck re_l d_sample_last_b vvdd vss sg13g2_nand3_1
+xrblg rblg_raw d_park d_sample_last_b re_l vvdd vss sg13g2_o21ai_1
 xbrblg rblg rblg_raw vvdd vss sg13g2_buf_4
 
 * amplify, and output latch window
-xamp amp_raw ck re_l d_amp_b vvdd vss sg13g2_nand3_1
+* the latch opens after auto-zero has started, so the four nodes first equalize and
+* the last read leaves no memory
+xamp amp_raw re_l d_amp_b vvdd vss sg13g2_nand2_1
 xbamp amp amp_raw vvdd vss sg13g2_buf_4
 xle le_raw ck re_l d_latch vvdd vss sg13g2_and3_1
 xble le le_raw vvdd vss sg13g2_buf_4
