@@ -109,7 +109,7 @@ xrow_load63 wwl63 rwl63 vdd vss row_load
 * critical bit
 * estimated rail resistance from the header mesh to one slice; the power bench reads the bit's gated current across it
 rrail_bit vvdd vvdd_bit 10
-xcolumn wwl0 wwl1 vss vss vss wwl5 wwl6 wwl7 wwl8 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wwl31 wwl32 vss vss vss vss vss vss vss wwl40 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wwl62 wwl63 rwl0 rwl1 vss vss vss rwl5 rwl6 rwl7 rwl8 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl31 rwl32 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl62 rwl63 wbl wblb rbl vdd_col vss column
+xcolumn vdd_col vss wbl wblb rbl wwl0 wwl1 vss vss vss wwl5 wwl6 wwl7 wwl8 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wwl31 wwl32 vss vss vss vss vss vss vss wwl40 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wwl62 wwl63 rwl0 rwl1 vss vss vss rwl5 rwl6 rwl7 rwl8 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl31 rwl32 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl62 rwl63 column
 xwd_register wdq ck wd vvdd_bit vvdd_bit vss sg13g2_dfrbpq_1
 xwrite wfire wdq wbl wblb vvdd_bit vss write_driver
 xsense rbl vref pch refg rblg az amp iso sao vdd_col vvdd_bit vss sense_slice

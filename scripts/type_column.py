@@ -38,15 +38,17 @@ def column_netlist(bitcell: str) -> str:
     coupling_segment_ff = RBL_TO_WBL_FF / SEGMENTS
     wordline_ff = WORDLINE_FF_PER_UM * 16 * CELL_WIDTH_UM
 
+    # supply and bitlines lead the ports: ngspice 45 reads an instance node from
+    # the 100th terminal on as a parameter when its name matches one (vdd), and
+    # the node it makes of it floats
     lines = [
         "* typed by scripts/type_column.py, do not edit",
         "",
         "* 64 cells on one read bitline and one write bitline pair",
         "",
-        ".subckt column "
+        ".subckt column vdd vss wbl wblb rbl "
         + " ".join(f"wwl{row}" for row in range(ROWS)) + " "
-        + " ".join(f"rwl{row}" for row in range(ROWS))
-        + " wbl wblb rbl vdd vss",
+        + " ".join(f"rwl{row}" for row in range(ROWS)),
         "",
         f"* bitline segments, {length_um:g} um of column at a {CELL_HEIGHT_UM:g} um cell pitch",
     ]

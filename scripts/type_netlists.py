@@ -88,7 +88,7 @@ def bit_lines(suffix, array_supply, gated_supply, read_rows=range(ROWS), write_r
     rwl = " ".join(f"rwl{row}" if row in read_rows else "vss" for row in range(ROWS))
     b = suffix
     return [
-        f"xcolumn{b} {wwl} {rwl} wbl{b} wblb{b} rbl{b} {array_supply} vss column",
+        f"xcolumn{b} {array_supply} vss wbl{b} wblb{b} rbl{b} {wwl} {rwl} column",
         f"xwd_register{b} wdq{b} ck wd{b} {gated_supply} {gated_supply} vss sg13g2_dfrbpq_1",
         f"xwrite{b} wfire wdq{b} wbl{b} wblb{b} {gated_supply} vss write_driver",
         f"xsense{b} rbl{b} vref pch refg rblg az amp iso sao{b} {array_supply} {gated_supply} vss sense_slice",
