@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+CORNER ?= tt_1p20V_27C
 
-.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling clean
+.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling macro clean
 
 all: rtl generated sizing
 
@@ -45,6 +46,9 @@ settling: all
 	for corner in ss_1p08V_m40C sf_1p08V_m40C; do \
 	  $(SIGNOFF) sim benches/targets.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
 	done
+
+macro: rtl generated
+	$(SIGNOFF) sim benches/targets.toml macro --corner $(CORNER) --out build/signoff/macro_$(CORNER)
 
 clean:
 	rm -rf build

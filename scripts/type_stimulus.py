@@ -15,6 +15,13 @@ SENTINEL = "-1e9"
 AGGRESSOR_ROW = 40
 PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
 
+# whole macro
+BITS = 16
+POWER_RAMP_NS = 10.0
+MACRO_START_NS = 20.0
+MACRO_WORDS = {63: 0xA5C3, 0: 0x5A3C, 32: 0x0FF0}
+MACRO_AGGRESSOR_ROW = 32
+
 
 def checkerboard_bit(row, inverse):
     """Bit 15 of 0x5555 on even rows and 0xaaaa on odd rows, or the inverse."""
@@ -24,7 +31,9 @@ def checkerboard_bit(row, inverse):
 class Plan:
     """Inputs of each cycle, applied at the clock fall before the edge that samples them."""
 
-    def __init__(self):
+    def __init__(self, bits=1, start_ns=0.0):
+        self.bits = bits
+        self.start_ns = start_ns
         self.cycles = []
         self.checks = []
         self.changes = {}
@@ -33,7 +42,8 @@ class Plan:
         self.step_ns = 0.05
 
     def cycle(self, pd=0, read=None, write=None, expect=None, hold=None, pd_change_ns=None):
-        levels = {"pd": pd, "rst_n": 1, "re": 0, "we": 0, "wd": 0}
+        levels = {"pd": pd, "rst_n": 1, "re": 0, "we": 0}
+        levels.update({pin: 0 for pin in self.data_pins()})
         levels.update({f"ra{k}": 0 for k in range(6)})
         levels.update({f"wa{k}": 0 for k in range(6)})
         if read is not None:
@@ -42,7 +52,7 @@ class Plan:
         if write is not None:
             row, data = write
             levels["we"] = 1
-            levels["wd"] = data
+            levels.update({pin: (data >> bit) & 1 for bit, pin in enumerate(self.data_pins())})
             levels.update({f"wa{k}": (row >> k) & 1 for k in range(6)})
         index = len(self.cycles)
         self.cycles.append(levels)
@@ -54,14 +64,21 @@ class Plan:
             self.checks.append(("hold", index, None, hold))
         return index
 
+    def data_pins(self):
+        return ["wd"] if self.bits == 1 else [f"wd{bit}" for bit in range(self.bits)]
+
+    def pins(self):
+        return PINS[:-1] + self.data_pins()
+
     def edge_ns(self, index):
-        return FIRST_RISE_NS + PERIOD_NS * index
+        return self.start_ns + FIRST_RISE_NS + PERIOD_NS * index
 
     def stop_ns(self):
         return self.edge_ns(len(self.cycles)) + 1.0
 
 
-def pwl_lines(plan, reset_ns=2.0):
+def pwl_lines(plan):
+    reset_ns = plan.start_ns + 2.0
     lines = []
     clock = []
     clock_cycles = len(plan.cycles) + 1 if plan.clock_cycles is None else plan.clock_cycles
@@ -70,7 +87,7 @@ def pwl_lines(plan, reset_ns=2.0):
         fall = rise + PERIOD_NS / 2
         clock += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1), (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
     lines.append(pwl("clk", [(0, 0)] + clock))
-    for pin in PINS:
+    for pin in plan.pins():
         points = []
         previous = None
         for index, levels in enumerate(plan.cycles):
@@ -296,6 +313,91 @@ def power_plan():
     return plan, {1: 1}
 
 
+def macro_plan():
+    """Power-up with RST_N low, reset release and wake, three writes, and the reads, one of them beside a write."""
+    plan = Plan(bits=BITS, start_ns=MACRO_START_NS)
+    for _ in range(4):
+        plan.cycle()
+    rows = list(MACRO_WORDS)
+    for row in rows[:2]:
+        plan.cycle(write=(row, MACRO_WORDS[row]))
+    plan.cycle(write=(MACRO_AGGRESSOR_ROW, MACRO_WORDS[MACRO_AGGRESSOR_ROW]), read=rows[0], expect=MACRO_WORDS[rows[0]])
+    for row in rows[1:] + rows[:1]:
+        plan.cycle(read=row, expect=MACRO_WORDS[row])
+    plan.cycle()
+    return plan
+
+
+def macro_check_lines(plan):
+    """Strobes every rd pin as check_lines strobes the slice's one, and gathers the bits into words."""
+    release = plan.start_ns + 2.0 + EDGE_NS / 2
+    control = [
+        f"meas tran supply_level find v(vdd) at={plan.start_ns:.3f}n",
+        "let half = supply_level/2",
+        f"meas tran ready_rise when v(ready)=$&half rise=1 from={release:.3f}n",
+        f"let ready_ns = (ready_rise - {release:.3f}e-9) * 1e9",
+        "let macro_bits_wrong = 0", "let macro_access_ns = 0", "let access_count = 0",
+    ]
+    figures = []
+    labels = set()
+    for number, (kind, index, row, expect) in enumerate(plan.checks):
+        edge = plan.edge_ns(index)
+        label = f"row{row}" if f"row{row}" not in labels else f"row{row}_again"
+        labels.add(label)
+        word = f"word_read_{label}"
+        control += [
+            f"let {word} = 0",
+            f"meas tran clock{number} when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
+        ]
+        for bit in range(plan.bits):
+            name = f"{number}_{bit}"
+            node = f"v(rd{bit})"
+            low = "<" if (expect >> bit) & 1 else ">"
+            control += [
+                f"meas tran rd_before{name} find {node} at={edge:.3f}n",
+                f"meas tran rd_early{name} find {node} at={edge + STROBE_NS:.3f}n",
+                f"meas tran rd_late{name} find {node} at={edge + LATE_STROBE_NS:.3f}n",
+                f"if rd_early{name} > half",
+                f"  let {word} = {word} + {1 << bit}",
+                "end",
+                f"if rd_early{name} {low} half | rd_late{name} {low} half",
+                "  let macro_bits_wrong = macro_bits_wrong + 1",
+                "else",
+                f"  if rd_before{name} {low} half",
+                f"    meas tran rd_valid{name} when {node}=$&half cross=1 from={edge:.3f}n",
+                f"    let access{name} = (rd_valid{name} - clock{number}) * 1e9",
+                "    let access_count = access_count + 1",
+                f"    if access{name} > macro_access_ns",
+                f"      let macro_access_ns = access{name}",
+                "    end",
+                "  end",
+                "end",
+            ]
+        figures += [f"echo word_written_{label} = {expect}", f"echo {word} = $&{word}"]
+    control += figures + [
+        "echo macro_bits_wrong = $&macro_bits_wrong",
+        "if access_count = 0",
+        "  let measure_failures = measure_failures + 1",
+        "end",
+        "echo macro_access_ns = $&macro_access_ns",
+        "echo ready_ns = $&ready_ns",
+    ]
+    return control
+
+
+def write_macro_bench(plan, out):
+    ramp = f"pwl(0 0 {POWER_RAMP_NS:.3f}n {{vdd}})"
+    text = ["* stimulus of the macro bench",
+            "* typed out by scripts/type_stimulus.py; edit the script, not this file", "",
+            "* power-up from 0 V with RST_N held low, and no initial state in the array",
+            f"vdd vdd 0 {ramp}",
+            f"vref_source vref_source 0 pwl(0 0 {POWER_RAMP_NS:.3f}n {{vdd-0.13}})", ""]
+    text += pwl_lines(plan) + [""]
+    text += [f".tran {plan.step_ns * 1e3:.0f}p {plan.stop_ns():.3f}n", "", ".control", "set num_threads=1", "run"]
+    text += guarded(macro_check_lines(plan)) + [".endc"]
+    (out / "macro_stimulus.spice").write_text("\n".join(text) + "\n")
+
+
 def guarded(control):
     """Every measure starts from a sentinel, so one that finds nothing is counted instead of keeping an old value.
 
@@ -343,6 +445,7 @@ def main():
     for name, make in (("function", function_plan), ("wake", wake_plan), ("sleep", sleep_plan), ("power", power_plan)):
         plan, data = make()
         write_bench(name, plan, data, out)
+    write_macro_bench(macro_plan(), out)
 
 
 if __name__ == "__main__":
