@@ -64,3 +64,15 @@ Missing measures counted as passes
    A control-section measure that finds nothing keeps its old value, and a first version of the read checks
    went on to print bits_wrong = 0. Fix: every measure starts from a sentinel, a measure left at the sentinel
    is counted, and no figure is printed when any measure failed.
+
+Array supply floating in the whole macro
+   A run of the whole macro at tt 1.2 V 27 C that reset it, waited for READY, wrote three words and read
+   two back read 0xffff for every word. At the operating point every cell sat at q = qb = 28 mV with VDD
+   at 1.2 V, a write of a 1 left q between 0.4 and 0.6 V, and a read of a 0 moved RBL15 by 30 mV. Cause:
+   ngspice 45 takes an instance node from the 100th terminal on for a parameter when the names match, and
+   makes a new node of it. The column's supply was its 132nd port, and the macro tied it to vdd, which
+   every deck defines as a parameter. The cells' sources and wells therefore went to a floating node named
+   {vdd} inside the macro. The slice ties the column supply to vdd_col and was not hit. Fix: the column's
+   supply and bitlines lead its port list, and a test holds every instance line under cells/ to vdd within
+   the first 99 terminals. The macro then reads all four words right (Whole macro, Results at tt 1.2 V
+   27 C).

@@ -1,0 +1,132 @@
+Whole macro
+===========
+
+The whole macro netlist holds 16 columns of 64 cells, a write driver, sense slice, output latch and RD
+isolation gate for each bit, the 128 wordline drivers and one copy of the shared periphery (sequencer,
+header, input registers, phase generator and predecoders). It is typed out by the netlist script from the
+same blocks as the critical slice, so the two differ only in how many columns and rows are built. The sign-off
+simulates the slice. The macro is simulated outside CI by a make target, with the same leaf cells as the
+sign-off configuration.
+
+Running it
+----------
+
+The target takes the corner from signoff, and CORNER picks it (default tt_1p20V_27C)::
+
+    make macro CORNER=tt_1p20V_27C
+
+This runs ``signoff sim benches/targets.toml macro --corner CORNER`` and leaves the deck and log under
+build/signoff/macro_CORNER/.
+
+Testbench
+---------
+
+Every input pin is driven through 200 Ohm with 0.1 ns edges, and each RD pin is loaded with 20 fF. VREF is
+VDD - 130 mV through 2 kOhm. The clock runs at 100 MHz, and inputs change at the clock fall before the rise
+that samples them.
+
+The macro is started as a user starts it. VDD rises from 0 V to the corner supply in 10 ns with RST_N held
+low and PD low, and no initial condition is set on any node. RST_N is released at 22 ns, and the sequencer
+wakes the macro at the next two clock rises. The array has no reset. Cells power up at random in silicon,
+and in the schematic every cell comes up with q high, because qb carries the extra gate of the read stack
+and rises more slowly. An operating point solved at full supply does not give legal states. In an
+operating-point analysis of the macro at tt 1.2 V 27 C with RST_N low, 80 of the 1024 cells were left with
+q and qb less than 1 V apart.
+
+.. list-table:: Access sequence (clock rises from 21 ns, every 10 ns)
+   :header-rows: 1
+
+   * - Clock rise
+     - Write
+     - Read
+   * - 21 to 51 ns
+     - none (reset release and wake)
+     - none
+   * - 61 ns
+     - row 63, 0xa5c3
+     -
+   * - 71 ns
+     - row 0, 0x5a3c
+     -
+   * - 81 ns
+     - row 32, 0x0ff0
+     - row 63
+   * - 91 ns
+     -
+     - row 0
+   * - 101 ns
+     -
+     - row 32
+   * - 111 ns
+     -
+     - row 63
+
+The words put a 0 and a 1 in every bit across rows 0 and 63, so that no bit can pass by its power-up
+value. The read of row 63 at 81 ns shares its cycle with the write of row 32, which pulls the write
+WBL of bits 0, 1, 13 and 15 low under a read of a 1. That is the case in which the coupling from WBL pulls a
+read bitline toward VREF.
+
+Checks
+------
+
+Each RD pin is strobed 4.0 ns and 9.5 ns after the clock rise that launched the read. A bit is wrong when
+either strobe lies on the wrong side of half the supply, and the word read is assembled from the 4.0 ns
+strobes. The access time is taken from the CLK pin's rise to RD crossing half the supply, for the bits that
+had to change. Every measure starts from a sentinel, a measure left at the sentinel is counted in
+measure_failures, and no figure is printed when any measure failed. Words are printed in decimal.
+
+.. list-table:: Figures printed
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - word_written_rowN, word_read_rowN
+     - Word written to row N and word read from it (row63_again for the second read of row 63)
+   * - macro_bits_wrong
+     - Bits wrong over the four reads of 16 bits
+   * - macro_access_ns
+     - Longest access over the bits that changed
+   * - ready_ns
+     - RST_N release to READY at half the supply
+   * - measure_failures
+     - Measures that found nothing
+
+Results at tt 1.2 V 27 C
+------------------------
+
+The figures come from the schematic (transistor-level blocks with estimated wire loads) in the run of
+``make macro`` at tt_1p20V_27C, which took 837 s of CPU time and 14 minutes of wall-clock time on one
+thread. No measure failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Written
+     - Read
+   * - 63
+     - 0xa5c3 (42435)
+     - 0xa5c3 (42435)
+   * - 0
+     - 0x5a3c (23100)
+     - 0x5a3c (23100)
+   * - 32
+     - 0x0ff0 (4080)
+     - 0x0ff0 (4080)
+   * - 63, second read
+     - 0xa5c3 (42435)
+     - 0xa5c3 (42435)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.2 V 27 C
+   * - macro_bits_wrong
+     - 0 of 64
+   * - macro_access_ns
+     - 1.98 ns
+   * - ready_ns
+     - 19.15 ns
+
+The macro has not been run at any other corner yet.

@@ -85,8 +85,9 @@ The main job, the function bench of the critical slice at the typical corner, pr
     make function
 
 Other targets: `make settling` runs the sense slice's auto-zero settling bench at ss and sf 1.08 V -40 C,
-`make rtl` synthesises the wake sequencer to kit cells, and `make generated` checks that the typed-out
-netlists and stimulus equal what their scripts write now.
+`make macro` powers up, wakes, writes and reads the whole macro at one corner (`CORNER`, default
+tt_1p20V_27C, about 14 minutes at tt), `make rtl` synthesises the wake sequencer to kit cells, and
+`make generated` checks that the typed-out netlists and stimulus equal what their scripts write now.
 
 ## Tools
 
@@ -107,4 +108,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | sizing/ | gm/ID and inverter delay sweeps and the first-cut sizing script |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
 | tests/ | Tests of the project's scripts, with their inputs in tests/cases/ |
-| doc/ | Design review table and design failures |
+| doc/ | Design review table, design failures and the whole-macro run |
