@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling clean
+.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling crossings clean
 
 all: rtl generated sizing
 
@@ -45,6 +45,11 @@ settling: all
 	for corner in ss_1p08V_m40C sf_1p08V_m40C; do \
 	  $(SIGNOFF) sim benches/targets.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
 	done
+
+# every bench at every crossing, about four CPU hours, so outside ci
+JOBS ?= 6
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --signoff "$(SIGNOFF)"
 
 clean:
 	rm -rf build
