@@ -47,7 +47,6 @@ class CrossingsError(Exception):
 class Limit:
     least: float = None
     most: float = None
-    source: str = ""
 
     def holds(self, value):
         return (self.least is None or value >= self.least) and (self.most is None or value <= self.most)
@@ -69,6 +68,7 @@ class Cell:
     value: float = None
     failure: str = ""
     missed: bool = False
+    unit: str = ""
 
 
 @dataclass
@@ -100,14 +100,14 @@ def limits_of(limits_config):
             continue
         bench, _, figure = row["figure"].rpartition(".")
         if figure in FIGURES.get(bench, []):
-            limit = limits.setdefault((bench, figure), Limit(source=row["name"]))
+            limit = limits.setdefault((bench, figure), Limit())
             if "min" in row:
                 limit.least = row["min"] if limit.least is None else max(limit.least, row["min"])
             if "max" in row:
                 limit.most = row["max"] if limit.most is None else min(limit.most, row["max"])
     for figure in FIGURES["settling"]:
         if figure.endswith("_mv"):
-            limits[("settling", figure)] = Limit(-SETTLE_MV, SETTLE_MV, SETTLE_SOURCE)
+            limits[("settling", figure)] = Limit(-SETTLE_MV, SETTLE_MV)
     return limits
 
 
@@ -210,7 +210,7 @@ def tabulate(runs, limits):
             else:
                 value = run.figures[figure]
                 limit = limits.get((run.bench, figure))
-                row[figure] = Cell(value, missed=bool(limit and not limit.holds(value)))
+                row[figure] = Cell(value, missed=bool(limit and not limit.holds(value)), unit=unit_of(figure))
                 if figure == "access_ns" and (worst is None or value > worst[0]):
                     worst = (value, run.bench, run.corner)
         tables.setdefault(run.bench, {})[run.corner] = row
@@ -229,7 +229,8 @@ def status(tables):
 def cell_text(cell):
     if cell.failure:
         return f"**failed** ({cell.failure})"
-    text = f"{cell.value:.4g}"
+    text = f"{cell.value:.2f}" if cell.unit == "mV" else f"{cell.value:.4g}"
+    text = "0.00" if text == "-0.00" else text
     return f"**{text} missed**" if cell.missed else text
 
 
@@ -295,8 +296,8 @@ def write_page(path, runs, tables, worst, limits, config, command, chosen):
     not_held = [bench for bench in FIGURES if bench not in chosen]
     partial = [bench for bench, corners in chosen.items() if len(corners) < every]
     if not_held or partial:
-        words = [f"{', '.join(not_held)} {'was' if len(not_held) == 1 else 'were'} not run" if not_held else "",
-                 f"{', '.join(partial)} {'was' if len(partial) == 1 else 'were'} run at the corners listed only" if partial else ""]
+        words = [f"{' and '.join(not_held)} {'was' if len(not_held) == 1 else 'were'} not run" if not_held else "",
+                 f"{' and '.join(partial)} {'was' if len(partial) == 1 else 'were'} run only at the corners listed" if partial else ""]
         lines += [f"This page does not hold the whole crossings: {' and '.join(word for word in words if word)}.", ""]
 
     lines += title("Limits", "-")
@@ -309,6 +310,7 @@ def write_page(path, runs, tables, worst, limits, config, command, chosen):
         "",
     ]
 
+    last_access = ([one for one in chosen if "access_ns" in FIGURES[one]] or [None])[-1]
     for bench, corners in chosen.items():
         lines += title(f"{bench.capitalize()} bench ({BLOCKS[bench]})", "-")
         header = ["Corner", *FIGURES[bench]]
@@ -318,11 +320,14 @@ def write_page(path, runs, tables, worst, limits, config, command, chosen):
                          for corner in corners]
         lines += list_table(header, rows)
         lines.append("")
-
-    if worst:
-        lines += [f"The worst access over these corners is {worst[0]:.4g} ns ({worst[1]} bench, {worst[2]}).", ""]
-    elif any(bench in chosen for bench in ("function", "wake")):
-        lines += ["No access figure was measured.", ""]
+        missing = sum(any(cell.missed for cell in tables[bench][corner].values()) for corner in corners)
+        if missing:
+            lines += [f"{missing} of {len(corners)} corners miss a limit of this table.", ""]
+        if bench == last_access:
+            if worst:
+                lines += [f"The worst access measured over these corners is {worst[0]:.4g} ns ({worst[1]} bench, {worst[2]}).", ""]
+            else:
+                lines += ["No access figure was measured.", ""]
 
     lines += title("CPU time", "-")
     lines += ["CPU time is that of signoff sim and the ngspice run that it starts, one thread a run.", ""]
@@ -331,7 +336,7 @@ def write_page(path, runs, tables, worst, limits, config, command, chosen):
         times = [run.cpu_s for run in runs if run.bench == bench and run.cpu_s is not None]
         total = sum(times)
         cpu_rows.append([bench, f"{len(times)} of {len(corners)}", f"{total:.0f}", f"{total / len(times):.0f}" if times else "none"])
-    lines += list_table(["Bench", "Runs recorded", "Sum over corners (s)", "Mean a corner (s)"], cpu_rows)
+    lines += list_table(["Bench", "Runs recorded", "Sum over corners (s)", "Mean per corner (s)"], cpu_rows)
     lines.append("")
     Path(path).write_text("\n".join(lines))
 
@@ -351,19 +356,26 @@ def simulate(signoff, config, bench, corner, folder, commit, launched):
     """One run in its own folder. The CPU time is that of signoff and the ngspice that it waits for."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = [*shlex.split(signoff), "sim", config, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT)), "-j", "1"]
+    command = [*shlex.split(signoff), "sim", config, bench, "--corner", corner, "--out", os.path.relpath(folder, ROOT), "-j", "1"]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = datetime.datetime.now()
-    process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    output = process.stdout.read()
-    _, status_word, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status_word)
+    try:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except OSError as error:
+        returncode, cpu_s, output = 127, 0.0, str(error).encode()
+    else:
+        output = process.stdout.read()
+        # wait4 gives the CPU time of this run alone, where getrusage would mix in the runs beside it
+        _, status_word, usage = os.wait4(process.pid, 0)
+        process.returncode = returncode = os.waitstatus_to_exitcode(status_word)
+        cpu_s = usage.ru_utime + usage.ru_stime
+
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "signoff.log").write_bytes(output)
-    record = {"returncode": process.returncode, "cpu_s": usage.ru_utime + usage.ru_stime,
-              "date": started.date().isoformat(), "commit": commit, "command": shlex.join(command), "launched": launched}
+    record = {"returncode": returncode, "cpu_s": cpu_s, "date": started.date().isoformat(), "commit": commit,
+              "command": shlex.join(command), "launched": launched}
     (folder / "crossings.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"{bench} {corner}: exit {process.returncode}, {record['cpu_s']:.0f} s CPU", flush=True)
+    print(f"{bench} {corner}: exit {returncode}, {cpu_s:.0f} s CPU", flush=True)
 
 
 def choose(config, picks):

@@ -171,8 +171,9 @@ def test_page_keeps_columns_marks_and_worst(tmp_path):
     lines = page.read_text().splitlines()
     row = lines.index("   * - ss_1p08V_m40C")
     assert lines[row + 1:row + 3] == ["     - 0", "     - **4.37 missed**"]
-    assert "The worst access over these corners is 4.37 ns (function bench, ss_1p08V_m40C)." in lines
-    assert "This page does not hold the whole crossings: sleep, settling were not run and function, wake were run at the corners listed only." in lines
+    assert "1 of 2 corners miss a limit of this table." in lines
+    assert "The worst access measured over these corners is 4.37 ns (function bench, ss_1p08V_m40C)." in lines
+    assert "This page does not hold the whole crossings: sleep and settling were not run and function and wake were run only at the corners listed." in lines
     cpu = lines.index("   * - function", row)
     assert lines[cpu + 1:cpu + 4] == ["     - 2 of 2", "     - 840", "     - 420"]
 
@@ -202,3 +203,29 @@ def test_a_layout_key_names_the_extracted_cell():
     drawn = dict(config, cell=[*config["cell"], {"name": "sense_slice", "layout": "build/sense_slice.gds"}])
     assert crossings.extracted_cells(drawn) == ["sense_slice"]
     assert "sense_slice extracted" in crossings.source_words(crossings.extracted_cells(drawn))
+
+
+def test_cell_text():
+    assert crossings.cell_text(crossings.Cell(-14.1221, missed=True, unit="mV")) == "**-14.12 missed**"
+    assert crossings.cell_text(crossings.Cell(5.421e-06, unit="mV")) == "0.00"
+    assert crossings.cell_text(crossings.Cell(-0.000536, unit="mV")) == "0.00"
+    assert crossings.cell_text(crossings.Cell(2.843, unit="ns")) == "2.843"
+    assert crossings.cell_text(crossings.Cell(failure="no figure")) == "**failed** (no figure)"
+
+
+def test_a_crashing_signoff_gives_failed_cells(tmp_path):
+    page = tmp_path / "crossings.rst"
+    status = crossings.main(["--runs", str(tmp_path / "runs"), "--page", str(page), "--signoff", "false",
+                             "--bench", "settling=fs_1p32V_85C", "--jobs", "1"])
+    assert status == 2
+    assert page.read_text().count("**failed** (signoff sim exited 1)") == 5
+
+
+def test_page_without_an_access_bench(tmp_path):
+    runs = collected(("sleep", "ff_1p32V_85C"))
+    tables, worst = crossings.tabulate(runs, LIMITS)
+    page = tmp_path / "crossings.rst"
+    config = crossings.read_toml(ROOT / crossings.CONFIG)
+    crossings.write_page(page, runs, tables, worst, LIMITS, config, "python3 scripts/crossings.py", {"sleep": ["ff_1p32V_85C"]})
+    text = page.read_text()
+    assert "worst access" not in text and "     - 4.74" in text
