@@ -86,7 +86,9 @@ The main job, the function bench of the critical slice at the typical corner, pr
 
 Other targets: `make settling` runs the sense slice's auto-zero settling bench at ss and sf 1.08 V -40 C,
 `make rtl` synthesises the wake sequencer to kit cells, and `make generated` checks that the typed-out
-netlists and stimulus equal what their scripts write now.
+netlists and stimulus equal what their scripts write now. `make crossings`, also outside CI, runs the function,
+wake, sleep and settling benches at the 18 corner crossings of `benches/crossings.toml` (about four CPU hours,
+six runs at a time by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
 
 ## Tools
 
