@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling macro clean
+.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling macro crossings clean
 
 all: rtl generated sizing
 
@@ -49,6 +49,11 @@ settling: all
 
 macro: rtl generated
 	$(SIGNOFF) sim benches/targets.toml macro --corner $(CORNER) --out build/signoff/macro_$(CORNER)
+
+# every bench at every crossing, about four CPU hours, so outside ci
+JOBS ?= 6
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --signoff "$(SIGNOFF)"
 
 clean:
 	rm -rf build

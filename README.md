@@ -88,6 +88,9 @@ Other targets: `make settling` runs the sense slice's auto-zero settling bench a
 `make macro` powers up, wakes, writes and reads the whole macro at one corner (`CORNER`, default
 tt_1p20V_27C, about 14 minutes at tt), `make rtl` synthesises the wake sequencer to kit cells, and
 `make generated` checks that the typed-out netlists and stimulus equal what their scripts write now.
+`make crossings`, also outside CI, runs the function, wake, sleep and settling benches at the 18 corner
+crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time by default, `JOBS=3` for
+fewer) and writes their tables to `doc/crossings.rst`.
 
 ## Tools
 
