@@ -13,7 +13,7 @@ sense slice auto-zero settling from either previous read, on the macro's phase g
 vclk_source clk_source 0 pulse(0 {vdd} {1e-9 - edge/2} {edge} {edge} {period/2 - edge} {period})
 vre_source re_source 0 pwl(0 0 {fall0} 0 {fall0 + edge} {vdd})
 
-* per-slice supply ammeters
+* per-slice supply ammeters, positive into the slice
 vvdd_one vvdd vvdd_one 0
 vvdd_zero vvdd vvdd_zero 0
 
@@ -91,12 +91,12 @@ xnext_trip next_trip sao_trip vvdd 0 sg13g2_inv_1
 * energy of the second read, from the clock fall that opens its precharge phase, and the current once latched
 .meas tran charge_read_0 integ i(vvdd_one) from={rise1 + period/2} to={rise2 + period/2}
 .meas tran charge_read_1 integ i(vvdd_zero) from={rise1 + period/2} to={rise2 + period/2}
-.meas tran energy_read_0_fj param='-1e15*vdd*charge_read_0'
-.meas tran energy_read_1_fj param='-1e15*vdd*charge_read_1'
+.meas tran energy_read_0_fj param='1e15*vdd*charge_read_0'
+.meas tran energy_read_1_fj param='1e15*vdd*charge_read_1'
 .meas tran current_read_0 find i(vvdd_one) at={rise2 + period/2 - 0.5e-9}
 .meas tran current_read_1 find i(vvdd_zero) at={rise2 + period/2 - 0.5e-9}
-.meas tran static_vvdd_read_0_na param='-1e9*current_read_0'
-.meas tran static_vvdd_read_1_na param='-1e9*current_read_1'
+.meas tran static_vvdd_read_0_na param='1e9*current_read_0'
+.meas tran static_vvdd_read_1_na param='1e9*current_read_1'
 
 .control
 set num_threads=1

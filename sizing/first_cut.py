@@ -4,6 +4,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -21,6 +22,12 @@ PULL_UP_UM = 0.15
 WORDLINE_RISE_NS = 0.2
 BITLINE_FALL_NS = 0.15
 GRID_UM = 0.05
+
+# The auto-zero loop rings and settles late when the switch's pole (g_sw / C_inl) falls below
+# the inverter's unity-gain frequency (gm / C_out). In the settling runs at ss 1.08 V -40 C the
+# sizings with g_sw at the trip point of 0.22 gm and above met 1 mV in half a period, those at
+# 0.19 gm and below missed it, so the first cut takes a quarter.
+SWITCH_TO_GM = 0.25
 
 # the column testbench at ss cold gave 0.42 of the table current for a 0.5 um stack, because rwl
 # still ramps during the first 0.2 ns and the upper device loses gate drive to the stack node
@@ -59,6 +66,18 @@ def at(columns: dict[str, list[float]], scale: str, name: str, x: float) -> floa
     return pairs[-1][1]
 
 
+def loop_figures(path: pathlib.Path) -> dict[str, float]:
+    if not path.is_file():
+        raise SystemExit(f"missing {path}; run sizing/tables.py first")
+    figures = {}
+    for name in ("autozero_trip_v", "autozero_gm_us", "autozero_go_us"):
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)$", path.read_text(), re.MULTILINE)
+        if match is None:
+            raise SystemExit(f"{path} has no {name}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
 def up(width_um: float) -> float:
     return math.ceil(width_um / GRID_UM - 1e-9) * GRID_UM
 
@@ -75,6 +94,8 @@ def main() -> int:
             "nmos": read_table(tables / corner / "gmid_nmos.txt"),
             "pmos": read_table(tables / corner / "gmid_pmos.txt"),
             "inverter": read_table(tables / corner / "inverter.txt"),
+            "switch": read_table(tables / corner / "autozero_switch.txt"),
+            "loop": loop_figures(tables / corner / "autozero_loop.log"),
             "vdd": float(corner.split("_")[1].replace("p", ".").rstrip("V")),
         }
 
@@ -105,6 +126,17 @@ def main() -> int:
     current_ua = WBL_FF * 0.5 * sf["vdd"] / BITLINE_FALL_NS
     pull_down = current_ua / access_per_um
     print(f"write driver nmos w = {up(pull_down):.2f} um: {WBL_FF:.0f} fF to half supply in {BITLINE_FALL_NS} ns at sf cold")
+
+    # auto-zero switch at the trip point of the latch inverters, cold corners
+    widths = []
+    for corner in ("ss_1p08V_m40C", "sf_1p08V_m40C"):
+        loop = corners[corner]["loop"]
+        trip = loop["autozero_trip_v"]
+        per_um = at(corners[corner]["switch"], "vcm", "gsw_us_um", trip)
+        widths.append(SWITCH_TO_GM * loop["autozero_gm_us"] / per_um)
+        print(f"{corner}: trip {trip:.3f} V, inverter gm {loop['autozero_gm_us']:.1f} uS, "
+              f"switch {per_um:.2f} uS/um there")
+    print(f"auto-zero switch w = {up(max(widths)):.2f} um: {SWITCH_TO_GM:g} of the inverter gm at the cold trip point")
 
     # stage delay for the phase budget
     for corner, data in corners.items():

@@ -9,7 +9,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "sizing/sizing.toml"
-BENCHES = {"sizing_gmid": ["gmid_nmos.txt", "gmid_pmos.txt"], "sizing_inverter": ["inverter.txt"]}
+BENCHES = {
+    "sizing_gmid": {"gmid_nmos.txt": "gmid_nmos.txt", "gmid_pmos.txt": "gmid_pmos.txt"},
+    "sizing_inverter": {"inverter.txt": "inverter.txt"},
+    "sizing_autozero": {"autozero_switch.txt": "autozero_switch.txt", "run.log": "autozero_loop.log"},
+}
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "sf_1p08V_m40C"]
 
 
@@ -24,12 +28,12 @@ def main() -> int:
         for bench, tables in BENCHES.items():
             subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, check=True)
             run = ROOT / "build" / "signoff" / f"sizing.sim.{bench}" / "spec" / bench / corner
-            for table in tables:
+            for table, name in tables.items():
                 source = run / table
                 if not source.is_file():
                     print(f"{bench} at {corner} wrote no {table}", file=sys.stderr)
                     return 1
-                shutil.copy(source, target / table)
+                shutil.copy(source, target / name)
     return 0
 
 
