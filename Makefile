@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all rtl netlists stimulus generated sizing test signoff ci function settling clean
+.PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling clean
 
 all: rtl generated sizing
 
@@ -9,6 +9,9 @@ rtl: build/rtl/wake_sequencer.spice
 
 build/rtl/wake_sequencer.spice: rtl/wake_sequencer.sv scripts/synth_sequencer.sh scripts/verilog_to_spice.py
 	bash scripts/synth_sequencer.sh
+
+layout:
+	$(PYTHON) layout/sense_slice.py
 
 netlists:
 	$(PYTHON) scripts/type_column.py
@@ -32,16 +35,22 @@ sizing:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	$(SIGNOFF) run signoff/regfile.toml
+signoff: all layout
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
-ci: all test
-	$(SIGNOFF) run signoff/regfile.toml; status=$$?; echo "pending:"; cat signoff/pending; exit $$status
+ci: all layout test
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; echo "pending:"; cat signoff/pending; exit $$status
 
-function: all
+function: all layout
 	$(SIGNOFF) sim signoff/regfile.toml function --corner tt_1p20V_27C
 
-settling: all
+settling: all layout
 	for corner in ss_1p08V_m40C sf_1p08V_m40C; do \
 	  $(SIGNOFF) sim benches/targets.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
 	done

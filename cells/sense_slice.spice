@@ -34,10 +34,6 @@ xrefgp net4 refenb vref vdd sg13_lv_pmos w=0.3u l=0.13u  ; carries vref, net4 sw
 * coupling capacitors, bottom plate on the driven side
 xc1 inl net4 cap_cmim w=1.6u l=1.6u  ; 4.1 fF, about 3x the inl load
 xc2 inr out cap_cmim w=1.41u l=1.41u  ; 3.2 fF
-cwnet4 net4 vss 0.5f  ; wire and bottom plate estimate
-cwout out vss 0.5f  ; wire and bottom plate estimate
-cwinl inl vss 0.2f  ; wire estimate
-cwinr inr vss 0.2f  ; wire estimate
 
 * latch inverters on a shared footer
 xinv1n out inl foot vss sg13_lv_nmos w=0.45u l=0.13u  ; gm for the sampling window, near min area

@@ -1,0 +1,477 @@
+#!/usr/bin/env python3
+"""Draw the sense slice of cells/sense_slice.spice as build/layout/sense_slice.gds.
+
+The slice is two array columns wide. CELL_PITCH_UM below must equal CELL_WIDTH_UM in
+scripts/type_column.py, which sizes the column's estimated wire loads.
+"""
+
+import pathlib
+import re
+import sys
+
+import gdstk
+
+CELL_PITCH_UM = 2.0
+WIDTH = 2 * CELL_PITCH_UM
+AXIS = WIDTH / 2
+PITCH = 0.41
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "sense_slice.spice"
+TARGET = ROOT / "build" / "layout" / "sense_slice.gds"
+
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+MIM, VMIM, TOPVIA1, TOPMETAL1 = (36, 0), (129, 0), (125, 0), (126, 0)
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+
+cell = gdstk.Cell("sense_slice")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def box(layer, x, y, width, height):
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(level, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[level][0], texttype=TEXT[level][1]))
+
+
+def column(index):
+    return AXIS + PITCH * (index - 4)
+
+
+def column_pitch():
+    text = (ROOT / "scripts" / "type_column.py").read_text()
+    match = re.search(r"^CELL_WIDTH_UM = ([0-9.]+)", text, re.MULTILINE)
+    if match is None or float(match.group(1)) != CELL_PITCH_UM:
+        raise SystemExit(f"scripts/type_column.py must type the column at a {CELL_PITCH_UM:g} um cell pitch")
+
+
+def device_sizes():
+    sizes = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        match = re.match(r"(x\w+)\s.*\bw=([0-9.]+)u\s+l=([0-9.]+)u", line)
+        if match:
+            sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return sizes
+
+
+SIZES = device_sizes()
+
+
+def size(name):
+    if name not in SIZES:
+        raise SystemExit(f"cells/sense_slice.spice has no device {name} with w and l")
+    return SIZES[name]
+
+
+# drawing functions
+
+def via(level, x, y, lower="y", upper="y"):
+    """A via from metal level to level + 1; each metal gets end caps along its own axis."""
+    box(VIA[level], x, y, 0.19, 0.19)
+    for metal, along in ((level, lower), (level + 1, upper)):
+        side = 0.21 if metal == 1 else 0.20
+        if along == "y":
+            box(METAL[metal], x, y, side, 0.29)
+        elif along == "x":
+            box(METAL[metal], x, y, 0.29, side)
+
+
+def pad(level, x, y):
+    """A metal island between two vias, long enough for the minimum area rule."""
+    box(METAL[level], x, y, 0.20, 0.75)
+
+
+def wire(level, x0, y0, x1, y1, width=0.20):
+    if x0 == x1:
+        rect(METAL[level], x0 - width / 2, min(y0, y1), x0 + width / 2, max(y0, y1))
+    else:
+        rect(METAL[level], min(x0, x1), y0 - width / 2, max(x0, x1), y0 + width / 2)
+
+
+def contacts_along(x, y0, y1):
+    """Contacts stacked in y on active between y0 and y1, with their metal1."""
+    count = max(1, int((y1 - y0 - 0.14 + 0.18) / 0.34 + 1e-6))
+    span = count * 0.34 - 0.18
+    first = (y0 + y1) / 2 - span / 2
+    for n in range(count):
+        box(CONT, x, first + n * 0.34 + 0.08, 0.16, 0.16)
+    return first - 0.05, first + span + 0.05
+
+
+def gate_pad(x, y):
+    box(GATPOLY, x, y, 0.30, 0.30)
+    box(CONT, x, y, 0.16, 0.16)
+    box(METAL[1], x, y, 0.29, 0.32)
+    via(1, x, y)
+
+
+def tap_rail(kind, y, x0, x1):
+    """A tap strip under a full-width metal1 rail: kind 'n' sits in a well, 'p' in the substrate."""
+    rect(ACTIV, x0, y - 0.15, x1, y + 0.15)
+    if kind == "p":
+        rect(PSD, x0 - 0.03, y - 0.18, x1 + 0.03, y + 0.18)
+    count = int((x1 - x0 - 0.14 + 0.18) / 0.34)
+    start = (x0 + x1) / 2 - (count * 0.34 - 0.18) / 2
+    for n in range(count):
+        box(CONT, start + n * 0.34 + 0.08, y, 0.16, 0.16)
+    rect(METAL[1], 0.0, y - 0.105, WIDTH, y + 0.105)
+
+
+def rail_stack(x, y):
+    """Metal1 rail up to a metal4 spine; the metal3 island runs inward, clear of the tracks."""
+    via(1, x, y)
+    via(2, x, y)
+    pad(2, x, y)
+    via(3, x, y, "x", "y")
+    inward = 1 if x < AXIS else -1
+    rect(METAL[3], x - inward * 0.145, y - 0.10, x + inward * 0.605, y + 0.10)
+
+
+# stages: a pmos chain over an nmos chain on one column grid
+
+class Stage:
+    """Chains are lists alternating node and gate entries, from the first column.
+
+    A node is (net, route): route is 'u' or 'd' (a stub to the channel above or below),
+    'ud' (both), 'r' (the tap rail), '-' (none), 'j' (joined with the chain opposite only).
+    A gate is (device, net, pad): pad is 'u' or 'd'.
+    """
+
+    def __init__(self, name, well, first, pmos, nmos, nfirst=None, straps=()):
+        self.name, self.well, self.first = name, well, first
+        self.pmos, self.nmos = pmos, nmos
+        self.nfirst = first if nfirst is None else nfirst
+        self.straps = straps
+        self.stubs = {"u": [], "d": []}
+        self.labels = []
+
+    def widths(self, chain):
+        return [size(entry[0])[0] for entry in chain[1::2]]
+
+    def place(self, bottom):
+        self.bottom = bottom
+        wn = max(self.widths(self.nmos))
+        self.ptap = bottom + 0.18
+        self.yn0 = bottom + 0.955
+        self.yn1 = self.yn0 + wn
+        if self.pmos:
+            wp = max(self.widths(self.pmos))
+            self.yp0 = self.yn1 + 0.62
+            self.yp1 = self.yp0 + wp
+            self.ntap = self.yp1 + 0.775
+            self.top = self.yp1 + 1.17
+        else:
+            self.top = self.yn1 + 0.70
+        return self.top
+
+    def draw(self):
+        tap_rail("p", self.ptap, 0.2, WIDTH - 0.2)
+        rail_stack(column(0), self.ptap)
+        nodes_n = self.chain(self.nmos, self.nfirst, "n")
+        nodes_p = self.chain(self.pmos, self.first, "p") if self.pmos else {}
+        if self.pmos:
+            x0 = column(self.first) - 0.15 - 0.31
+            x1 = column(self.first + len(self.pmos) - 1) + 0.15 + 0.31
+            rect(NWELL, x0, self.yp0 - 0.31, x1, self.top)
+            rect(PSD, x0 + 0.13, self.yp0 - 0.30, x1 - 0.13, self.yp1 + 0.30)
+            tap_rail("n", self.ntap, x0 + 0.24, x1 - 0.24)
+            rail_stack(column(8), self.ntap)
+        self.gates()
+        self.nodes(nodes_p, nodes_n)
+
+    def chain(self, entries, first, kind):
+        """Active, contacts and node metal of one chain; returns {column: (net, route, y)}."""
+        widths = self.widths(entries)
+        nodes = {}
+        for index, entry in enumerate(entries):
+            col = first + index
+            x = column(col)
+            if index % 2:
+                width = widths[index // 2]
+                y0, y1 = (self.yp0, self.yp0 + width) if kind == "p" else (self.yn1 - width, self.yn1)
+                rect(ACTIV, x - 0.26, y0, x + 0.26, y1)
+                continue
+            beside = [widths[k] for k in (index // 2 - 1, index // 2) if 0 <= k < len(widths)]
+            height = max([0.30] + beside)
+            y0, y1 = (self.yp0, self.yp0 + height) if kind == "p" else (self.yn1 - height, self.yn1)
+            rect(ACTIV, x - 0.15, y0, x + 0.15, y1)
+            m0, m1 = contacts_along(x, y0, y1)
+            if m1 - m0 < 0.45:
+                if kind == "p":
+                    m0 = m1 - 0.45
+                else:
+                    m1 = m0 + 0.45
+            rect(METAL[1], x - 0.105, m0, x + 0.105, m1)
+            net, route = entry
+            nodes[col] = (net, route, (y0 + y1) / 2)
+            if route != "-":
+                via(1, x, (y0 + y1) / 2)
+        return nodes
+
+    def gates(self):
+        pgates = {self.first + i: e for i, e in enumerate(self.pmos) if i % 2} if self.pmos else {}
+        ngates = {self.nfirst + i: e for i, e in enumerate(self.nmos) if i % 2}
+        for col in sorted(set(pgates) | set(ngates)):
+            x = column(col)
+            p, n = pgates.get(col), ngates.get(col)
+            if p and n and p[1] == n[1]:
+                wn, wp = size(n[0])[0], size(p[0])[0]
+                low, high = self.yn1 - wn - 0.18, self.yp0 + wp + 0.18
+                self.poly_and_pad(x, low, high, p[2], p[1])
+                continue
+            if p:
+                wp = size(p[0])[0]
+                self.poly_and_pad(x, self.yp0 - 0.18, self.yp0 + wp + 0.18, "u", p[1])
+            if n:
+                wn = size(n[0])[0]
+                self.poly_and_pad(x, self.yn1 - wn - 0.18, self.yn1 + 0.18, "u" if not self.pmos else "d", n[1])
+
+    def poly_and_pad(self, x, low, high, pad, net):
+        length = 0.13
+        if pad == "u":
+            top = self.yp1 if self.pmos else self.yn1
+            y = top + 0.33
+            rect(GATPOLY, x - length / 2, low, x + length / 2, y)
+        else:
+            y = self.yn0 - 0.33
+            rect(GATPOLY, x - length / 2, y, x + length / 2, high)
+        gate_pad(x, y)
+        self.stubs[pad].append((net, x, y))
+
+    def nodes(self, nodes_p, nodes_n):
+        for col in sorted(set(nodes_p) | set(nodes_n)):
+            x = column(col)
+            p, n = nodes_p.get(col), nodes_n.get(col)
+            if p and n and p[0] == n[0] and p[1] != "-" and n[1] != "-":
+                wire(2, x, n[2] - 0.145, x, p[2] + 0.145)
+            for entry, rail in ((p, "n"), (n, "p")):
+                if not entry or entry[1] in ("-", "j"):
+                    continue
+                net, route, y = entry
+                if route == "r":
+                    rail_y = self.ntap if rail == "n" else self.ptap
+                    via(1, x, rail_y)
+                    wire(2, x, y, x, rail_y)
+                    continue
+                for way in route:
+                    self.stubs[way].append((net, x, y))
+
+    def strap(self, kind, left, right):
+        y0 = (self.yp0 + 0.15) if kind == "p" else (self.yn1 - 0.15)
+        rect(METAL[1], column(left) - 0.105, y0 - 0.105, column(right) + 0.105, y0 + 0.105)
+
+
+def stage_list():
+    return [
+        Stage("s1", "vdd", 1,
+              [("isob", "j"), ("xisoinvp", "iso", "u"), ("vdd", "r"), ("xpchnorpa", "pch", "u"),
+               ("pchstack", "-"), ("xpchnorpb", "iso", "u"), ("pchb", "u")],
+              [("isob", "d"), ("xisoinvn", "iso", "u"), ("vss", "r"), ("xpchnorna", "pch", "u"),
+               ("pchb", "d"), ("xpchnornb", "iso", "u"), ("vss", "r")]),
+        Stage("s2", "vdd", 1,
+              [("rblen", "j"), ("xrblinvp", "rblenb", "u"), ("vdd", "r"), ("xrblnandpb", "isob", "u"),
+               ("rblenb", "u"), ("xrblnandpa", "rblg", "u"), ("vdd", "r")],
+              [("rblen", "d"), ("xrblinvn", "rblenb", "u"), ("vss", "r"), ("xrblnandnb", "isob", "u"),
+               ("rblstack", "-"), ("xrblnandna", "rblg", "u"), ("rblenb", "d")]),
+        Stage("s3", "vdd", 1,
+              [("vdd", "r"), ("xrefnandpa", "refg", "u"), ("refenb", "d"), ("xrefnandpb", "isob", "u"),
+               ("vdd", "r"), ("xrefinvp", "refenb", "u"), ("refen", "j")],
+              [("refenb", "d"), ("xrefnandna", "refg", "u"), ("refstack", "-"), ("xrefnandnb", "isob", "u"),
+               ("vss", "r"), ("xrefinvn", "refenb", "u"), ("refen", "d")]),
+        Stage("s4", "vdd", 1,
+              [("vdd", "r"), ("xpre", "pchb", "u"), ("rbl", "j"), ("xrblgp", "rblenb", "u"),
+               ("net4", "j"), ("xrefgp", "refenb", "u"), ("vref", "j")],
+              [("rbl", "j"), ("xrblgn", "rblen", "d"), ("net4", "d"), ("xrefgn", "refen", "d"), ("vref", "j")],
+              nfirst=3),
+        Stage("a5", "vvdd", 2,
+              [("ampb", "j"), ("xampinvp", "amp", "u"), ("vvdd", "r"), ("xazinvp", "az", "u"), ("azb", "j")],
+              [("ampb", "d"), ("xampinvn", "amp", "u"), ("vss", "r"), ("xazinvn", "az", "u"), ("azb", "d")]),
+        Stage("a1", "vvdd", 1,
+              [("outb", "j"), ("xls1p", "ampb", "u"), ("inl", "j"), ("xaz1dp", "az", "u"),
+               ("inl", "-"), ("xaz1p", "azb", "u"), ("out", "j")],
+              [("outb", "d"), ("xls1n", "amp", "d"), ("inl", "d"), ("xaz1dn", "azb", "d"),
+               ("inl", "-"), ("xaz1n", "az", "d"), ("out", "d")],
+              straps=((3, 5),)),
+        Stage("a3", "vvdd", 2,
+              [("out", "u"), ("xinv1p", "inl", "u"), ("vvdd", "r"), ("xinv2p", "inr", "d"), ("outb", "u")],
+              [("out", "d"), ("xinv1n", "inl", "u"), ("foot", "d"), ("xinv2n", "inr", "d"), ("outb", "d")]),
+        Stage("a2", "vvdd", 1,
+              [("outb", "u"), ("xaz2p", "azb", "u"), ("inr", "u"), ("xaz2dp", "az", "u"),
+               ("inr", "-"), ("xls2p", "ampb", "u"), ("out", "u")],
+              [("outb", "d"), ("xaz2n", "az", "d"), ("inr", "j"), ("xaz2dn", "azb", "d"),
+               ("inr", "-"), ("xls2n", "amp", "d"), ("out", "d")],
+              straps=((3, 5),)),
+        Stage("a4", "vvdd", 2,
+              [("sao", "j"), ("xsaop", "out", "u"), ("vvdd", "r"), ("xtwinp", "outb", "u"), ("twin", "j")],
+              [("sao", "j"), ("xsaon", "out", "u"), ("vss", "r"), ("xtwinn", "outb", "u"), ("twin", "j")]),
+        Stage("a6", "vvdd", 3, [],
+              [("foot", "u"), ("xfoot", "vvdd", "u"), ("vss", "r")]),
+    ]
+
+
+# channel tracks, bottom to top; None leaves a track free where stubs of two nets share a column
+CHANNELS = {
+    "above s1": ["iso", "pch", "pchb"],
+    "s1 s2": ["rblg", "rblenb", "isob", None, "pchb"],
+    "s2 s3": ["refg", "isob", "refenb", "rblen", "rblenb"],
+    "s3 s4": ["pchb", "rblenb", "refenb", "refen"],
+    "s4 a5": ["amp", "az", None, "net4", "rblen", "refen"],
+    "a5 a1": ["ampb", "az", "azb"],
+    "a1 a3": ["out", "outb", "inl", None, "amp", "az", "azb"],
+    "a3 a2": ["azb", "az", "ampb", None, "out", "outb", "foot", "inr"],
+    "a2 a4": ["out", "outb", "az", "azb", "amp"],
+    "a4 a6": ["foot", "vvdd"],
+}
+
+# vertical metal4 spines: net, column, the channels that it joins
+SPINES = [
+    ("pchb", 1, ["above s1", "s1 s2", "s3 s4"]),
+    ("rblenb", 2, ["s1 s2", "s2 s3", "s3 s4"]),
+    ("isob", 3, ["s1 s2", "s2 s3"]),
+    ("rblen", 4, ["s2 s3", "s4 a5"]),
+    ("refenb", 5, ["s2 s3", "s3 s4"]),
+    ("refen", 6, ["s3 s4", "s4 a5"]),
+    ("az", 1, ["s4 a5", "a5 a1", "a1 a3", "a3 a2", "a2 a4"]),
+    ("azb", 2, ["a5 a1", "a1 a3", "a3 a2", "a2 a4"]),
+    ("ampb", 5, ["a5 a1", "a3 a2"]),
+    ("amp", 7, ["s4 a5", "a1 a3", "a2 a4"]),
+    ("foot", 3, ["a3 a2", "a4 a6"]),
+]
+
+PORT_LABELS = {"iso": "above s1", "pch": "above s1", "rblg": "s1 s2", "refg": "s2 s3",
+               "az": "s4 a5", "amp": "s4 a5"}
+
+
+def cap(name, x, island_y, upward):
+    """A cap_cmim centred on x, its top plate taken to a metal5 island at island_y."""
+    side = size(name)[0]
+    plate = side + 1.2
+    island_top = island_y + 0.31
+    if upward:
+        plate_y0 = island_top + 0.24
+    else:
+        plate_y0 = island_y - 0.31 - 0.24 - plate
+    rect(METAL[5], x - plate / 2, plate_y0, x + plate / 2, plate_y0 + plate)
+    centre = plate_y0 + plate / 2
+    box(MIM, x, centre, side, side)
+    box(VMIM, x, centre, 0.42, 0.42)
+    box(METAL[5], x, island_y, 0.62, 0.62)
+    box(TOPVIA1, x, island_y, 0.42, 0.42)
+    low, high = sorted((island_y, centre))
+    rect(TOPMETAL1, x - 0.82, low - 0.63, x + 0.82, high + 0.63)
+    via(3, x, island_y, "x", "y")
+    pad(4, x, island_y)
+    via(4, x, island_y)
+    return centre
+
+
+def main():
+    column_pitch()
+    stages = stage_list()
+    names = [stage.name for stage in stages]
+    order = list(reversed(stages))
+
+    # place from the bottom up, a channel above each stage
+    tracks = {}
+    y = 0.0
+    for index, stage in enumerate(order):
+        top = stage.place(y)
+        key = "above s1" if stage.name == "s1" else f"{names[names.index(stage.name) - 1]} {stage.name}"
+        rows = CHANNELS[key]
+        tracks[key] = {net: top + 0.25 + PITCH * n for n, net in enumerate(rows) if net}
+        y = top + 0.25 + PITCH * (len(rows) - 1) + 0.35
+    height = y
+
+    for stage in stages:
+        stage.draw()
+        for left, right in stage.straps:
+            stage.strap("p", left, right)
+            stage.strap("n", left, right)
+
+    # stubs into the channels, and the metal3 tracks
+    spans = {}
+    for number, stage in enumerate(stages):
+        above = "above s1" if number == 0 else f"{names[number - 1]} {stage.name}"
+        below = f"{stage.name} {names[number + 1]}" if number + 1 < len(stages) else None
+        for way, key in (("u", above), ("d", below)):
+            for net, x, y0 in stage.stubs[way]:
+                if key is None or net not in tracks[key]:
+                    raise SystemExit(f"{stage.name}: no track for {net} in channel '{key}'")
+                y1 = tracks[key][net]
+                wire(2, x, y0 + (0.145 if way == "d" else -0.145), x, y1 + (-0.145 if way == "d" else 0.145))
+                via(2, x, y1, "y", "x")
+                spans.setdefault((key, net), []).append(x)
+    for net, col, keys in SPINES:
+        x = column(col)
+        ys = [tracks[key][net] for key in keys]
+        wire(4, x, min(ys) - 0.145, x, max(ys) + 0.145)
+        for key in keys:
+            via(3, x, tracks[key][net], "x", "y")
+            spans.setdefault((key, net), []).append(x)
+
+    # capacitors: c1 above the inl track, c2 below the inr track
+    inl_y, inr_y = tracks["a1 a3"]["inl"], tracks["a3 a2"]["inr"]
+    spans[("a1 a3", "inl")].append(AXIS)
+    spans[("a3 a2", "inr")].append(AXIS)
+    centre1 = cap("xc1", AXIS, inl_y, True)
+    centre2 = cap("xc2", AXIS, inr_y, False)
+    net4_y = tracks["s4 a5"]["net4"]
+    wire(4, column(3), centre1 - 0.145, column(3), net4_y + 0.145)
+    via(3, column(3), net4_y, "x", "y")
+    via(4, column(3), centre1)
+    spans[("s4 a5", "net4")].append(column(3))
+    out_y = tracks["a3 a2"]["out"]
+    wire(4, column(6), centre2 - 0.145, column(6), out_y + 0.145)
+    via(3, column(6), out_y, "x", "y")
+    via(4, column(6), centre2)
+    spans[("a3 a2", "out")].append(column(6))
+
+    for (key, net), xs in spans.items():
+        yt = tracks[key][net]
+        low, high = min(xs) - 0.145, max(xs) + 0.145
+        if high - low < 0.75:
+            low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+        rect(METAL[3], low, yt - 0.10, high, yt + 0.10)
+
+    # supply spines at the slice edges
+    vdd_rails = [s.ntap for s in stages if s.pmos and s.well == "vdd"]
+    vvdd_rails = [s.ntap for s in stages if s.pmos and s.well == "vvdd"] + [tracks["a4 a6"]["vvdd"]]
+    vss_rails = [s.ptap for s in stages]
+    via(3, column(8), tracks["a4 a6"]["vvdd"], "x", "y")
+    spans_vvdd = tracks["a4 a6"]["vvdd"]
+    rect(METAL[3], min(spans[("a4 a6", "vvdd")]) - 0.145, spans_vvdd - 0.10, column(8) + 0.145, spans_vvdd + 0.10)
+    for rails, col in ((vdd_rails, 8), (vvdd_rails, 8), (vss_rails, 0)):
+        wire(4, column(col), min(rails) - 0.145, column(col), max(rails) + 0.145)
+
+    # port labels
+    for net, key in PORT_LABELS.items():
+        label(3, net, min(spans[(key, net)]), tracks[key][net])
+    s4, a4 = stages[3], stages[8]
+    label(2, "rbl", column(3), (s4.yn1 + s4.yp0) / 2)
+    label(2, "vref", column(7), (s4.yn1 + s4.yp0) / 2)
+    label(2, "sao", column(2), (a4.yn1 + a4.yp0) / 2)
+    label(4, "vdd", column(8), vdd_rails[0])
+    label(4, "vvdd", column(8), vvdd_rails[0])
+    label(4, "vss", column(0), vss_rails[0])
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    TARGET.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(TARGET)
+    print(f"sense_slice {WIDTH:g} x {height:.3f} um at a {CELL_PITCH_UM:g} um cell pitch: {TARGET}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
