@@ -73,6 +73,29 @@ at tt (power). The sense offset mean at tt is 1.24 mV (offset, 40 samples, run w
 
 The rows still open, and every part not built yet, are listed in `signoff/pending`.
 
+## Sense slice layout
+
+The sense slice is drawn by `layout/sense_slice.py` (`make layout`, written to `build/layout/sense_slice.gds`)
+at the width of two array columns, 4.0 um for the 2.0 um cell pitch that `scripts/type_column.py` assumes, and
+is 57.1 um tall. Each stage places a PMOS row over an NMOS row on a 0.41 um column grid, with its own well tie
+and substrate tie rails. Metal2 stubs reach metal3 tracks between the stages, and metal4 spines join the
+tracks. The two latch inverters are mirrored about the slice axis around their shared footer, and the right
+switch stage is the mirror image of the left one. Both cap_cmim lie on metal5 over the amplifier. The wells of
+the PMOS that touch RBL or VREF are on VDD, and those of the amplifier are on VVDD, in separate wells.
+`doc/sense_slice_layout.png` is drawn from the GDS by `doc/sense_slice_layout.py`.
+
+`signoff/sense_slice.toml` holds DRC, LVS and extraction of the slice and the row `slice_reads_wrong`
+(`benches/slice_read.sp`, the slice alone on a 40 fF read bitline that sits 100 mV above or 300 mV below VREF
+at the sample instant). In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches
+50 devices and 12 ports, and the extraction holds 86.1 fF of wiring capacitance, against the 1.4 fF that the
+schematic estimated. The extracted slice reads one of the four reads wrong at tt 1.2 V 27 C and at ss
+1.08 V -40 C, and all four at ff 1.32 V 85 C. The schematic reads all four at tt and ss. The row is listed
+in `signoff/pending`.
+
+The register file's benches (`signoff/regfile.toml`, `benches/targets.toml`) simulate the extracted slice.
+The figures in the table above come from the earlier schematic run and have not been renewed on the
+extracted slice.
+
 ## Commands
 
 The test command, which `.ci/run` calls, builds everything from source, runs the project's own tests and
@@ -84,7 +107,7 @@ The main job, the function bench of the critical slice at the typical corner, pr
 
     make function
 
-Other targets: `make settling` runs the sense slice's auto-zero settling bench at ss and sf 1.08 V -40 C,
+Other targets: `make layout` draws the sense slice, `make settling` runs the sense slice's auto-zero settling bench at ss and sf 1.08 V -40 C,
 `make rtl` synthesises the wake sequencer to kit cells, and `make generated` checks that the typed-out
 netlists and stimulus equal what their scripts write now.
 
