@@ -126,6 +126,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | cells/ | One SPICE subcircuit a block, the critical slice and the whole macro |
 | benches/ | ngspice decks of the benches, their shared harness and typed-out stimulus |
 | rtl/ | The wake sequencer in SystemVerilog |
+| layout/ | The gdstk script that draws the sense slice |
 | scripts/ | Synthesis, gate-level conversion, netlist and stimulus typing |
 | sizing/ | gm/ID and inverter delay sweeps and the first-cut sizing script |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
