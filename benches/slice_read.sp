@@ -1,16 +1,27 @@
 sense slice alone on a 40 fF read bitline, a 1 and a 0 from either previous read
 
-* timing from each clock rise, stretched at 1.08 V for the slow phase generator
+* phase instants at the pins from each clock rise, read from the phase generator of the settling bench
+* The window opens after the clock fall before the read (fall) and closes after the rise.
+* At 1.08 V the slow corner's instants apply, above it the typical ones.
+.param slow = {vdd < 1.15 ? 1 : 0}
 .param vref_level = {vdd - 0.13}
 .param edge = 50e-12
-.param gap = 30e-12
-.param t0 = 1e-9
 .param period = 10e-9
+.param t0 = 6e-9
 .param t1 = {t0 + period}
-.param tpch = {vdd < 1.15 ? 1.0e-9 : 0.6e-9}
-.param tsmp = {vdd < 1.15 ? 1.6e-9 : 1.0e-9}
-.param tamp = {vdd < 1.15 ? 2.2e-9 : 1.4e-9}
-.param tstop = {t1 + period + 0.1e-9}
+.param fall0 = {t0 - period/2}
+.param fall1 = {t1 - period/2}
+.param pch_on = {slow ? 0.44e-9 : 0.29e-9}
+.param rblg_off = {slow ? 1.22e-9 : 0.93e-9}
+.param az_on = {slow ? 1.67e-9 : 1.27e-9}
+.param refg_on = {slow ? 1.68e-9 : 1.28e-9}
+.param amp_off = {slow ? 1.95e-9 : 1.54e-9}
+.param pch_off = {slow ? 0.98e-9 : 0.70e-9}
+.param az_off = {slow ? 1.49e-9 : 1.14e-9}
+.param refg_off = {slow ? 1.50e-9 : 1.15e-9}
+.param rblg_on = {slow ? 1.66e-9 : 1.25e-9}
+.param amp_on = {slow ? 1.94e-9 : 1.54e-9}
+.param tstop = {t1 + amp_on + 1.1e-9}
 
 * bitline levels after precharge, against vref at the sample instant
 .param high_level = {vref_level + 0.1}
@@ -25,16 +36,16 @@ rref refsource vref 2k
 cdecouple vref 0 10p
 
 * phase drivers, each pwl is the complement of its pin
-vpchsource pchsource 0 pwl(0 0 {t0+tpch} 0 {t0+tpch+edge} {vdd} {t0+5e-9} {vdd} {t0+5e-9+edge} 0
-+ {t1+tpch} 0 {t1+tpch+edge} {vdd} {t1+5e-9} {vdd} {t1+5e-9+edge} 0)
-vrblgsource rblgsource 0 pwl(0 0 {t0+gap} 0 {t0+gap+edge} {vdd} {t0+tsmp+2*gap} {vdd} {t0+tsmp+2*gap+edge} 0
-+ {t1+gap} 0 {t1+gap+edge} {vdd} {t1+tsmp+2*gap} {vdd} {t1+tsmp+2*gap+edge} 0)
-vrefgsource refgsource 0 pwl(0 {vdd} {t0+2*gap} {vdd} {t0+2*gap+edge} 0 {t0+tsmp+gap} 0 {t0+tsmp+gap+edge} {vdd}
-+ {t1+2*gap} {vdd} {t1+2*gap+edge} 0 {t1+tsmp+gap} 0 {t1+tsmp+gap+edge} {vdd})
-vazsource azsource 0 pwl(0 {vdd} {t0+2*gap} {vdd} {t0+2*gap+edge} 0 {t0+tsmp} 0 {t0+tsmp+edge} {vdd}
-+ {t1+2*gap} {vdd} {t1+2*gap+edge} 0 {t1+tsmp} 0 {t1+tsmp+edge} {vdd})
-vampsource ampsource 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+tamp} {vdd} {t0+tamp+edge} 0
-+ {t1} 0 {t1+edge} {vdd} {t1+tamp} {vdd} {t1+tamp+edge} 0)
+vpchsource pchsource 0 pwl(0 {vdd} {fall0+pch_on} {vdd} {fall0+pch_on+edge} 0 {t0+pch_off} 0 {t0+pch_off+edge} {vdd}
++ {fall1+pch_on} {vdd} {fall1+pch_on+edge} 0 {t1+pch_off} 0 {t1+pch_off+edge} {vdd})
+vrblgsource rblgsource 0 pwl(0 0 {fall0+rblg_off} 0 {fall0+rblg_off+edge} {vdd} {t0+rblg_on} {vdd} {t0+rblg_on+edge} 0
++ {fall1+rblg_off} 0 {fall1+rblg_off+edge} {vdd} {t1+rblg_on} {vdd} {t1+rblg_on+edge} 0)
+vrefgsource refgsource 0 pwl(0 {vdd} {fall0+refg_on} {vdd} {fall0+refg_on+edge} 0 {t0+refg_off} 0 {t0+refg_off+edge} {vdd}
++ {fall1+refg_on} {vdd} {fall1+refg_on+edge} 0 {t1+refg_off} 0 {t1+refg_off+edge} {vdd})
+vazsource azsource 0 pwl(0 {vdd} {fall0+az_on} {vdd} {fall0+az_on+edge} 0 {t0+az_off} 0 {t0+az_off+edge} {vdd}
++ {fall1+az_on} {vdd} {fall1+az_on+edge} 0 {t1+az_off} 0 {t1+az_off+edge} {vdd})
+vampsource ampsource 0 pwl(0 0 {fall0+amp_off} 0 {fall0+amp_off+edge} {vdd} {t0+amp_on} {vdd} {t0+amp_on+edge} 0
++ {fall1+amp_off} 0 {fall1+amp_off+edge} {vdd} {t1+amp_on} {vdd} {t1+amp_on+edge} 0)
 rpch pchsource pchin 1k
 rrblg rblgsource rblgin 1k
 rrefg refgsource refgin 1k
@@ -50,11 +61,11 @@ xdrvamp amp ampin vdrive 0 sg13g2_inv_1
 visosource isosource 0 0
 riso isosource iso 1k
 
-* bitlines: each source follows the precharge and then settles at its read level through 2 kOhm
-vonesource onesource 0 pwl(0 {vdd} {t0+tpch} {vdd} {t0+tpch+edge} {high_level} {t0+5e-9} {high_level}
-+ {t0+5e-9+edge} {vdd} {t1+tpch} {vdd} {t1+tpch+edge} {low_level} {t1+5e-9} {low_level} {t1+5e-9+edge} {vdd})
-vzerosource zerosource 0 pwl(0 {vdd} {t0+tpch} {vdd} {t0+tpch+edge} {low_level} {t0+5e-9} {low_level}
-+ {t0+5e-9+edge} {vdd} {t1+tpch} {vdd} {t1+tpch+edge} {high_level} {t1+5e-9} {high_level} {t1+5e-9+edge} {vdd})
+* bitlines: each source holds vdd while the precharge is on, then settles at its read level through 2 kOhm
+vonesource onesource 0 pwl(0 {vdd} {t0+pch_off} {vdd} {t0+pch_off+edge} {high_level} {fall1+pch_on} {high_level}
++ {fall1+pch_on+edge} {vdd} {t1+pch_off} {vdd} {t1+pch_off+edge} {low_level})
+vzerosource zerosource 0 pwl(0 {vdd} {t0+pch_off} {vdd} {t0+pch_off+edge} {low_level} {fall1+pch_on} {low_level}
++ {fall1+pch_on+edge} {vdd} {t1+pch_off} {vdd} {t1+pch_off+edge} {high_level})
 rone onesource rblone 2k
 rzero zerosource rblzero 2k
 crblone rblone 0 40f
@@ -69,17 +80,17 @@ xnextzero nextzero saozero vdrive 0 sg13g2_inv_1
 .tran 5e-12 {tstop}
 
 * bitline against vref at the sample instant, as the rbl gate opens
-.meas tran rbl_one find v(rblone) at={t0+tsmp+2*gap}
-.meas tran rbl_zero find v(rblzero) at={t0+tsmp+2*gap}
-.meas tran vref_sample find v(vref) at={t0+tsmp+2*gap}
+.meas tran rbl_one find v(rblone) at={t0+rblg_on}
+.meas tran rbl_zero find v(rblzero) at={t0+rblg_on}
+.meas tran vref_sample find v(vref) at={t0+rblg_on}
 .meas tran step_one_mv param='1000*(rbl_one - vref_sample)'
 .meas tran step_zero_mv param='1000*(rbl_zero - vref_sample)'
 
-* the four reads, 1 ns after amp
-.meas tran one_first find v(saoone) at={t0+tamp+1e-9}
-.meas tran one_second find v(saoone) at={t1+tamp+1e-9}
-.meas tran zero_first find v(saozero) at={t0+tamp+1e-9}
-.meas tran zero_second find v(saozero) at={t1+tamp+1e-9}
+* the four reads, 1 ns after the latch switches close
+.meas tran one_first find v(saoone) at={t0+amp_on+1e-9}
+.meas tran one_second find v(saoone) at={t1+amp_on+1e-9}
+.meas tran zero_first find v(saozero) at={t0+amp_on+1e-9}
+.meas tran zero_second find v(saozero) at={t1+amp_on+1e-9}
 .meas tran reads_wrong param='(one_first < vdd/2 ? 1 : 0) + (one_second > vdd/2 ? 1 : 0) + (zero_first > vdd/2 ? 1 : 0) + (zero_second < vdd/2 ? 1 : 0)'
 
 .control
