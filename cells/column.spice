@@ -109,6 +109,6 @@ xcell63 wwl63 rwl63 wbl_3 wblb_3 rbl_3 vdd vss bitcell
 xwrite_high vdd wwl vdd vss sg13_lv_nmos w=4.5u l=0.13u  $ 15 access devices on the high side
 xwrite_low vss wwl vss vss sg13_lv_nmos w=4.5u l=0.13u  $ 15 access devices on the low side
 xread vss rwl vss vss sg13_lv_nmos w=9u l=0.13u  $ 15 read access devices, channel inverted
-cwwl wwl vss 6.4f  $ estimated wire load, 16 cells at 2 um
-crwl rwl vss 6.4f  $ estimated wire load, 16 cells at 2 um
+cwwl wwl vss 10.56f  $ estimated wire load, 16 cells at 3.3 um
+crwl rwl vss 10.56f  $ estimated wire load, 16 cells at 3.3 um
 .ends

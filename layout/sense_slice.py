@@ -2,7 +2,9 @@
 """Draw the sense slice of cells/sense_slice.spice as build/layout/sense_slice.gds.
 
 The slice is two array columns wide. CELL_PITCH_UM below must equal CELL_WIDTH_UM in
-scripts/type_column.py, which sizes the column's estimated wire loads.
+scripts/type_column.py, which sizes the column's estimated wire loads. The pitch is 3.3 um
+because the two cap_cmim sit side by side, one over each half, and their TopMetal1 plates
+need 1.64 um of width and 1.64 um of space each.
 """
 
 import pathlib
@@ -11,7 +13,7 @@ import sys
 
 import gdstk
 
-CELL_PITCH_UM = 2.0
+CELL_PITCH_UM = 3.3
 WIDTH = 2 * CELL_PITCH_UM
 AXIS = WIDTH / 2
 PITCH = 0.41
@@ -46,7 +48,7 @@ def label(level, text, x, y):
 
 
 def column(index):
-    return AXIS + PITCH * (index - 4)
+    return AXIS + PITCH * (index - 7)
 
 
 def column_pitch():
@@ -148,25 +150,34 @@ class Stage:
     A gate is (device, net, pad): pad is 'u' or 'd'.
     """
 
-    def __init__(self, name, well, first, pmos, nmos, nfirst=None, straps=()):
-        self.name, self.well, self.first = name, well, first
-        self.pmos, self.nmos = pmos, nmos
-        self.nfirst = first if nfirst is None else nfirst
+    def __init__(self, name, well, first, pmos, nmos, nfirst=None, straps=(), pseg=None, nseg=None):
+        self.name, self.well = name, well
+        nfirst = first if nfirst is None else nfirst
+        self.pseg = pseg if pseg is not None else ([(first, pmos)] if pmos else [])
+        self.nseg = nseg if nseg is not None else [(nfirst, nmos)]
+        self.pmos = bool(self.pseg)
         self.straps = straps
         self.stubs = {"u": [], "d": []}
         self.labels = []
 
+    @staticmethod
+    def gate_width(entry):
+        return size(entry[0])[0] * (entry[3] if len(entry) > 3 else 1.0)
+
     def widths(self, chain):
-        return [size(entry[0])[0] for entry in chain[1::2]]
+        return [self.gate_width(entry) for entry in chain[1::2]]
+
+    def widest(self, segments):
+        return max(max(self.widths(chain)) for _, chain in segments)
 
     def place(self, bottom):
         self.bottom = bottom
-        wn = max(self.widths(self.nmos))
+        wn = self.widest(self.nseg)
         self.ptap = bottom + 0.18
         self.yn0 = bottom + 0.955
         self.yn1 = self.yn0 + wn
         if self.pmos:
-            wp = max(self.widths(self.pmos))
+            wp = self.widest(self.pseg)
             self.yp0 = self.yn1 + 0.62
             self.yp1 = self.yp0 + wp
             self.ntap = self.yp1 + 0.775
@@ -178,15 +189,18 @@ class Stage:
     def draw(self):
         tap_rail("p", self.ptap, 0.2, WIDTH - 0.2)
         rail_stack(column(0), self.ptap)
-        nodes_n = self.chain(self.nmos, self.nfirst, "n")
-        nodes_p = self.chain(self.pmos, self.first, "p") if self.pmos else {}
+        nodes_n, nodes_p = {}, {}
+        for first, chain in self.nseg:
+            nodes_n.update(self.chain(chain, first, "n"))
+        for first, chain in self.pseg:
+            nodes_p.update(self.chain(chain, first, "p"))
         if self.pmos:
-            x0 = column(self.first) - 0.15 - 0.31
-            x1 = column(self.first + len(self.pmos) - 1) + 0.15 + 0.31
+            x0 = column(min(first for first, _ in self.pseg)) - 0.15 - 0.31
+            x1 = column(max(first + len(chain) - 1 for first, chain in self.pseg)) + 0.15 + 0.31
             rect(NWELL, x0, self.yp0 - 0.31, x1, self.top)
             rect(PSD, x0 + 0.13, self.yp0 - 0.30, x1 - 0.13, self.yp1 + 0.30)
             tap_rail("n", self.ntap, x0 + 0.24, x1 - 0.24)
-            rail_stack(column(8), self.ntap)
+            rail_stack(column(14), self.ntap)
         self.gates()
         self.nodes(nodes_p, nodes_n)
 
@@ -220,32 +234,40 @@ class Stage:
         return nodes
 
     def gates(self):
-        pgates = {self.first + i: e for i, e in enumerate(self.pmos) if i % 2} if self.pmos else {}
-        ngates = {self.nfirst + i: e for i, e in enumerate(self.nmos) if i % 2}
+        pgates = {first + i: e for first, chain in self.pseg for i, e in enumerate(chain) if i % 2}
+        ngates = {first + i: e for first, chain in self.nseg for i, e in enumerate(chain) if i % 2}
         for col in sorted(set(pgates) | set(ngates)):
             x = column(col)
             p, n = pgates.get(col), ngates.get(col)
             if p and n and p[1] == n[1]:
-                wn, wp = size(n[0])[0], size(p[0])[0]
+                wn, wp = self.gate_width(n), self.gate_width(p)
                 low, high = self.yn1 - wn - 0.18, self.yp0 + wp + 0.18
                 self.poly_and_pad(x, low, high, p[2], p[1])
                 continue
             if p:
-                wp = size(p[0])[0]
+                wp = self.gate_width(p)
                 self.poly_and_pad(x, self.yp0 - 0.18, self.yp0 + wp + 0.18, "u", p[1])
             if n:
-                wn = size(n[0])[0]
-                self.poly_and_pad(x, self.yn1 - wn - 0.18, self.yn1 + 0.18, "u" if not self.pmos else "d", n[1])
+                wn = self.gate_width(n)
+                pad = n[2] if not self.pmos or n[2] == "r" else "d"
+                self.poly_and_pad(x, self.yn1 - wn - 0.18, self.yn1 + 0.18, pad, n[1])
 
     def poly_and_pad(self, x, low, high, pad, net):
         length = 0.13
-        if pad == "u":
+        if pad in ("u", "r"):
             top = self.yp1 if self.pmos else self.yn1
             y = top + 0.33
             rect(GATPOLY, x - length / 2, low, x + length / 2, y)
         else:
             y = self.yn0 - 0.33
             rect(GATPOLY, x - length / 2, y, x + length / 2, high)
+        if pad == "r":
+            # a gate on the well rail takes metal1 straight to the tap rail
+            box(GATPOLY, x, y, 0.30, 0.30)
+            box(CONT, x, y, 0.16, 0.16)
+            box(METAL[1], x, y, 0.29, 0.32)
+            rect(METAL[1], x - 0.145, y, x + 0.145, self.ntap)
+            return
         gate_pad(x, y)
         self.stubs[pad].append((net, x, y))
 
@@ -274,83 +296,87 @@ class Stage:
 
 def stage_list():
     return [
-        Stage("s1", "vdd", 1,
+        Stage("s1", "vdd", 4,
               [("isob", "j"), ("xisoinvp", "iso", "u"), ("vdd", "r"), ("xpchnorpa", "pch", "u"),
                ("pchstack", "-"), ("xpchnorpb", "iso", "u"), ("pchb", "u")],
               [("isob", "d"), ("xisoinvn", "iso", "u"), ("vss", "r"), ("xpchnorna", "pch", "u"),
                ("pchb", "d"), ("xpchnornb", "iso", "u"), ("vss", "r")]),
-        Stage("s2", "vdd", 1,
+        Stage("s2", "vdd", 4,
               [("rblen", "j"), ("xrblinvp", "rblenb", "u"), ("vdd", "r"), ("xrblnandpb", "isob", "u"),
                ("rblenb", "u"), ("xrblnandpa", "rblg", "u"), ("vdd", "r")],
               [("rblen", "d"), ("xrblinvn", "rblenb", "u"), ("vss", "r"), ("xrblnandnb", "isob", "u"),
                ("rblstack", "-"), ("xrblnandna", "rblg", "u"), ("rblenb", "d")]),
-        Stage("s3", "vdd", 1,
+        Stage("s3", "vdd", 4,
               [("vdd", "r"), ("xrefnandpa", "refg", "u"), ("refenb", "d"), ("xrefnandpb", "isob", "u"),
                ("vdd", "r"), ("xrefinvp", "refenb", "u"), ("refen", "j")],
               [("refenb", "d"), ("xrefnandna", "refg", "u"), ("refstack", "-"), ("xrefnandnb", "isob", "u"),
                ("vss", "r"), ("xrefinvn", "refenb", "u"), ("refen", "d")]),
-        Stage("s4", "vdd", 1,
+        Stage("s4", "vdd", 4,
               [("vdd", "r"), ("xpre", "pchb", "u"), ("rbl", "j"), ("xrblgp", "rblenb", "u"),
                ("net4", "j"), ("xrefgp", "refenb", "u"), ("vref", "j")],
               [("rbl", "j"), ("xrblgn", "rblen", "d"), ("net4", "d"), ("xrefgn", "refen", "d"), ("vref", "j")],
-              nfirst=3),
-        Stage("a5", "vvdd", 2,
-              [("ampb", "j"), ("xampinvp", "amp", "u"), ("vvdd", "r"), ("xazinvp", "az", "u"), ("azb", "j")],
-              [("ampb", "d"), ("xampinvn", "amp", "u"), ("vss", "r"), ("xazinvn", "az", "u"), ("azb", "d")]),
-        Stage("a1", "vvdd", 1,
-              [("outb", "j"), ("xls1p", "ampb", "u"), ("inl", "j"), ("xaz1dp", "az", "u"),
-               ("inl", "-"), ("xaz1p", "azb", "u"), ("out", "j")],
-              [("outb", "d"), ("xls1n", "amp", "d"), ("inl", "d"), ("xaz1dn", "azb", "d"),
-               ("inl", "-"), ("xaz1n", "az", "d"), ("out", "d")],
-              straps=((3, 5),)),
-        Stage("a3", "vvdd", 2,
-              [("out", "u"), ("xinv1p", "inl", "u"), ("vvdd", "r"), ("xinv2p", "inr", "d"), ("outb", "u")],
-              [("out", "d"), ("xinv1n", "inl", "u"), ("foot", "d"), ("xinv2n", "inr", "d"), ("outb", "d")]),
-        Stage("a2", "vvdd", 1,
-              [("outb", "u"), ("xaz2p", "azb", "u"), ("inr", "u"), ("xaz2dp", "az", "u"),
-               ("inr", "-"), ("xls2p", "ampb", "u"), ("out", "u")],
-              [("outb", "d"), ("xaz2n", "az", "d"), ("inr", "j"), ("xaz2dn", "azb", "d"),
-               ("inr", "-"), ("xls2n", "amp", "d"), ("out", "d")],
-              straps=((3, 5),)),
-        Stage("a4", "vvdd", 2,
-              [("sao", "j"), ("xsaop", "out", "u"), ("vvdd", "r"), ("xtwinp", "outb", "u"), ("twin", "j")],
-              [("sao", "j"), ("xsaon", "out", "u"), ("vss", "r"), ("xtwinn", "outb", "u"), ("twin", "j")]),
-        Stage("a6", "vvdd", 3, [],
-              [("foot", "u"), ("xfoot", "vvdd", "u"), ("vss", "r")]),
+              nfirst=6),
+
+        # latch switches, and the phase complements on the axis
+        Stage("sw", "vvdd", 0, [], [],
+              pseg=[(1, [("outb", "j"), ("xls1p", "ampb", "u"), ("inl", "j")]),
+                    (5, [("azb", "j"), ("xazinvp", "az", "u"), ("vvdd", "r"), ("xampinvp", "amp", "u"),
+                         ("ampb", "u")]),
+                    (11, [("inr", "j"), ("xls2p", "ampb", "u"), ("out", "j")])],
+              nseg=[(1, [("outb", "d"), ("xls1n", "amp", "d"), ("inl", "d")]),
+                    (5, [("azb", "d"), ("xazinvn", "az", "u"), ("vss", "r"), ("xampinvn", "amp", "u"),
+                         ("ampb", "j")]),
+                    (11, [("inr", "d"), ("xls2n", "amp", "d"), ("out", "d")])]),
+
+        # latch core, mirrored about the foot on the axis
+        Stage("core", "vvdd", 0, [], [],
+              pseg=[(1, [("inl", "-"), ("xaz1dp", "az", "u"), ("inl", "u"), ("xaz1p", "azb", "u"),
+                         ("out", "u"), ("xinv1p", "inl", "u"), ("vvdd", "r"), ("xinv2p", "inr", "u"),
+                         ("outb", "u"), ("xaz2p", "azb", "u"), ("inr", "u"), ("xaz2dp", "az", "u"),
+                         ("inr", "-")])],
+              nseg=[(1, [("inl", "-"), ("xaz1dn", "azb", "d"), ("inl", "j"), ("xaz1n", "az", "d"),
+                         ("out", "d"), ("xinv1n", "inl", "u"), ("foot", "d"), ("xinv2n", "inr", "u"),
+                         ("outb", "d"), ("xaz2n", "az", "d"), ("inr", "j"), ("xaz2dn", "azb", "d"),
+                         ("inr", "-")])],
+              straps=((1, 3), (11, 13))),
+
+        # output buffer and its twin, and the footer as two fingers around the axis
+        Stage("buf", "vvdd", 0, [], [],
+              pseg=[(1, [("sao", "j"), ("xsaop", "out", "u"), ("vvdd", "r")]),
+                    (11, [("vvdd", "r"), ("xtwinp", "outb", "u"), ("twin", "j")])],
+              nseg=[(1, [("sao", "j"), ("xsaon", "out", "u"), ("vss", "r")]),
+                    (5, [("vss", "r"), ("xfoot", "vvdd", "r", 0.5), ("foot", "u"), ("xfoot", "vvdd", "r", 0.5),
+                         ("vss", "r")]),
+                    (11, [("vss", "r"), ("xtwinn", "outb", "u"), ("twin", "j")])]),
     ]
 
 
-# channel tracks, bottom to top; None leaves a track free where stubs of two nets share a column
+# channel tracks, bottom to top; nets in a tuple share one track height
 CHANNELS = {
     "above s1": ["iso", "pch", "pchb"],
     "s1 s2": ["rblg", "rblenb", "isob", None, "pchb"],
     "s2 s3": ["refg", "isob", "refenb", "rblen", "rblenb"],
     "s3 s4": ["pchb", "rblenb", "refenb", "refen"],
-    "s4 a5": ["amp", "az", None, "net4", "rblen", "refen"],
-    "a5 a1": ["ampb", "az", "azb"],
-    "a1 a3": ["out", "outb", "inl", None, "amp", "az", "azb"],
-    "a3 a2": ["azb", "az", "ampb", None, "out", "outb", "foot", "inr"],
-    "a2 a4": ["out", "outb", "az", "azb", "amp"],
-    "a4 a6": ["foot", "vvdd"],
+    "s4 sw": ["ampb", "az", "amp", None, "net4", "rblen", "refen"],
+    "sw core": ["out", "az", ("inl", "inr"), "amp", "outb", "azb"],
+    "core buf": [("out", "foot", "outb"), "az", "azb"],
 }
 
 # vertical metal4 spines: net, column, the channels that it joins
 SPINES = [
-    ("pchb", 1, ["above s1", "s1 s2", "s3 s4"]),
-    ("rblenb", 2, ["s1 s2", "s2 s3", "s3 s4"]),
-    ("isob", 3, ["s1 s2", "s2 s3"]),
-    ("rblen", 4, ["s2 s3", "s4 a5"]),
-    ("refenb", 5, ["s2 s3", "s3 s4"]),
-    ("refen", 6, ["s3 s4", "s4 a5"]),
-    ("az", 1, ["s4 a5", "a5 a1", "a1 a3", "a3 a2", "a2 a4"]),
-    ("azb", 2, ["a5 a1", "a1 a3", "a3 a2", "a2 a4"]),
-    ("ampb", 5, ["a5 a1", "a3 a2"]),
-    ("amp", 7, ["s4 a5", "a1 a3", "a2 a4"]),
-    ("foot", 3, ["a3 a2", "a4 a6"]),
+    ("pchb", 4, ["above s1", "s1 s2", "s3 s4"]),
+    ("rblenb", 5, ["s1 s2", "s2 s3", "s3 s4"]),
+    ("isob", 6, ["s1 s2", "s2 s3"]),
+    ("rblen", 7, ["s2 s3", "s4 sw"]),
+    ("refenb", 8, ["s2 s3", "s3 s4"]),
+    ("refen", 9, ["s3 s4", "s4 sw"]),
+    ("azb", 6, ["sw core", "core buf"]),
+    ("az", 7, ["s4 sw", "sw core", "core buf"]),
+    ("amp", 8, ["s4 sw", "sw core"]),
 ]
 
 PORT_LABELS = {"iso": "above s1", "pch": "above s1", "rblg": "s1 s2", "refg": "s2 s3",
-               "az": "s4 a5", "amp": "s4 a5"}
+               "az": "s4 sw", "amp": "s4 sw"}
 
 
 def cap(name, x, island_y, upward):
@@ -385,11 +411,15 @@ def main():
     # place from the bottom up, a channel above each stage
     tracks = {}
     y = 0.0
-    for index, stage in enumerate(order):
+    for stage in order:
         top = stage.place(y)
         key = "above s1" if stage.name == "s1" else f"{names[names.index(stage.name) - 1]} {stage.name}"
         rows = CHANNELS[key]
-        tracks[key] = {net: top + 0.25 + PITCH * n for n, net in enumerate(rows) if net}
+        tracks[key] = {}
+        for n, entry in enumerate(rows):
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                if net:
+                    tracks[key][net] = top + 0.25 + PITCH * n
         y = top + 0.25 + PITCH * (len(rows) - 1) + 0.35
     height = y
 
@@ -420,22 +450,24 @@ def main():
             via(3, x, tracks[key][net], "x", "y")
             spans.setdefault((key, net), []).append(x)
 
-    # capacitors: c1 above the inl track, c2 below the inr track
-    inl_y, inr_y = tracks["a1 a3"]["inl"], tracks["a3 a2"]["inr"]
-    spans[("a1 a3", "inl")].append(AXIS)
-    spans[("a3 a2", "inr")].append(AXIS)
-    centre1 = cap("xc1", AXIS, inl_y, True)
-    centre2 = cap("xc2", AXIS, inr_y, False)
-    net4_y = tracks["s4 a5"]["net4"]
-    wire(4, column(3), centre1 - 0.145, column(3), net4_y + 0.145)
-    via(3, column(3), net4_y, "x", "y")
-    via(4, column(3), centre1)
-    spans[("s4 a5", "net4")].append(column(3))
-    out_y = tracks["a3 a2"]["out"]
-    wire(4, column(6), centre2 - 0.145, column(6), out_y + 0.145)
-    via(3, column(6), out_y, "x", "y")
-    via(4, column(6), centre2)
-    spans[("a3 a2", "out")].append(column(6))
+    # capacitors over the core, each top plate dropped straight onto its own track
+    inl_y, inr_y = tracks["sw core"]["inl"], tracks["sw core"]["inr"]
+    centre1 = cap("xc1", column(3), inl_y, False)
+    cap("xc2", column(11), inr_y, False)
+    spans[("sw core", "inl")].append(column(3))
+    spans[("sw core", "inr")].append(column(11))
+
+    # bottom plates: net4 comes down a spine at the left edge, out rises from its track
+    net4_y = tracks["s4 sw"]["net4"]
+    plate_top = centre1 + (size("xc1")[0] + 1.2) / 2
+    via(3, column(1), net4_y, "x", "y")
+    wire(4, column(1), plate_top - 0.5, column(1), net4_y + 0.145)
+    via(4, column(1), plate_top - 0.4)
+    spans[("s4 sw", "net4")].append(column(1))
+    out_y = tracks["sw core"]["out"]
+    via(3, column(13), out_y, "x", "y")
+    pad(4, column(13), out_y)
+    via(4, column(13), out_y)
 
     for (key, net), xs in spans.items():
         yt = tracks[key][net]
@@ -446,23 +478,20 @@ def main():
 
     # supply spines at the slice edges
     vdd_rails = [s.ntap for s in stages if s.pmos and s.well == "vdd"]
-    vvdd_rails = [s.ntap for s in stages if s.pmos and s.well == "vvdd"] + [tracks["a4 a6"]["vvdd"]]
+    vvdd_rails = [s.ntap for s in stages if s.pmos and s.well == "vvdd"]
     vss_rails = [s.ptap for s in stages]
-    via(3, column(8), tracks["a4 a6"]["vvdd"], "x", "y")
-    spans_vvdd = tracks["a4 a6"]["vvdd"]
-    rect(METAL[3], min(spans[("a4 a6", "vvdd")]) - 0.145, spans_vvdd - 0.10, column(8) + 0.145, spans_vvdd + 0.10)
-    for rails, col in ((vdd_rails, 8), (vvdd_rails, 8), (vss_rails, 0)):
+    for rails, col in ((vdd_rails, 14), (vvdd_rails, 14), (vss_rails, 0)):
         wire(4, column(col), min(rails) - 0.145, column(col), max(rails) + 0.145)
 
     # port labels
     for net, key in PORT_LABELS.items():
         label(3, net, min(spans[(key, net)]), tracks[key][net])
-    s4, a4 = stages[3], stages[8]
-    label(2, "rbl", column(3), (s4.yn1 + s4.yp0) / 2)
-    label(2, "vref", column(7), (s4.yn1 + s4.yp0) / 2)
-    label(2, "sao", column(2), (a4.yn1 + a4.yp0) / 2)
-    label(4, "vdd", column(8), vdd_rails[0])
-    label(4, "vvdd", column(8), vvdd_rails[0])
+    s4, buf = stages[3], stages[6]
+    label(2, "rbl", column(6), (s4.yn1 + s4.yp0) / 2)
+    label(2, "vref", column(10), (s4.yn1 + s4.yp0) / 2)
+    label(2, "sao", column(1), (buf.yn1 + buf.yp0) / 2)
+    label(4, "vdd", column(14), vdd_rails[0])
+    label(4, "vvdd", column(14), vvdd_rails[0])
     label(4, "vss", column(0), vss_rails[0])
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)

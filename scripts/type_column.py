@@ -8,7 +8,7 @@ import sys
 ROWS = 64
 SEGMENTS = 4
 CELL_HEIGHT_UM = 2.5
-CELL_WIDTH_UM = 2.0
+CELL_WIDTH_UM = 3.3
 
 # estimated metal2 loads along the column
 RBL_FF_PER_UM = 0.18
