@@ -76,21 +76,64 @@ The rows still open, and every part not built yet, are listed in `signoff/pendin
 ## Sense slice layout
 
 The sense slice is drawn by `layout/sense_slice.py` (`make layout`, written to `build/layout/sense_slice.gds`)
-at the width of two array columns, 4.0 um for the 2.0 um cell pitch that `scripts/type_column.py` assumes, and
-is 57.1 um tall. Each stage places a PMOS row over an NMOS row on a 0.41 um column grid, with its own well tie
-and substrate tie rails. Metal2 stubs reach metal3 tracks between the stages, and metal4 spines join the
-tracks. The two latch inverters are mirrored about the slice axis around their shared footer, and the right
-switch stage is the mirror image of the left one. Both cap_cmim lie on metal5 over the amplifier. The wells of
-the PMOS that touch RBL or VREF are on VDD, and those of the amplifier are on VVDD, in separate wells.
-`doc/sense_slice_layout.png` is drawn from the GDS by `doc/sense_slice_layout.py`.
+at the width of two array columns, 6.6 um for the 3.3 um cell pitch that `scripts/type_column.py` assumes, and
+is 41.6 um tall. The pitch is set by the two cap_cmim, which sit side by side, one over each half of the
+latch, and whose TopMetal1 plates need 1.64 um of width and of space. Each stage places a PMOS row over an
+NMOS row on a 0.41 um column grid, with its own well tie and substrate tie rails. Metal2 stubs reach metal3
+tracks between the stages, and metal4 spines join the tracks.
+
+The amplifier is three stages, mirrored about the slice axis. The latch core holds both inverters around
+the footer node, with the auto-zero switches and their dummies outside them. The latch switches sit above
+it with the phase complements on the axis, and the output buffer, its twin and the two-finger footer sit
+below it. The top plate of each capacitor drops through one via stack onto the metal3 track of inl or inr,
+and both tracks lie at the same height between the az and amp tracks. The wells of the PMOS that touch RBL
+or VREF are on VDD, and those of the amplifier are on VVDD, in separate wells. `doc/sense_slice_layout.png`
+is drawn from the GDS by `doc/sense_slice_layout.py`.
 
 `signoff/sense_slice.toml` holds DRC, LVS and extraction of the slice and the row `slice_reads_wrong`
 (`benches/slice_read.sp`, the slice alone on a 40 fF read bitline that sits 100 mV above or 300 mV below VREF
-at the sample instant). In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches
-50 devices and 12 ports, and the extraction holds 86.1 fF of wiring capacitance, against the 1.4 fF that the
-schematic estimated. The extracted slice reads one of the four reads wrong at tt 1.2 V 27 C and at ss
-1.08 V -40 C, and all four at ff 1.32 V 85 C. The schematic reads all four at tt and ss. The row is listed
-in `signoff/pending`.
+at the sample instant). The bench drives the phase pins with the instants that the phase generator gives in
+the settling run at tt 1.2 V 27 C and ss 1.08 V -40 C, measured at half supply.
+
+| Phase edge | tt | ss 1.08 V -40 C |
+|---|---|---|
+| pch rises, after the clock fall | 0.29 ns | 0.44 ns |
+| rblg falls, after the clock fall | 0.93 ns | 1.22 ns |
+| az and refg rise, after the clock fall | 1.27 ns | 1.67 ns |
+| amp falls, after the clock fall | 1.54 ns | 1.95 ns |
+| pch falls, after the clock rise | 0.70 ns | 0.98 ns |
+| az and refg fall, after the clock rise | 1.14 ns | 1.49 ns |
+| rblg rises, after the clock rise | 1.25 ns | 1.66 ns |
+| amp rises, after the clock rise | 1.54 ns | 1.94 ns |
+
+In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches, and the extracted
+slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
+65.7 fF of wiring capacitance. The wiring on inl and inr is equal within 1%, but is still larger than on the
+first layout, mostly coupling to the az, azb and amp gates and tracks beside the switches.
+
+| Net | Wiring, extracted (fF) |
+|---|---|
+| inl | 5.65 |
+| inr | 5.71 |
+| out | 6.16 |
+| outb | 5.75 |
+| net4 | 5.24 |
+
+The settling run (`signoff sim benches/targets.toml settling`) gives these figures for the schematic and
+for the extracted slice. The settle figures are inl and inr against their trip points as az falls, in mV.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted |
+|---|---|---|---|---|
+| inl_settle_1_mv | -0.22 | -0.98 | -2.26 | -9.24 |
+| inr_settle_1_mv | -0.24 | -0.32 | -1.89 | -2.16 |
+| inl_settle_0_mv | -0.22 | -0.49 | 0.82 | 8.69 |
+| inr_settle_0_mv | -0.23 | -0.45 | 2.35 | 0.16 |
+| reads_wrong | 0 | 0 | 0 | 0 |
+| latch_read_0_ns | 0 | 0.33 | 0.08 | 1.12 |
+| latch_read_1_ns | 0.15 | 0.45 | 0.65 | 0.97 |
+
+The slice passes DRC and LVS with the upper device sizes that the schematic may still take (auto-zero
+switches 1 um, their dummies 0.5 um, latch inverters 0.9 um, footer 1.2 um), at 42.6 um of height.
 
 The register file's benches (`signoff/regfile.toml`, `benches/targets.toml`) simulate the extracted slice.
 The figures in the table above come from the earlier schematic run and have not been renewed on the
