@@ -199,8 +199,9 @@ def test_crossings_hold_the_box_and_the_passive_corners():
 
 def test_a_layout_key_names_the_extracted_cell():
     config = crossings.read_toml(ROOT / crossings.CONFIG)
-    assert crossings.extracted_cells(config) == []
-    drawn = dict(config, cell=[*config["cell"], {"name": "sense_slice", "layout": "build/sense_slice.gds"}])
+    plain = dict(config, cell=[cell for cell in config["cell"] if "layout" not in cell])
+    assert crossings.extracted_cells(plain) == []
+    drawn = dict(plain, cell=[*plain["cell"], {"name": "sense_slice", "layout": "build/sense_slice.gds"}])
     assert crossings.extracted_cells(drawn) == ["sense_slice"]
     assert "sense_slice extracted" in crossings.source_words(crossings.extracted_cells(drawn))
 

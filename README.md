@@ -73,6 +73,72 @@ at tt (power). The sense offset mean at tt is 1.24 mV (offset, 40 samples, run w
 
 The rows still open, and every part not built yet, are listed in `signoff/pending`.
 
+## Sense slice layout
+
+The sense slice is drawn by `layout/sense_slice.py` (`make layout`, written to `build/layout/sense_slice.gds`)
+at the width of two array columns, 6.6 um for the 3.3 um cell pitch that `scripts/type_column.py` assumes, and
+is 41.6 um tall. The pitch is set by the two cap_cmim, which sit side by side, one over each half of the
+latch, and whose TopMetal1 plates need 1.64 um of width and of space. Each stage places a PMOS row over an
+NMOS row on a 0.41 um column grid, with its own well tie and substrate tie rails. Metal2 stubs reach metal3
+tracks between the stages, and metal4 spines join the tracks.
+
+The amplifier is three stages, mirrored about the slice axis. The latch core holds both inverters around
+the footer node, with the auto-zero switches and their dummies outside them. The latch switches sit above
+it with the phase complements on the axis, and the output buffer, its twin and the two-finger footer sit
+below it. The top plate of each capacitor drops through one via stack onto the metal3 track of inl or inr,
+and both tracks lie at the same height between the az and amp tracks. The wells of the PMOS that touch RBL
+or VREF are on VDD, and those of the amplifier are on VVDD, in separate wells. `doc/sense_slice_layout.png`
+is drawn from the GDS by `doc/sense_slice_layout.py`.
+
+`signoff/sense_slice.toml` holds DRC, LVS and extraction of the slice and the row `slice_reads_wrong`
+(`benches/slice_read.sp`, the slice alone on a 40 fF read bitline that sits 100 mV above or 300 mV below VREF
+at the sample instant). The bench drives the phase pins with the instants that the phase generator gives in
+the settling run at tt 1.2 V 27 C and ss 1.08 V -40 C, measured at half supply.
+
+| Phase edge | tt | ss 1.08 V -40 C |
+|---|---|---|
+| pch rises, after the clock fall | 0.29 ns | 0.44 ns |
+| rblg falls, after the clock fall | 0.93 ns | 1.22 ns |
+| az and refg rise, after the clock fall | 1.27 ns | 1.67 ns |
+| amp falls, after the clock fall | 1.54 ns | 1.95 ns |
+| pch falls, after the clock rise | 0.70 ns | 0.98 ns |
+| az and refg fall, after the clock rise | 1.14 ns | 1.49 ns |
+| rblg rises, after the clock rise | 1.25 ns | 1.66 ns |
+| amp rises, after the clock rise | 1.54 ns | 1.94 ns |
+
+In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches, and the extracted
+slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
+65.7 fF of wiring capacitance. The wiring on inl and inr is equal within 1%, but is still larger than on the
+first layout, mostly coupling to the az, azb and amp gates and tracks beside the switches.
+
+| Net | Wiring, extracted (fF) |
+|---|---|
+| inl | 5.65 |
+| inr | 5.71 |
+| out | 6.16 |
+| outb | 5.75 |
+| net4 | 5.24 |
+
+The settling run (`signoff sim benches/targets.toml settling`) gives these figures for the schematic and
+for the extracted slice. The settle figures are inl and inr against their trip points as az falls, in mV.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted |
+|---|---|---|---|---|
+| inl_settle_1_mv | -0.22 | -0.98 | -2.26 | -9.24 |
+| inr_settle_1_mv | -0.24 | -0.32 | -1.89 | -2.16 |
+| inl_settle_0_mv | -0.22 | -0.49 | 0.82 | 8.69 |
+| inr_settle_0_mv | -0.23 | -0.45 | 2.35 | 0.16 |
+| reads_wrong | 0 | 0 | 0 | 0 |
+| latch_read_0_ns | 0 | 0.33 | 0.08 | 1.12 |
+| latch_read_1_ns | 0.15 | 0.45 | 0.65 | 0.97 |
+
+The slice passes DRC and LVS with the upper device sizes that the schematic may still take (auto-zero
+switches 1 um, their dummies 0.5 um, latch inverters 0.9 um, footer 1.2 um), at 42.6 um of height.
+
+The register file's benches (`signoff/regfile.toml`, `benches/targets.toml`) simulate the extracted slice.
+The figures in the table above come from the earlier schematic run and have not been renewed on the
+extracted slice.
+
 ## Commands
 
 The test command, which `.ci/run` calls, builds everything from source, runs the project's own tests and
@@ -84,13 +150,13 @@ The main job, the function bench of the critical slice at the typical corner, pr
 
     make function
 
-Other targets: `make settling` runs the sense slice's auto-zero settling bench at ss and sf 1.08 V -40 C,
-`make macro` powers up, wakes, writes and reads the whole macro at one corner (`CORNER`, default
-tt_1p20V_27C, about 14 minutes at tt), `make rtl` synthesises the wake sequencer to kit cells, and
-`make generated` checks that the typed-out netlists and stimulus equal what their scripts write now.
-`make crossings`, also outside CI, runs the function, wake, sleep and settling benches at the 18 corner
-crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time by default, `JOBS=3` for
-fewer) and writes their tables to `doc/crossings.rst`.
+Other targets: `make layout` draws the sense slice, `make settling` runs the sense slice's auto-zero
+settling bench at ss and sf 1.08 V -40 C, `make macro` powers up, wakes, writes and reads the whole macro
+at one corner (`CORNER`, default tt_1p20V_27C, about 14 minutes at tt), `make rtl` synthesises the wake
+sequencer to kit cells, and `make generated` checks that the typed-out netlists and stimulus equal what
+their scripts write now. `make crossings`, also outside CI, runs the function, wake, sleep and settling
+benches at the 18 corner crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time
+by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
 
 ## Tools
 
@@ -107,6 +173,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | cells/ | One SPICE subcircuit a block, the critical slice and the whole macro |
 | benches/ | ngspice decks of the benches, their shared harness and typed-out stimulus |
 | rtl/ | The wake sequencer in SystemVerilog |
+| layout/ | The gdstk script that draws the sense slice |
 | scripts/ | Synthesis, gate-level conversion, netlist and stimulus typing |
 | sizing/ | gm/ID and inverter delay sweeps and the first-cut sizing script |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
