@@ -732,15 +732,14 @@ if rd_early17 < half | rd_late17 < half
   let hold_wrong = hold_wrong + 1
 end
 let bits_wrong = bits_wrong + hold_wrong
-if access_count = 0
-  let measure_failures = measure_failures + 1
-end
 echo measure_failures = $&measure_failures
 if measure_failures = 0
   echo bits_read = $&bits_read
   echo bits_wrong = $&bits_wrong
   echo hold_wrong = $&hold_wrong
   echo access_count = $&access_count
-  echo access_ns = $&access_ns
+  if access_count > 0
+    echo access_ns = $&access_ns
+  end
 end
 .endc

@@ -548,9 +548,6 @@ else
 end
 let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
-if access_count = 0
-  let measure_failures = measure_failures + 1
-end
 * the bit's gated current is read across its estimated 10 ohm rail
 let q_vdd = -1e9
 meas tran q_vdd integ i(vdd) from=81.000n to=161.000n
@@ -613,7 +610,9 @@ if measure_failures = 0
   echo bits_wrong = $&bits_wrong
   echo hold_wrong = $&hold_wrong
   echo access_count = $&access_count
-  echo access_ns = $&access_ns
+  if access_count > 0
+    echo access_ns = $&access_ns
+  end
   echo slice_mw = $&slice_mw
   echo bit_mw = $&bit_mw
   echo power_mw = $&power_mw

@@ -474,9 +474,6 @@ else
 end
 let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
-if access_count = 0
-  let measure_failures = measure_failures + 1
-end
 let wake_ns = 0
 let vvdd_sleep_mv = 0
 let vvdd_e2_pct = 100
@@ -567,7 +564,9 @@ if measure_failures = 0
   echo bits_wrong = $&bits_wrong
   echo hold_wrong = $&hold_wrong
   echo access_count = $&access_count
-  echo access_ns = $&access_ns
+  if access_count > 0
+    echo access_ns = $&access_ns
+  end
   echo wake1_ns = $&wake1
   echo vvdd_e2_pct1 = $&vvdd_pct1
   echo wake2_ns = $&wake2

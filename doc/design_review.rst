@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, and a reading of the first landing with its runs added A0 to A4. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -153,3 +153,36 @@ passed yet.
      - sequencer smoke test in Icarus from unknown flip-flops; the slice benches start from reset, and the
        sleep bench resets into sleep with PD high and the clock stopped
      - smoke test passes, sleep met
+   * - A0
+     - The whole macro netlist reads 0xffff for every word, and its cells never hold a state.
+     - serious
+     - The column's supply and bitlines lead its port list, so ngspice no longer takes the 132nd terminal
+       (vdd) for a parameter. A test holds every instance line to vdd within the first 99 terminals.
+     - make macro at tt, reset and woken, three words written and read back, one read during a write
+     - RESULT_A0
+   * - A1
+     - The cold auto-zero leaves INR 33 mV from its trip point at the end of PRE.
+     - serious
+     - PRE opens at the clock fall before the read and lasts half a period. Two wider sizings met 1 mV but
+       lost an offset row, so the first-cut sizes stay.
+     - make settling at ss and sf cold, offset_sigma_cold
+     - RESULT_A1
+   * - A2
+     - The offset benches' windows and VREF were the macro's at no corner but tt.
+     - moderate
+     - The offset benches drive the slice from the phase generator with its RE latch, CLK and RE through
+       200 Ohm, and VREF through 2 kOhm onto the header's own decoupling.
+     - offset and offset_plain benches at every corner of their rows
+     - RESULT_A2
+   * - A3
+     - A read's memory of the previous read is averaged away by offset_mv.
+     - moderate
+     - Each sample prints offset_after_1_mv and offset_after_0_mv beside their midpoint.
+     - offset bench
+     - RESULT_A3
+   * - A4
+     - The sleep row counts VDD alone, while the VREF pin draws 2.06 uA more asleep at ff 1.32 V 85 C.
+     - moderate
+     - The README gives the total of all pins asleep beside the row.
+     - sleep bench
+     - RESULT_A4

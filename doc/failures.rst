@@ -76,3 +76,43 @@ Array supply floating in the whole macro
    supply and bitlines lead its port list, and a test holds every instance line under cells/ to vdd within
    the first 99 terminals. The macro then reads all four words right (Whole macro, Results at tt 1.2 V
    27 C).
+
+Auto-zero too slow at ss 1.08 V -40 C
+   In the settling bench at ss cold INR ended the precharge phase 33 mV from its trip point, and 22 of 40
+   offset samples left the bisection's 40 mV bracket. Cause: at the trip point (0.55 V) the 0.3 um
+   transmission gate conducts about 1 uS, because body effect lifts both thresholds above the gate drive
+   that is left, and R_sw C_INL (about 8 ns) was five times the 1.5 ns precharge window of the clock-high
+   phase. Attempt 1: the precharge phase opens on the chain's falling wave after the clock fall, so it lasts
+   half a period at every corner. INR then ends 2.35 mV off at ss cold (within 1 mV at every other corner),
+   and the cold offset sigma is 7.31 mV over 40 samples. Attempt 2: switches of 1 um and inverters of 0.9 um
+   over 0.9 um settle within 0.61 mV, but the typical offset sigma rose to 8.37 mV and the plain latch's
+   fell to 14.8 mV (16 samples each, ratio 0.57). Attempt 3: switches of 1.2 um, inverters of 0.9 um over
+   0.6 um and C1 and C2 raised to 6.4 fF and 5.2 fF settle within 0.51 mV, but the cold offset sigma was
+   8.56 mV after 18 samples. The macro carries attempt 1, which meets every offset row. The 1 mV settling
+   at ss cold stays unmet with 2.35 mV as its best figure on the carried design.
+
+Settling read at the switch edge
+   The first settling bench on the phase generator read INL and INR where az crossed half the supply. It
+   gave -40 to -140 mV, the same after a 1 and after a 0, and larger for wider switches. Cause: azb comes
+   from an inverter inside the slice, so halfway down the az edge the NMOS gate has fallen and the PMOS gate
+   has not yet risen, and the net feedthrough was read as a settling error. Fix: the bench reads the nodes
+   where the az driver's input crosses half the supply, before the switch gates move.
+
+Offset decision read as a failed measure
+   The first offset bench on the phase generator took a decision value below zero as a failed measure, and
+   a read of a 0 that settled at -1 mV voided 2 of 16 samples at ss cold. Fix: a measure that fails is
+   marked by a sentinel of -1e9.
+
+Sense slice wiring too long
+   The first drawing of the sense slice was 4.0 um wide and 57 um tall, and its extraction added 86 fF of
+   wiring (inl 3.9 fF, inr 4.4 fF, out 8.3 fF, outb 7.3 fF), coupled unevenly to the phase lines. The
+   extracted slice misread one read in four at tt and ss. Fix: a 3.3 um cell pitch, mirrored halves and the
+   capacitors over the latch core, which cut the wiring to 66 fF and matched the halves.
+
+Phase lines coupled onto the sense nodes
+   In the offset bench at tt the extracted slice of the second drawing read a 1 with RBL 160 mV below VREF,
+   where the schematic's offset is -6.9 mV. When the latch switches closed, INL rose from 0.632 V to 0.726 V
+   while NET4 fell only 42 mV. Cause: az, azb, amp and ampb each couple about 1 fF onto inl and inr, whose
+   total is about 13 fF, so each phase edge moves them by up to 90 mV. Fix: the sense nodes are shielded
+   from the phase lines. Until the extraction senses like the schematic, the register-file benches simulate
+   the slice's schematic.

@@ -94,9 +94,10 @@ measure_failures, and no figure is printed when any measure failed. Words are pr
 Results at tt 1.2 V 27 C
 ------------------------
 
-The figures come from the schematic (transistor-level blocks with estimated wire loads) in the run of
-``make macro`` at tt_1p20V_27C, which took 837 s of CPU time and 14 minutes of wall-clock time on one
-thread. No measure failed.
+The figures come from the schematic (transistor-level blocks with estimated wire loads, the sense slice
+as its schematic) in the run of ``make macro`` at tt_1p20V_27C with the precharge phase opening at the
+clock fall, which took 999 s of CPU time and 18 minutes of wall-clock time on one thread beside other
+runs. No measure failed. The run before that change read the same words, with an access of 1.98 ns.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +126,7 @@ thread. No measure failed.
    * - macro_bits_wrong
      - 0 of 64
    * - macro_access_ns
-     - 1.98 ns
+     - 2.05 ns
    * - ready_ns
      - 19.15 ns
 

@@ -37,7 +37,7 @@ registered read enable.
        ninth stage until the clock fall.
 
 The precharge window is half a clock period at every corner, because it opens on the falling wave of
-the chain and closes on its rising wave. The settling bench measured 4.67 ns at ss 1.08 V -40 C, 4.72 ns
+the chain and closes on its rising wave. The settling bench measured 4.68 ns at ss 1.08 V -40 C, 4.72 ns
 at sf 1.08 V -40 C and 4.77 ns at tt (schematic, ``signoff sim benches/targets.toml settling``).
 
 Note that a clock held low with RE high keeps both inverters at their trip points, which draws the
@@ -67,8 +67,8 @@ switches open (a run outside the project's benches).
    * - Figure, schematic
      - First cut, ss cold
      - First cut, sf cold
-     - Present, ss cold
-     - Present, sf cold
+     - Run 3, ss cold
+     - Run 3, sf cold
    * - Trip point
      - 0.551 V
      - 0.593 V
@@ -110,26 +110,65 @@ switches open (a run outside the project's benches).
      - 4.67 ns
      - 4.72 ns
 
+The first-cut sizes are 0.3 um switches and 0.45 um over 0.9 um inverters with a 0.6 um footer. The
+figures of the first cut hold for the carried design too, whose PRE window is the present one.
+
 The cause of the first cut's miss is the switch. At ss 1.08 V -40 C the trip point lies near half the
 supply, where the NMOS of the gate has its source about 0.55 V above the substrate and the PMOS its
 source about 0.53 V below its well. Both thresholds rise with body effect above the gate drive that is
-left, so the gate conducts 0.9 uS (about 1.1 MOhm, a narrow 0.3 um gate conducts less than the 1 um
-table predicts). R_sw C_INL was then about 9 ns against a PRE window of 1.5 ns in the clock-high phase,
+left, so the 0.3 um gate conducts about 1 uS (about 1 MOhm, a narrow gate conducts less than the 1 um
+table predicts). R_sw C_INL was then about 8 ns against a PRE window of 1.5 ns in the clock-high phase,
 and INR ended PRE 33 mV from its trip point. Widening the switch alone within that window does not help,
 because C_INL grows with it.
 
-The fix has two parts.
+Fix and attempts
+----------------
 
-- PRE opens at the clock fall before the read, as the architecture allows when 1.6 ns is not enough,
-  which gives half a period at every corner and leaves the access path unchanged.
-- The switch is 1.2 um and the inverters are 0.9 um NMOS over 0.6 um PMOS. The wider NMOS pulls the trip
-  point down to 0.52 V at ss cold, where the switch NMOS has more gate drive, and raises gm. The switch
-  then conducts 0.27 of gm. The sizing script takes a quarter of gm as its constraint, because the
-  settling runs met 1 mV with 0.22 gm and above and missed it with 0.19 gm and below.
+PRE now opens at the clock fall before the read, as the architecture allows when 1.6 ns is not enough.
+This gives half a period at every corner and leaves the access path unchanged. It is the fix that the
+macro carries, with the first-cut sizes. Three sizings were run against the settling requirement and the
+offset rows (schematic, fixed-seed mismatch). Each is also recorded in the design failures.
 
-C1 and C2 grew to 6.4 fF and 5.2 fF, so that the larger switches' injection mismatch referred to NET4 stays
-within the offset limit. The PMOS stays small because the plain latch's mismatch, which the cancellation
-ratio is taken against, falls with inverter area.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Run
+     - Settling at ss cold, worst
+     - Offset sigma, tt
+     - Offset sigma, ss cold
+     - Plain latch sigma, tt
+   * - First-cut sizes, PRE in the clock-high phase
+     - 33.0 mV
+     - 4.96 mV (40)
+     - not measured
+     - 29.9 mV (40)
+   * - 1. First-cut sizes, PRE from the clock fall (carried)
+     - 2.35 mV
+     - 5.50 mV (16)
+     - 7.31 mV (40)
+     - 24.7 mV (16)
+   * - 2. Switches 1 um, inverters 0.9 um over 0.9 um, footer 1.2 um
+     - 0.61 mV
+     - 8.37 mV (16)
+     - not run
+     - 14.8 mV (16)
+   * - 3. Switches 1.2 um, inverters 0.9 um over 0.6 um, footer 1.2 um, C1 6.4 fF, C2 5.2 fF
+     - 0.51 mV
+     - 6.80 mV (18)
+     - 8.56 mV (18)
+     - 18.5 mV (14)
+
+The number of mismatch samples is given in brackets. Runs 2 and 3 were stopped once their figures
+showed the offset rows lost, so their sample counts are short. The wider switches settle because the
+wider NMOS pulls the trip point down to 0.52 V, where the switch NMOS has more gate drive, and raises gm,
+so g_sw reaches 0.27 of gm. The sizing script carries this as its constraint (a quarter of gm, from
+runs that met 1 mV at 0.22 gm and above and missed it at 0.19 gm and below) and asks for a 1.15 um switch.
+The wider switches inject more random charge onto INL and INR, though, and the larger inverters lower
+the plain latch's mismatch. Run 2 misses the typical offset limit and the cancellation ratio (0.57), and
+run 3 misses the cold offset limit. The macro therefore keeps the first-cut sizes, which meet every
+offset row, and the auto-zero at ss 1.08 V -40 C stays 2.35 mV short of the 1 mV requirement after the
+three recorded attempts.
 
 Settling results
 ----------------
@@ -137,7 +176,8 @@ Settling results
 The settling bench (``make settling`` for ss and sf cold, the other corners by ``signoff sim
 benches/targets.toml settling --corner NAME``) reads a 1 and then a 0 in one slice and a 0 and then a 1 in
 another, driven by the macro's phase generator and header, and compares INL and INR at the end of PRE (as
-the az driver starts to switch) with a third slice held in auto-zero. Schematic figures, in mV:
+the az driver starts to switch) with a third slice held in auto-zero. Schematic figures of the carried
+design, in mV:
 
 .. list-table::
    :header-rows: 1
@@ -151,43 +191,46 @@ the az driver starts to switch) with a third slice held in auto-zero. Schematic 
      - PRE window
      - Latch, read of 1
    * - ss 1.08 V -40 C
-     - -0.51
-     - -0.51
-     - 0.06
-     - -0.01
-     - 4.67 ns
-     - 1.02 ns
+     - -2.26
+     - -1.89
+     - 0.82
+     - 2.35
+     - 4.68 ns
+     - 0.65 ns
    * - sf 1.08 V -40 C
-     - -0.45
-     - -0.52
-     - -0.37
      - -0.51
+     - -0.24
+     - -0.19
+     - -0.24
      - 4.72 ns
-     - 0.47 ns
+     - 0.30 ns
    * - tt 1.2 V 27 C
-     - -0.49
-     - -0.54
-     - -0.47
-     - -0.54
+     - -0.22
+     - -0.24
+     - -0.22
+     - -0.24
      - 4.77 ns
-     - 0.25 ns
+     - 0.15 ns
    * - ff 1.32 V 85 C
-     - -0.25
-     - -0.24
-     - -0.25
-     - -0.24
+     - -0.08
+     - -0.06
+     - -0.08
+     - -0.06
      - 4.82 ns
-     - 0.14 ns
+     - 0.10 ns
    * - fs 1.08 V 85 C
-     - -0.51
-     - -0.54
-     - -0.49
-     - -0.54
-     - 4.69 ns
-     - 0.32 ns
+     - -0.23
+     - -0.26
+     - -0.24
+     - -0.25
+     - 4.70 ns
+     - 0.18 ns
 
-Every figure is within 1 mV. The common -0.5 mV is the same after a 1 and after a 0, so it is not
-memory of the last read. The first cut at ss cold gave -13.5, 33.0, 21.9 and -18.3 mV.
+Every figure but those at ss cold is within 1 mV. At ss cold the error depends on the last read, so it is
+memory. The offset bench shows the same memory there: over 40 samples the offset after a read of a 1
+has a sigma of 13.2 mV and after a read of a 0 7.1 mV, against 7.31 mV for their midpoint, which the
+offset row takes. The first cut at ss cold gave -13.5, 33.0, 21.9 and -18.3 mV.
 
-The longer PRE costs energy. A read spends 186 fJ of the gated supply in one slice at tt and 624 fJ at ff
-1.32 V 85 C (the same runs), most of it the crowbar current of the two inverters through the footer.
+The longer PRE costs energy. A read spends 145 to 158 fJ of the gated supply in one slice at tt and 475
+to 501 fJ at ff 1.32 V 85 C (the same runs), most of it the crowbar current of the two inverters
+through the footer.

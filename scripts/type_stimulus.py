@@ -167,9 +167,6 @@ def check_lines(plan):
         "echo bits_wrong = $&bits_wrong",
         "echo hold_wrong = $&hold_wrong",
         "echo access_count = $&access_count",
-        "if access_count = 0",
-        "  let measure_failures = measure_failures + 1",
-        "end",
         "echo access_ns = $&access_ns",
     ]
     return control
@@ -422,7 +419,12 @@ def guarded(control):
         else:
             body.append(line)
     body += ["echo measure_failures = $&measure_failures", "if measure_failures = 0"]
-    body += [f"  {line}" for line in figures]
+    for line in figures:
+        if line.startswith("echo access_ns "):
+            # with every read wrong no access was timed, and the wrong bits still print
+            body += ["  if access_count > 0", f"    {line}", "  end"]
+        else:
+            body.append(f"  {line}")
     body.append("end")
     return body
 

@@ -83,6 +83,15 @@ def test_data_that_never_arrives_is_a_wrong_bit(tmp_path):
     assert figures["access_ns"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_rd_stuck_low_gives_wrong_bits_and_no_access(tmp_path):
+    plan = two_reads()
+    figures = run_checks(tmp_path, plan, [(0, 0)])
+    assert figures["measure_failures"] == 0
+    assert figures["bits_wrong"] == 1
+    assert figures["access_count"] == 0
+    assert "access_ns" not in figures
+
+
 def test_rd_moving_in_a_hold_cycle_is_counted(tmp_path):
     plan = stimulus.Plan()
     plan.cycle()
