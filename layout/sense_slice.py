@@ -150,8 +150,8 @@ class Stage:
     A gate is (device, net, pad): pad is 'u' or 'd'.
     """
 
-    def __init__(self, name, well, first, pmos, nmos, nfirst=None, straps=(), pseg=None, nseg=None):
-        self.name, self.well = name, well
+    def __init__(self, name, well, first, pmos, nmos, nfirst=None, straps=(), pseg=None, nseg=None, gap=0.62):
+        self.name, self.well, self.gap = name, well, gap
         nfirst = first if nfirst is None else nfirst
         self.pseg = pseg if pseg is not None else ([(first, pmos)] if pmos else [])
         self.nseg = nseg if nseg is not None else [(nfirst, nmos)]
@@ -178,7 +178,7 @@ class Stage:
         self.yn1 = self.yn0 + wn
         if self.pmos:
             wp = self.widest(self.pseg)
-            self.yp0 = self.yn1 + 0.62
+            self.yp0 = self.yn1 + self.gap
             self.yp1 = self.yp0 + wp
             self.ntap = self.yp1 + 0.775
             self.top = self.yp1 + 1.17
@@ -254,6 +254,13 @@ class Stage:
 
     def poly_and_pad(self, x, low, high, pad, net):
         length = 0.13
+        if pad == "g":
+            rect(GATPOLY, x - length / 2, low, x + length / 2, high)
+            y = self.middle()
+            box(GATPOLY, x, y, 0.30, 0.30)
+            box(CONT, x, y, 0.16, 0.16)
+            box(METAL[1], x, y, 0.29, 0.32)
+            return
         if pad in ("u", "r"):
             top = self.yp1 if self.pmos else self.yn1
             y = top + 0.33
@@ -289,6 +296,9 @@ class Stage:
                 for way in route:
                     self.stubs[way].append((net, x, y))
 
+    def middle(self):
+        return (self.yn1 + self.yp0) / 2
+
     def strap(self, kind, left, right):
         y0 = (self.yp0 + 0.15) if kind == "p" else (self.yn1 - 0.15)
         rect(METAL[1], column(left) - 0.105, y0 - 0.105, column(right) + 0.105, y0 + 0.105)
@@ -323,22 +333,22 @@ def stage_list():
                     (5, [("azb", "j"), ("xazinvp", "az", "u"), ("vvdd", "r"), ("xampinvp", "amp", "u"),
                          ("ampb", "u")]),
                     (11, [("inr", "j"), ("xls2p", "ampb", "u"), ("out", "j")])],
-              nseg=[(1, [("outb", "d"), ("xls1n", "amp", "d"), ("inl", "d")]),
+              nseg=[(1, [("outb", "d"), ("xls1n", "amp", "d"), ("inl", "j")]),
                     (5, [("azb", "d"), ("xazinvn", "az", "u"), ("vss", "r"), ("xampinvn", "amp", "u"),
                          ("ampb", "j")]),
-                    (11, [("inr", "d"), ("xls2n", "amp", "d"), ("out", "d")])]),
+                    (11, [("inr", "j"), ("xls2n", "amp", "d"), ("out", "d")])]),
 
         # latch core, mirrored about the foot on the axis
         Stage("core", "vvdd", 0, [], [],
-              pseg=[(1, [("inl", "-"), ("xaz1dp", "az", "u"), ("inl", "u"), ("xaz1p", "azb", "u"),
-                         ("out", "u"), ("xinv1p", "inl", "u"), ("vvdd", "r"), ("xinv2p", "inr", "u"),
-                         ("outb", "u"), ("xaz2p", "azb", "u"), ("inr", "u"), ("xaz2dp", "az", "u"),
+              pseg=[(1, [("inl", "-"), ("xaz1dp", "az", "u"), ("inl", "j"), ("xaz1p", "azb", "u"),
+                         ("out", "u"), ("xinv1p", "inl", "g"), ("vvdd", "r"), ("xinv2p", "inr", "g"),
+                         ("outb", "u"), ("xaz2p", "azb", "u"), ("inr", "j"), ("xaz2dp", "az", "u"),
                          ("inr", "-")])],
               nseg=[(1, [("inl", "-"), ("xaz1dn", "azb", "d"), ("inl", "j"), ("xaz1n", "az", "d"),
                          ("out", "d"), ("xinv1n", "inl", "u"), ("foot", "d"), ("xinv2n", "inr", "u"),
                          ("outb", "d"), ("xaz2n", "az", "d"), ("inr", "j"), ("xaz2dn", "azb", "d"),
                          ("inr", "-")])],
-              straps=((1, 3), (11, 13))),
+              straps=((1, 3), (11, 13)), gap=1.0),
 
         # output buffer and its twin, and the footer as two fingers around the axis
         Stage("buf", "vvdd", 0, [], [],
@@ -358,7 +368,7 @@ CHANNELS = {
     "s2 s3": ["refg", "isob", "refenb", "rblen", "rblenb"],
     "s3 s4": ["pchb", "rblenb", "refenb", "refen"],
     "s4 sw": ["ampb", "az", "amp", None, "net4", "rblen", "refen"],
-    "sw core": ["out", "az", ("inl", "inr"), "amp", "outb", "azb"],
+    "sw core": ["az", "out", "outb", "azb", None, "amp"],
     "core buf": [("out", "foot", "outb"), "az", "azb"],
 }
 
@@ -370,8 +380,10 @@ SPINES = [
     ("rblen", 7, ["s2 s3", "s4 sw"]),
     ("refenb", 8, ["s2 s3", "s3 s4"]),
     ("refen", 9, ["s3 s4", "s4 sw"]),
-    ("azb", 6, ["sw core", "core buf"]),
     ("az", 7, ["s4 sw", "sw core", "core buf"]),
+    ("azb", 6, ["sw core", "core buf"]),
+    ("azb", 8, ["sw core", "core buf"]),
+    ("amp", 6, ["s4 sw", "sw core"]),
     ("amp", 8, ["s4 sw", "sw core"]),
 ]
 
@@ -379,27 +391,26 @@ PORT_LABELS = {"iso": "above s1", "pch": "above s1", "rblg": "s1 s2", "refg": "s
                "az": "s4 sw", "amp": "s4 sw"}
 
 
-def cap(name, x, island_y, upward):
-    """A cap_cmim centred on x, its top plate taken to a metal5 island at island_y."""
+def island(x, y, first):
+    """Stacked vias from metal level first up to a metal5 island under TopVia1."""
+    for level in range(first, 5):
+        via(level, x, y)
+        if level < 4:
+            pad(level + 1, x, y)
+    box(METAL[5], x, y, 0.62, 0.62)
+    box(TOPVIA1, x, y, 0.42, 0.42)
+
+
+def cap(name, x, top, low, high):
+    """A cap_cmim centred on x with its metal5 plate ending at top; TopMetal1 joins the islands at low and high."""
     side = size(name)[0]
     plate = side + 1.2
-    island_top = island_y + 0.31
-    if upward:
-        plate_y0 = island_top + 0.24
-    else:
-        plate_y0 = island_y - 0.31 - 0.24 - plate
-    rect(METAL[5], x - plate / 2, plate_y0, x + plate / 2, plate_y0 + plate)
-    centre = plate_y0 + plate / 2
+    rect(METAL[5], x - plate / 2, top - plate, x + plate / 2, top)
+    centre = top - plate / 2
     box(MIM, x, centre, side, side)
     box(VMIM, x, centre, 0.42, 0.42)
-    box(METAL[5], x, island_y, 0.62, 0.62)
-    box(TOPVIA1, x, island_y, 0.42, 0.42)
-    low, high = sorted((island_y, centre))
     rect(TOPMETAL1, x - 0.82, low - 0.63, x + 0.82, high + 0.63)
-    via(3, x, island_y, "x", "y")
-    pad(4, x, island_y)
-    via(4, x, island_y)
-    return centre
+    return top
 
 
 def main():
@@ -450,16 +461,23 @@ def main():
             via(3, x, tracks[key][net], "x", "y")
             spans.setdefault((key, net), []).append(x)
 
-    # capacitors over the core, each top plate dropped straight onto its own track
-    inl_y, inr_y = tracks["sw core"]["inl"], tracks["sw core"]["inr"]
-    centre1 = cap("xc1", column(3), inl_y, False)
-    cap("xc2", column(11), inr_y, False)
-    spans[("sw core", "inl")].append(column(3))
-    spans[("sw core", "inr")].append(column(11))
+    # top plates: stacked vias from the inl and inr diffusion in the gaps of the switch row and the core
+    switches, core = stages[4], stages[5]
+    for col in (3, 11):
+        island(column(col), switches.middle(), 2)
+        island(column(col), core.middle(), 1)
+        wire(1, column(col), core.middle(), column(6 if col == 3 else 8), core.middle(), width=0.21)
+    plate_top = switches.middle() - 0.31 - 0.24 - PITCH
+
+    # vss shields in the switch row between each island and the phase inverters
+    for col in (4, 10):
+        via(1, column(col), switches.ptap)
+        wire(2, column(col), switches.ptap, column(col), switches.yp0)
+    cap("xc1", column(3), plate_top, core.middle(), switches.middle())
+    cap("xc2", column(11), plate_top - size("xc1")[0] + size("xc2")[0], core.middle(), switches.middle())
 
     # bottom plates: net4 comes down a spine at the left edge, out rises from its track
     net4_y = tracks["s4 sw"]["net4"]
-    plate_top = centre1 + (size("xc1")[0] + 1.2) / 2
     via(3, column(1), net4_y, "x", "y")
     wire(4, column(1), plate_top - 0.5, column(1), net4_y + 0.145)
     via(4, column(1), plate_top - 0.4)

@@ -77,7 +77,7 @@ The rows still open, and every part not built yet, are listed in `signoff/pendin
 
 The sense slice is drawn by `layout/sense_slice.py` (`make layout`, written to `build/layout/sense_slice.gds`)
 at the width of two array columns, 6.6 um for the 3.3 um cell pitch that `scripts/type_column.py` assumes, and
-is 41.6 um tall. The pitch is set by the two cap_cmim, which sit side by side, one over each half of the
+is 42.0 um tall. The pitch is set by the two cap_cmim, which sit side by side, one over each half of the
 latch, and whose TopMetal1 plates need 1.64 um of width and of space. Each stage places a PMOS row over an
 NMOS row on a 0.41 um column grid, with its own well tie and substrate tie rails. Metal2 stubs reach metal3
 tracks between the stages, and metal4 spines join the tracks.
@@ -85,8 +85,10 @@ tracks between the stages, and metal4 spines join the tracks.
 The amplifier is three stages, mirrored about the slice axis. The latch core holds both inverters around
 the footer node, with the auto-zero switches and their dummies outside them. The latch switches sit above
 it with the phase complements on the axis, and the output buffer, its twin and the two-finger footer sit
-below it. The top plate of each capacitor drops through one via stack onto the metal3 track of inl or inr,
-and both tracks lie at the same height between the az and amp tracks. The wells of the PMOS that touch RBL
+below it. Neither inl nor inr has a track. Each is joined on metal1 and metal2 in the gap between the PMOS
+and NMOS rows, where the inverter gates are also contacted, and rises through stacked vias from the gaps of the
+switch row and the latch core to the TopMetal1 strap of its capacitor. Vss shields run in metal2 between the
+islands and the phase complements, and the az, azb and amp spines are placed symmetrically about the axis. The wells of the PMOS that touch RBL
 or VREF are on VDD, and those of the amplifier are on VVDD, in separate wells. `doc/sense_slice_layout.png`
 is drawn from the GDS by `doc/sense_slice_layout.py`.
 
@@ -108,8 +110,9 @@ the settling run at tt 1.2 V 27 C and ss 1.08 V -40 C, measured at half supply.
 
 In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches, and the extracted
 slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
-65.7 fF of wiring capacitance. The wiring on inl and inr is equal within 1%, but is still larger than on the
-first layout, mostly coupling to the az, azb and amp gates and tracks beside the switches.
+64.0 fF of wiring capacitance, with 3.5 fF on each of inl and inr and at most 0.27 fF from a phase line to
+either. In the macro's offset bench at tt 1.2 V 27 C the extracted slice has an offset of +25.3 mV against
+-6.9 mV for the schematic, so the macro benches still simulate the schematic of the slice.
 
 | Net | Wiring, extracted (fF) |
 |---|---|
