@@ -112,7 +112,8 @@ In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS ma
 slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
 64.0 fF of wiring capacitance, with 3.5 fF on each of inl and inr and at most 0.27 fF from a phase line to
 either. In the macro's offset bench at tt 1.2 V 27 C the extracted slice has an offset of +25.3 mV against
--6.9 mV for the schematic, so the macro benches still simulate the schematic of the slice.
+-6.9 mV for the schematic, and at ss 1.08 V -40 C it still reads a 1 with RBL 40 mV below VREF, so the macro
+benches still simulate the schematic of the slice.
 
 | Net | Wiring, extracted (fF) |
 |---|---|
