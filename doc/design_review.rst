@@ -44,23 +44,27 @@ passed yet.
      - NMOS auto-zero switches passing the trip point barely conduct at ss 1.08 V -40 C and cannot settle in
        the precharge phase.
      - serious
-     - Auto-zero switches are CMOS transmission gates with half-size dummies.
+     - Auto-zero switches are CMOS transmission gates with half-size dummies, and PRE opens at the clock
+       fall before the read, so auto-zero lasts half a period at every corner (A1).
      - settling bench (make settling) at ss and sf cold, from both previous states
-     - open: INR is 33 mV from its trip point at ss and 6.9 mV at sf cold, 1.24 mV at tt
+     - open at ss cold: 2.35 mV from the trip point (1 mV required) after three recorded attempts; 0.51 mV at
+       sf cold, 0.24 mV at tt
    * - DR5
      - NMOS latch switches cannot pull a latch node above the trip point at ss -40 C, so the latch never
        regenerates.
      - serious
      - Latch switches are CMOS transmission gates, closed while the RBL gate stays on.
      - function bench at ss and sf cold
-     - open at cold
+     - function bench: 0 bits wrong at ss and sf cold. Settling bench: the latch reaches 90% of the rails
+       0.65 ns after AMP at ss cold (0.6 ns asked, missed) and 0.30 ns at sf cold, with about 1 nA of
+       slice current after it
    * - DR6
      - The mean offset of switch injection (23 to 28 mV toward a 0) was missing from the read margin.
      - serious
      - Half-size dummies and a 4.1 fF C1, and VREF recentred at VDD - 130 mV. The offset benches print each
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
-     - mean 1.24 mV, sigma 4.96 mV at tt; cold not measured
+     - mean -7.2 mV, sigma 4.53 mV at tt; mean -3.4 mV, sigma 6.74 mV at ss cold (40 samples each)
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
@@ -74,7 +78,8 @@ passed yet.
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - met: 29.9 mV plain against 4.96 mV cancelled, ratio 0.166
+     - met: 29.8 mV plain against 4.53 mV cancelled, ratio 0.152; two wider sizings that settle at ss cold
+       gave ratio 0.57 and a missed cold offset (A1)
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
@@ -100,7 +105,7 @@ passed yet.
      - moderate
      - The access budget carries 0.65 ns for the output path, and the latch opens as AMP resolves.
      - function bench access at every corner
-     - met: 2.86 ns at ss 1.08 V -40 C
+     - met: 3.04 ns at ss 1.08 V -40 C
    * - DR13
      - VREF carried a data-dependent load through its source resistance.
      - moderate
@@ -118,7 +123,8 @@ passed yet.
      - moderate
      - The estimate counts each fault's row, and the drawn slice gets its own configuration of kind analog.
      - CPU time of every bench in each closing note
-     - open
+     - met: the layout fault fails the slice's LVS in its own configuration, and the function_tt fault
+       reruns one corner
    * - R1
      - PD falling 1 ns before a CLK rise leaves the rail one clock period from main header on to READY.
      - serious
@@ -159,30 +165,30 @@ passed yet.
      - The column's supply and bitlines lead its port list, so ngspice no longer takes the 132nd terminal
        (vdd) for a parameter. A test holds every instance line to vdd within the first 99 terminals.
      - make macro at tt, reset and woken, three words written and read back, one read during a write
-     - RESULT_A0
+     - met at tt: the four words read right, access 2.05 ns (schematic); ss and sf cold not run
    * - A1
      - The cold auto-zero leaves INR 33 mV from its trip point at the end of PRE.
      - serious
      - PRE opens at the clock fall before the read and lasts half a period. Two wider sizings met 1 mV but
        lost an offset row, so the first-cut sizes stay.
      - make settling at ss and sf cold, offset_sigma_cold
-     - RESULT_A1
+     - open: 2.35 mV at ss cold after three attempts; offset_sigma_cold met at 6.74 mV
    * - A2
      - The offset benches' windows and VREF were the macro's at no corner but tt.
      - moderate
      - The offset benches drive the slice from the phase generator with its RE latch, CLK and RE through
        200 Ohm, and VREF through 2 kOhm onto the header's own decoupling.
      - offset and offset_plain benches at every corner of their rows
-     - RESULT_A2
+     - met: offset_sigma_tt 4.53 mV and offset_sigma_cold 6.74 mV on the phase generator
    * - A3
      - A read's memory of the previous read is averaged away by offset_mv.
      - moderate
      - Each sample prints offset_after_1_mv and offset_after_0_mv beside their midpoint.
      - offset bench
-     - RESULT_A3
+     - printed: memory at most 0.3 mV at tt and 15.6 mV at ss cold
    * - A4
      - The sleep row counts VDD alone, while the VREF pin draws 2.06 uA more asleep at ff 1.32 V 85 C.
      - moderate
      - The README gives the total of all pins asleep beside the row.
      - sleep bench
-     - RESULT_A4
+     - met: 4.74 uA from VDD and 2.06 uA from VREF at ff 1.32 V 85 C, 6.80 uA in all

@@ -113,6 +113,11 @@ Phase lines coupled onto the sense nodes
    In the offset bench at tt the extracted slice of the second drawing read a 1 with RBL 160 mV below VREF,
    where the schematic's offset is -6.9 mV. When the latch switches closed, INL rose from 0.632 V to 0.726 V
    while NET4 fell only 42 mV. Cause: az, azb, amp and ampb each couple about 1 fF onto inl and inr, whose
-   total is about 13 fF, so each phase edge moves them by up to 90 mV. Fix: the sense nodes are shielded
-   from the phase lines. Until the extraction senses like the schematic, the register-file benches simulate
-   the slice's schematic.
+   total is about 13 fF, so each phase edge moves them by up to 90 mV. A third drawing joins inl and inr
+   only inside the gap between the PMOS and NMOS rows, takes them up to the capacitors through stacked
+   vias, shields them with vss and places the phase spines symmetrically. It cuts the phase coupling onto
+   inl and inr to at most 0.27 fF and their wiring to 3.5 fF, but its extraction still has an offset of
+   +25.3 mV at tt and reads a 1 with RBL 40 mV below VREF at ss, because about 0.07 fF of difference between
+   the halves' coupling to azb already moves the offset by tens of millivolts, and out and outb still carry
+   5 to 6 fF. Still open. Until the extraction senses like the schematic, the register-file benches
+   simulate the slice's schematic.

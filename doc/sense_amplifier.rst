@@ -41,8 +41,10 @@ the chain and closes on its rising wave. The settling bench measured 4.68 ns at 
 at sf 1.08 V -40 C and 4.77 ns at tt (schematic, ``signoff sim benches/targets.toml settling``).
 
 Note that a clock held low with RE high keeps both inverters at their trip points, which draws the
-crowbar current of 16 slices (about 0.6 mA at tt) until the clock runs again. The clock must be stopped
-high, or with RE low.
+crowbar current of 16 slices until the clock runs again, about 0.35 mA at tt (22 uA a slice in an
+operating-point run of one slice held in auto-zero). The clock must be stopped high, or with RE low. RE
+should be valid at the clock fall, because an RE that arrives later shortens the auto-zero. That case has
+not been simulated.
 
 Auto-zero settling at the cold corners
 --------------------------------------

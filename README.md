@@ -9,7 +9,11 @@ share a cycle. Each single-ended read bitline is sensed by an offset-canceling s
 Single-Ended Offset-Canceling Sense Amplifier Enabling Wide-Voltage Operations", Shen et al., IEEE TCAS-II,
 2023, Section III). Each latch inverter is precharged to its own trip point, which a cap_cmim stores, and the
 read-bitline step against VREF is amplified twice through the two capacitors before the pair closes into a
-latch. Cancellation runs on every access, so power-down loses no calibration state. A PMOS header gates the
+latch. Cancellation runs on every access, so power-down loses no calibration state. The precharge phase
+opens in the clock-low phase before a read and is qualified by RE through a latch that is transparent while
+the clock is low, so RE should be valid at the clock fall (an RE that arrives later shortens the auto-zero,
+which has not been simulated). A clock stopped low with RE high keeps the sense inverters at their trip
+points, about 0.35 mA at tt, until it runs again. A PMOS header gates the
 periphery in sleep while the array keeps its data on the always-on supply, and a clocked wake sequencer brings
 the macro back in two clock cycles.
 
@@ -43,33 +47,43 @@ the macro back in two clock cycles.
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, nothing drawn
-yet) in the sign-off run of `make ci` (`signoff run signoff/regfile.toml`) on a clean clone. The table gives
-the typical corner, and the last column the worst of all five corners where the row runs at every corner.
+Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the sense
+slice as its schematic) in a run of `signoff run signoff/regfile.toml` on the design as it now stands, before
+the closing CI run. The table gives the typical corner, and the last column the worst of all five corners
+where the row runs at every corner. The sense slice is drawn and signed off on its own, but its extraction
+does not yet sense like the schematic (see below), so no figure here comes from an extracted layout.
 
 | Row | Limit | tt 1.2 V 27 C | Worst corner | Bench |
 |---|---|---|---|---|
 | function_tt and function_corners, bits wrong of 16 reads and 2 hold checks | 0 | 0 | 0 | function |
-| access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 1.95 ns | 2.86 ns (ss 1.08 V -40 C) | function |
-| offset_sigma_tt, 40 fixed-seed samples | at most 8 mV | 4.96 mV | | offset |
-| offset_sigma_plain_tt, plain latch sensing | none | 29.9 mV | | offset_plain |
-| offset_cancel_ratio | at most 0.4 | 0.166 | | offset, offset_plain |
-| offset_sigma_cold, 40 samples at ss 1.08 V -40 C | at most 8 mV | | not measured | offset |
+| access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 2.04 ns | 3.04 ns (ss 1.08 V -40 C) | function |
+| offset_sigma_tt, 40 fixed-seed samples | at most 8 mV | 4.53 mV | | offset |
+| offset_sigma_cold, 40 samples at ss 1.08 V -40 C | at most 8 mV | | 6.74 mV | offset |
+| offset_sigma_plain_tt, plain latch sensing | none | 29.8 mV | | offset_plain |
+| offset_cancel_ratio | at most 0.4 | 0.152 | | offset, offset_plain |
 | wake_ns, PD fall to READY | at most 30 ns | 19.84 ns | 19.95 ns (ss 1.08 V -40 C) | wake |
-| wake_access_ns, first read launched on READY | at most 4.0 ns | 1.95 ns | 2.81 ns (ss 1.08 V -40 C) | wake |
+| wake_access_ns, first read launched on READY | at most 4.0 ns | 2.03 ns | 2.95 ns (ss 1.08 V -40 C) | wake |
 | wake_bits_wrong | 0 | 0 | 0 | wake |
 | sleep_current_ua, 16 columns plus shared parts | at most 25 uA | | 4.74 uA (ff 1.32 V 85 C) | sleep |
-| active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.545 mW | | power |
+| active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.693 mW | | power |
 
-The cold offset is not measured because 22 of the 40 samples fall outside the bench's 40 mV bisection
-bracket. The auto-zero settling run (`make settling`, a make target outside CI) shows the cause: INL and INR
-end the precharge phase within 1.24 mV of their trip points at tt, but up to 33 mV off at ss 1.08 V -40 C and
-6.9 mV off at sf 1.08 V -40 C.
+Access at the other corners: 1.70 ns at ff 1.32 V 85 C, 2.29 ns at sf 1.08 V -40 C and 2.62 ns at fs 1.08 V
+85 C. The stretch rows miss: access 3.04 ns against 2.5 ns, and offset sigma 4.53 mV at tt and 6.74 mV at ss
+cold against 4 mV. The worst access over the corner crossings is given in `doc/crossings.rst`.
 
-Figures that no row bounds, from the same run: VVDD before PD falls at most 0.8 mV and at E2 at least 99.99%
-of VDD, peak VDD current at wake 3.2 mA at tt and 4.9 mA at ff (wake); VREF pin current asleep 2.06 uA at ff,
-which is the gate leakage of the VREF MOS decoupling (sleep); idle cycles 107 uW and a stopped clock 0.21 uA
-at tt (power). The sense offset mean at tt is 1.24 mV (offset, 40 samples, run with the same deck outside CI).
+Asleep at ff 1.32 V 85 C the macro draws 4.74 uA from VDD (the row's figure) and 2.06 uA from the VREF pin,
+the gate leakage of the VREF MOS decoupling, so all pins together draw 6.80 uA.
+
+The sense offset's mean is -7.2 mV at tt and -3.4 mV at ss cold. The memory of the previous read, half
+the difference between the offset after a read of a 1 and after a read of a 0, is at most 0.3 mV at tt,
+where the equalization at the start of the precharge phase erases the last read. At ss cold it reaches
+15.6 mV in one sample, and the offset after a 1 has a sigma of 11.9 mV against 6.2 mV after a 0, because
+the auto-zero there ends 2.35 mV short of its trip point (`doc/sense_amplifier.rst`).
+
+Figures that no row bounds, from the same run: VVDD before PD falls at most 0.78 mV and at E2 at least
+99.99% of VDD, peak VDD current at wake 3.2 mA at tt and 4.9 mA at ff (wake); idle cycles 106 uW and a
+stopped clock 0.21 uA at tt (power). The whole macro, run by `make macro` at tt, writes and reads back
+its three words with no wrong bit and a 2.05 ns access (`doc/macro.rst`).
 
 The rows still open, and every part not built yet, are listed in `signoff/pending`.
 
@@ -110,38 +124,23 @@ the settling run at tt 1.2 V 27 C and ss 1.08 V -40 C, measured at half supply.
 
 In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches, and the extracted
 slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
-64.0 fF of wiring capacitance, with 3.5 fF on each of inl and inr and at most 0.27 fF from a phase line to
-either. In the macro's offset bench at tt 1.2 V 27 C the extracted slice has an offset of +25.3 mV against
--6.9 mV for the schematic, and at ss 1.08 V -40 C it still reads a 1 with RBL 40 mV below VREF, so the macro
-benches still simulate the schematic of the slice.
+64.0 fF of wiring capacitance.
 
-| Net | Wiring, extracted (fF) |
-|---|---|
-| inl | 5.65 |
-| inr | 5.71 |
-| out | 6.16 |
-| outb | 5.75 |
-| net4 | 5.24 |
+| Net | Wiring, extracted (fF) | Largest phase line onto it (fF) |
+|---|---|---|
+| inl | 3.55 | azb 0.27 |
+| inr | 3.52 | azb 0.20 |
+| out | 6.21 | az 1.34 |
+| outb | 5.03 | azb 1.25 |
+| net4 | 4.55 | amp 0.31 |
 
-The settling run (`signoff sim benches/targets.toml settling`) gives these figures for the schematic and
-for the extracted slice. The settle figures are inl and inr against their trip points as az falls, in mV.
-
-| Figure | tt schematic | tt extracted | ss schematic | ss extracted |
-|---|---|---|---|---|
-| inl_settle_1_mv | -0.22 | -0.98 | -2.26 | -9.24 |
-| inr_settle_1_mv | -0.24 | -0.32 | -1.89 | -2.16 |
-| inl_settle_0_mv | -0.22 | -0.49 | 0.82 | 8.69 |
-| inr_settle_0_mv | -0.23 | -0.45 | 2.35 | 0.16 |
-| reads_wrong | 0 | 0 | 0 | 0 |
-| latch_read_0_ns | 0 | 0.33 | 0.08 | 1.12 |
-| latch_read_1_ns | 0.15 | 0.45 | 0.65 | 0.97 |
-
-The slice passes DRC and LVS with the upper device sizes that the schematic may still take (auto-zero
-switches 1 um, their dummies 0.5 um, latch inverters 0.9 um, footer 1.2 um), at 42.6 um of height.
-
-The register file's benches (`signoff/regfile.toml`, `benches/targets.toml`) simulate the extracted slice.
-The figures in the table above come from the earlier schematic run and have not been renewed on the
-extracted slice.
+The extraction does not yet sense like the schematic. In the macro's offset bench (`benches/offset.sp`, no
+mismatch) the extracted slice has an offset of +25.3 mV at tt 1.2 V 27 C against -6.9 mV for the schematic,
+and at ss 1.08 V -40 C it reads a 1 with RBL 40 mV below VREF. The remaining difference between the halves'
+coupling to the phase lines, a few tenths of a femtofarad, is enough for that. The register file's benches
+(`signoff/regfile.toml`, `benches/targets.toml`, `benches/crossings.toml`) therefore simulate the slice's
+schematic, which no longer carries the estimated wire loads of the first cut, and the slice's layout key
+stays out of them. The settling bench was not run on this drawing's extraction.
 
 ## Commands
 
