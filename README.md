@@ -144,8 +144,9 @@ stays out of them. The settling bench was not run on this drawing's extraction.
 
 ## Commands
 
-The test command, which `.ci/run` calls, builds everything from source, runs the project's own tests and
-then the whole sign-off, and prints the pending list:
+The test command, which `.ci/run` calls, builds everything from source (the sequencer, the typed-out
+netlists, the sizing tables and the slice's layout), runs the project's own tests, then `signoff run` on each
+configuration in `signoff/` (the register file and the drawn sense slice), and prints the pending list:
 
     make ci
 
@@ -155,7 +156,7 @@ The main job, the function bench of the critical slice at the typical corner, pr
 
 Other targets: `make layout` draws the sense slice, `make settling` runs the sense slice's auto-zero
 settling bench at ss and sf 1.08 V -40 C, `make macro` powers up, wakes, writes and reads the whole macro
-at one corner (`CORNER`, default tt_1p20V_27C, about 14 minutes at tt), `make rtl` synthesises the wake
+at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rtl` synthesises the wake
 sequencer to kit cells, and `make generated` checks that the typed-out netlists and stimulus equal what
 their scripts write now. `make crossings`, also outside CI, runs the function, wake, sleep and settling
 benches at the 18 corner crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time
@@ -163,7 +164,7 @@ by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
 
 ## Tools
 
-The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest and NumPy, the
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, NumPy and gdstk, the
 IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff runs the
 benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands on the pending list
@@ -178,7 +179,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | rtl/ | The wake sequencer in SystemVerilog |
 | layout/ | The gdstk script that draws the sense slice |
 | scripts/ | Synthesis, gate-level conversion, netlist and stimulus typing |
-| sizing/ | gm/ID and inverter delay sweeps and the first-cut sizing script |
-| signoff/ | The sign-off configuration, its locked limits and the pending list |
-| tests/ | Tests of the project's scripts, with their inputs in tests/cases/ |
-| doc/ | Design review table, design failures and the whole-macro run |
+| sizing/ | gm/ID, inverter delay and auto-zero loop sweeps and the first-cut sizing script |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| tests/ | Tests of the project's scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | Design review table, design failures, the sense amplifier's settling, the whole-macro run, the corner crossings and the slice's layout picture |
