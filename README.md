@@ -69,7 +69,9 @@ does not yet sense like the schematic (see below), so no figure here comes from 
 
 Access at the other corners: 1.70 ns at ff 1.32 V 85 C, 2.29 ns at sf 1.08 V -40 C and 2.62 ns at fs 1.08 V
 85 C. The stretch rows miss: access 3.04 ns against 2.5 ns, and offset sigma 4.53 mV at tt and 6.74 mV at ss
-cold against 4 mV. The worst access over the corner crossings is given in `doc/crossings.rst`.
+cold against 4 mV. Over the 18 corner crossings (`make crossings`, schematic, `doc/crossings.rst`) every
+function, wake and sleep figure holds its limit, and the worst access is 3.11 ns at ss 1.08 V 85 C. The only
+misses there are the auto-zero settling figures at ss 1.08 V -40 C, up to 3.24 mV with res and cap bcs.
 
 Asleep at ff 1.32 V 85 C the macro draws 4.74 uA from VDD (the row's figure) and 2.06 uA from the VREF pin,
 the gate leakage of the VREF MOS decoupling, so all pins together draw 6.80 uA.
