@@ -8,7 +8,6 @@ sense slice auto-zero settling from either previous read, on the macro's phase g
 .param rise1 = {1e-9 + period}
 .param rise2 = {1e-9 + 2*period}
 .param fall0 = {1e-9 + period/2}
-.param fall2 = {rise2 + period/2}
 .param tstop = {rise2 + period/2 + 1e-9}
 vclk_source clk_source 0 pulse(0 {vdd} {1e-9 - edge/2} {edge} {edge} {period/2 - edge} {period})
 vre_source re_source 0 pwl(0 0 {fall0} 0 {fall0 + edge} {vdd})

@@ -51,7 +51,8 @@ xbrel pch pch_raw vvdd vss sg13g2_buf_4
 * precharge phase, from the clock fall before a read to the sample instant
 * The window opens on the chain's falling wave, after the output latch has closed, and
 * closes on its rising wave, so auto-zero gets half a period at every corner. The rbl
-* gate parks first and the reference gate follows, at both ends of the window.
+* gate turns off before the reference gate turns on, and turns on again only after the
+* reference gate has turned off.
 xaz az_raw re_l d_sample_b vvdd vss sg13g2_and2_1
 xbaz az az_raw vvdd vss sg13g2_buf_4
 xref refg_raw re_l d_sample_late_b vvdd vss sg13g2_and2_1
@@ -60,8 +61,8 @@ xrblg rblg_raw d_park d_sample_last_b re_l vvdd vss sg13g2_o21ai_1
 xbrblg rblg rblg_raw vvdd vss sg13g2_buf_4
 
 * amplify, and output latch window
-* the latch opens after auto-zero has started, so the four nodes first equalize and
-* the last read leaves no memory
+* the latch opens after auto-zero has started, so the four nodes first equalize, which
+* erases the last read at every corner but ss cold
 xamp amp_raw re_l d_amp_b vvdd vss sg13g2_nand2_1
 xbamp amp amp_raw vvdd vss sg13g2_buf_4
 xle le_raw ck re_l d_latch vvdd vss sg13g2_and3_1

@@ -48,8 +48,9 @@ the macro back in two clock cycles.
 ## Results at the typical corner
 
 Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the sense
-slice as its schematic) in a run of `signoff run signoff/regfile.toml` on the design as it now stands, before
-the closing CI run. The table gives the typical corner, and the last column the worst of all five corners
+slice as its schematic) in the sign-off run of `make ci` on a clean clone (`bash .ci/run`, 40 minutes on 8
+cores, 13,864 s of CPU), which repeated to the digit an earlier `signoff run signoff/regfile.toml` of the
+same design. The table gives the typical corner, and the last column the worst of all five corners
 where the row runs at every corner. The sense slice is drawn and signed off on its own, but its extraction
 does not yet sense like the schematic (see below), so no figure here comes from an extracted layout.
 
