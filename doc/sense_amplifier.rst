@@ -165,7 +165,8 @@ The number of mismatch samples is given in brackets. Runs 2 and 3 were stopped o
 showed the offset rows lost, so their sample counts are short. The wider switches settle because the
 wider NMOS pulls the trip point down to 0.52 V, where the switch NMOS has more gate drive, and raises gm,
 so g_sw reaches 0.27 of gm. The sizing script carries this as its constraint (a quarter of gm, from
-runs that met 1 mV at 0.22 gm and above and missed it at 0.19 gm and below) and asks for a 1.15 um switch.
+runs that met 1 mV at 0.22 gm and above and missed it at 0.19 gm and below). With the carried inverters it
+asks for a 1.45 um switch (``make sizing``), and with those of run 3 for 1.15 um.
 The wider switches inject more random charge onto INL and INR, though, and the larger inverters lower
 the plain latch's mismatch. Run 2 misses the typical offset limit and the cancellation ratio (0.57), and
 run 3 misses the cold offset limit. The macro therefore keeps the first-cut sizes, which meet every

@@ -1,6 +1,6 @@
 sg13_lv auto-zero loop at the trip point: the latch inverter pair and the switch conductance
 .csparam vdd={vdd}
-.param wn=0.9u wp=0.6u wf=1.2u
+.param wn=0.45u wp=0.9u wf=0.6u
 .param vcm=0.55
 
 vdd vdd 0 {vdd}
@@ -32,11 +32,10 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* trip point and crowbar current of the pair
+* trip point of the pair
 op
 let level = v(trip)
 let level_up = v(trip) + 1e-3
-let current = -i(vdd)
 set trip = "$&level"
 set trip_up = "$&level_up"
 
