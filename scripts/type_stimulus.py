@@ -310,6 +310,18 @@ def power_plan():
     return plan, {1: 1}
 
 
+def model_read_plan():
+    """Reads of the far rows after wake, alternating a 1 in row 62 and a 0 in row 63 so that rd moves both ways."""
+    plan = Plan()
+    for _ in range(4):
+        plan.cycle()
+    for row in (62, 63, 62, 63):
+        expect = 1 if row == 62 else 0
+        plan.cycle(read=row, expect=expect)
+    plan.cycle()
+    return plan, {62: 1}
+
+
 def macro_plan():
     """Power-up with RST_N low, reset release and wake, three writes, and the reads, one of them beside a write."""
     plan = Plan(bits=BITS, start_ns=MACRO_START_NS)
@@ -444,7 +456,8 @@ def main():
     parser.add_argument("--out", default="benches", help="folder to write into")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
-    for name, make in (("function", function_plan), ("wake", wake_plan), ("sleep", sleep_plan), ("power", power_plan)):
+    for name, make in (("function", function_plan), ("wake", wake_plan), ("sleep", sleep_plan), ("power", power_plan),
+                       ("model_read", model_read_plan)):
         plan, data = make()
         write_bench(name, plan, data, out)
     write_macro_bench(macro_plan(), out)
