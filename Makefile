@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling macro crossings clean
+.PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling macro sequencer crossings clean
 
 all: rtl generated sizing
 
@@ -55,6 +55,9 @@ settling: all layout
 	for corner in ss_1p08V_m40C sf_1p08V_m40C; do \
 	  $(SIGNOFF) sim benches/targets.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
 	done
+
+sequencer: rtl
+	$(PYTHON) benches/sequencer.py --strict
 
 macro: rtl generated layout
 	$(SIGNOFF) sim benches/targets.toml macro --corner $(CORNER) --out build/signoff/macro_$(CORNER)

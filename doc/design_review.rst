@@ -38,8 +38,9 @@ passed yet.
      - serious
      - The access sampled with PD completes. Enables and clamps follow at N+1, isolation, headers off and
        discharge at N+2.
-     - wake bench writes row 5 (then row 6) and reads row 0 in the PD cycle, reads row 5 (row 6) after wake
-     - met at all five corners
+     - wake bench writes row 5 (then row 6) and reads row 0 in the PD cycle, reads row 5 (row 6) after wake;
+       the sequencer bench checks the outputs at N, N+1 and N+2 with an access taken at N
+     - met at all five corners; sequencer bench 0 failures on the RTL and the gate-level netlist
    * - DR4
      - NMOS auto-zero switches passing the trip point barely conduct at ss 1.08 V -40 C and cannot settle in
        the precharge phase.
@@ -84,16 +85,15 @@ passed yet.
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
      - Once PD falls before N+2 no header turns off, and READY returns at the next edge.
-     - sequencer smoke test in Icarus on the RTL and the gate-level netlist (make test); the self-checking
-       sequencer bench is not built yet
-     - smoke test passes
+     - sequencer bench (make sequencer) on the RTL and the gate-level netlist: one- and two-cycle PD
+       pulses, PD released 0.2 ns either side of N+1 and N+2, and the random run
+     - met: 0 failures
    * - DR10
      - A clock that stops when READY falls leaves the periphery powered.
      - moderate
      - Two CLK rises after READY falls reach the sleep state, and the port table requires them.
-     - sequencer smoke test in Icarus on the RTL and the gate-level netlist (make test); the self-checking
-       sequencer bench is not built yet
-     - smoke test passes
+     - sequencer bench: exactly two rises after READY falls, then the clock stopped high or low
+     - met: headers off and discharge on from N+2, 0 failures
    * - DR11
      - Cycles without a read sensed undriven RBLs and overwrote RD.
      - moderate
@@ -129,22 +129,23 @@ passed yet.
      - PD falling 1 ns before a CLK rise leaves the rail one clock period from main header on to READY.
      - serious
      - The header and VVDD decoupling bring VVDD to 95% within one period of main header on.
-     - wake bench, second sleep released 1 ns before an edge, first released just after one
-     - met at all five corners
+     - wake bench, second sleep released 1 ns before an edge, first released just after one; the
+       sequencer bench releases PD 1 ns and 0.2 ns before an edge and 0.2 ns after one
+     - met at all five corners; sequencer bench 0 failures
    * - R2
      - Accesses presented while READY is low are still executed.
      - serious
      - RE and WE are ANDed with READY ahead of the input registers.
-     - wake bench holds RE and WE high on other rows while READY is low and reads row 63 back
-     - met at all five corners
+     - wake bench holds RE and WE high on other rows while READY is low and reads row 63 back; the
+       sequencer bench holds an access high and checks that wl_en stays low from N+1 to E2
+     - met at all five corners; sequencer bench 0 failures
    * - R3
      - PD rising again between E1 and E2 turns the discharge on against the main header.
      - serious
      - PD drives the header and discharge directly only in the sleep state. Once E1 is taken, the wake
        runs to READY and PD is sampled again after it.
-     - sequencer smoke test in Icarus on the RTL and the gate-level netlist (make test); the self-checking
-       sequencer bench is not built yet
-     - smoke test passes
+     - sequencer bench: PD rising 3 ns and 0.2 ns after E1, 0.2 ns before E2, and a PD pulse between them
+     - met: 0 failures
    * - R4
      - A cycle without a read leaves every sense inverter biased at its trip point.
      - moderate
@@ -156,9 +157,10 @@ passed yet.
      - With no reset, first power-up can leave the sequencer with a header and the discharge both on.
      - serious
      - An asynchronous active-low reset puts the sequencer in its sleep state.
-     - sequencer smoke test in Icarus from unknown flip-flops; the slice benches start from reset, and the
-       sleep bench resets into sleep with PD high and the clock stopped
-     - smoke test passes, sleep met
+     - sequencer reset test from unknown flip-flops on the RTL and the gate-level netlist, with the clock
+       stopped high or low and PD high or low; the slice benches start from reset, and the sleep bench
+       resets into sleep with PD high and the clock stopped
+     - met: no unknown output under reset or after release; sleep met
    * - A0
      - The whole macro netlist reads 0xffff for every word, and its cells never hold a state.
      - serious

@@ -121,3 +121,13 @@ Phase lines coupled onto the sense nodes
    the halves' coupling to azb already moves the offset by tens of millivolts, and out and outb still carry
    5 to 6 fF. Still open. Until the extraction senses like the schematic, the register-file benches
    simulate the slice's schematic.
+
+Planted logic fault removed by synthesis
+   The first planted fault of the sequencer sent the entry from its drain state straight to sleep. The
+   wl_en and connect flops then held equal values in every state, Yosys merged them, and the SPICE
+   conversion refused the netlist because clamp and iso were joined. A fault whose build fails is no catch.
+   Fix: the planted fault changes the clamped state's code instead, which keeps every flop.
+
+Unknown test of a function result in Icarus
+   In Icarus 13, $isunknown of a function's result returned 1 for known values, so the reset test flagged
+   every output as unknown. Fix: the reset test finds unknowns by reduction XOR on a variable.

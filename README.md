@@ -160,7 +160,8 @@ The main job, the function bench of the critical slice at the typical corner, pr
 Other targets: `make layout` draws the sense slice, `make settling` runs the sense slice's auto-zero
 settling bench at ss and sf 1.08 V -40 C, `make macro` powers up, wakes, writes and reads the whole macro
 at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rtl` synthesises the wake
-sequencer to kit cells, and `make generated` checks that the typed-out netlists and stimulus equal what
+sequencer to kit cells, `make sequencer` runs its Icarus bench and reset test on the RTL and the netlist
+(`doc/sequencer.rst`), and `make generated` checks that the typed-out netlists and stimulus equal what
 their scripts write now. `make crossings`, also outside CI, runs the function, wake, sleep and settling
 benches at the 18 corner crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time
 by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
@@ -179,10 +180,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 |---|---|
 | cells/ | One SPICE subcircuit a block, the critical slice and the whole macro |
 | benches/ | ngspice decks of the benches, their shared harness and typed-out stimulus |
-| rtl/ | The wake sequencer in SystemVerilog |
+| rtl/ | The wake sequencer in SystemVerilog, its model of the sleep and wake table and its Icarus benches |
 | layout/ | The gdstk script that draws the sense slice |
 | scripts/ | Synthesis, gate-level conversion, netlist and stimulus typing |
 | sizing/ | gm/ID, inverter delay and auto-zero loop sweeps and the first-cut sizing script |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the project's scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | Design review table, design failures, the sense amplifier's settling, the whole-macro run, the corner crossings and the slice's layout picture |
+| doc/ | Design review table, design failures, the sense amplifier's settling, the wake sequencer's bench, the whole-macro run, the corner crossings and the slice's layout picture |
