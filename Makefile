@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling macro crossings clean
+.PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling macro flow crossings clean
 
 all: rtl generated sizing
 
@@ -58,6 +58,10 @@ settling: all layout
 
 macro: rtl generated layout
 	$(SIGNOFF) sim benches/targets.toml macro --corner $(CORNER) --out build/signoff/macro_$(CORNER)
+
+# wake sequencer through the stock OpenROAD flow, under build/flow
+flow:
+	bash scripts/flow_sequencer.sh
 
 # every bench at every crossing, about four CPU hours, so outside ci
 JOBS ?= 6

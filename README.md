@@ -160,7 +160,9 @@ The main job, the function bench of the critical slice at the typical corner, pr
 Other targets: `make layout` draws the sense slice, `make settling` runs the sense slice's auto-zero
 settling bench at ss and sf 1.08 V -40 C, `make macro` powers up, wakes, writes and reads the whole macro
 at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rtl` synthesises the wake
-sequencer to kit cells, and `make generated` checks that the typed-out netlists and stimulus equal what
+sequencer to kit cells, `make flow` places and routes it through the stock OpenROAD flow and prints its
+worst slack at the slow and fast corners and its routing violations (`doc/sequencer_flow.rst`, about a
+minute), and `make generated` checks that the typed-out netlists and stimulus equal what
 their scripts write now. `make crossings`, also outside CI, runs the function, wake, sleep and settling
 benches at the 18 corner crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time
 by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
@@ -168,7 +170,7 @@ by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
 ## Tools
 
 The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, NumPy and gdstk, the
-IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff runs the
+IHP SG13G2 kit under `PDK_ROOT`, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and KLayout, and `signoff`, the sign-off command installed on the machine. signoff runs the
 benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands on the pending list
 `signoff/pending`, which `make ci` prints.
@@ -180,9 +182,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | cells/ | One SPICE subcircuit a block, the critical slice and the whole macro |
 | benches/ | ngspice decks of the benches, their shared harness and typed-out stimulus |
 | rtl/ | The wake sequencer in SystemVerilog |
+| flow/ | The wake sequencer's configuration, constraints and power grid for the stock OpenROAD flow |
 | layout/ | The gdstk script that draws the sense slice |
-| scripts/ | Synthesis, gate-level conversion, netlist and stimulus typing |
+| scripts/ | Synthesis, gate-level conversion, netlist and stimulus typing, the sequencer's flow script and its timing report |
 | sizing/ | gm/ID, inverter delay and auto-zero loop sweeps and the first-cut sizing script |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the project's scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | Design review table, design failures, the sense amplifier's settling, the whole-macro run, the corner crossings and the slice's layout picture |
+| doc/ | Design review table, design failures, the sense amplifier's settling, the whole-macro run, the corner crossings, the sequencer's flow and the slice's layout picture |
