@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
+JOBS ?= 6
 
 .PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling macro sequencer flow model million crossings clean
 
@@ -66,8 +67,15 @@ macro: rtl generated layout
 flow:
 	bash scripts/flow_sequencer.sh
 
+model: rtl generated layout
+	$(SIGNOFF) sim signoff/regfile.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# a million reads from the model at each corner, with 16 offset samples each, about three CPU hours
+SAMPLES ?= 16
+million: rtl generated layout
+	$(PYTHON) model/million.py --samples $(SAMPLES) --jobs $(JOBS)
+
 # every bench at every crossing, about four CPU hours, so outside ci
-JOBS ?= 6
 crossings: all layout
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --signoff "$(SIGNOFF)"
 

@@ -130,3 +130,13 @@ def test_included_project_files_are_inlined(tmp_path, monkeypatch):
     deck.write_text("title\n.include $ROOT/benches/missing.spice\n")
     with pytest.raises(MeasureError):
         bench.inline(deck)
+
+
+def test_offsets_read_per_sample():
+    import million
+
+    texts = ["offset_after_1_mv = -5.3\noffset_after_0_mv = -4.7\noffset_mv = -5.0\n",
+             "offset_after_1_mv = 2.0\noffset_after_0_mv = 6.0\n"]
+    assert million.read_offsets(texts) == ([-5.3, 2.0], [-4.7, 6.0])
+    with pytest.raises(MeasureError):
+        million.read_offsets(["offset_mv = -5.0\n"])
