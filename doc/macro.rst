@@ -91,20 +91,21 @@ measure_failures, and no figure is printed when any measure failed. Words are pr
    * - measure_failures
      - Measures that found nothing
 
-Results at tt 1.2 V 27 C
-------------------------
+Results
+-------
 
 The figures come from the schematic (transistor-level blocks with estimated wire loads, the sense slice
-as its schematic) in the run of ``make macro`` at tt_1p20V_27C with the precharge phase opening at the
-clock fall, which took 999 s of CPU time and 18 minutes of wall-clock time on one thread beside other
-runs. No measure failed. The run before that change read the same words, with an access of 1.98 ns.
+as its schematic, since the extracted slice is not yet in the benches). The run at tt_1p20V_27C took 999 s
+of CPU time and 18 minutes of wall-clock time on one thread beside other runs. The runs at ss_1p08V_m40C
+and sf_1p08V_m40C ran side by side, one thread each, and took about 11 minutes of wall-clock time each. No
+measure failed in any of them. Every corner read back every word that was written.
 
-.. list-table::
+.. list-table:: Words written and read (the same at every corner run)
    :header-rows: 1
 
    * - Row
      - Written
-     - Read
+     - Read at tt, ss cold and sf cold
    * - 63
      - 0xa5c3 (42435)
      - 0xa5c3 (42435)
@@ -118,16 +119,24 @@ runs. No measure failed. The run before that change read the same words, with an
      - 0xa5c3 (42435)
      - 0xa5c3 (42435)
 
-.. list-table::
+.. list-table:: Figures
    :header-rows: 1
 
    * - Figure
      - tt 1.2 V 27 C
+     - ss 1.08 V -40 C
+     - sf 1.08 V -40 C
    * - macro_bits_wrong
+     - 0 of 64
+     - 0 of 64
      - 0 of 64
    * - macro_access_ns
      - 2.05 ns
+     - 2.93 ns
+     - 2.31 ns
    * - ready_ns
      - 19.15 ns
+     - 19.25 ns
+     - 19.19 ns
 
-The macro has not been run at any other corner yet.
+The macro has not been run at ff 1.32 V 85 C or fs 1.08 V 85 C.

@@ -161,7 +161,7 @@ def main():
                 print(f"million: {futures[future]}: {error}", file=sys.stderr)
                 return 1
     results.sort(key=lambda result: corners.index(result["corner"]))
-    (folder / "million.json").write_text(json.dumps(results, indent=1))
+    (ROOT / "doc" / "million.json").write_text(json.dumps(results, indent=1) + "\n")
     write_report(results, args.samples, ROOT / "doc" / "million.rst")
     for result in results:
         run = result["nominal"]

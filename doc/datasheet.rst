@@ -1,0 +1,270 @@
+muntin-regfile datasheet
+========================
+
+muntin-regfile is a 64-word by 16-bit register file with one write port and one read port on IHP SG13G2
+(sg13_lv devices), for the always-on domain of a low-power microcontroller. A read takes at most 4.0 ns
+from the clock edge, and the first read after a wake from power-down is correct within 30 ns of the
+release. The array is built from 8T cells on the always-on supply. Each single-ended read bitline is sensed
+by an offset-canceling sense amplifier that auto-zeroes on every access, so sleep loses no calibration
+state. A PMOS header gates the periphery in sleep and a clocked sequencer wakes it in two clock edges.
+
+Every figure below names its source: the schematic (transistor-level blocks with estimated wire loads and
+the sense slice as its schematic), the model, or an extracted layout. No figure of the register file comes
+from an extracted layout yet, because the extracted sense slice does not yet sense like its schematic (see
+Not met).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock, rising edge, 100 MHz, high phase at least 4.5 ns. Must run from the fall of PD until READY,
+       and for two rising edges after READY falls.
+   * - RE, RA[5:0]
+     - input
+     - Read enable and address, registered at the CLK rise. RE should be valid at the CLK fall before that
+       rise, because the sense amplifier's precharge phase opens on the clock-low phase of a read.
+   * - WE, WA[5:0], WD[15:0]
+     - input
+     - Write enable, address and data, registered at the CLK rise. A read and a write of the same row in
+       one cycle give undefined read data and a correct write.
+   * - RD[15:0]
+     - output
+     - Read data, held until the next read completes, driven low while asleep.
+   * - PD
+     - input
+     - Power-down request, registered at the CLK rise like the other inputs. Any pulse width is allowed.
+   * - RST_N
+     - input
+     - Asynchronous active-low reset of the always-on sequencer into its sleep state. Held low while VDD
+       comes up. Needs no clock.
+   * - READY
+     - output
+     - High while accesses are accepted. RE and WE are gated by READY, so an access presented while READY
+       is low is refused.
+   * - VREF
+     - analog input
+     - Sense reference, VDD - 130 mV, through a source resistance of at most 2 kOhm. Decoupled on chip.
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V.
+
+Operating range
+---------------
+
+VDD 1.08 to 1.32 V, junction temperature -40 to 85 C, clock up to 100 MHz. The corners of the sign-off are
+tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.08 V -40 C and fs 1.08 V 85 C. The crossings of
+``doc/crossings.rst`` add every process at both supplies and both temperatures, and passives set against the
+transistors.
+
+Timing
+------
+
+.. image:: timing_diagram.png
+
+The diagram (``doc/plots/timing_diagram.py``) shows the order of events that the sequencer follows, not a
+simulation. A read and a write are presented at a clock fall and sampled at the next rise, and RD changes
+within the access time. When PD is sampled high at edge N, READY falls and the access sampled at N still
+completes. The wordline clamps close at N+1. At N+2 the isolation closes, both headers turn off and the
+gated rail is discharged. When PD falls, the weak header turns on without a clock, the main header follows
+at the next edge (E1), and READY rises at the edge after (E2). The first read is sampled at E3.
+
+.. list-table:: Timing, schematic, sign-off run of commit 9cd8d72 (CI of the previous landing, same circuits)
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt 1.2 V 27 C
+     - Worst of the five corners
+     - Worst over the crossings
+   * - Access, CLK rise to RD at half supply, 20 fF
+     - at most 4.0 ns
+     - 2.04 ns
+     - 3.04 ns (ss 1.08 V -40 C)
+     - 3.11 ns (ss 1.08 V 85 C)
+   * - Wake, PD fall to READY
+     - at most 30 ns
+     - 19.84 ns
+     - 19.95 ns (ss 1.08 V -40 C)
+     - within the limit at every crossing
+   * - Access of the read launched on READY
+     - at most 4.0 ns
+     - 2.03 ns
+     - 2.95 ns (ss 1.08 V -40 C)
+     - within the limit at every crossing
+
+.. image:: access_crossings.png
+
+The access over the crossings (``doc/plots/datasheet_plots.py`` from the tables of ``doc/crossings.rst``,
+schematic) falls with supply and rises with temperature, and is longest for slow NMOS at 1.08 V.
+
+Function
+--------
+
+A checkerboard and its inverse written to rows 0, 1, 7, 8, 31, 32, 62 and 63 of the critical column and read
+back while row 40 is written read with no wrong bit at every corner (schematic, sign-off run of 9cd8d72).
+Data written before sleep read back unchanged on the first read after wake at every corner. The whole macro
+(``make macro``, 16 columns of 64 cells, schematic) writes 0xa5c3 to row 63, 0x5a3c to row 0 and 0x0ff0 to row
+32 (the last during a read of row 63) and reads every word back right at tt 1.2 V 27 C, ss 1.08 V -40 C and
+sf 1.08 V -40 C, with an access of 2.05, 2.93 and 2.31 ns (``doc/macro.rst``).
+
+Power
+-----
+
+.. list-table:: Schematic, sign-off run of commit 9cd8d72
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Figure
+   * - Active power, a read every cycle at 100 MHz, tt 1.2 V 27 C
+     - at most 1.0 mW
+     - 0.693 mW
+   * - Idle, clock running with no access, tt
+     -
+     - 106 uW
+   * - Clock stopped low, no access, tt
+     -
+     - 0.21 uA
+   * - Sleep, array retaining, ff 1.32 V 85 C, VDD pin
+     - at most 25 uA
+     - 4.74 uA
+   * - Sleep, ff 1.32 V 85 C, VREF pin
+     -
+     - 2.06 uA
+   * - Sleep, ff 1.32 V 85 C, all pins
+     -
+     - 6.80 uA
+   * - Peak VDD current at wake, ff 1.32 V 85 C
+     -
+     - 4.9 mA
+
+A clock stopped low with RE high holds the sense inverters at their trip points and draws about 0.35 mA at
+tt until the clock runs again.
+
+Sense offset
+------------
+
+.. list-table:: Schematic, 40 fixed-seed mismatch samples, sign-off run of commit 9cd8d72
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt 1.2 V 27 C
+     - ss 1.08 V -40 C
+   * - Offset sigma after cancellation
+     - at most 8 mV (stretch 4 mV)
+     - 4.53 mV
+     - 6.74 mV
+   * - Offset mean
+     -
+     - -7.2 mV
+     - -3.4 mV
+   * - Memory of the previous read, largest of 40 samples
+     -
+     - 0.3 mV
+     - 15.6 mV
+   * - Offset sigma after a 1 and after a 0
+     -
+     -
+     - 11.9 mV and 6.2 mV
+   * - Plain latch sensing, same devices
+     -
+     - 29.8 mV
+     -
+   * - Cancellation ratio
+     - at most 0.4
+     - 0.152
+     -
+
+.. image:: offset_distribution.png
+
+The distributions (``doc/plots/datasheet_plots.py`` from ``doc/plots/offset_samples.csv``, which
+``doc/plots/collect_offsets.py`` copied out of that run) show the cancelled offset at both corners and the
+plain latch at tt. At ss cold the auto-zero ends 2.35 mV short of the trip point, so a read remembers the one
+before it (``doc/sense_amplifier.rst``).
+
+Read model and failure probability
+----------------------------------
+
+The model (``doc/model.rst``) predicts access from the phase generator's instants, the bitline step, the
+latch's regeneration and the output path, each from a block simulation at the same corner, and agrees with a
+transistor read of the far rows within 1.3 to 2.4% at the five corners (model bench, schematic, run outside
+CI one corner at a time). Its read margin beyond the mean offset and three times the kT/C estimate is 126.6
+mV at ss 1.08 V -40 C and 130 to 132 mV elsewhere, against the 48 mV that six sigma of the offset limit
+take. The kT/C term is an estimate from ``.noise``, 1.2 to 2.5 mV rms referred to the input.
+
+.. image:: failure_probability.png
+
+The failure probability of a read against the sense time (``doc/plots/datasheet_plots.py`` from
+``doc/million.json``, model with 16 offset samples a corner, ``make million``) falls below 1e-20 within
+0.25 ns of sense time at every corner. The supply enters through the corner (1.08, 1.2 and 1.32 V). At ss
+1.08 V -40 C it levels at 1.8e-23, set by the read of a 1 against an offset sigma of 13.1 mV (the worse of
+the two memories over 16 samples). Markers give each corner's own sense time, and curves below 1e-30 are not
+drawn. A million reads drawn at each corner's own sense time gave no failure, with a least margin of 70.9 mV
+at ss cold and 103.5 to 113.0 mV elsewhere. At the shortened sense time where the model predicts 1e-4, the
+draws gave 110 to 117 failures (``doc/million.rst``).
+
+Sequencer
+---------
+
+The wake sequencer passes its self-checking Icarus bench and its reset test from unknown flip-flops on the RTL
+and on the gate-level netlist with no failure (``doc/sequencer.rst``). Through the kit's stock OpenROAD flow
+at the slow and fast corners with a 5% derate it has 1.03 ns of setup slack, 0.14 ns of hold slack and no
+routing violation (``doc/sequencer_flow.rst``).
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Source
+   * - Transistor netlist of the whole macro
+     - ``cells/regfile.spice``, typed out by ``scripts/type_netlists.py`` from the blocks under ``cells/``
+   * - Critical slice and block netlists
+     - ``cells/``
+   * - Sequencer RTL and gate-level netlist
+     - ``rtl/wake_sequencer.sv``, and ``build/rtl/`` from ``make rtl``
+   * - Sequencer placed and routed
+     - ``make flow`` under ``build/flow``
+   * - Sense slice layout
+     - ``layout/sense_slice.py`` (``make layout`` writes the GDS under ``build/layout``), picture in
+       ``doc/sense_slice_layout.png``
+   * - Read model
+     - ``model/regfile_model.py``
+
+No Liberty, LEF or abstract of the whole macro is shipped, and only the sense slice is drawn.
+
+Not met
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Reason
+   * - Stretch access, at most 2.5 ns
+     - 3.04 ns at ss 1.08 V -40 C, 2.62 ns at fs 1.08 V 85 C
+     - The latch of a 1 resolves 0.48 ns after the amplify instant at ss cold.
+   * - Stretch offset sigma, at most 4 mV
+     - 4.53 mV at tt, 6.74 mV at ss cold
+     - The residual has not been broken down by source. At ss cold the auto-zero ends short of its trip point.
+   * - Auto-zero settling within 1 mV at ss 1.08 V -40 C
+     - 2.35 mV
+     - Three recorded attempts (``doc/failures.rst``), best 0.51 mV with sizes that miss the cold offset row.
+   * - Extracted sense slice in the register file's benches
+     - Offset +25.3 mV at tt against -6.9 mV for the schematic
+     - The phase lines still couple unevenly onto the latch nodes. The slice passes DRC and LVS and reads
+       correctly on its own at tt, ss cold and ff hot.
+   * - Second read port with replica-bitline self-timing
+     - none
+     - Not built.
