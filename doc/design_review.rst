@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, and a reading of the first landing with its runs added A0 to A4. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -167,7 +167,7 @@ passed yet.
      - The column's supply and bitlines lead its port list, so ngspice no longer takes the 132nd terminal
        (vdd) for a parameter. A test holds every instance line to vdd within the first 99 terminals.
      - make macro at tt, reset and woken, three words written and read back, one read during a write
-     - met at tt: the four words read right, access 2.05 ns (schematic); ss and sf cold not run
+     - met at tt, ss 1.08 V -40 C and sf 1.08 V -40 C: the four words read right, access 2.05, 2.93 and 2.31 ns (schematic)
    * - A1
      - The cold auto-zero leaves INR 33 mV from its trip point at the end of PRE.
      - serious
@@ -194,3 +194,51 @@ passed yet.
      - The README gives the total of all pins asleep beside the row.
      - sleep bench
      - met: 4.74 uA from VDD and 2.06 uA from VREF at ff 1.32 V 85 C, 6.80 uA in all
+   * - B1
+     - At ss 1.08 V -40 C the read of a 1 sets the access: the latch resolves the 130 mV step 0.48 ns after
+       the amplify instant, after the output latch has opened, where a 0 has resolved before it.
+     - moderate
+     - None yet. The access limit holds (3.04 ns), and the 2.5 ns stretch row stays missed.
+     - model bench (regeneration fit and decision instants at every corner)
+     - printed: model access 2.90 ns, transistor 2.97 ns at ss cold
+   * - B2
+     - At ss 1.08 V -40 C the offset after a read of a 1 has a sigma of 11.9 mV over 40 samples (13.1 mV over
+       the 16 of make million), above the 8 mV that the offset row holds for the midpoint of the two memories.
+     - serious
+     - The model takes the worse memory for each read. The cause is the auto-zero that ends 2.35 mV short
+       at ss cold (A1), which stays pending after three attempts.
+     - offset bench (offset_after_1_mv, offset_after_0_mv), make million
+     - open: a million reads at ss cold gave no failure, least margin 70.9 mV, model probability 1.8e-23
+   * - B3
+     - The model's bitline run found no operating point with the latch nodes floating, fell back silently
+       to a transient one and left the far cell in the opposite state, so the read current and the leakage
+       came out swapped.
+     - serious
+     - The slice is held in auto-zero in that run, and the bench fails when the far cell does not hold the
+       data it was set to.
+     - model bench
+     - met: read current 84 to 216 uA and leakage of 63 cells 0.004 to 68 nA over the corners
+   * - B4
+     - The regeneration was first timed from the amplify instant to the sense output, which for a large
+       step crosses before that instant, so the measure found nothing.
+     - moderate
+     - The decision is timed where OUT and OUTB are half a supply apart, whenever that happens after the
+       sample instant.
+     - model bench (six steps of both signs at every corner)
+     - met: the model agrees with the transistor read within 2.4% at the five corners
+   * - B5
+     - The platform's power grid for the sequencer needs a core at least 53.6 um a side, over six times the
+       cell area.
+     - moderate
+     - The sequencer's flow carries its own grid of Metal1 rails and Metal4 straps.
+     - sequencer_flow bench
+     - met: setup slack 1.03 ns, hold slack 0.14 ns, no routing violation
+   * - B6
+     - The offset bench brackets the offset within 40 mV, so a slice whose mean offset moves by a few tens
+       of millivolts, as the extracted slice's does, stops the offset and model benches instead of giving
+       a figure.
+     - serious
+     - None yet. The register file's benches simulate the slice's schematic until its extraction senses
+       like it.
+     - offset bench, model bench
+     - open (sense_slice_extracted in signoff/pending)

@@ -131,3 +131,15 @@ Planted logic fault removed by synthesis
 Unknown test of a function result in Icarus
    In Icarus 13, $isunknown of a function's result returned 1 for known values, so the reset test flagged
    every output as unknown. Fix: the reset test finds unknowns by reduction XOR on a variable.
+
+Bitline run on a false operating point
+   The model's first bitline run gave a read current of 150 uA with the far cell set to 1 and none with it
+   set to 0. Cause: with every phase of the sense slice low, INL and INR float, the operating point failed,
+   and ngspice fell back to a transient one that left the far cell in the other state. Fix: the slice is held
+   in auto-zero in that run, and the model bench fails when the far cell does not hold its data.
+
+Regeneration timed after the amplify instant
+   The model's first sense run timed the sense output from the amplify instant, and found no crossing for a
+   step of 130 mV above VREF or for any step below it. Cause: a large step flips the sense output during
+   the sample phase, before the latch closes. Fix: the decision is taken where OUT and OUTB are half a supply
+   apart, at the last such crossing after the sample instant.

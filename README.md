@@ -67,6 +67,11 @@ does not yet sense like the schematic (see below), so no figure here comes from 
 | wake_bits_wrong | 0 | 0 | 0 | wake |
 | sleep_current_ua, 16 columns plus shared parts | at most 25 uA | | 4.74 uA (ff 1.32 V 85 C) | sleep |
 | active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.693 mW | | power |
+| model_access_error_pct, model against a transistor read of the far rows | at most 15% | 1.5% | 2.4% (ss 1.08 V -40 C) | model |
+| model_read_margin_mv, project row: margin beyond the mean offset and 3 sigma of kT/C | at least 48 mV | 130.9 mV | 126.6 mV (ss 1.08 V -40 C) | model |
+| sequencer_bench_failures, Icarus bench and reset test on RTL and netlist | 0 | 0 | | sequencer |
+| sequencer_setup_slack_ns and hold, slow and fast Liberty, 5% derate | at least 0 | 1.03 ns, 0.14 ns | | sequencer_flow |
+| sequencer_route_violations | 0 | 0 | | sequencer_flow |
 
 Access at the other corners: 1.70 ns at ff 1.32 V 85 C, 2.29 ns at sf 1.08 V -40 C and 2.62 ns at fs 1.08 V
 85 C. The stretch rows miss: access 3.04 ns against 2.5 ns, and offset sigma 4.53 mV at tt and 6.74 mV at ss
@@ -85,8 +90,11 @@ the auto-zero there ends 2.35 mV short of its trip point (`doc/sense_amplifier.r
 
 Figures that no row bounds, from the same run: VVDD before PD falls at most 0.78 mV and at E2 at least
 99.99% of VDD, peak VDD current at wake 3.2 mA at tt and 4.9 mA at ff (wake); idle cycles 106 uW and a
-stopped clock 0.21 uA at tt (power). The whole macro, run by `make macro` at tt, writes and reads back
-its three words with no wrong bit and a 2.05 ns access (`doc/macro.rst`).
+stopped clock 0.21 uA at tt (power). The whole macro, run by `make macro` at tt 1.2 V 27 C, ss 1.08 V -40 C and sf 1.08 V -40 C, writes and reads
+back its three words with no wrong bit and an access of 2.05, 2.93 and 2.31 ns (`doc/macro.rst`). The
+datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with the transistor read within
+2.4% at every corner, and a million reads drawn from it at each corner gave no failure, with a least margin
+of 70.9 mV at ss 1.08 V -40 C (`doc/million.rst`). Its kT/C term is an estimate from `.noise`.
 
 The rows still open, and every part not built yet, are listed in `signoff/pending`.
 
@@ -163,14 +171,17 @@ at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rt
 sequencer to kit cells, `make sequencer` runs its Icarus bench and reset test on the RTL and the netlist
 (`doc/sequencer.rst`), `make flow` places and routes it through the stock OpenROAD flow and prints its
 worst slack at the slow and fast corners and its routing violations (`doc/sequencer_flow.rst`, about a
-minute), and `make generated` checks that the typed-out netlists and stimulus equal what
-their scripts write now. `make crossings`, also outside CI, runs the function, wake, sleep and settling
+minute), `make model` runs the model bench at one corner (`doc/model.rst`, about five minutes),
+`make million` draws a million reads from the model at each corner with 16 offset samples each
+(`doc/million.rst`, about half an hour on 6 cores), and `make generated` checks that the typed-out
+netlists and stimulus equal what their scripts write now. The datasheet's plots are drawn by
+`python3 doc/plots/datasheet_plots.py` and `python3 doc/plots/timing_diagram.py` from recorded runs. `make crossings`, also outside CI, runs the function, wake, sleep and settling
 benches at the 18 corner crossings of `benches/crossings.toml` (about four CPU hours, six runs at a time
 by default, `JOBS=3` for fewer) and writes their tables to `doc/crossings.rst`.
 
 ## Tools
 
-The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, NumPy and gdstk, the
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, NumPy, gdstk and Matplotlib (for the datasheet's plots only), the
 IHP SG13G2 kit under `PDK_ROOT`, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and KLayout, and `signoff`, the sign-off command installed on the machine. signoff runs the
 benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands on the pending list
@@ -189,4 +200,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | sizing/ | gm/ID, inverter delay and auto-zero loop sweeps and the first-cut sizing script |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the project's scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | Design review table, design failures, the sense amplifier's settling, the wake sequencer's bench and flow, the whole-macro run, the corner crossings and the slice's layout picture |
+| model/ | The read model, its command bench and block decks, and the million-read run |
+| doc/ | Datasheet and its plots, design review table, design failures, the read model, the million-read run, the sense amplifier's settling, the wake sequencer's bench and flow, the whole-macro run, the corner crossings and the slice's layout picture |
