@@ -122,6 +122,21 @@ Phase lines coupled onto the sense nodes
    5 to 6 fF. Still open. Until the extraction senses like the schematic, the register-file benches
    simulate the slice's schematic.
 
+Sense slice offset set by its wiring load
+   A fourth drawing placed out and outb on adjacent tracks between two vss tracks in the channel under the
+   capacitors, and a vss Metal4 sheet under both plates. Their phase coupling became equal within 0.04 fF
+   (az 0.63 and 0.59 fF, azb 0.80 and 0.83 fF), and the extracted offset in the offset bench at tt fell from
+   +25.3 mV to +19.7 mV. At ss 1.08 V -40 C, in a copy of the offset bench whose bisection spans 160 mV
+   either side, it gave +36.9 mV (+85.3 mV after a 1, -11.6 mV after a 0) where the schematic gives -1.9 mV
+   and the third drawing -46.6 mV (+28.4 and -121.6 mV), and it misread one read of slice_reads_wrong there,
+   which the third drawing passes. Its extracted netlist was then edited and simulated at tt in the same
+   bench. With the phase coupling onto inl and inr made equal between the halves the offset is +62.8 mV,
+   with that coupling removed it is +28.8 mV, and with every phase coupling onto inl, inr, out, outb and
+   net4 removed it is +83.4 mV. Cause: the wiring load on the asymmetric input network (C1 to net4 on inl,
+   C2 to out on inr) sets most of the offset, and the phase lines partly cancel it, so balancing or
+   shielding the phase lines alone cannot match the schematic. The fourth drawing was not adopted. Still
+   open.
+
 Planted logic fault removed by synthesis
    The first planted fault of the sequencer sent the entry from its drain state straight to sleep. The
    wl_en and connect flops then held equal values in every state, Yosys merged them, and the SPICE
