@@ -93,7 +93,9 @@ Timing and routing figures
 
 After the flow, ``scripts/flow_timing.tcl`` opens ``6_final.odb`` in one openroad session for each corner,
 with that corner's Liberty alone, the SDC above and propagated clocks. Parasitics are extracted by OpenRCX
-with the platform's nominal rules and scaled by 1.11 at the slow corner and 0.89 at the fast one.
+with the platform's nominal rules and scaled by 1.11 at the slow corner and 0.89 at the fast one. The
+platform has no extraction rules of its own for the slow and fast corners, so this bracket of 11% is a
+chosen margin, not a figure of the kit.
 ``scripts/flow_figures.py`` reads the two reports and the detailed router's log, and prints the worst setup
 slack and the worst hold slack over both corners and the router's last violation count. It fails when a
 report, a corner, a slack or the router's completion is missing or unreadable, or when a slack is not
