@@ -35,12 +35,12 @@ vdecide decide 0 {decide}
 set num_threads=1
 save sao decide
 
-* one bisection after a read of a 1, one after a read of a 0, each to 0.6 mV
+* one bisection after a read of a 1, one after a read of a 0, each to 0.6 mV within 160 mV of VREF
 foreach before 0.13 -0.3
   alterparam prior = $before
-  let low = -0.04
-  let high = 0.04
-  repeat 7
+  let low = -0.16
+  let high = 0.16
+  repeat 9
     let middle = (low + high) / 2
     alterparam step = $&middle
     reset
@@ -60,8 +60,8 @@ foreach before 0.13 -0.3
       let low = middle
     end
   end
-  if high > 0.0399 or low < -0.0399
-    echo "offset outside the 40 mV bracket"
+  if high > 0.1599 or low < -0.1599
+    echo "offset outside the 160 mV bracket"
     quit 1
   end
   if $before > 0

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -238,7 +238,17 @@ passed yet.
        of millivolts, as the extracted slice's does, stops the offset and model benches instead of giving
        a figure.
      - serious
-     - None yet. The register file's benches simulate the slice's schematic until its extraction senses
-       like it.
+     - The bisection spans 160 mV either side of VREF in nine steps, as the plain-latch bench does.
      - offset bench, model bench
+     - met on the schematic. The extracted slice reaches -128 mV after a 0 at ss cold (B7).
+   * - B7
+     - With the extracted slice in the benches, the offset sigma at tt is 20.3 mV over 40 samples where
+       the schematic gives 4.53 mV, and with AMP one stage later the whole macro at ss 1.08 V -40 C reads
+       8 of 64 bits wrong. The inverters amplify for three chain stages only, and the drawing's wiring on
+       OUT and OUTB (6.2 and 5.0 fF) cuts their gain, so the latch's own mismatch reaches the input.
+     - serious
+     - None yet. A later AMP trades access for gain (8.3 mV over 12 samples for three stages, 3.62 ns at
+       ss cold). The drawing must cut the wiring on OUT and OUTB, and the benches simulate the schematic
+       until it does.
+     - offset bench, function bench and make macro with the slice's layout key
      - open (sense_slice_extracted in signoff/pending)

@@ -158,3 +158,27 @@ Regeneration timed after the amplify instant
    step of 130 mV above VREF or for any step below it. Cause: a large step flips the sense output during
    the sample phase, before the latch closes. Fix: the decision is taken where OUT and OUTB are half a supply
    apart, at the last such crossing after the sample instant.
+
+Offset bracket too narrow for the extracted slice
+   With the slice's extraction in the offset bench, the offset at ss 1.08 V -40 C was +28.4 mV after a read
+   of a 1 and -127.8 mV after a read of a 0 (no mismatch), beyond the bisection's 40 mV bracket, so the
+   bench stopped instead of giving a figure. Fix: the bisection spans 160 mV either side of VREF in nine
+   steps, as the plain-latch bench does, which keeps the 0.6 mV resolution. With mismatch the extraction
+   still leaves that span at ss cold, so its runs below used 320 mV in ten steps.
+
+Extracted slice short of gain in the sample window
+   A copy of the sign-off configuration with the slice's layout key was run outside CI. On the extraction
+   the function bench reads every bit right at ss 1.08 V -40 C (access 2.76 ns), but the offset sigma at
+   tt is 20.3 mV over 40 samples (mean +33.3 mV) against 4.53 mV on the schematic, and the settling bench
+   ends PRE 11.8 mV from the trip point at ss cold (1.17 mV at sf cold). At ss cold a step of +50 mV and
+   one of -50 mV also left NET4 only 4.6 mV apart when AMP rose (93 mV on the schematic), because the NMOS
+   half of the RBL gate turned on 75 ps after AMP. Cause: the two inverters amplify the coupled step only
+   from the end of PRE to AMP, three chain stages, so their gain is set by gm over the load on OUT and OUTB,
+   and the drawing adds 6.2 and 5.0 fF of wiring there. With less gain ahead of it, the latch's own
+   mismatch, which the auto-zero does not cancel, reaches the input. Taking AMP later by one, two and three
+   stages gave 19.2 mV (40 samples), 12.3 mV and 8.3 mV (12 samples each) at tt, for an access at ss cold
+   of 3.29, 3.38 and 3.62 ns. With AMP one stage later the function bench read every bit right at all five
+   corners, but the whole macro at ss cold read four 1s of row 32 and four of the second read of row 63 as
+   0s, and the offset sigma at ss cold was 30.6 mV over 11 samples. A footer of twice the width did not
+   help (21.8 mV over 6 samples). None was adopted. The drawing must cut the wiring on OUT and OUTB, and
+   until it does the register file's benches simulate the slice's schematic.

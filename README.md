@@ -48,9 +48,10 @@ the macro back in two clock cycles.
 ## Results at the typical corner
 
 Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the sense
-slice as its schematic) in the sign-off run of `make ci` on a clean clone (`bash .ci/run`, 40 minutes on 8
-cores, 13,864 s of CPU), which repeated to the digit an earlier `signoff run signoff/regfile.toml` of the
-same design. The table gives the typical corner, and the last column the worst of all five corners
+slice as its schematic) in the sign-off run of `make ci` on a clean clone of commit 85556ac (`bash .ci/run`,
+46 minutes on 8 cores), which repeated to the digit the earlier sign-off run of commit 9cd8d72 of the same
+circuits. Its offset bisection spanned 40 mV either side of VREF, where the benches now span 160 mV at the
+same resolution. The table gives the typical corner, and the last column the worst of all five corners
 where the row runs at every corner. The sense slice is drawn and signed off on its own, but its extraction
 does not yet sense like the schematic (see below), so no figure here comes from an extracted layout.
 
@@ -145,13 +146,24 @@ slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V
 | outb | 5.03 | azb 1.25 |
 | net4 | 4.55 | amp 0.31 |
 
-The extraction does not yet sense like the schematic. In the macro's offset bench (`benches/offset.sp`, no
-mismatch) the extracted slice has an offset of +25.3 mV at tt 1.2 V 27 C against -6.9 mV for the schematic,
-and at ss 1.08 V -40 C it reads a 1 with RBL 40 mV below VREF. The remaining difference between the halves'
-coupling to the phase lines, a few tenths of a femtofarad, is enough for that. The register file's benches
-(`signoff/regfile.toml`, `benches/targets.toml`, `benches/crossings.toml`) therefore simulate the slice's
-schematic, which no longer carries the estimated wire loads of the first cut, and the slice's layout key
-stays out of them. The settling bench was not run on this drawing's extraction.
+The extraction does not yet sense like the schematic, so the register file's benches (`signoff/regfile.toml`,
+`benches/targets.toml`, `benches/crossings.toml`) simulate the slice's schematic, which no longer carries the
+estimated wire loads of the first cut, and the slice's layout key stays out of them. A copy of
+`signoff/regfile.toml` with the layout key was run outside CI, one bench at a time. Its figures are from the
+extracted slice:
+
+| Bench, extracted slice | tt 1.2 V 27 C | ss 1.08 V -40 C | Schematic, same bench |
+|---|---|---|---|
+| function, bits wrong and access | | 0, 2.76 ns | 0, 3.04 ns at ss cold |
+| offset, sigma and mean | 20.3 mV and +33.3 mV (40 samples) | | 4.53 mV and -7.2 mV at tt |
+| offset without mismatch, after a 1 and after a 0 | +25.3 and +25.3 mV | +28.4 and -121.6 mV | -7.2 and -6.6 mV at tt |
+| settling, worst of INL and INR at the end of PRE | | 11.8 mV (1.17 mV at sf cold) | 2.35 mV at ss cold |
+
+The two inverters amplify the RBL step for three chain stages before AMP closes the latch, and the 6.2 and
+5.0 fF of wiring on out and outb cut their gain, so the latch's own mismatch reaches the input. AMP taken one,
+two and three stages later gave 19.2, 12.3 and 8.3 mV at tt and an access of 3.29, 3.38 and 3.62 ns at ss
+cold, and with one stage later the whole macro at ss cold read 8 of 64 bits wrong. None of these was
+adopted (`doc/failures.rst`, row sense_slice_extracted of `signoff/pending`).
 
 ## Commands
 
