@@ -263,7 +263,7 @@ Not met
      - Three recorded attempts (``doc/failures.rst``), best 0.51 mV with sizes that miss the cold offset row.
    * - Extracted sense slice in the register file's benches
      - Offset sigma 20.3 mV at tt over 40 samples, against 4.53 mV for the schematic
-     - The wiring on OUT and OUTB cuts the inverters' gain in the sample window, so the latch's own
+     - The wiring on the sense nodes cuts the inverters' gain in the sample window, so the latch's own
        mismatch reaches the input (``README.md``, ``doc/failures.rst``). The slice passes DRC and LVS and
        reads correctly on its own at tt, ss cold and ff hot.
    * - Second read port with replica-bitline self-timing

@@ -245,10 +245,10 @@ passed yet.
      - With the extracted slice in the benches, the offset sigma at tt is 20.3 mV over 40 samples where
        the schematic gives 4.53 mV, and with AMP one stage later the whole macro at ss 1.08 V -40 C reads
        8 of 64 bits wrong. The inverters amplify for three chain stages only, and the drawing's wiring on
-       OUT and OUTB (6.2 and 5.0 fF) cuts their gain, so the latch's own mismatch reaches the input.
+       the sense nodes (3.5 to 6.2 fF each) cuts their gain, so the latch's own mismatch reaches the input.
      - serious
      - None yet. A later AMP trades access for gain (8.3 mV over 12 samples for three stages, 3.62 ns at
-       ss cold). The drawing must cut the wiring on OUT and OUTB, and the benches simulate the schematic
-       until it does.
+       ss cold). The drawing must cut the wiring on the sense nodes, and the benches simulate the
+       schematic until it does.
      - offset bench, function bench and make macro with the slice's layout key
      - open (sense_slice_extracted in signoff/pending)

@@ -173,12 +173,15 @@ Extracted slice short of gain in the sample window
    ends PRE 11.8 mV from the trip point at ss cold (1.17 mV at sf cold). At ss cold a step of +50 mV and
    one of -50 mV also left NET4 only 4.6 mV apart when AMP rose (93 mV on the schematic), because the NMOS
    half of the RBL gate turned on 75 ps after AMP. Cause: the two inverters amplify the coupled step only
-   from the end of PRE to AMP, three chain stages, so their gain is set by gm over the load on OUT and OUTB,
-   and the drawing adds 6.2 and 5.0 fF of wiring there. With less gain ahead of it, the latch's own
-   mismatch, which the auto-zero does not cancel, reaches the input. Taking AMP later by one, two and three
+   from the end of PRE to AMP, three chain stages, so the gain ahead of the latch is set by gm over the
+   load on each sense node, and the drawing adds 3.5 fF of wiring to INL and to INR, 4.6 fF to NET4 and
+   6.2 and 5.0 fF to OUT and OUTB. With less gain ahead of it, the latch's own mismatch, which the
+   auto-zero does not cancel, reaches the input. For the same 12 seeds the extracted netlist gives 23.0 mV
+   with its wiring, 15.8 mV with the wiring on OUT and OUTB cut to a quarter and 3.4 mV with all of it
+   removed, so the devices as drawn sense like the schematic. Taking AMP later by one, two and three
    stages gave 19.2 mV (40 samples), 12.3 mV and 8.3 mV (12 samples each) at tt, for an access at ss cold
    of 3.29, 3.38 and 3.62 ns. With AMP one stage later the function bench read every bit right at all five
    corners, but the whole macro at ss cold read four 1s of row 32 and four of the second read of row 63 as
    0s, and the offset sigma at ss cold was 30.6 mV over 11 samples. A footer of twice the width did not
-   help (21.8 mV over 6 samples). None was adopted. The drawing must cut the wiring on OUT and OUTB, and
-   until it does the register file's benches simulate the slice's schematic.
+   help (21.8 mV over 6 samples). None was adopted. The drawing must cut the wiring on every sense node,
+   and until it does the register file's benches simulate the slice's schematic.

@@ -48,10 +48,10 @@ the macro back in two clock cycles.
 ## Results at the typical corner
 
 Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the sense
-slice as its schematic) in the sign-off run of `make ci` on a clean clone of commit 85556ac (`bash .ci/run`,
-46 minutes on 8 cores), which repeated to the digit the earlier sign-off run of commit 9cd8d72 of the same
-circuits. Its offset bisection spanned 40 mV either side of VREF, where the benches now span 160 mV at the
-same resolution. The table gives the typical corner, and the last column the worst of all five corners
+slice as its schematic) in the sign-off run of `make ci` on a clean clone of commit 1b3b96c (`bash .ci/run`,
+59 minutes on 8 cores, about 20,500 s of one-thread bench runs and 787 s for the planted faults), which
+repeated to the digit the sign-off runs of commits 9cd8d72 and 85556ac of the same circuits. The table gives
+the typical corner, and the last column the worst of all five corners
 where the row runs at every corner. The sense slice is drawn and signed off on its own, but its extraction
 does not yet sense like the schematic (see below), so no figure here comes from an extracted layout.
 
@@ -97,7 +97,11 @@ datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with t
 2.4% at every corner, and a million reads drawn from it at each corner gave no failure, with a least margin
 of 70.9 mV at ss 1.08 V -40 C (`doc/million.rst`). Its kT/C term is an estimate from `.noise`.
 
-The rows still open, and every part not built yet, are listed in `signoff/pending`.
+The rows still open, and every part not built yet, are listed in `signoff/pending`. The run of
+`signoff/regfile.toml` ends in SIGNOFF PASS because every locked row is met on the benches as they stand,
+which simulate the sense slice's schematic. That verdict does not cover what `signoff/pending` holds: the
+extracted sense slice misses the offset row, the auto-zero settling at ss 1.08 V -40 C misses its 1 mV, and
+the second read port is not built.
 
 ## Sense slice layout
 
@@ -159,8 +163,9 @@ extracted slice:
 | offset without mismatch, after a 1 and after a 0 | +25.3 and +25.3 mV | +28.4 and -121.6 mV | -7.2 and -6.6 mV at tt |
 | settling, worst of INL and INR at the end of PRE | | 11.8 mV (1.17 mV at sf cold) | 2.35 mV at ss cold |
 
-The two inverters amplify the RBL step for three chain stages before AMP closes the latch, and the 6.2 and
-5.0 fF of wiring on out and outb cut their gain, so the latch's own mismatch reaches the input. AMP taken one,
+The two inverters amplify the RBL step for three chain stages before AMP closes the latch, and the wiring on
+the sense nodes (3.5 to 6.2 fF each) cuts their gain, so the latch's own mismatch reaches the input. With that
+wiring removed from the extracted netlist the sigma at tt is 3.4 mV over 12 samples. AMP taken one,
 two and three stages later gave 19.2, 12.3 and 8.3 mV at tt and an access of 3.29, 3.38 and 3.62 ns at ss
 cold, and with one stage later the whole macro at ss cold read 8 of 64 bits wrong. None of these was
 adopted (`doc/failures.rst`, row sense_slice_extracted of `signoff/pending`).
