@@ -161,7 +161,7 @@ Regeneration timed after the amplify instant
 
 Offset bracket too narrow for the extracted slice
    With the slice's extraction in the offset bench, the offset at ss 1.08 V -40 C was +28.4 mV after a read
-   of a 1 and -127.8 mV after a read of a 0 (no mismatch), beyond the bisection's 40 mV bracket, so the
+   of a 1 and -121.6 mV after a read of a 0 (no mismatch), beyond the bisection's 40 mV bracket, so the
    bench stopped instead of giving a figure. Fix: the bisection spans 160 mV either side of VREF in nine
    steps, as the plain-latch bench does, which keeps the 0.6 mV resolution. With mismatch the extraction
    still leaves that span at ss cold, so its runs below used 320 mV in ten steps.
