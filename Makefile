@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CORNER ?= tt_1p20V_27C
 JOBS ?= 6
 
-.PHONY: all rtl layout netlists stimulus generated sizing test signoff ci function settling macro sequencer flow model million crossings clean
+.PHONY: all rtl layout wiring wired design netlists stimulus generated sizing test signoff ci function settling macro sequencer flow model million crossings clean
 
-all: rtl generated sizing
+all: rtl generated sizing wired
 
 rtl: build/rtl/wake_sequencer.spice
 
@@ -14,6 +14,20 @@ build/rtl/wake_sequencer.spice: rtl/wake_sequencer.sv scripts/synth_sequencer.sh
 
 layout:
 	$(PYTHON) layout/sense_slice.py
+
+# the drawn wiring of the sense nodes, typed from the slice's extraction
+wiring: layout
+	$(SIGNOFF) extract signoff/sense_slice.toml sense_slice
+	$(PYTHON) scripts/slice_wiring.py type
+
+# the slice's schematic with its drawn wiring, which design runs simulate
+wired:
+	$(PYTHON) scripts/slice_wiring.py wire
+
+# one design run on the wired schematic: make design BENCH=settling CORNER=ss_1p08V_m40C
+BENCH ?= settling
+design: rtl wired
+	$(SIGNOFF) sim benches/design.toml $(BENCH) --corner $(CORNER) --out build/signoff/design_$(BENCH)_$(CORNER)
 
 netlists:
 	$(PYTHON) scripts/type_column.py
@@ -28,6 +42,9 @@ generated:
 	$(PYTHON) scripts/type_column.py build/generated/column.spice
 	$(PYTHON) scripts/type_netlists.py --out build/generated
 	$(PYTHON) scripts/type_stimulus.py --out build/generated
+	$(PYTHON) layout/sense_slice.py
+	$(SIGNOFF) extract signoff/sense_slice.toml sense_slice
+	$(PYTHON) scripts/slice_wiring.py type --out build/generated/sense_slice_wiring.spice
 	for file in build/generated/*; do diff -q $$file $$(ls cells/$$(basename $$file) benches/$$(basename $$file) 2>/dev/null | head -n 1) || exit 1; done
 
 sizing:

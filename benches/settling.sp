@@ -43,6 +43,19 @@ crbl_zero rbl_zero 0 40f
 xafter_zero rbl_zero vref pch refg rblg az amp 0 sao_zero vdd vvdd_zero 0 sense_slice
 xnext_zero next_zero sao_zero vvdd 0 sg13g2_inv_1
 
+* two slices on rbl steps of +50 and -50 mV against vref at the second read, for net4 at the amplify instant
+.param vref_level = {vdd - 0.13}
+vplus_source plus_source 0 pwl(0 {vdd} {rise2 + 0.1e-9} {vdd} {rise2 + 0.4e-9} {vref_level + 0.05})
+vminus_source minus_source 0 pwl(0 {vdd} {rise2 + 0.1e-9} {vdd} {rise2 + 0.4e-9} {vref_level - 0.05})
+rplus plus_source rbl_plus 1k
+rminus minus_source rbl_minus 1k
+cplus rbl_plus 0 40f
+cminus rbl_minus 0 40f
+xplus rbl_plus vref pch refg rblg az amp 0 sao_plus vdd vvdd 0 sense_slice
+xnext_plus next_plus sao_plus vvdd 0 sg13g2_inv_1
+xminus rbl_minus vref pch refg rblg az amp 0 sao_minus vdd vvdd 0 sense_slice
+xnext_minus next_minus sao_minus vvdd 0 sg13g2_inv_1
+
 * trip points, from a slice held in auto-zero for the whole run
 rtrip_rbl vdd trip_rbl 1k
 ctrip_rbl trip_rbl 0 40f
@@ -67,6 +80,11 @@ xnext_trip next_trip sao_trip vvdd 0 sg13g2_inv_1
 .meas tran sample_instant when v(xphase.az_raw)={vdd/2} fall=1 td={rise2}
 .meas tran window_open when v(az)={vdd/2} rise=1 td={rise1}
 .meas tran precharge_window_ns param='1e9*(sample_instant - window_open)'
+
+* net4 of the two stepped slices when amp crosses half the supply, against the 100 mV between their rbls
+.meas tran net4_plus find v(xplus.net4) when v(amp)={vdd/2} rise=1 td={rise2}
+.meas tran net4_minus find v(xminus.net4) when v(amp)={vdd/2} rise=1 td={rise2}
+.meas tran net4_split_mv param='1000*(net4_plus - net4_minus)'
 
 * the four reads, late in each high phase
 .meas tran one_first find v(sao_one) at={rise1 + period/2 - 0.5e-9}
@@ -101,7 +119,7 @@ xnext_trip next_trip sao_trip vvdd 0 sg13g2_inv_1
 set num_threads=1
 save v(az) v(xphase.az_raw) v(amp) v(sao_one) v(sao_zero) v(xafter_one.inl) v(xafter_one.inr) v(xafter_zero.inl) v(xafter_zero.inr)
 + v(xtrip.inl) v(xtrip.inr) v(xafter_one.out) v(xafter_one.outb) v(xafter_zero.out) v(xafter_zero.outb)
-+ i(vvdd_one) i(vvdd_zero)
++ v(xplus.net4) v(xminus.net4) i(vvdd_one) i(vvdd_zero)
 run
 quit
 .endc

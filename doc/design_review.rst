@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, and a reading of that run added D1 to D4, E3 and E4. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -252,3 +252,56 @@ passed yet.
        schematic until it does.
      - offset bench, function bench and make macro with the slice's layout key
      - open (sense_slice_extracted in signoff/pending)
+   * - D1
+     - The slice's capacitors are the size of its wiring (3.5 to 6.2 fF on each sense node against C1 of
+       4.1 fF and C2 of 3.2 fF), so about a quarter of each step reaches the next inverter and the latch's
+       own mismatch reaches the input: 20.3 mV sigma at tt on the extraction.
+     - serious
+     - C1 and C2 several times the node that each drives, with the auto-zero made faster in proportion,
+       and a drawing that balances or shields the phase lines over the two sides. Not yet carried: three
+       sizings on the wired schematic are recorded in the design failures, and none settled within 1 mV
+       at ss cold.
+     - offset bench on the extraction at tt and ss cold, design runs on the wired schematic
+     - open (sense_slice_extracted)
+   * - D2
+     - The offset rows take the midpoint of the thresholds after a read of a 1 and after a 0, which no
+       read sees. At ss 1.08 V -40 C the threshold after a 1 has a sigma of 11.9 mV against 6.7 mV for
+       the midpoint.
+     - serious
+     - Rows of the project's own hold each threshold to 8 mV sigma at tt and ss cold.
+     - offset bench, rows offset_after_1_tt, offset_after_1_cold, offset_after_0_tt, offset_after_0_cold
+     - rows in; the figures and any miss are in signoff/pending and the README
+   * - D3
+     - CI took 59 minutes on 8 cores and about 21,300 s of CPU time, which a 2-core machine would take
+       about three hours to run.
+     - serious
+     - Simulated time and saved nodes are cut, and the offset searches start narrow at the same
+       resolution. No sample, corner, row or fault is dropped.
+     - .ci/run on a clean clone, CPU time of every bench in the closing record
+     - see README, Results
+   * - D4
+     - The slice's schematic was simulated with no wire load on its sense nodes, so every schematic figure
+       of the sense path was optimistic.
+     - moderate
+     - The design runs simulate the schematic with the extraction's wiring on every sense node
+       (``benches/design.toml``), kept out of the netlist that LVS compares, and ``make generated`` fails
+       when that wiring no longer matches the drawing.
+     - make design; the wired settling run at ss cold gives 12.1 mV against 11.8 mV on the extraction
+     - met
+   * - E3
+     - Larger capacitors slow the cold auto-zero: four times C1 and C2 with the landed switches left the
+       auto-zero 18 to 20 mV from its trip points at ss cold, and the offset outside the 160 mV bracket.
+     - serious
+     - The switch conductance rises with the node capacitance before the capacitors are adopted, and they
+       are adopted only when the settling bench gives 1 mV from both histories at ss and sf cold.
+     - make settling and make design BENCH=settling at ss and sf cold
+     - open: the best sizing on the wired schematic gives 1.8 mV at ss cold with a latch of 1.9 ns
+   * - E4
+     - NET4 does not follow RBL before AMP at ss cold: steps of plus and minus 50 mV left NET4 4.6 mV
+       apart at AMP on the extraction.
+     - serious
+     - The settling bench prints NET4's difference at AMP for the two steps (net4_split_mv). The RBL gate
+       is to open earlier or be wider with the resized capacitors.
+     - settling bench, net4_split_mv
+     - open: 74.5 mV on the wired schematic at ss cold with the landed slice, 59.6 mV with the third
+       sizing

@@ -185,3 +185,44 @@ Extracted slice short of gain in the sample window
    0s, and the offset sigma at ss cold was 30.6 mV over 11 samples. A footer of twice the width did not
    help (21.8 mV over 6 samples). None was adopted. The drawing must cut the wiring on every sense node,
    and until it does the register file's benches simulate the slice's schematic.
+
+Schematic sized without its drawn wiring
+   Every figure of the sense path came from a schematic whose sense nodes carried no wiring, while the
+   drawing puts 3.5 to 6.2 fF on each. Fix: ``scripts/slice_wiring.py`` types every capacitor of the
+   extraction that touches inl, inr, out, outb or net4 into ``cells/sense_slice_wiring.spice``, and the
+   design runs of ``benches/design.toml`` (``make design``) simulate the schematic with that wiring inside
+   it. LVS still compares ``cells/sense_slice.spice`` alone, and ``make generated`` fails when the typed
+   wiring no longer matches the drawing. With the wiring of the third drawing the landed sizes give an
+   offset of -78.8 mV at tt 1.2 V 27 C without mismatch (-6.9 mV without the wiring) and end PRE at ss
+   1.08 V -40 C 12.1 mV below the trip point after a read of a 1 and 8.1 mV above it after a 0, close to
+   the extraction's 11.8 mV.
+
+Larger coupling capacitors slow the cold auto-zero
+   C1 and C2 were raised to several times their node capacitance on the wired schematic, with the
+   landed phase generator, in three attempts. Offset samples are few, so each sigma is a first figure.
+
+   1. C1 16.4 fF and C2 12.8 fF (3.2 um and 2.82 um), landed switches. At tt the sigma was 3.0 mV over 3
+      samples with a mean of -51.6 mV. At ss 1.08 V -40 C both samples run left the 160 mV bracket, and
+      the settling bench ended PRE 18 to 20 mV from the trip points, with the sign of the last read.
+   2. The same capacitors with auto-zero switches of 1.2 um (dummies 0.6 um). At tt 7.1 mV over 3 samples
+      (mean -17.2 mV). At ss cold the means after a 1 and after a 0 were -37.5 and -11.6 mV over 2
+      samples, and the settling error 8 to 12 mV.
+   3. The same capacitors with switches of 2.0 um, inverters of 0.9 um over 1.8 um and a 1.2 um footer.
+      At ss cold the midpoint's sigma was 1.8 mV over 2 samples, with means of -9.4 mV after a 1 and
+      +8.8 mV after a 0. The settling bench gave -3.6 to +2.4 mV at ss cold and -1.07 to -0.39 mV at sf
+      cold. At tt the mean offset moved to +25.6 mV. The latch took 1.50 ns from AMP to the rails for a
+      read of a 1 at ss cold, against 0.65 ns for the landed slice.
+
+   A sweep of the settling bench at ss cold with C1 and C2 at four times the landed size gave a worst
+   error of 19.8, 11.9, 4.9 and 3.2 mV for switches of 0.3, 1.2, 2.0 and 3.0 um, and with the larger
+   inverters and footer 3.6 mV at 2.0 um and 2.3 mV at 3.0 um. With C1 12.5 fF and C2 9.3 fF, 2.0 um
+   switches and the larger inverters it gave 1.8 mV. No sizing reached 1 mV from both histories, and
+   every one that came within 5 mV took the latch 1.4 to 2.8 ns to reach the rails for a read of a 1.
+   Cause: in unity-gain feedback each inverter charges its own input capacitor and C1 or C2 through its
+   gm at the trip point, 31.5 uS at ss cold with the landed inverter and footer. With about 25 fF on INL
+   the time constant is near 1 ns, so half a period leaves millivolts, and wider switches and inverters
+   add their own capacitance to the node that they must settle. The latch is slow for the same reason,
+   because INL carries C1 in series with NET4, which stays on RBL during AMP. A trial that released the
+   RBL gate at the amplify instant, so that C1 floats with NET4, did not speed the latch (1.40 ns against
+   1.45 ns), and with the landed sizes it gave 11.9 mV over 6 samples at tt with a mean of -48.9 mV. None of these sizings was adopted, and
+   the macro keeps the landed sizes. Still open (sense_slice_extracted in signoff/pending).

@@ -229,7 +229,7 @@ design, in mV:
      - 4.70 ns
      - 0.18 ns
 
-Every figure but those at ss cold is within 1 mV. At ss cold the error depends on the last read, so it is
+The settling bench has since gained two slices on RBL steps of +50 and -50 mV, which load the phase lines, and at ss cold it now gives a worst error of 2.45 mV (INR after a 0) and a NET4 difference of 93.5 mV at AMP (schematic, ``make settling``). Every figure but those at ss cold is within 1 mV. At ss cold the error depends on the last read, so it is
 memory. The offset bench shows the same memory there: over 40 samples the offset after a read of a 1
 has a sigma of 13.2 mV and after a read of a 0 7.1 mV, against 7.31 mV for their midpoint, which the
 offset row takes. The first cut at ss cold gave -13.5, 33.0, 21.9 and -18.3 mV.
@@ -237,3 +237,59 @@ offset row takes. The first cut at ss cold gave -13.5, 33.0, 21.9 and -18.3 mV.
 The longer PRE costs energy. A read spends 145 to 158 fJ of the gated supply in one slice at tt and 475
 to 501 fJ at ff 1.32 V 85 C (the same runs), most of it the crowbar current of the two inverters
 through the footer.
+
+Settling requirement
+--------------------
+
+INL and INR must end PRE within 1 mV of their trip points from either previous read, at ss and sf 1.08 V
+-40 C as at the other corners. An error left there is stored on C1 or C2 and reaches the input as an
+offset that depends on the last read (the error divided by the coupling ratio, about twice the error).
+At 1 mV that memory stays near a quarter of the 8 mV offset limit, so the thresholds after a read of a 1
+and after a read of a 0 stay within the limit each, not only their midpoint. The offset rows
+``offset_after_1_tt``, ``offset_after_1_cold``, ``offset_after_0_tt`` and ``offset_after_0_cold`` of
+``signoff/regfile.toml`` hold each threshold to 8 mV sigma over the 40 samples of the offset bench.
+
+Drawn wiring
+------------
+
+The schematic ``cells/sense_slice.spice`` carries no wiring, so LVS can compare it with the drawing.
+``cells/sense_slice_wiring.spice`` holds every capacitor of the slice's extraction with a terminal on a
+sense node, typed out by ``scripts/slice_wiring.py`` (``make wiring``), and names the drawing that it was
+typed from. ``make wired`` puts that wiring inside a copy of the schematic, which the design runs of
+``benches/design.toml`` simulate (``make design BENCH=settling CORNER=ss_1p08V_m40C``). ``make generated``
+fails when the typed wiring no longer matches the drawing. The wiring of the present (third) drawing, in
+fF, with the couplings above 0.3 fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Node
+     - Wiring
+     - Largest couplings
+   * - INL
+     - 3.54
+     - vss 1.16, inr 0.77, net4 0.44
+   * - INR
+     - 3.51
+     - vss 1.07, inl 0.77, out 0.49, vvdd 0.41
+   * - OUT
+     - 6.20
+     - az 1.34, vvdd 1.02, vss 0.84, azb 0.79, outb 0.53, inr 0.49, amp 0.41
+   * - OUTB
+     - 5.01
+     - azb 1.25, vss 0.78, vvdd 0.72, az 0.67, out 0.53, amp 0.33
+   * - NET4
+     - 4.52
+     - vss 1.96, rblen 0.58, inl 0.44, refen 0.32, amp 0.31
+
+On the wired schematic the landed sizes give an offset of -78.8 mV at tt 1.2 V 27 C without mismatch
+(-6.9 mV without the wiring), and the settling bench ends PRE at ss 1.08 V -40 C 12.1 mV below the trip
+point after a read of a 1 and 8.1 mV above it after a 0 (the extraction gives 11.8 mV). The settling
+bench also prints net4_split_mv, the difference of NET4 between a slice on an RBL step of +50 mV and one
+on -50 mV when AMP crosses half the supply. NET4 must follow RBL before AMP, so this figure should be
+near 100 mV. The wired schematic gives 74.5 mV at ss cold with the landed RBL gate.
+
+The larger coupling capacitors that the wiring asks for have not yet been adopted. The attempts, none of
+which settled within 1 mV at ss cold, are in the design failures (Larger coupling capacitors slow the
+cold auto-zero).

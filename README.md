@@ -170,6 +170,19 @@ two and three stages later gave 19.2, 12.3 and 8.3 mV at tt and an access of 3.2
 cold, and with one stage later the whole macro at ss cold read 8 of 64 bits wrong. None of these was
 adopted (`doc/failures.rst`, row sense_slice_extracted of `signoff/pending`).
 
+### Design runs on the drawn wiring
+
+The slice's schematic, which LVS compares, carries no wiring. `make wiring` types every capacitor of the
+extraction that touches INL, INR, OUT, OUTB or NET4 into `cells/sense_slice_wiring.spice`, `make wired`
+puts it inside a copy of the schematic, and `benches/design.toml` simulates that copy (`make design
+BENCH=settling CORNER=ss_1p08V_m40C`, also `offset`, `offset_plain` and `function`). `make generated` fails
+when the typed wiring no longer matches the drawing. With the wiring of the present drawing the landed
+sizes give an offset of -78.8 mV at tt without mismatch (-6.9 mV without the wiring), and the settling
+bench ends PRE at ss 1.08 V -40 C 12.1 mV from the trip point (11.8 mV on the extraction). Three sizings
+with C1 and C2 several times their node were run there. The best ended PRE within 1.8 mV at ss cold but
+took the latch 1.9 ns to the rails for a read of a 1, and none was adopted or drawn (`doc/failures.rst`,
+Larger coupling capacitors slow the cold auto-zero, and `doc/sense_amplifier.rst`).
+
 ## Commands
 
 The test command, which `.ci/run` calls, builds everything from source (the sequencer, the typed-out
@@ -182,7 +195,8 @@ The main job, the function bench of the critical slice at the typical corner, pr
 
     make function
 
-Other targets: `make layout` draws the sense slice, `make settling` runs the sense slice's auto-zero
+Other targets: `make layout` draws the sense slice, `make wiring` types its drawn wiring and `make design`
+runs one bench on the schematic with that wiring, `make settling` runs the sense slice's auto-zero
 settling bench at ss and sf 1.08 V -40 C, `make macro` powers up, wakes, writes and reads the whole macro
 at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rtl` synthesises the wake
 sequencer to kit cells, `make sequencer` runs its Icarus bench and reset test on the RTL and the netlist
