@@ -35,13 +35,24 @@ vdecide decide 0 {decide}
 set num_threads=1
 save sao decide
 
-* one bisection after a read of a 1, one after a read of a 0, each to 0.6 mV within 160 mV of VREF
-foreach before 0.13 -0.3
+* one search after a read of a 0 and one after a read of a 1, each to the 0.625 mV cell of a bisection
+* over 160 mV either side of VREF
+* Each trial lands on that bisection's grid, so the answer is the same. The first search starts 20 mV
+* either side of VREF and the second 1.25 mV either side of the first answer, where the two histories
+* sit at tt. A bracket that ends on an edge it never tried grows eightfold away from that edge, up to 160 mV.
+let grid = 0.16 / 256
+let centre = 0
+let reach = 32 * grid
+foreach before -0.3 0.13
   alterparam prior = $before
-  let low = -0.16
-  let high = 0.16
-  repeat 9
-    let middle = (low + high) / 2
+  let low = centre - reach
+  let high = centre + reach
+  let span = 2 * reach
+  let low_tried = 0
+  let high_tried = 0
+  let searching = 1
+  while searching > 0
+    let middle = low + grid * floor(nint((high - low) / grid) / 2)
     alterparam step = $&middle
     reset
     run
@@ -56,8 +67,28 @@ foreach before 0.13 -0.3
     end
     if $reading > 0.6
       let high = middle
+      let high_tried = 1
     else
       let low = middle
+      let low_tried = 1
+    end
+    if high - low < 1.5 * grid
+      let searching = 0
+      let span = 8 * span
+      if low_tried = 0 and low > -0.1599
+        let low = high - span
+        let searching = 1
+      end
+      if high_tried = 0 and high < 0.1599
+        let high = low + span
+        let searching = 1
+      end
+      if low < -0.16
+        let low = -0.16
+      end
+      if high > 0.16
+        let high = 0.16
+      end
     end
   end
   if high > 0.1599 or low < -0.1599
@@ -69,6 +100,8 @@ foreach before 0.13 -0.3
   else
     let after_zero = 1000 * (low + high) / 2
   end
+  let centre = low
+  let reach = 2 * grid
 end
 
 * the midpoint is the offset, half the difference is the memory of the last read

@@ -40,12 +40,19 @@ vdecide decide 0 {decide}
 set num_threads=1
 save sao decide
 
-* equalizing erases the last read, so one bisection after a read of a 1, to 0.6 mV
+* equalizing erases the last read, so one search after a read of a 1, to the 0.625 mV cell of a bisection
+* over 160 mV either side of VREF
+* It starts 80 mV either side of VREF on that bisection's grid, where most samples sit, and grows to
+* 160 mV when it ends on an edge it never tried.
+let grid = 0.16 / 256
 alterparam prior = 0.13
-let low = -0.16
-let high = 0.16
-repeat 9
-  let middle = (low + high) / 2
+let low = -128 * grid
+let high = 128 * grid
+let low_tried = 0
+let high_tried = 0
+let searching = 1
+while searching > 0
+  let middle = low + grid * floor(nint((high - low) / grid) / 2)
   alterparam step = $&middle
   reset
   run
@@ -60,8 +67,21 @@ repeat 9
   end
   if $reading > 0.6
     let high = middle
+    let high_tried = 1
   else
     let low = middle
+    let low_tried = 1
+  end
+  if high - low < 1.5 * grid
+    let searching = 0
+    if low_tried = 0 and low > -0.1599
+      let low = -0.16
+      let searching = 1
+    end
+    if high_tried = 0 and high < 0.1599
+      let high = 0.16
+      let searching = 1
+    end
   end
 end
 if high > 0.1599 or low < -0.1599
