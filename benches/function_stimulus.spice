@@ -1,26 +1,26 @@
 * stimulus of the function bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0} 290.950n {vdd*0} 291.050n {vdd*1} 295.950n {vdd*1} 296.050n {vdd*0} 300.950n {vdd*0} 301.050n {vdd*1} 305.950n {vdd*1} 306.050n {vdd*0} 310.950n {vdd*0} 311.050n {vdd*1} 315.950n {vdd*1} 316.050n {vdd*0} 320.950n {vdd*0} 321.050n {vdd*1} 325.950n {vdd*1} 326.050n {vdd*0} 330.950n {vdd*0} 331.050n {vdd*1} 335.950n {vdd*1} 336.050n {vdd*0} 340.950n {vdd*0} 341.050n {vdd*1} 345.950n {vdd*1} 346.050n {vdd*0} 350.950n {vdd*0} 351.050n {vdd*1} 355.950n {vdd*1} 356.050n {vdd*0} 360.950n {vdd*0} 361.050n {vdd*1} 365.950n {vdd*1} 366.050n {vdd*0} 370.950n {vdd*0} 371.050n {vdd*1} 375.950n {vdd*1} 376.050n {vdd*0} 380.950n {vdd*0} 381.050n {vdd*1} 385.950n {vdd*1} 386.050n {vdd*0} 390.950n {vdd*0} 391.050n {vdd*1} 395.950n {vdd*1} 396.050n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0})
 vpd_source pd_source 0 pwl(0.000n {vdd*0})
 vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
-vre_source re_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 286.000n {vdd*1} 286.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 346.000n {vdd*1} 346.100n {vdd*0})
-vra1_source ra1_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
-vra2_source ra2_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
-vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
-vra4_source ra4_source 0 pwl(0.000n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
-vra5_source ra5_source 0 pwl(0.000n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 326.000n {vdd*0} 326.100n {vdd*1} 356.000n {vdd*1} 356.100n {vdd*0})
-vwe_source we_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 376.000n {vdd*1} 376.100n {vdd*0})
-vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 216.000n {vdd*0} 216.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 216.000n {vdd*0} 216.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 226.000n {vdd*0} 226.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 376.000n {vdd*1} 376.100n {vdd*0})
-vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 376.000n {vdd*1} 376.100n {vdd*0})
-vwd_source wd_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0} 226.000n {vdd*0} 226.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 286.000n {vdd*1} 286.100n {vdd*0} 296.000n {vdd*0} 296.100n {vdd*1} 306.000n {vdd*1} 306.100n {vdd*0} 316.000n {vdd*0} 316.100n {vdd*1} 326.000n {vdd*1} 326.100n {vdd*0} 336.000n {vdd*0} 336.100n {vdd*1} 346.000n {vdd*1} 346.100n {vdd*0} 356.000n {vdd*0} 356.100n {vdd*1} 366.000n {vdd*1} 366.100n {vdd*0})
+vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 56.000n {vdd*1} 56.100n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 96.000n {vdd*1} 96.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 56.000n {vdd*1} 56.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1})
+vwd_source wd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
 
-.ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
+.ic v(xslice.xcolumn.xcell0.q)={vdd} v(xslice.xcolumn.xcell0.qb)=0
 .ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
 .ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
 .ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
@@ -28,7 +28,7 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000
 .ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
 .ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
 .ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
-.ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
+.ic v(xslice.xcolumn.xcell8.q)={vdd} v(xslice.xcolumn.xcell8.qb)=0
 .ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
 .ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
 .ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
@@ -52,7 +52,7 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000
 .ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
 .ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
 .ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
-.ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
+.ic v(xslice.xcolumn.xcell32.q)={vdd} v(xslice.xcolumn.xcell32.qb)=0
 .ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
 .ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
 .ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
@@ -82,11 +82,11 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 66.000
 .ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
 .ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
 .ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
-.ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
+.ic v(xslice.xcolumn.xcell62.q)={vdd} v(xslice.xcolumn.xcell62.qb)=0
 .ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
 
 
-.tran 50p 392.000n
+.tran 50p 220.750n
 
 .control
 set num_threads=1
@@ -104,17 +104,17 @@ let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
 let rd_before0 = -1e9
-meas tran rd_before0 find v(rd) at=121.000n
+meas tran rd_before0 find v(rd) at=41.000n
 if rd_before0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early0 = -1e9
-meas tran rd_early0 find v(rd) at=125.000n
+meas tran rd_early0 find v(rd) at=45.000n
 if rd_early0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late0 = -1e9
-meas tran rd_late0 find v(rd) at=130.500n
+meas tran rd_late0 find v(rd) at=50.500n
 if rd_late0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -123,12 +123,12 @@ if rd_early0 > half | rd_late0 > half
 else
   if rd_before0 > half
     let clock0 = -1e9
-    meas tran clock0 when v(clk)=$&half rise=1 from=120.000n
+    meas tran clock0 when v(clk)=$&half rise=1 from=40.000n
     if clock0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid0 = -1e9
-    meas tran rd_valid0 when v(rd)=$&half cross=1 from=121.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=41.000n
     if rd_valid0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -141,17 +141,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before1 = -1e9
-meas tran rd_before1 find v(rd) at=131.000n
+meas tran rd_before1 find v(rd) at=51.000n
 if rd_before1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early1 = -1e9
-meas tran rd_early1 find v(rd) at=135.000n
+meas tran rd_early1 find v(rd) at=55.000n
 if rd_early1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late1 = -1e9
-meas tran rd_late1 find v(rd) at=140.500n
+meas tran rd_late1 find v(rd) at=60.500n
 if rd_late1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -160,12 +160,12 @@ if rd_early1 < half | rd_late1 < half
 else
   if rd_before1 < half
     let clock1 = -1e9
-    meas tran clock1 when v(clk)=$&half rise=1 from=130.000n
+    meas tran clock1 when v(clk)=$&half rise=1 from=50.000n
     if clock1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid1 = -1e9
-    meas tran rd_valid1 when v(rd)=$&half cross=1 from=131.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=51.000n
     if rd_valid1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -178,17 +178,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before2 = -1e9
-meas tran rd_before2 find v(rd) at=141.000n
+meas tran rd_before2 find v(rd) at=61.000n
 if rd_before2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early2 = -1e9
-meas tran rd_early2 find v(rd) at=145.000n
+meas tran rd_early2 find v(rd) at=65.000n
 if rd_early2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late2 = -1e9
-meas tran rd_late2 find v(rd) at=150.500n
+meas tran rd_late2 find v(rd) at=70.500n
 if rd_late2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -197,12 +197,12 @@ if rd_early2 > half | rd_late2 > half
 else
   if rd_before2 > half
     let clock2 = -1e9
-    meas tran clock2 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock2 when v(clk)=$&half rise=1 from=60.000n
     if clock2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid2 = -1e9
-    meas tran rd_valid2 when v(rd)=$&half cross=1 from=141.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=61.000n
     if rd_valid2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -215,17 +215,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before3 = -1e9
-meas tran rd_before3 find v(rd) at=151.000n
+meas tran rd_before3 find v(rd) at=71.000n
 if rd_before3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early3 = -1e9
-meas tran rd_early3 find v(rd) at=155.000n
+meas tran rd_early3 find v(rd) at=75.000n
 if rd_early3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late3 = -1e9
-meas tran rd_late3 find v(rd) at=160.500n
+meas tran rd_late3 find v(rd) at=80.500n
 if rd_late3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -234,12 +234,12 @@ if rd_early3 < half | rd_late3 < half
 else
   if rd_before3 < half
     let clock3 = -1e9
-    meas tran clock3 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock3 when v(clk)=$&half rise=1 from=70.000n
     if clock3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid3 = -1e9
-    meas tran rd_valid3 when v(rd)=$&half cross=1 from=151.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=71.000n
     if rd_valid3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -252,17 +252,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before4 = -1e9
-meas tran rd_before4 find v(rd) at=161.000n
+meas tran rd_before4 find v(rd) at=81.000n
 if rd_before4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early4 = -1e9
-meas tran rd_early4 find v(rd) at=165.000n
+meas tran rd_early4 find v(rd) at=85.000n
 if rd_early4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late4 = -1e9
-meas tran rd_late4 find v(rd) at=170.500n
+meas tran rd_late4 find v(rd) at=90.500n
 if rd_late4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -271,12 +271,12 @@ if rd_early4 > half | rd_late4 > half
 else
   if rd_before4 > half
     let clock4 = -1e9
-    meas tran clock4 when v(clk)=$&half rise=1 from=160.000n
+    meas tran clock4 when v(clk)=$&half rise=1 from=80.000n
     if clock4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid4 = -1e9
-    meas tran rd_valid4 when v(rd)=$&half cross=1 from=161.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=81.000n
     if rd_valid4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -289,17 +289,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before5 = -1e9
-meas tran rd_before5 find v(rd) at=171.000n
+meas tran rd_before5 find v(rd) at=91.000n
 if rd_before5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early5 = -1e9
-meas tran rd_early5 find v(rd) at=175.000n
+meas tran rd_early5 find v(rd) at=95.000n
 if rd_early5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late5 = -1e9
-meas tran rd_late5 find v(rd) at=180.500n
+meas tran rd_late5 find v(rd) at=100.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -308,12 +308,12 @@ if rd_early5 < half | rd_late5 < half
 else
   if rd_before5 < half
     let clock5 = -1e9
-    meas tran clock5 when v(clk)=$&half rise=1 from=170.000n
+    meas tran clock5 when v(clk)=$&half rise=1 from=90.000n
     if clock5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid5 = -1e9
-    meas tran rd_valid5 when v(rd)=$&half cross=1 from=171.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=91.000n
     if rd_valid5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -326,17 +326,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before6 = -1e9
-meas tran rd_before6 find v(rd) at=181.000n
+meas tran rd_before6 find v(rd) at=101.000n
 if rd_before6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early6 = -1e9
-meas tran rd_early6 find v(rd) at=185.000n
+meas tran rd_early6 find v(rd) at=105.000n
 if rd_early6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late6 = -1e9
-meas tran rd_late6 find v(rd) at=190.500n
+meas tran rd_late6 find v(rd) at=110.500n
 if rd_late6 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -345,12 +345,12 @@ if rd_early6 > half | rd_late6 > half
 else
   if rd_before6 > half
     let clock6 = -1e9
-    meas tran clock6 when v(clk)=$&half rise=1 from=180.000n
+    meas tran clock6 when v(clk)=$&half rise=1 from=100.000n
     if clock6 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid6 = -1e9
-    meas tran rd_valid6 when v(rd)=$&half cross=1 from=181.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=101.000n
     if rd_valid6 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -363,17 +363,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before7 = -1e9
-meas tran rd_before7 find v(rd) at=191.000n
+meas tran rd_before7 find v(rd) at=111.000n
 if rd_before7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early7 = -1e9
-meas tran rd_early7 find v(rd) at=195.000n
+meas tran rd_early7 find v(rd) at=115.000n
 if rd_early7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late7 = -1e9
-meas tran rd_late7 find v(rd) at=200.500n
+meas tran rd_late7 find v(rd) at=120.500n
 if rd_late7 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -382,12 +382,12 @@ if rd_early7 < half | rd_late7 < half
 else
   if rd_before7 < half
     let clock7 = -1e9
-    meas tran clock7 when v(clk)=$&half rise=1 from=190.000n
+    meas tran clock7 when v(clk)=$&half rise=1 from=110.000n
     if clock7 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid7 = -1e9
-    meas tran rd_valid7 when v(rd)=$&half cross=1 from=191.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=111.000n
     if rd_valid7 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -400,17 +400,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before8 = -1e9
-meas tran rd_before8 find v(rd) at=281.000n
+meas tran rd_before8 find v(rd) at=121.000n
 if rd_before8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early8 = -1e9
-meas tran rd_early8 find v(rd) at=285.000n
+meas tran rd_early8 find v(rd) at=125.000n
 if rd_early8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late8 = -1e9
-meas tran rd_late8 find v(rd) at=290.500n
+meas tran rd_late8 find v(rd) at=130.500n
 if rd_late8 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -419,12 +419,12 @@ if rd_early8 > half | rd_late8 > half
 else
   if rd_before8 > half
     let clock8 = -1e9
-    meas tran clock8 when v(clk)=$&half rise=1 from=280.000n
+    meas tran clock8 when v(clk)=$&half rise=1 from=120.000n
     if clock8 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid8 = -1e9
-    meas tran rd_valid8 when v(rd)=$&half cross=1 from=281.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=121.000n
     if rd_valid8 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -437,17 +437,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before9 = -1e9
-meas tran rd_before9 find v(rd) at=291.000n
+meas tran rd_before9 find v(rd) at=131.000n
 if rd_before9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early9 = -1e9
-meas tran rd_early9 find v(rd) at=295.000n
+meas tran rd_early9 find v(rd) at=135.000n
 if rd_early9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late9 = -1e9
-meas tran rd_late9 find v(rd) at=300.500n
+meas tran rd_late9 find v(rd) at=140.500n
 if rd_late9 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -456,12 +456,12 @@ if rd_early9 < half | rd_late9 < half
 else
   if rd_before9 < half
     let clock9 = -1e9
-    meas tran clock9 when v(clk)=$&half rise=1 from=290.000n
+    meas tran clock9 when v(clk)=$&half rise=1 from=130.000n
     if clock9 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid9 = -1e9
-    meas tran rd_valid9 when v(rd)=$&half cross=1 from=291.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=131.000n
     if rd_valid9 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -474,17 +474,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before10 = -1e9
-meas tran rd_before10 find v(rd) at=301.000n
+meas tran rd_before10 find v(rd) at=141.000n
 if rd_before10 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early10 = -1e9
-meas tran rd_early10 find v(rd) at=305.000n
+meas tran rd_early10 find v(rd) at=145.000n
 if rd_early10 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late10 = -1e9
-meas tran rd_late10 find v(rd) at=310.500n
+meas tran rd_late10 find v(rd) at=150.500n
 if rd_late10 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -493,12 +493,12 @@ if rd_early10 > half | rd_late10 > half
 else
   if rd_before10 > half
     let clock10 = -1e9
-    meas tran clock10 when v(clk)=$&half rise=1 from=300.000n
+    meas tran clock10 when v(clk)=$&half rise=1 from=140.000n
     if clock10 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid10 = -1e9
-    meas tran rd_valid10 when v(rd)=$&half cross=1 from=301.000n
+    meas tran rd_valid10 when v(rd)=$&half cross=1 from=141.000n
     if rd_valid10 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -511,17 +511,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before11 = -1e9
-meas tran rd_before11 find v(rd) at=311.000n
+meas tran rd_before11 find v(rd) at=151.000n
 if rd_before11 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early11 = -1e9
-meas tran rd_early11 find v(rd) at=315.000n
+meas tran rd_early11 find v(rd) at=155.000n
 if rd_early11 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late11 = -1e9
-meas tran rd_late11 find v(rd) at=320.500n
+meas tran rd_late11 find v(rd) at=160.500n
 if rd_late11 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -530,12 +530,12 @@ if rd_early11 < half | rd_late11 < half
 else
   if rd_before11 < half
     let clock11 = -1e9
-    meas tran clock11 when v(clk)=$&half rise=1 from=310.000n
+    meas tran clock11 when v(clk)=$&half rise=1 from=150.000n
     if clock11 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid11 = -1e9
-    meas tran rd_valid11 when v(rd)=$&half cross=1 from=311.000n
+    meas tran rd_valid11 when v(rd)=$&half cross=1 from=151.000n
     if rd_valid11 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -548,17 +548,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before12 = -1e9
-meas tran rd_before12 find v(rd) at=321.000n
+meas tran rd_before12 find v(rd) at=161.000n
 if rd_before12 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early12 = -1e9
-meas tran rd_early12 find v(rd) at=325.000n
+meas tran rd_early12 find v(rd) at=165.000n
 if rd_early12 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late12 = -1e9
-meas tran rd_late12 find v(rd) at=330.500n
+meas tran rd_late12 find v(rd) at=170.500n
 if rd_late12 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -567,12 +567,12 @@ if rd_early12 > half | rd_late12 > half
 else
   if rd_before12 > half
     let clock12 = -1e9
-    meas tran clock12 when v(clk)=$&half rise=1 from=320.000n
+    meas tran clock12 when v(clk)=$&half rise=1 from=160.000n
     if clock12 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid12 = -1e9
-    meas tran rd_valid12 when v(rd)=$&half cross=1 from=321.000n
+    meas tran rd_valid12 when v(rd)=$&half cross=1 from=161.000n
     if rd_valid12 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -585,17 +585,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before13 = -1e9
-meas tran rd_before13 find v(rd) at=331.000n
+meas tran rd_before13 find v(rd) at=171.000n
 if rd_before13 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early13 = -1e9
-meas tran rd_early13 find v(rd) at=335.000n
+meas tran rd_early13 find v(rd) at=175.000n
 if rd_early13 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late13 = -1e9
-meas tran rd_late13 find v(rd) at=340.500n
+meas tran rd_late13 find v(rd) at=180.500n
 if rd_late13 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -604,12 +604,12 @@ if rd_early13 < half | rd_late13 < half
 else
   if rd_before13 < half
     let clock13 = -1e9
-    meas tran clock13 when v(clk)=$&half rise=1 from=330.000n
+    meas tran clock13 when v(clk)=$&half rise=1 from=170.000n
     if clock13 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid13 = -1e9
-    meas tran rd_valid13 when v(rd)=$&half cross=1 from=331.000n
+    meas tran rd_valid13 when v(rd)=$&half cross=1 from=171.000n
     if rd_valid13 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -622,17 +622,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before14 = -1e9
-meas tran rd_before14 find v(rd) at=341.000n
+meas tran rd_before14 find v(rd) at=181.000n
 if rd_before14 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early14 = -1e9
-meas tran rd_early14 find v(rd) at=345.000n
+meas tran rd_early14 find v(rd) at=185.000n
 if rd_early14 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late14 = -1e9
-meas tran rd_late14 find v(rd) at=350.500n
+meas tran rd_late14 find v(rd) at=190.500n
 if rd_late14 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -641,12 +641,12 @@ if rd_early14 > half | rd_late14 > half
 else
   if rd_before14 > half
     let clock14 = -1e9
-    meas tran clock14 when v(clk)=$&half rise=1 from=340.000n
+    meas tran clock14 when v(clk)=$&half rise=1 from=180.000n
     if clock14 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid14 = -1e9
-    meas tran rd_valid14 when v(rd)=$&half cross=1 from=341.000n
+    meas tran rd_valid14 when v(rd)=$&half cross=1 from=181.000n
     if rd_valid14 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -659,17 +659,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before15 = -1e9
-meas tran rd_before15 find v(rd) at=351.000n
+meas tran rd_before15 find v(rd) at=191.000n
 if rd_before15 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early15 = -1e9
-meas tran rd_early15 find v(rd) at=355.000n
+meas tran rd_early15 find v(rd) at=195.000n
 if rd_early15 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late15 = -1e9
-meas tran rd_late15 find v(rd) at=360.500n
+meas tran rd_late15 find v(rd) at=200.500n
 if rd_late15 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -678,12 +678,12 @@ if rd_early15 < half | rd_late15 < half
 else
   if rd_before15 < half
     let clock15 = -1e9
-    meas tran clock15 when v(clk)=$&half rise=1 from=350.000n
+    meas tran clock15 when v(clk)=$&half rise=1 from=190.000n
     if clock15 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid15 = -1e9
-    meas tran rd_valid15 when v(rd)=$&half cross=1 from=351.000n
+    meas tran rd_valid15 when v(rd)=$&half cross=1 from=191.000n
     if rd_valid15 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -696,17 +696,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before16 = -1e9
-meas tran rd_before16 find v(rd) at=361.000n
+meas tran rd_before16 find v(rd) at=201.000n
 if rd_before16 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early16 = -1e9
-meas tran rd_early16 find v(rd) at=365.000n
+meas tran rd_early16 find v(rd) at=205.000n
 if rd_early16 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late16 = -1e9
-meas tran rd_late16 find v(rd) at=370.500n
+meas tran rd_late16 find v(rd) at=210.500n
 if rd_late16 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -714,17 +714,17 @@ if rd_early16 < half | rd_late16 < half
   let hold_wrong = hold_wrong + 1
 end
 let rd_before17 = -1e9
-meas tran rd_before17 find v(rd) at=371.000n
+meas tran rd_before17 find v(rd) at=211.000n
 if rd_before17 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early17 = -1e9
-meas tran rd_early17 find v(rd) at=375.000n
+meas tran rd_early17 find v(rd) at=215.000n
 if rd_early17 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late17 = -1e9
-meas tran rd_late17 find v(rd) at=380.500n
+meas tran rd_late17 find v(rd) at=220.500n
 if rd_late17 = -1e9
   let measure_failures = measure_failures + 1
 end

@@ -1,11 +1,11 @@
 * stimulus of the power bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0})
 vpd_source pd_source 0 pwl(0.000n {vdd*0})
 vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
-vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 56.000n {vdd*1} 56.100n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 96.000n {vdd*1} 96.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vre_source re_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
 vra1_source ra1_source 0 pwl(0.000n {vdd*0})
 vra2_source ra2_source 0 pwl(0.000n {vdd*0})
 vra3_source ra3_source 0 pwl(0.000n {vdd*0})
@@ -86,7 +86,7 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0})
 .ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
 
 
-.tran 50p 252.000n
+.tran 50p 232.000n
 
 .control
 set num_threads=1
@@ -104,17 +104,17 @@ let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
 let rd_before0 = -1e9
-meas tran rd_before0 find v(rd) at=41.000n
+meas tran rd_before0 find v(rd) at=31.000n
 if rd_before0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early0 = -1e9
-meas tran rd_early0 find v(rd) at=45.000n
+meas tran rd_early0 find v(rd) at=35.000n
 if rd_early0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late0 = -1e9
-meas tran rd_late0 find v(rd) at=50.500n
+meas tran rd_late0 find v(rd) at=40.500n
 if rd_late0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -123,12 +123,12 @@ if rd_early0 > half | rd_late0 > half
 else
   if rd_before0 > half
     let clock0 = -1e9
-    meas tran clock0 when v(clk)=$&half rise=1 from=40.000n
+    meas tran clock0 when v(clk)=$&half rise=1 from=30.000n
     if clock0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid0 = -1e9
-    meas tran rd_valid0 when v(rd)=$&half cross=1 from=41.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=31.000n
     if rd_valid0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -141,17 +141,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before1 = -1e9
-meas tran rd_before1 find v(rd) at=51.000n
+meas tran rd_before1 find v(rd) at=41.000n
 if rd_before1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early1 = -1e9
-meas tran rd_early1 find v(rd) at=55.000n
+meas tran rd_early1 find v(rd) at=45.000n
 if rd_early1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late1 = -1e9
-meas tran rd_late1 find v(rd) at=60.500n
+meas tran rd_late1 find v(rd) at=50.500n
 if rd_late1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -160,12 +160,12 @@ if rd_early1 < half | rd_late1 < half
 else
   if rd_before1 < half
     let clock1 = -1e9
-    meas tran clock1 when v(clk)=$&half rise=1 from=50.000n
+    meas tran clock1 when v(clk)=$&half rise=1 from=40.000n
     if clock1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid1 = -1e9
-    meas tran rd_valid1 when v(rd)=$&half cross=1 from=51.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=41.000n
     if rd_valid1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -178,17 +178,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before2 = -1e9
-meas tran rd_before2 find v(rd) at=61.000n
+meas tran rd_before2 find v(rd) at=51.000n
 if rd_before2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early2 = -1e9
-meas tran rd_early2 find v(rd) at=65.000n
+meas tran rd_early2 find v(rd) at=55.000n
 if rd_early2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late2 = -1e9
-meas tran rd_late2 find v(rd) at=70.500n
+meas tran rd_late2 find v(rd) at=60.500n
 if rd_late2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -197,12 +197,12 @@ if rd_early2 > half | rd_late2 > half
 else
   if rd_before2 > half
     let clock2 = -1e9
-    meas tran clock2 when v(clk)=$&half rise=1 from=60.000n
+    meas tran clock2 when v(clk)=$&half rise=1 from=50.000n
     if clock2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid2 = -1e9
-    meas tran rd_valid2 when v(rd)=$&half cross=1 from=61.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=51.000n
     if rd_valid2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -215,17 +215,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before3 = -1e9
-meas tran rd_before3 find v(rd) at=71.000n
+meas tran rd_before3 find v(rd) at=61.000n
 if rd_before3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early3 = -1e9
-meas tran rd_early3 find v(rd) at=75.000n
+meas tran rd_early3 find v(rd) at=65.000n
 if rd_early3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late3 = -1e9
-meas tran rd_late3 find v(rd) at=80.500n
+meas tran rd_late3 find v(rd) at=70.500n
 if rd_late3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -234,12 +234,12 @@ if rd_early3 < half | rd_late3 < half
 else
   if rd_before3 < half
     let clock3 = -1e9
-    meas tran clock3 when v(clk)=$&half rise=1 from=70.000n
+    meas tran clock3 when v(clk)=$&half rise=1 from=60.000n
     if clock3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid3 = -1e9
-    meas tran rd_valid3 when v(rd)=$&half cross=1 from=71.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=61.000n
     if rd_valid3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -252,17 +252,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before4 = -1e9
-meas tran rd_before4 find v(rd) at=81.000n
+meas tran rd_before4 find v(rd) at=71.000n
 if rd_before4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early4 = -1e9
-meas tran rd_early4 find v(rd) at=85.000n
+meas tran rd_early4 find v(rd) at=75.000n
 if rd_early4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late4 = -1e9
-meas tran rd_late4 find v(rd) at=90.500n
+meas tran rd_late4 find v(rd) at=80.500n
 if rd_late4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -271,12 +271,12 @@ if rd_early4 > half | rd_late4 > half
 else
   if rd_before4 > half
     let clock4 = -1e9
-    meas tran clock4 when v(clk)=$&half rise=1 from=80.000n
+    meas tran clock4 when v(clk)=$&half rise=1 from=70.000n
     if clock4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid4 = -1e9
-    meas tran rd_valid4 when v(rd)=$&half cross=1 from=81.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=71.000n
     if rd_valid4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -289,17 +289,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before5 = -1e9
-meas tran rd_before5 find v(rd) at=91.000n
+meas tran rd_before5 find v(rd) at=81.000n
 if rd_before5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early5 = -1e9
-meas tran rd_early5 find v(rd) at=95.000n
+meas tran rd_early5 find v(rd) at=85.000n
 if rd_early5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late5 = -1e9
-meas tran rd_late5 find v(rd) at=100.500n
+meas tran rd_late5 find v(rd) at=90.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -308,12 +308,12 @@ if rd_early5 < half | rd_late5 < half
 else
   if rd_before5 < half
     let clock5 = -1e9
-    meas tran clock5 when v(clk)=$&half rise=1 from=90.000n
+    meas tran clock5 when v(clk)=$&half rise=1 from=80.000n
     if clock5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid5 = -1e9
-    meas tran rd_valid5 when v(rd)=$&half cross=1 from=91.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=81.000n
     if rd_valid5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -326,17 +326,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before6 = -1e9
-meas tran rd_before6 find v(rd) at=101.000n
+meas tran rd_before6 find v(rd) at=91.000n
 if rd_before6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early6 = -1e9
-meas tran rd_early6 find v(rd) at=105.000n
+meas tran rd_early6 find v(rd) at=95.000n
 if rd_early6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late6 = -1e9
-meas tran rd_late6 find v(rd) at=110.500n
+meas tran rd_late6 find v(rd) at=100.500n
 if rd_late6 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -345,12 +345,12 @@ if rd_early6 > half | rd_late6 > half
 else
   if rd_before6 > half
     let clock6 = -1e9
-    meas tran clock6 when v(clk)=$&half rise=1 from=100.000n
+    meas tran clock6 when v(clk)=$&half rise=1 from=90.000n
     if clock6 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid6 = -1e9
-    meas tran rd_valid6 when v(rd)=$&half cross=1 from=101.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=91.000n
     if rd_valid6 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -363,17 +363,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before7 = -1e9
-meas tran rd_before7 find v(rd) at=111.000n
+meas tran rd_before7 find v(rd) at=101.000n
 if rd_before7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early7 = -1e9
-meas tran rd_early7 find v(rd) at=115.000n
+meas tran rd_early7 find v(rd) at=105.000n
 if rd_early7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late7 = -1e9
-meas tran rd_late7 find v(rd) at=120.500n
+meas tran rd_late7 find v(rd) at=110.500n
 if rd_late7 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -382,12 +382,12 @@ if rd_early7 < half | rd_late7 < half
 else
   if rd_before7 < half
     let clock7 = -1e9
-    meas tran clock7 when v(clk)=$&half rise=1 from=110.000n
+    meas tran clock7 when v(clk)=$&half rise=1 from=100.000n
     if clock7 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid7 = -1e9
-    meas tran rd_valid7 when v(rd)=$&half cross=1 from=111.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=101.000n
     if rd_valid7 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -400,17 +400,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before8 = -1e9
-meas tran rd_before8 find v(rd) at=121.000n
+meas tran rd_before8 find v(rd) at=111.000n
 if rd_before8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early8 = -1e9
-meas tran rd_early8 find v(rd) at=125.000n
+meas tran rd_early8 find v(rd) at=115.000n
 if rd_early8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late8 = -1e9
-meas tran rd_late8 find v(rd) at=130.500n
+meas tran rd_late8 find v(rd) at=120.500n
 if rd_late8 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -419,12 +419,12 @@ if rd_early8 > half | rd_late8 > half
 else
   if rd_before8 > half
     let clock8 = -1e9
-    meas tran clock8 when v(clk)=$&half rise=1 from=120.000n
+    meas tran clock8 when v(clk)=$&half rise=1 from=110.000n
     if clock8 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid8 = -1e9
-    meas tran rd_valid8 when v(rd)=$&half cross=1 from=121.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=111.000n
     if rd_valid8 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -437,17 +437,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before9 = -1e9
-meas tran rd_before9 find v(rd) at=131.000n
+meas tran rd_before9 find v(rd) at=121.000n
 if rd_before9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early9 = -1e9
-meas tran rd_early9 find v(rd) at=135.000n
+meas tran rd_early9 find v(rd) at=125.000n
 if rd_early9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late9 = -1e9
-meas tran rd_late9 find v(rd) at=140.500n
+meas tran rd_late9 find v(rd) at=130.500n
 if rd_late9 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -456,12 +456,12 @@ if rd_early9 < half | rd_late9 < half
 else
   if rd_before9 < half
     let clock9 = -1e9
-    meas tran clock9 when v(clk)=$&half rise=1 from=130.000n
+    meas tran clock9 when v(clk)=$&half rise=1 from=120.000n
     if clock9 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid9 = -1e9
-    meas tran rd_valid9 when v(rd)=$&half cross=1 from=131.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=121.000n
     if rd_valid9 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -474,17 +474,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before10 = -1e9
-meas tran rd_before10 find v(rd) at=141.000n
+meas tran rd_before10 find v(rd) at=131.000n
 if rd_before10 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early10 = -1e9
-meas tran rd_early10 find v(rd) at=145.000n
+meas tran rd_early10 find v(rd) at=135.000n
 if rd_early10 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late10 = -1e9
-meas tran rd_late10 find v(rd) at=150.500n
+meas tran rd_late10 find v(rd) at=140.500n
 if rd_late10 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -493,12 +493,12 @@ if rd_early10 > half | rd_late10 > half
 else
   if rd_before10 > half
     let clock10 = -1e9
-    meas tran clock10 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock10 when v(clk)=$&half rise=1 from=130.000n
     if clock10 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid10 = -1e9
-    meas tran rd_valid10 when v(rd)=$&half cross=1 from=141.000n
+    meas tran rd_valid10 when v(rd)=$&half cross=1 from=131.000n
     if rd_valid10 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -511,17 +511,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before11 = -1e9
-meas tran rd_before11 find v(rd) at=151.000n
+meas tran rd_before11 find v(rd) at=141.000n
 if rd_before11 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early11 = -1e9
-meas tran rd_early11 find v(rd) at=155.000n
+meas tran rd_early11 find v(rd) at=145.000n
 if rd_early11 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late11 = -1e9
-meas tran rd_late11 find v(rd) at=160.500n
+meas tran rd_late11 find v(rd) at=150.500n
 if rd_late11 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -530,12 +530,12 @@ if rd_early11 < half | rd_late11 < half
 else
   if rd_before11 < half
     let clock11 = -1e9
-    meas tran clock11 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock11 when v(clk)=$&half rise=1 from=140.000n
     if clock11 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid11 = -1e9
-    meas tran rd_valid11 when v(rd)=$&half cross=1 from=151.000n
+    meas tran rd_valid11 when v(rd)=$&half cross=1 from=141.000n
     if rd_valid11 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -550,18 +550,18 @@ let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
 * the bit's gated current is read across its estimated 10 ohm rail
 let q_vdd = -1e9
-meas tran q_vdd integ i(vdd) from=81.000n to=161.000n
+meas tran q_vdd integ i(vdd) from=71.000n to=151.000n
 if q_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_column = -1e9
-meas tran q_column integ i(vdd_col) from=81.000n to=161.000n
+meas tran q_column integ i(vdd_col) from=71.000n to=151.000n
 if q_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)
 let flux_bit = -1e9
-meas tran flux_bit integ rail_drop from=81.000n to=161.000n
+meas tran flux_bit integ rail_drop from=71.000n to=151.000n
 if flux_bit = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -571,17 +571,17 @@ let slice_mw = -(q_vdd + q_column) * supply_level / (8 * period) * 1e3
 let bit_mw = (-q_column + q_bit_gated) * supply_level / (8 * period) * 1e3
 let power_mw = slice_mw + 15 * bit_mw
 let q_idle_vdd = -1e9
-meas tran q_idle_vdd integ i(vdd) from=171.000n to=191.000n
+meas tran q_idle_vdd integ i(vdd) from=161.000n to=181.000n
 if q_idle_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_idle_column = -1e9
-meas tran q_idle_column integ i(vdd_col) from=171.000n to=191.000n
+meas tran q_idle_column integ i(vdd_col) from=161.000n to=181.000n
 if q_idle_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let flux_idle_bit = -1e9
-meas tran flux_idle_bit integ rail_drop from=171.000n to=191.000n
+meas tran flux_idle_bit integ rail_drop from=161.000n to=181.000n
 if flux_idle_bit = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -589,17 +589,17 @@ let idle_slice = -(q_idle_vdd + q_idle_column)
 let idle_bit = -q_idle_column + flux_idle_bit / 10
 let idle_power_uw = (idle_slice + 15 * idle_bit) * supply_level / (20.000e-9) * 1e6
 let i_stopped_vdd = -1e9
-meas tran i_stopped_vdd avg i(vdd) from=211.000n to=251.000n
+meas tran i_stopped_vdd avg i(vdd) from=191.000n to=231.000n
 if i_stopped_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let i_stopped_column = -1e9
-meas tran i_stopped_column avg i(vdd_col) from=211.000n to=251.000n
+meas tran i_stopped_column avg i(vdd_col) from=191.000n to=231.000n
 if i_stopped_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let drop_stopped = -1e9
-meas tran drop_stopped avg rail_drop from=211.000n to=251.000n
+meas tran drop_stopped avg rail_drop from=191.000n to=231.000n
 if drop_stopped = -1e9
   let measure_failures = measure_failures + 1
 end

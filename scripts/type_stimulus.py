@@ -9,10 +9,15 @@ FIRST_RISE_NS = 1.0
 EDGE_NS = 0.1
 STROBE_NS = 4.0
 LATE_STROBE_NS = 9.5
+# a plan that ends on a check stops after its late strobe, before the next clock rise
+CHECK_TAIL_NS = LATE_STROBE_NS + 0.25
 ROWS = 64
 READ_ROWS = (0, 1, 7, 8, 31, 32, 62, 63)
+FUNCTION_ORDER = {False: (0, 1, 8, 7, 32, 31, 62, 63), True: (1, 0, 7, 8, 31, 32, 63, 62)}
 SENTINEL = "-1e9"
 AGGRESSOR_ROW = 40
+# reset lets go at 2 ns and READY rises at the second edge after it, so cycle 3 takes the first access
+WAKE_CYCLES = 3
 PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
 
 # whole macro
@@ -40,6 +45,7 @@ class Plan:
         self.clock_cycles = None
         self.extra_control = []
         self.step_ns = 0.05
+        self.tail_ns = None
 
     def cycle(self, pd=0, read=None, write=None, expect=None, hold=None, pd_change_ns=None):
         levels = {"pd": pd, "rst_n": 1, "re": 0, "we": 0}
@@ -74,6 +80,8 @@ class Plan:
         return self.start_ns + FIRST_RISE_NS + PERIOD_NS * index
 
     def stop_ns(self):
+        if self.tail_ns is not None:
+            return self.edge_ns(len(self.cycles) - 1) + self.tail_ns
         return self.edge_ns(len(self.cycles)) + 1.0
 
 
@@ -173,30 +181,37 @@ def check_lines(plan):
 
 
 def function_plan():
+    """Each row of the pattern is written in the cycle that reads back the row written before it.
+
+    The cells start in the inverse pattern, so every write flips its cell, and adjacent rows of the order
+    differ in bit 15, so the data written beside each read is its complement and pulls wbl low under a 1.
+    """
     plan = Plan()
-    for _ in range(4):
+    for _ in range(WAKE_CYCLES):
         plan.cycle()
+    previous = None
     for inverse in (False, True):
-        for row in READ_ROWS:
-            plan.cycle(write=(row, checkerboard_bit(row, inverse)))
-        order = (0, 1, 8, 7, 32, 31, 62, 63) if not inverse else (1, 0, 7, 8, 31, 32, 63, 62)
-        for row in order:
-            expect = checkerboard_bit(row, inverse)
-            plan.cycle(read=row, write=(AGGRESSOR_ROW, 0 if expect else 1), expect=expect)
-    last = checkerboard_bit(62, True)
+        for row in FUNCTION_ORDER[inverse]:
+            data = checkerboard_bit(row, inverse)
+            if previous is None:
+                plan.cycle(write=(row, data))
+            else:
+                plan.cycle(read=previous[0], write=(row, data), expect=previous[1])
+            previous = (row, data)
+    row, last = previous
+    plan.cycle(read=row, write=(AGGRESSOR_ROW, 1 - last), expect=last)
     plan.cycle(write=(AGGRESSOR_ROW, 1), hold=last)
     plan.cycle(write=(AGGRESSOR_ROW, 0), hold=last)
-    plan.cycle()
-    return plan, {}
+    plan.tail_ns = CHECK_TAIL_NS
+    return plan, {row: checkerboard_bit(row, True) for row in READ_ROWS}
 
 
 def wake_plan():
     """Two sleeps: the first released just after an edge (longest wake), the second 1 ns before one (shortest rail time)."""
     plan = Plan()
     refused = dict(read=1, write=(63, 0))
-    for _ in range(4):
+    for _ in range(WAKE_CYCLES):
         plan.cycle()
-    plan.cycle(write=(0, 1))
     plan.cycle(write=(0, 1))
     control = ["let wake_ns = 0", "let vvdd_sleep_mv = 0", "let vvdd_e2_pct = 100", "let peak_idd_ma = 0"]
     for episode, (release_ns, first_read) in enumerate(((-PERIOD_NS + 0.3, (5, 1)), (-1.0, (6, 0))), start=1):
@@ -234,7 +249,7 @@ def wake_plan():
         plan.cycle(read=63, expect=1)
         plan.cycle(read=0, expect=1)
         plan.cycle(read=row, expect=data)
-    plan.cycle()
+    plan.tail_ns = CHECK_TAIL_NS
     plan.extra_control = control + [
         "echo wake_ns = $&wake_ns", "echo vvdd_sleep_mv = $&vvdd_sleep_mv",
         "echo vvdd_e2_pct = $&vvdd_e2_pct", "echo peak_idd_ma = $&peak_idd_ma",
@@ -269,20 +284,23 @@ def sleep_plan():
 def power_plan():
     """A read every cycle, alternating a 0 and a 1 so that rd toggles, then idle cycles, then the clock stopped."""
     plan = Plan()
-    for _ in range(4):
+    for _ in range(WAKE_CYCLES):
         plan.cycle()
     for number in range(12):
         row = number & 1
         plan.cycle(read=row, expect=row)
-    for _ in range(5):
+    last_read = len(plan.cycles) - 1
+
+    # idle: one cycle to settle, two measured, and the clock rise that closes them
+    for _ in range(4):
         plan.cycle()
     plan.clock_cycles = len(plan.cycles)
     for _ in range(4):
         plan.cycle()
     cycles = 8
-    start, stop = plan.edge_ns(8), plan.edge_ns(8 + cycles)
-    idle_start, idle_stop = plan.edge_ns(17), plan.edge_ns(19)
-    stopped_start, stopped_stop = plan.edge_ns(21), plan.stop_ns() - 1
+    start, stop = plan.edge_ns(last_read + 1 - cycles), plan.edge_ns(last_read + 1)
+    idle_start, idle_stop = plan.edge_ns(last_read + 2), plan.edge_ns(last_read + 4)
+    stopped_start, stopped_stop = plan.edge_ns(plan.clock_cycles), plan.stop_ns() - 1
     plan.extra_control = [
         "* the bit's gated current is read across its estimated 10 ohm rail",
         f"meas tran q_vdd integ i(vdd) from={start:.3f}n to={stop:.3f}n",
@@ -313,12 +331,12 @@ def power_plan():
 def model_read_plan():
     """Reads of the far rows after wake, alternating a 1 in row 62 and a 0 in row 63 so that rd moves both ways."""
     plan = Plan()
-    for _ in range(4):
+    for _ in range(WAKE_CYCLES):
         plan.cycle()
     for row in (62, 63, 62, 63):
         expect = 1 if row == 62 else 0
         plan.cycle(read=row, expect=expect)
-    plan.cycle()
+    plan.tail_ns = CHECK_TAIL_NS
     return plan, {62: 1}
 
 

@@ -111,3 +111,63 @@ def test_absent_rd_gives_no_figures(tmp_path):
     assert figures["measure_failures"] > 0
     assert "bits_wrong" not in figures
     assert "access_ns" not in figures
+
+
+def cycle_fields(levels):
+    read = sum(levels[f"ra{k}"] << k for k in range(6)) if levels["re"] else None
+    written = (sum(levels[f"wa{k}"] << k for k in range(6)), levels["wd"]) if levels["we"] else None
+    return read, written
+
+
+def test_function_plan_reads_every_row_of_both_patterns_beside_a_write():
+    plan, initial = stimulus.function_plan()
+    stored = {row: initial.get(row, 0) for row in range(stimulus.ROWS)}
+    read_back = set()
+    for kind, index, row, expect in plan.checks:
+        if kind != "read":
+            continue
+        read, written = cycle_fields(plan.cycles[index])
+        assert read == row
+        assert written is not None and written[0] != row
+        assert written[1] == 1 - expect
+    for index, levels in enumerate(plan.cycles):
+        read, written = cycle_fields(levels)
+        checks = [check for check in plan.checks if check[1] == index and check[0] == "read"]
+        if read is not None:
+            assert checks and checks[0][3] == stored[read]
+            read_back.add((read, stored[read]))
+        if written is not None:
+            row, data = written
+            if row in stimulus.READ_ROWS:
+                assert data != stored[row]
+            stored[row] = data
+    expected = {(row, stimulus.checkerboard_bit(row, inverse)) for row in stimulus.READ_ROWS for inverse in (False, True)}
+    assert read_back == expected
+
+
+def test_function_plan_holds_rd_through_two_writes_of_row_40():
+    plan, _ = stimulus.function_plan()
+    holds = [check for check in plan.checks if check[0] == "hold"]
+    assert [check[1] for check in holds] == [len(plan.cycles) - 2, len(plan.cycles) - 1]
+    last_read = max(check for check in plan.checks if check[0] == "read")
+    assert last_read[1] == len(plan.cycles) - 3
+    for _, index, _, expect in holds:
+        read, written = cycle_fields(plan.cycles[index])
+        assert read is None and written[0] == stimulus.AGGRESSOR_ROW
+        assert expect == last_read[3]
+    assert {cycle_fields(plan.cycles[index])[1][1] for _, index, _, _ in holds} == {0, 1}
+
+
+def test_first_access_follows_ready():
+    """Reset lets go at 2 ns and READY rises at the second edge after it, so no plan accesses before cycle 3."""
+    for make in (stimulus.function_plan, stimulus.wake_plan, stimulus.power_plan, stimulus.model_read_plan):
+        plan, _ = make()
+        first = next(index for index, levels in enumerate(plan.cycles) if levels["re"] or levels["we"])
+        assert first >= 3
+
+
+def test_checked_plans_stop_between_the_last_strobe_and_the_next_rise():
+    for make in (stimulus.function_plan, stimulus.wake_plan, stimulus.model_read_plan):
+        plan, _ = make()
+        last_strobe = plan.edge_ns(max(check[1] for check in plan.checks)) + stimulus.LATE_STROBE_NS
+        assert last_strobe < plan.stop_ns() < plan.edge_ns(len(plan.cycles)) - stimulus.EDGE_NS / 2
