@@ -210,7 +210,7 @@ Larger coupling capacitors slow the cold auto-zero
    3. The same capacitors with switches of 2.0 um, inverters of 0.9 um over 1.8 um and a 1.2 um footer.
       At ss cold the midpoint's sigma was 1.8 mV over 2 samples, with means of -9.4 mV after a 1 and
       +8.8 mV after a 0. The settling bench gave -3.6 to +2.4 mV at ss cold and -1.07 to -0.39 mV at sf
-      cold. At tt the mean offset moved to +25.6 mV. The latch took 1.50 ns from AMP to the rails for a
+      cold. At tt the sigma was 5.4 mV over 4 samples with a mean of +22.1 mV. The latch took 1.50 ns from AMP to the rails for a
       read of a 1 at ss cold, against 0.65 ns for the landed slice.
 
    A sweep of the settling bench at ss cold with C1 and C2 at four times the landed size gave a worst
