@@ -208,10 +208,13 @@ Larger coupling capacitors slow the cold auto-zero
       (mean -17.2 mV). At ss cold the means after a 1 and after a 0 were -37.5 and -11.6 mV over 2
       samples, and the settling error 8 to 12 mV.
    3. The same capacitors with switches of 2.0 um, inverters of 0.9 um over 1.8 um and a 1.2 um footer.
-      At ss cold the midpoint's sigma was 1.8 mV over 2 samples, with means of -9.4 mV after a 1 and
-      +8.8 mV after a 0. The settling bench gave -3.6 to +2.4 mV at ss cold and -1.07 to -0.39 mV at sf
-      cold. At tt the sigma was 5.4 mV over 4 samples with a mean of +22.1 mV. The latch took 1.50 ns from AMP to the rails for a
-      read of a 1 at ss cold, against 0.65 ns for the landed slice.
+      The settling bench gave -3.6 to +2.4 mV at ss cold and -1.07 to -0.39 mV at sf cold. At tt the
+      sigma was 5.4 mV over 4 samples with a mean of +22.1 mV, but the plain latch of the larger
+      inverters gave only 8.7 mV over 6 samples, a cancellation ratio near 0.6. At ss cold 4 samples
+      gave thresholds after a read of a 0 from +5.9 to +14.7 mV, and after a read of a 1 from -4.7 to
+      -40.3 mV, so one sample in four kept 46 mV of memory. The function bench at ss cold read every bit
+      right with an access of 3.58 ns (3.04 ns for the landed slice without wiring), because the latch
+      took 1.50 ns from AMP to the rails for a read of a 1, against 0.65 ns for the landed slice.
 
    A sweep of the settling bench at ss cold with C1 and C2 at four times the landed size gave a worst
    error of 19.8, 11.9, 4.9 and 3.2 mV for switches of 0.3, 1.2, 2.0 and 3.0 um, and with the larger
@@ -224,5 +227,14 @@ Larger coupling capacitors slow the cold auto-zero
    add their own capacitance to the node that they must settle. The latch is slow for the same reason,
    because INL carries C1 in series with NET4, which stays on RBL during AMP. A trial that released the
    RBL gate at the amplify instant, so that C1 floats with NET4, did not speed the latch (1.40 ns against
-   1.45 ns), and with the landed sizes it gave 11.9 mV over 6 samples at tt with a mean of -48.9 mV. None of these sizings was adopted, and
-   the macro keeps the landed sizes. Still open (sense_slice_extracted in signoff/pending).
+   1.45 ns), and with the landed sizes it gave 11.9 mV over 6 samples at tt with a mean of -48.9 mV.
+
+   Two further trials looked at the switch itself. Inverters from 0.9 um over 0.45 um to 0.45 um over
+   1.8 um and footers from 0.3 to 1.2 um moved the trip point at ss cold only from 0.513 to
+   0.566 V, because both devices of an inverter at its trip point are in weak inversion there. All of
+   these lie in the dead zone of the transmission gate, which conducts 5.4 uS/um at 0.55 V against 54
+   uS/um at 0.45 V and 37 uS/um at 0.65 V (``sizing/autozero.sp`` at ss cold). A pair of NMOS that
+   pulls INL and INR to vss while both az and amp are high did not remove the memory either, because
+   that window lasts only 0.2 ns at ss cold, and because NET4 of a slice that has just read a 0 has
+   risen only to 0.81 V when the reference gate takes it, so each history starts PRE from another
+   level. None of these sizings was adopted, and the macro keeps the landed sizes. Still open (sense_slice_extracted in signoff/pending).

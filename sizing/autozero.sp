@@ -61,11 +61,18 @@ let vcm = v(cm)
 let gsw_us_um = -1e6 * i(vsw) / 1e-3
 wrdata autozero_switch.txt vcm gsw_us_um
 
+* the same gate where net4 sits, at vref, for the rbl gate
+let reference = vdd - 0.13
+alter vcm = $&reference
+op
+let rbl_gate_us_um = -1e6 * i(vsw) / 1e-3
+
 let trip_v = $trip
 let gm_us = 1e6 * abs($current_in - $current_held) / 1e-3
 let go_us = 1e6 * abs($current_out - $current_held) / 1e-3
 echo "autozero_trip_v = $&trip_v"
 echo "autozero_gm_us = $&gm_us"
 echo "autozero_go_us = $&go_us"
+echo "rbl_gate_us_um = $&rbl_gate_us_um"
 .endc
 .end

@@ -29,6 +29,18 @@ GRID_UM = 0.05
 # 0.19 gm and below missed it, so the first cut takes a quarter.
 SWITCH_TO_GM = 0.25
 
+# sense slice against its drawn wiring: each coupling capacitor several times the node that it drives,
+# and net4 on the rbl gate settled three time constants before amp at ss cold
+COUPLING_RATIO = 3.0
+CMIM_FF_UM2 = 1.5
+GATE_FF_UM = 1.8
+JUNCTION_FF_UM = 0.5
+RBL_GATE_TIME_CONSTANTS = 3.0
+# rbl gate on to amp at ss 1.08 V -40 C, from the phase generator's instants in the settling run
+RBL_WINDOW_NS = 0.28
+SLICE = ROOT / "cells" / "sense_slice.spice"
+WIRING = ROOT / "cells" / "sense_slice_wiring.spice"
+
 # the column testbench at ss cold gave 0.42 of the table current for a 0.5 um stack, because rwl
 # still ramps during the first 0.2 ns and the upper device loses gate drive to the stack node
 STACK_DERATE = 0.42
@@ -70,12 +82,28 @@ def loop_figures(path: pathlib.Path) -> dict[str, float]:
     if not path.is_file():
         raise SystemExit(f"missing {path}; run sizing/tables.py first")
     figures = {}
-    for name in ("autozero_trip_v", "autozero_gm_us", "autozero_go_us"):
+    for name in ("autozero_trip_v", "autozero_gm_us", "autozero_go_us", "rbl_gate_us_um"):
         match = re.search(rf"^{name} = ([-+0-9.eE]+)$", path.read_text(), re.MULTILINE)
         if match is None:
             raise SystemExit(f"{path} has no {name}")
         figures[name] = float(match.group(1))
     return figures
+
+
+def slice_sizes() -> dict[str, float]:
+    sizes = {}
+    for line in SLICE.read_text().splitlines():
+        match = re.match(r"(x\w+)\s.*\bw=([0-9.]+)u\s+l=([0-9.]+)u", line)
+        if match:
+            sizes[match.group(1)] = float(match.group(2))
+    return sizes
+
+
+def drawn_wiring() -> dict[str, float]:
+    match = re.search(r"^\* wiring in fF: (.*)$", WIRING.read_text(), re.MULTILINE)
+    if match is None:
+        raise SystemExit(f"{WIRING} gives no wiring totals")
+    return {node: float(value) for node, value in (item.split() for item in match.group(1).split(", "))}
 
 
 def up(width_um: float) -> float:
@@ -137,6 +165,31 @@ def main() -> int:
         print(f"{corner}: trip {trip:.3f} V, inverter gm {loop['autozero_gm_us']:.1f} uS, "
               f"switch {per_um:.2f} uS/um there")
     print(f"auto-zero switch w = {up(max(widths)):.2f} um: {SWITCH_TO_GM:g} of the inverter gm at the cold trip point")
+
+    # coupling capacitors against the drawn node, gates and switch junctions of each side
+    sizes, wiring = slice_sizes(), drawn_wiring()
+    nodes = {
+        "xc1": ("inl", ("xinv1n", "xinv1p"), ("xaz1n", "xaz1p", "xls1n", "xls1p"), ("xaz1dn", "xaz1dp")),
+        "xc2": ("inr", ("xinv2n", "xinv2p"), ("xaz2n", "xaz2p", "xls2n", "xls2p"), ("xaz2dn", "xaz2dp")),
+    }
+    for capacitor, (node, gates, switches, dummies) in nodes.items():
+        own = (wiring[node] + GATE_FF_UM * sum(sizes[d] for d in gates)
+               + JUNCTION_FF_UM * (sum(sizes[d] for d in switches) + 2 * sum(sizes[d] for d in dummies)))
+        needed = COUPLING_RATIO * own
+        side = math.sqrt(needed / CMIM_FF_UM2)
+        drawn = CMIM_FF_UM2 * sizes[capacitor] ** 2
+        print(f"{capacitor} on {node}: node {own:.1f} fF, needs {needed:.1f} fF (side {up(side):.2f} um), "
+              f"drawn {drawn:.1f} fF, ratio {drawn / own:.1f}")
+
+    # rbl gate: net4 with c1 in series with inl follows rbl within the window before amp
+    inl_own = wiring["inl"] + GATE_FF_UM * (sizes["xinv1n"] + sizes["xinv1p"])
+    c1 = CMIM_FF_UM2 * sizes["xc1"] ** 2
+    net4 = wiring["net4"] + c1 * inl_own / (c1 + inl_own)
+    per_um = corners["ss_1p08V_m40C"]["loop"]["rbl_gate_us_um"]
+    needed = RBL_GATE_TIME_CONSTANTS * net4 * 1e-15 / (RBL_WINDOW_NS * 1e-9) / (per_um * 1e-6)
+    drawn = min(sizes["xrblgn"], sizes["xrblgp"])
+    print(f"rbl gate: net4 {net4:.1f} fF, {per_um:.0f} uS/um at vref at ss cold, needs {up(needed):.2f} um "
+          f"for {RBL_GATE_TIME_CONSTANTS:g} time constants in {RBL_WINDOW_NS} ns, drawn {drawn:.2f} um")
 
     # stage delay for the phase budget
     for corner, data in corners.items():
