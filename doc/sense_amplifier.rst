@@ -293,3 +293,18 @@ near 100 mV. The wired schematic gives 74.5 mV at ss cold with the landed RBL ga
 The larger coupling capacitors that the wiring asks for have not yet been adopted. The attempts, none of
 which settled within 1 mV at ss cold, are in the design failures (Larger coupling capacitors slow the
 cold auto-zero).
+
+Auto-zero loop at ss 1.08 V -40 C
+---------------------------------
+
+With the switch closed, INL (capacitance C_in, mostly C1) is charged from OUT through the switch
+conductance g_sw, and OUT is driven by the inverter's gm into C_out with output conductance go. The loop
+has the poles w_in = g_sw / C_in and w_o = go / C_out and a gain of gm / go. While w_in is below four
+times gm / C_out the loop is underdamped and its error decays at (w_in + w_o) / 2, so the settling time
+constant is about 2 C_in / g_sw and does not depend on gm. At ss cold the trip point of every inverter
+that was tried lies between 0.51 and 0.57 V, where the transmission gate conducts least (5.4 uS/um at
+0.55 V, 54 uS/um at 0.45 V, 37 uS/um at 0.65 V). A gate of width W adds about 1.5 fF/um of junction to
+the node that it must settle, so w_in cannot exceed about 3.6 per ns however wide the gate is, and with
+C1 at 16 fF (about 25 fF on INL) a 1.2 um gate gives a time constant near 8 ns against the 4.7 ns of PRE. Meeting 1 mV at
+that corner with capacitors several times the node therefore needs a switch that conducts at mid-rail
+there, not a wider one.
