@@ -238,3 +238,19 @@ Larger coupling capacitors slow the cold auto-zero
    that window lasts only 0.2 ns at ss cold, and because NET4 of a slice that has just read a 0 has
    risen only to 0.81 V when the reference gate takes it, so each history starts PRE from another
    level. None of these sizings was adopted, and the macro keeps the landed sizes. Still open (sense_slice_extracted in signoff/pending).
+
+Stacked capacitors for the provisional sizes
+   A fifth drawing placed the two capacitors one above the other at the slice edges, each over the rows of
+   its own side, for C1 2.8 um and C2 2.4 um square (about 12.5 and 9.3 fF) and auto-zero switches of 1.2
+   um with 0.6 um dummies. It took every size from the schematic and was clean in DRC and LVS at the ends
+   of the ranges that it accepted (capacitors 2.2 to 3.2 um square, auto-zero switches 0.3 to 2.0 um, latch
+   switches and RBL gate 0.3 to 1.2 um), 6.6 um by 45.5 um at those sizes. It joined inl and inr on a
+   Metal4 riser each, which cut the coupling between them from 0.77 to 0.11 fF, and brought the phase
+   lines onto inl and inr within 0.05 fF of each other (azb 0.66 and 0.62 fF, amp 0.28 and 0.24 fF).
+   Its sense nodes carried more wiring than the third drawing's, though (inl 4.56, inr 5.07, out 7.75,
+   outb 4.90 and net4 4.77 fF, with 1.72 fF between inr and out in parallel with C2), az still coupled
+   0.77 fF onto out against 0.44 fF onto outb, and the extracted slice read both 1s of slice_reads_wrong
+   as 0s at ss 1.08 V -40 C. One nanosecond after AMP the output of those reads stood at 0.10 and 0.13 V,
+   where the schematic gives 1.06 and 0.69 V against a threshold of 0.54 V. Cause: the provisional sizes,
+   which the wired schematic also reads poorly at that corner (a mean offset of -40 mV over 3 samples),
+   with C1 loading the inl and outb latch node. The drawing was not adopted.
