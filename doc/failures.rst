@@ -253,4 +253,7 @@ Stacked capacitors for the provisional sizes
    as 0s at ss 1.08 V -40 C. One nanosecond after AMP the output of those reads stood at 0.10 and 0.13 V,
    where the schematic gives 1.06 and 0.69 V against a threshold of 0.54 V. Cause: the provisional sizes,
    which the wired schematic also reads poorly at that corner (a mean offset of -40 mV over 3 samples),
-   with C1 loading the inl and outb latch node. The drawing was not adopted.
+   with C1 loading the inl and outb latch node. On this drawing's extraction, capacitors of 2.2 um square
+   with switches of 0.3 or 0.6 um, and C1 and C2 of 3.2 and 2.82 um with 0.3 um switches, ended PRE at ss
+   cold 9 to 28 mV from the trip points, and NET4 of the +50 and -50 mV steps was 34 to 40 mV apart at
+   AMP (68 mV with AMP one chain stage later). The drawing was not adopted.
