@@ -1,23 +1,23 @@
 * stimulus of the wake bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0} 290.950n {vdd*0} 291.050n {vdd*1} 295.950n {vdd*1} 296.050n {vdd*0} 300.950n {vdd*0} 301.050n {vdd*1} 305.950n {vdd*1} 306.050n {vdd*0} 310.950n {vdd*0} 311.050n {vdd*1} 315.950n {vdd*1} 316.050n {vdd*0} 320.950n {vdd*0} 321.050n {vdd*1} 325.950n {vdd*1} 326.050n {vdd*0})
-vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 111.300n {vdd*1} 111.400n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 260.000n {vdd*1} 260.100n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0} 290.950n {vdd*0} 291.050n {vdd*1} 295.950n {vdd*1} 296.050n {vdd*0} 300.950n {vdd*0} 301.050n {vdd*1} 305.950n {vdd*1} 306.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 101.300n {vdd*1} 101.400n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 240.000n {vdd*1} 240.100n {vdd*0})
 vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
 vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
-vra1_source ra1_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1})
-vra2_source ra2_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 276.000n {vdd*0} 276.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0} 306.000n {vdd*0} 306.100n {vdd*1})
-vra3_source ra3_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
-vra4_source ra4_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
-vra5_source ra5_source 0 pwl(0.000n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1} 296.000n {vdd*1} 296.100n {vdd*0})
-vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
 vwd_source wd_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0})
 
 .ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
@@ -86,7 +86,7 @@ vwd_source wd_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 46.000
 .ic v(xslice.xcolumn.xcell63.q)={vdd} v(xslice.xcolumn.xcell63.qb)=0
 
 
-.tran 50p 320.750n
+.tran 50p 300.750n
 
 .control
 set num_threads=1
@@ -141,17 +141,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before1 = -1e9
-meas tran rd_before1 find v(rd) at=141.000n
+meas tran rd_before1 find v(rd) at=131.000n
 if rd_before1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early1 = -1e9
-meas tran rd_early1 find v(rd) at=145.000n
+meas tran rd_early1 find v(rd) at=135.000n
 if rd_early1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late1 = -1e9
-meas tran rd_late1 find v(rd) at=150.500n
+meas tran rd_late1 find v(rd) at=140.500n
 if rd_late1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -160,12 +160,12 @@ if rd_early1 < half | rd_late1 < half
 else
   if rd_before1 < half
     let clock1 = -1e9
-    meas tran clock1 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock1 when v(clk)=$&half rise=1 from=130.000n
     if clock1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid1 = -1e9
-    meas tran rd_valid1 when v(rd)=$&half cross=1 from=141.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=131.000n
     if rd_valid1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -178,17 +178,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before2 = -1e9
-meas tran rd_before2 find v(rd) at=151.000n
+meas tran rd_before2 find v(rd) at=141.000n
 if rd_before2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early2 = -1e9
-meas tran rd_early2 find v(rd) at=155.000n
+meas tran rd_early2 find v(rd) at=145.000n
 if rd_early2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late2 = -1e9
-meas tran rd_late2 find v(rd) at=160.500n
+meas tran rd_late2 find v(rd) at=150.500n
 if rd_late2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -197,12 +197,12 @@ if rd_early2 < half | rd_late2 < half
 else
   if rd_before2 < half
     let clock2 = -1e9
-    meas tran clock2 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock2 when v(clk)=$&half rise=1 from=140.000n
     if clock2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid2 = -1e9
-    meas tran rd_valid2 when v(rd)=$&half cross=1 from=151.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=141.000n
     if rd_valid2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -215,17 +215,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before3 = -1e9
-meas tran rd_before3 find v(rd) at=161.000n
+meas tran rd_before3 find v(rd) at=151.000n
 if rd_before3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early3 = -1e9
-meas tran rd_early3 find v(rd) at=165.000n
+meas tran rd_early3 find v(rd) at=155.000n
 if rd_early3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late3 = -1e9
-meas tran rd_late3 find v(rd) at=170.500n
+meas tran rd_late3 find v(rd) at=160.500n
 if rd_late3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -234,12 +234,12 @@ if rd_early3 < half | rd_late3 < half
 else
   if rd_before3 < half
     let clock3 = -1e9
-    meas tran clock3 when v(clk)=$&half rise=1 from=160.000n
+    meas tran clock3 when v(clk)=$&half rise=1 from=150.000n
     if clock3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid3 = -1e9
-    meas tran rd_valid3 when v(rd)=$&half cross=1 from=161.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=151.000n
     if rd_valid3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -252,17 +252,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before4 = -1e9
-meas tran rd_before4 find v(rd) at=171.000n
+meas tran rd_before4 find v(rd) at=161.000n
 if rd_before4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early4 = -1e9
-meas tran rd_early4 find v(rd) at=175.000n
+meas tran rd_early4 find v(rd) at=165.000n
 if rd_early4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late4 = -1e9
-meas tran rd_late4 find v(rd) at=180.500n
+meas tran rd_late4 find v(rd) at=170.500n
 if rd_late4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -271,12 +271,12 @@ if rd_early4 < half | rd_late4 < half
 else
   if rd_before4 < half
     let clock4 = -1e9
-    meas tran clock4 when v(clk)=$&half rise=1 from=170.000n
+    meas tran clock4 when v(clk)=$&half rise=1 from=160.000n
     if clock4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid4 = -1e9
-    meas tran rd_valid4 when v(rd)=$&half cross=1 from=171.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=161.000n
     if rd_valid4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -289,17 +289,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before5 = -1e9
-meas tran rd_before5 find v(rd) at=181.000n
+meas tran rd_before5 find v(rd) at=171.000n
 if rd_before5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early5 = -1e9
-meas tran rd_early5 find v(rd) at=185.000n
+meas tran rd_early5 find v(rd) at=175.000n
 if rd_early5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late5 = -1e9
-meas tran rd_late5 find v(rd) at=190.500n
+meas tran rd_late5 find v(rd) at=180.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -308,12 +308,12 @@ if rd_early5 < half | rd_late5 < half
 else
   if rd_before5 < half
     let clock5 = -1e9
-    meas tran clock5 when v(clk)=$&half rise=1 from=180.000n
+    meas tran clock5 when v(clk)=$&half rise=1 from=170.000n
     if clock5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid5 = -1e9
-    meas tran rd_valid5 when v(rd)=$&half cross=1 from=181.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=171.000n
     if rd_valid5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -326,17 +326,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before6 = -1e9
-meas tran rd_before6 find v(rd) at=281.000n
+meas tran rd_before6 find v(rd) at=261.000n
 if rd_before6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early6 = -1e9
-meas tran rd_early6 find v(rd) at=285.000n
+meas tran rd_early6 find v(rd) at=265.000n
 if rd_early6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late6 = -1e9
-meas tran rd_late6 find v(rd) at=290.500n
+meas tran rd_late6 find v(rd) at=270.500n
 if rd_late6 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -345,12 +345,12 @@ if rd_early6 > half | rd_late6 > half
 else
   if rd_before6 > half
     let clock6 = -1e9
-    meas tran clock6 when v(clk)=$&half rise=1 from=280.000n
+    meas tran clock6 when v(clk)=$&half rise=1 from=260.000n
     if clock6 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid6 = -1e9
-    meas tran rd_valid6 when v(rd)=$&half cross=1 from=281.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=261.000n
     if rd_valid6 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -363,17 +363,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before7 = -1e9
-meas tran rd_before7 find v(rd) at=291.000n
+meas tran rd_before7 find v(rd) at=271.000n
 if rd_before7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early7 = -1e9
-meas tran rd_early7 find v(rd) at=295.000n
+meas tran rd_early7 find v(rd) at=275.000n
 if rd_early7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late7 = -1e9
-meas tran rd_late7 find v(rd) at=300.500n
+meas tran rd_late7 find v(rd) at=280.500n
 if rd_late7 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -382,12 +382,12 @@ if rd_early7 < half | rd_late7 < half
 else
   if rd_before7 < half
     let clock7 = -1e9
-    meas tran clock7 when v(clk)=$&half rise=1 from=290.000n
+    meas tran clock7 when v(clk)=$&half rise=1 from=270.000n
     if clock7 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid7 = -1e9
-    meas tran rd_valid7 when v(rd)=$&half cross=1 from=291.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=271.000n
     if rd_valid7 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -400,17 +400,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before8 = -1e9
-meas tran rd_before8 find v(rd) at=301.000n
+meas tran rd_before8 find v(rd) at=281.000n
 if rd_before8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early8 = -1e9
-meas tran rd_early8 find v(rd) at=305.000n
+meas tran rd_early8 find v(rd) at=285.000n
 if rd_early8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late8 = -1e9
-meas tran rd_late8 find v(rd) at=310.500n
+meas tran rd_late8 find v(rd) at=290.500n
 if rd_late8 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -419,12 +419,12 @@ if rd_early8 < half | rd_late8 < half
 else
   if rd_before8 < half
     let clock8 = -1e9
-    meas tran clock8 when v(clk)=$&half rise=1 from=300.000n
+    meas tran clock8 when v(clk)=$&half rise=1 from=280.000n
     if clock8 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid8 = -1e9
-    meas tran rd_valid8 when v(rd)=$&half cross=1 from=301.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=281.000n
     if rd_valid8 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -437,17 +437,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before9 = -1e9
-meas tran rd_before9 find v(rd) at=311.000n
+meas tran rd_before9 find v(rd) at=291.000n
 if rd_before9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early9 = -1e9
-meas tran rd_early9 find v(rd) at=315.000n
+meas tran rd_early9 find v(rd) at=295.000n
 if rd_early9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late9 = -1e9
-meas tran rd_late9 find v(rd) at=320.500n
+meas tran rd_late9 find v(rd) at=300.500n
 if rd_late9 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -456,12 +456,12 @@ if rd_early9 > half | rd_late9 > half
 else
   if rd_before9 > half
     let clock9 = -1e9
-    meas tran clock9 when v(clk)=$&half rise=1 from=310.000n
+    meas tran clock9 when v(clk)=$&half rise=1 from=290.000n
     if clock9 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid9 = -1e9
-    meas tran rd_valid9 when v(rd)=$&half cross=1 from=311.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=291.000n
     if rd_valid9 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -501,7 +501,7 @@ if vvdd_released1 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released1 * 1e3
 end
 let vvdd_second1 = -1e9
-meas tran vvdd_second1 find v(xslice.vvdd) at=131.000n
+meas tran vvdd_second1 find v(xslice.vvdd) at=121.000n
 if vvdd_second1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -541,7 +541,7 @@ if vvdd_released2 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released2 * 1e3
 end
 let vvdd_second2 = -1e9
-meas tran vvdd_second2 find v(xslice.vvdd) at=271.000n
+meas tran vvdd_second2 find v(xslice.vvdd) at=251.000n
 if vvdd_second2 = -1e9
   let measure_failures = measure_failures + 1
 end

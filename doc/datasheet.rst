@@ -107,8 +107,9 @@ schematic) falls with supply and rises with temperature, and is longest for slow
 Function
 --------
 
-A checkerboard and its inverse written to rows 0, 1, 7, 8, 31, 32, 62 and 63 of the critical column and read
-back while row 40 is written read with no wrong bit at every corner (schematic, sign-off run of 9cd8d72).
+A checkerboard and its inverse written to rows 0, 1, 7, 8, 31, 32, 62 and 63 of the critical column, each
+row read back while the next is written, read with no wrong bit at every corner (schematic, sign-off run of
+9cd8d72, before the reads and writes were pipelined).
 Data written before sleep read back unchanged on the first read after wake at every corner. The whole macro
 (``make macro``, 16 columns of 64 cells, schematic) writes 0xa5c3 to row 63, 0x5a3c to row 0 and 0x0ff0 to row
 32 (the last during a read of row 63) and reads every word back right at tt 1.2 V 27 C, ss 1.08 V -40 C and

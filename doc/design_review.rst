@@ -71,7 +71,8 @@ passed yet.
      - serious
      - One chain fires the write drivers and then releases the RBL precharge. The column's estimated loads
        carry RBL to WBL coupling with a shield line between them.
-     - function bench writes row 40 with the data that pulls WBL low in every cycle that reads a 1
+     - function bench: each read shares its cycle with the write of the next row, whose data pulls WBL
+       low in every cycle that reads a 1
      - met at all five corners
    * - DR8
      - Large sense inverters leave the plain latch too well matched for the cancellation ratio.
@@ -238,7 +239,8 @@ passed yet.
        of millivolts, as the extracted slice's does, stops the offset and model benches instead of giving
        a figure.
      - serious
-     - The bisection spans 160 mV either side of VREF in nine steps, as the plain-latch bench does.
+     - The search spans 160 mV either side of VREF on a 0.625 mV grid. It starts narrow and widens
+       only from an edge that it has not tried, so it gives the nine-step bisection's answer.
      - offset bench, model bench
      - met on the schematic. The extracted slice reaches -128 mV after a 0 at ss cold (B7).
    * - B7

@@ -100,7 +100,7 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/regfile.toml model`` at each corner, run one corner at a time
-outside CI on the schematic (sense slice as its schematic), with about four to five minutes of CPU time a
+outside CI on the schematic (sense slice as its schematic), with about four minutes of CPU time a
 corner. The sign-off run of every landing repeats them.
 
 .. list-table::

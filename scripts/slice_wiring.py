@@ -34,7 +34,7 @@ def drawing_digest():
 def wiring_capacitors(text):
     capacitors = []
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         fields = line.split()
         if len(fields) != 4:

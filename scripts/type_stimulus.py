@@ -18,6 +18,8 @@ SENTINEL = "-1e9"
 AGGRESSOR_ROW = 40
 # reset lets go at 2 ns and READY rises at the second edge after it, so cycle 3 takes the first access
 WAKE_CYCLES = 3
+# the headers turn off at the second of these, and vvdd is below 1 mV when pd falls at ss cold and ff hot
+SLEEP_CYCLES = 6
 PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
 
 # whole macro
@@ -216,7 +218,7 @@ def wake_plan():
     control = ["let wake_ns = 0", "let vvdd_sleep_mv = 0", "let vvdd_e2_pct = 100", "let peak_idd_ma = 0"]
     for episode, (release_ns, first_read) in enumerate(((-PERIOD_NS + 0.3, (5, 1)), (-1.0, (6, 0))), start=1):
         plan.cycle(pd=1, write=(first_read[0], first_read[1]), read=0, expect=1)
-        for _ in range(7):
+        for _ in range(SLEEP_CYCLES):
             plan.cycle(pd=1, **refused)
         plan.cycle(pd=0, pd_change_ns=release_ns, **refused)
         second_edge = plan.edge_ns(plan.cycle(**refused))

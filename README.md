@@ -202,7 +202,7 @@ at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rt
 sequencer to kit cells, `make sequencer` runs its Icarus bench and reset test on the RTL and the netlist
 (`doc/sequencer.rst`), `make flow` places and routes it through the stock OpenROAD flow and prints its
 worst slack at the slow and fast corners and its routing violations (`doc/sequencer_flow.rst`, about a
-minute), `make model` runs the model bench at one corner (`doc/model.rst`, about five minutes),
+minute), `make model` runs the model bench at one corner (`doc/model.rst`, about four minutes),
 `make million` draws a million reads from the model at each corner with 16 offset samples each
 (`doc/million.rst`, about half an hour on 6 cores), and `make generated` checks that the typed-out
 netlists and stimulus equal what their scripts write now. The datasheet's plots are drawn by
