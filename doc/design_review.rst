@@ -272,15 +272,16 @@ passed yet.
      - serious
      - Rows of the project's own hold each threshold to 8 mV sigma at tt and ss cold.
      - offset bench, rows offset_after_1_tt, offset_after_1_cold, offset_after_0_tt, offset_after_0_cold
-     - rows in; the figures and any miss are in signoff/pending and the README
+     - rows in. tt 4.55 and 4.52 mV, ss cold 6.17 mV after a 0 and 11.89 mV after a 1, missed (CI of
+       83382d1, schematic)
    * - D3
      - CI took 59 minutes on 8 cores and about 21,300 s of CPU time, which a 2-core machine would take
        about three hours to run.
      - serious
      - Simulated time and saved nodes are cut, and the offset searches start narrow at the same
        resolution. No sample, corner, row or fault is dropped.
-     - .ci/run on a clean clone, CPU time of every bench in the closing record
-     - see README, Results
+     - .ci/run on a clean clone, CPU time of every bench in the README
+     - open: 40.9 minutes and 14,419 s for 83382d1, from 59 minutes and about 21,300 s (ci_time)
    * - D4
      - The slice's schematic was simulated with no wire load on its sense nodes, so every schematic figure
        of the sense path was optimistic.

@@ -257,3 +257,15 @@ Stacked capacitors for the provisional sizes
    with switches of 0.3 or 0.6 um, and C1 and C2 of 3.2 and 2.82 um with 0.3 um switches, ended PRE at ss
    cold 9 to 28 mV from the trip points, and NET4 of the +50 and -50 mV steps was 34 to 40 mV apart at
    AMP (68 mV with AMP one chain stage later). The drawing was not adopted.
+
+Sign-off run over its time
+   The clean CI run took 59 minutes on 8 cores and about 21,300 s of CPU time, against 30 minutes and
+   12,000 s. Cause: stimuli with idle and write-only cycles, a tail after the last check, and offset
+   bisections of nine runs each from a 160 mV bracket. Fix: the function bench reads each row back in the
+   cycle that writes the next (22 cycles in place of 39), the slice benches start on the first cycle after
+   READY and stop 0.25 ns after their last check, each wake episode sleeps six cycles in place of seven, and
+   the offset searches start 20 mV either side of VREF (80 mV for the plain latch) and 1.25 mV either side
+   of the first history's answer, widening only from an edge that they have not tried, on the grid of the
+   old bisection. The run of 83382d1 took 40.9 minutes and 14,419 s with every figure unchanged at the
+   precision of the README. Still open: the offset benches take 7,680 s, because each of their runs repeats
+   the 11 ns read that sets the history.

@@ -48,9 +48,10 @@ the macro back in two clock cycles.
 ## Results at the typical corner
 
 Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the sense
-slice as its schematic) in the sign-off run of `make ci` on a clean clone of commit 1b3b96c (`bash .ci/run`,
-59 minutes on 8 cores, about 20,500 s of one-thread bench runs and 787 s for the planted faults), which
-repeated to the digit the sign-off runs of commits 9cd8d72 and 85556ac of the same circuits. The table gives
+slice as its schematic) in the sign-off run of `make ci` on a clean clone of commit 83382d1 (`bash .ci/run`,
+40.9 minutes on 8 cores and 14,419 s of CPU time in all). Its figures equal those of the sign-off run of
+commit 1b3b96c of the same circuits at the precision given here. The pipelined function bench moved the
+access at tt from 2.0357 to 2.0378 ns. The table gives
 the typical corner, and the last column the worst of all five corners
 where the row runs at every corner. The sense slice is drawn and signed off on its own, but its extraction
 does not yet sense like the schematic (see below), so no figure here comes from an extracted layout.
@@ -61,6 +62,8 @@ does not yet sense like the schematic (see below), so no figure here comes from 
 | access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 2.04 ns | 3.04 ns (ss 1.08 V -40 C) | function |
 | offset_sigma_tt, 40 fixed-seed samples | at most 8 mV | 4.53 mV | | offset |
 | offset_sigma_cold, 40 samples at ss 1.08 V -40 C | at most 8 mV | | 6.74 mV | offset |
+| offset_after_1_tt and offset_after_1_cold, threshold after a read of a 1 | at most 8 mV | 4.55 mV | 11.89 mV (ss 1.08 V -40 C), missed | offset |
+| offset_after_0_tt and offset_after_0_cold, threshold after a read of a 0 | at most 8 mV | 4.52 mV | 6.17 mV (ss 1.08 V -40 C) | offset |
 | offset_sigma_plain_tt, plain latch sensing | none | 29.8 mV | | offset_plain |
 | offset_cancel_ratio | at most 0.4 | 0.152 | | offset, offset_plain |
 | wake_ns, PD fall to READY | at most 30 ns | 19.84 ns | 19.95 ns (ss 1.08 V -40 C) | wake |
@@ -80,6 +83,37 @@ cold against 4 mV. Over the 18 corner crossings (`make crossings`, schematic, `d
 function, wake and sleep figure holds its limit, and the worst access is 3.11 ns at ss 1.08 V 85 C. The only
 misses there are the auto-zero settling figures at ss 1.08 V -40 C, up to 3.24 mV with res and cap bcs.
 
+The rows on each history are the project's own. At ss cold the threshold after a read of a 1 misses its
+limit, because the auto-zero there ends PRE 2.45 mV from the trip point with the sign of the last read
+(row offset_after_1_cold of `signoff/pending`).
+
+The run took 40.9 minutes and 14,419 s of CPU time, against 59 minutes and about 21,300 s before the bench
+cuts of this landing and against the 30 minutes and 12,000 s that CI is held to. The function bench reads
+each row back in the cycle that writes the next (22 cycles in place of 39), the slice benches take their
+first access on the first cycle after READY and end 0.25 ns after their last check, each wake episode
+sleeps for six cycles in place of seven, and the offset searches start narrow on the grid of the old
+bisection, so they give its answers in 8 runs at tt and about 14 at ss cold in place of 18. CPU time of
+each bench in that run, from its one-thread runs:
+
+| Bench | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.08 V -40 C | fs 1.08 V 85 C | In all |
+|---|---|---|---|---|---|---|
+| function | 374 s | 356 s | 402 s | 360 s | 351 s | 1,843 s |
+| wake | 375 s | 360 s | 384 s | 362 s | 371 s | 1,852 s |
+| offset, 40 samples a corner | 2,180 s (41 to 69 s a sample) | 3,402 s (53 to 151 s) | | | | 5,582 s |
+| offset_plain, 40 samples | 2,098 s (43 to 100 s) | | | | | 2,098 s |
+| power | 303 s | | | | | 303 s |
+| sleep | | | 15 s | | | 15 s |
+| model | 229 s | 263 s | 225 s | 238 s | 231 s | 1,186 s |
+| sequencer and sequencer_flow | 62 s | | | | | 62 s |
+| fault oversized_dummy (function_tt) | 299 s | | | | | 299 s |
+| fault thick_oxide_read_stack (model_read_margin_mv) | 215 s | 241 s | 207 s | 209 s | 204 s | 1,076 s |
+| fault clamped_state_headers_off, fault open_inl_strap | 4 s and 2 s | | | | | 6 s |
+| sense_slice.toml, DRC, LVS, extraction and slice_read | 19 s | | | | | 19 s |
+
+The offset benches take half of it, and each of their runs repeats the 11 ns read that sets the history, so
+the 12,000 s are not reached within cuts of simulated time and saved nodes (row ci_time of
+`signoff/pending`).
+
 Asleep at ff 1.32 V 85 C the macro draws 4.74 uA from VDD (the row's figure) and 2.06 uA from the VREF pin,
 the gate leakage of the VREF MOS decoupling, so all pins together draw 6.80 uA.
 
@@ -98,10 +132,11 @@ datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with t
 of 70.9 mV at ss 1.08 V -40 C (`doc/million.rst`). Its kT/C term is an estimate from `.noise`.
 
 The rows still open, and every part not built yet, are listed in `signoff/pending`. The run of
-`signoff/regfile.toml` ends in SIGNOFF PASS because every locked row is met on the benches as they stand,
-which simulate the sense slice's schematic. That verdict does not cover what `signoff/pending` holds: the
-extracted sense slice misses the offset row, the auto-zero settling at ss 1.08 V -40 C misses its 1 mV, and
-the second read port is not built.
+`signoff/regfile.toml` ends in SIGNOFF OPEN. Every locked row is met on the benches as they stand, which
+simulate the sense slice's schematic, and the one row that fails (offset_after_1_cold) stands on the pending
+list. The verdict does not cover the rest of that list either: the extracted sense slice misses the offset
+row, the auto-zero settling at ss 1.08 V -40 C misses its 1 mV, CI is over its time, and the second read
+port is not built. `signoff/sense_slice.toml` ends in SIGNOFF PASS.
 
 ## Sense slice layout
 
