@@ -172,9 +172,9 @@ Sense offset
      - 0.3 mV
      - 15.6 mV
    * - Offset sigma after a 1 and after a 0
-     -
-     -
-     - 11.9 mV and 6.2 mV
+     - at most 8 mV each (project rows)
+     - 4.55 mV and 4.52 mV (CI of 83382d1)
+     - 11.9 mV (missed) and 6.2 mV
    * - Plain latch sensing, same devices
      -
      - 29.8 mV
@@ -260,8 +260,15 @@ Not met
      - 4.53 mV at tt, 6.74 mV at ss cold
      - The residual has not been broken down by source. At ss cold the auto-zero ends short of its trip point.
    * - Auto-zero settling within 1 mV at ss 1.08 V -40 C
-     - 2.35 mV
+     - 2.45 mV (2.35 mV before the settling bench gained its two stepped slices)
      - Three recorded attempts (``doc/failures.rst``), best 0.51 mV with sizes that miss the cold offset row.
+       The trip points lie where the transmission gates conduct least (``doc/sense_amplifier.rst``).
+   * - Offset sigma after a read of a 1 at ss 1.08 V -40 C, at most 8 mV
+     - 11.9 mV over 40 samples (schematic, CI of 83382d1)
+     - The auto-zero ends short of its trip point with the sign of the last read.
+   * - CI within 30 minutes and 12,000 s of CPU time
+     - 40.9 minutes and 14,419 s (CI of 83382d1)
+     - The offset benches take 7,680 s, and each of their runs repeats the read that sets the history.
    * - Extracted sense slice in the register file's benches
      - Offset sigma 20.3 mV at tt over 40 samples, against 4.53 mV for the schematic
      - The wiring on the sense nodes cuts the inverters' gain in the sample window, so the latch's own
