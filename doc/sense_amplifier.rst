@@ -308,3 +308,36 @@ the node that it must settle, so w_in cannot exceed about 3.6 per ns however wid
 C1 at 16 fF (about 25 fF on INL) a 1.2 um gate gives a time constant near 8 ns against the 4.7 ns of PRE. Meeting 1 mV at
 that corner with capacitors several times the node therefore needs a switch that conducts at mid-rail
 there, not a wider one.
+
+Memory at ss 1.08 V -40 C
+-------------------------
+
+The memory comes from the state in which each read leaves the slice, not from the settling alone. In three
+diagnostic runs of the settling bench on the wired schematic at ss cold, ideal switches (not a circuit of
+the macro) held nodes of the slice from the clock fall before the second read until az rose. The table
+gives INL and INR at the end of PRE after a read of a 1 less the same after a read of a 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Held from the clock fall until az rises
+     - INL, 1 less 0
+     - INR, 1 less 0
+   * - Nothing (landed slice)
+     - -20.2 mV
+     - -2.5 mV
+   * - NET4 at VDD
+     - -19.2 mV
+     - -3.2 mV
+   * - INL, INR, OUT and OUTB at 0.55 V
+     - +7.8 mV
+     - -7.3 mV
+   * - NET4 at VDD, and INL, INR, OUT and OUTB at 0.55 V
+     - -1.7 mV
+     - -1.0 mV
+
+Only with both the latch nodes and NET4 set to levels that do not depend on the last read does the
+difference fall to about 2 mV, even though the auto-zero is still unsettled. A reset of that kind,
+built from switches that conduct at their end levels, is the step that these runs point to. It has not
+been designed.
