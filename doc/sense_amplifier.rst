@@ -339,5 +339,11 @@ gives INL and INR at the end of PRE after a read of a 1 less the same after a re
 
 Only with both the latch nodes and NET4 set to levels that do not depend on the last read does the
 difference fall to about 2 mV, even though the auto-zero is still unsettled. A reset of that kind,
-built from switches that conduct at their end levels, is the step that these runs point to. It has not
-been designed.
+built from switches that conduct at their end levels, is the step that these runs point to.
+
+A first such reset was tried on the wired schematic and not carried. PMOS of 0.3 um pulled INL, INR, OUT
+and OUTB to VVDD and NET4 to VDD while pch and amp were high and az low, and the footer was off for that
+time. In the offset bench the thresholds after a read of a 1 and after a read of a 0 then agreed to the
+grid in every sample, so the memory was gone. The auto-zero from VVDD left INL 14.6 mV below its trip point
+at the end of PRE at ss cold, though, the thresholds of 4 samples there spread from -29.7 to +42.8 mV,
+two samples at tt both gave -65.3 mV, and the latch took 2.5 ns to the rails for a read of a 1.
