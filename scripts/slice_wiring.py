@@ -31,19 +31,19 @@ def drawing_digest():
     return digest.hexdigest()[:16]
 
 
-def wiring_capacitors(text):
+def wiring_capacitors(text, source):
     capacitors = []
     for number, line in enumerate(text.splitlines(), start=1):
         if line[:1] not in ("C", "c"):
             continue
         fields = line.split()
         if len(fields) != 4:
-            raise SystemExit(f"{EXTRACTED}:{number}: a capacitor needs two nodes and a value")
+            raise SystemExit(f"{source}:{number}: a capacitor needs two nodes and a value")
         name, first, second, value = fields
         try:
             farad = float(value)
         except ValueError:
-            raise SystemExit(f"{EXTRACTED}:{number}: {value} is not a number") from None
+            raise SystemExit(f"{source}:{number}: {value} is not a number") from None
         if first in SENSE_NODES or second in SENSE_NODES:
             capacitors.append((first, second, farad))
     return capacitors
@@ -53,7 +53,7 @@ def typed(source):
     text = source.read_text()
     if ".subckt sense_slice " not in text:
         raise SystemExit(f"{source} holds no sense_slice")
-    capacitors = [c for c in wiring_capacitors(text) if c[2] * 1e15 >= SMALLEST_FF]
+    capacitors = [c for c in wiring_capacitors(text, source) if c[2] * 1e15 >= SMALLEST_FF]
     if not capacitors:
         raise SystemExit(f"{source} has no capacitor on a sense node")
     total = {node: 0.0 for node in SENSE_NODES}
