@@ -26,45 +26,45 @@ xrefinvn refen refenb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; min logic
 xrefinvp refen refenb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x for pmos mobility
 
 * input gates, wells on vdd
-xrblgn net4 rblen rbl vss sg13_lv_nmos w=0.3u l=0.13u  ; passes a low rbl
-xrblgp net4 rblenb rbl vdd sg13_lv_pmos w=0.3u l=0.13u  ; passes rbl near vdd
+xrblgn net4 rblen rbl vss sg13_lv_nmos w=1u l=0.13u  ; passes a low rbl
+xrblgp net4 rblenb rbl vdd sg13_lv_pmos w=1u l=0.13u  ; net4 with c1 behind it follows rbl before amp at ss cold
 xrefgn net4 refen vref vss sg13_lv_nmos w=0.3u l=0.13u  ; min, vref sits near vdd
 xrefgp net4 refenb vref vdd sg13_lv_pmos w=0.3u l=0.13u  ; carries vref, net4 swings 130 mV
 
 * coupling capacitors, bottom plate on the driven side
-xc1 inl net4 cap_cmim w=1.6u l=1.6u  ; 4.1 fF, about 3x the inl load
-xc2 inr out cap_cmim w=1.41u l=1.41u  ; 3.2 fF
+xc1 inl net4 cap_cmim w=3.2u l=3.2u  ; 16.4 fF, about 3x inl with its gates, junctions and drawn wiring
+xc2 inr out cap_cmim w=2.82u l=2.82u  ; 12.8 fF, about 3x inr likewise
 
 * latch inverters on a shared footer
-xinv1n out inl foot vss sg13_lv_nmos w=0.45u l=0.13u  ; gm for the sampling window, near min area
-xinv1p out inl vvdd vvdd sg13_lv_pmos w=0.9u l=0.13u  ; 2x wn, trip near mid-rail
-xinv2n outb inr foot vss sg13_lv_nmos w=0.45u l=0.13u  ; matches inv1
-xinv2p outb inr vvdd vvdd sg13_lv_pmos w=0.9u l=0.13u  ; matches inv1
+xinv1n out inl foot vss sg13_lv_nmos w=0.45u l=0.3u  ; halo shift lowers vt, 5x the current of l=0.13u at ss cold
+xinv1p out inl vvdd vvdd sg13_lv_pmos w=0.9u l=0.3u  ; 2x wn, trip near mid-rail
+xinv2n outb inr foot vss sg13_lv_nmos w=0.45u l=0.3u  ; matches inv1
+xinv2p outb inr vvdd vvdd sg13_lv_pmos w=0.9u l=0.3u  ; matches inv1
 xfoot foot vvdd vss vss sg13_lv_nmos w=0.6u l=0.13u  ; stays in triode, bounds the crowbar current
 
 * phase complements
-xazinvn azb az vss vss sg13_lv_nmos w=0.3u l=0.13u  ; min logic
-xazinvp azb az vvdd vvdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x for pmos mobility
+xazinvn azb az vss vss sg13_lv_nmos w=0.6u l=0.13u  ; drives the long switch gates
+xazinvp azb az vvdd vvdd sg13_lv_pmos w=1.2u l=0.13u  ; 2x for pmos mobility
 xampinvn ampb amp vss vss sg13_lv_nmos w=0.3u l=0.13u  ; min logic
 xampinvp ampb amp vvdd vvdd sg13_lv_pmos w=0.6u l=0.13u  ; 2x for pmos mobility
 
 * auto-zero switches
 * Each switch has a half-size dummy on its inl or inr side, gated in antiphase,
 * which takes up the channel charge released when the switch opens.
-xaz1n inl az out vss sg13_lv_nmos w=0.3u l=0.13u  ; 2x min, room for a half-size dummy
-xaz1p inl azb out vvdd sg13_lv_pmos w=0.3u l=0.13u  ; equal to n, channel charges cancel
-xaz1dn inl azb inl vss sg13_lv_nmos w=0.15u l=0.13u  ; dummy, half of xaz1n
-xaz1dp inl az inl vvdd sg13_lv_pmos w=0.15u l=0.13u  ; dummy, half of xaz1p
-xaz2n inr az outb vss sg13_lv_nmos w=0.3u l=0.13u  ; as xaz1n
-xaz2p inr azb outb vvdd sg13_lv_pmos w=0.3u l=0.13u  ; as xaz1p
-xaz2dn inr azb inr vss sg13_lv_nmos w=0.15u l=0.13u  ; dummy, half of xaz2n
-xaz2dp inr az inr vvdd sg13_lv_pmos w=0.15u l=0.13u  ; dummy, half of xaz2p
+xaz1n inl az out vss sg13_lv_nmos w=1u l=0.5u  ; long channel conducts at mid-rail at ss cold, 68 uS as a pair
+xaz1p inl azb out vvdd sg13_lv_pmos w=1u l=0.5u  ; equal to n, channel charges cancel
+xaz1dn inl azb inl vss sg13_lv_nmos w=0.5u l=0.5u  ; dummy, half of xaz1n
+xaz1dp inl az inl vvdd sg13_lv_pmos w=0.5u l=0.5u  ; dummy, half of xaz1p
+xaz2n inr az outb vss sg13_lv_nmos w=1u l=0.5u  ; as xaz1n
+xaz2p inr azb outb vvdd sg13_lv_pmos w=1u l=0.5u  ; as xaz1p
+xaz2dn inr azb inr vss sg13_lv_nmos w=0.5u l=0.5u  ; dummy, half of xaz2n
+xaz2dp inr az inr vvdd sg13_lv_pmos w=0.5u l=0.5u  ; dummy, half of xaz2p
 
 * latch switches
-xls1n inl amp outb vss sg13_lv_nmos w=0.3u l=0.13u  ; as the auto-zero switches
-xls1p inl ampb outb vvdd sg13_lv_pmos w=0.3u l=0.13u  ; as the auto-zero switches
-xls2n inr amp out vss sg13_lv_nmos w=0.3u l=0.13u  ; as the auto-zero switches
-xls2p inr ampb out vvdd sg13_lv_pmos w=0.3u l=0.13u  ; as the auto-zero switches
+xls1n inl amp outb vss sg13_lv_nmos w=0.5u l=0.3u  ; long for the same reason as the auto-zero switches
+xls1p inl ampb outb vvdd sg13_lv_pmos w=0.5u l=0.3u  ; as xls1n
+xls2n inr amp out vss sg13_lv_nmos w=0.5u l=0.3u  ; as xls1n
+xls2p inr ampb out vvdd sg13_lv_pmos w=0.5u l=0.3u  ; as xls1n
 
 * output buffer and its twin on outb
 xsaon sao out vss vss sg13_lv_nmos w=0.15u l=0.13u  ; min, light load on out
