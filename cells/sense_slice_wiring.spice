@@ -1,49 +1,55 @@
 * drawn wiring on the sense nodes, typed out by scripts/slice_wiring.py from the extraction of
-* layout/sense_slice.py with the sizes of cells/sense_slice.spice (digest 135e53c536667694)
-* wiring in fF: inl 3.54, inr 3.51, out 6.20, outb 5.01, net4 4.52
-cwire0 net4 vss 1.960f
-cwire1 az out 1.339f
-cwire2 azb outb 1.252f
-cwire3 inl vss 1.162f
-cwire4 inr vss 1.070f
-cwire5 out vvdd 1.016f
-cwire6 out vss 0.836f
-cwire7 azb out 0.786f
-cwire8 outb vss 0.782f
-cwire9 inl inr 0.770f
-cwire10 outb vvdd 0.719f
-cwire11 az outb 0.675f
-cwire12 net4 rblen 0.576f
-cwire13 out outb 0.530f
-cwire14 inr out 0.494f
-cwire15 inl net4 0.436f
-cwire16 amp out 0.414f
-cwire17 inr vvdd 0.406f
-cwire18 amp outb 0.331f
-cwire19 net4 refen 0.320f
-cwire20 amp net4 0.314f
-cwire21 azb inl 0.269f
-cwire22 inl out 0.265f
-cwire23 inl vvdd 0.256f
-cwire24 foot out 0.254f
-cwire25 foot outb 0.254f
-cwire26 net4 out 0.248f
-cwire27 inr outb 0.246f
-cwire28 azb inr 0.196f
-cwire29 inl outb 0.163f
-cwire30 net4 vref 0.142f
-cwire31 net4 rbl 0.134f
-cwire32 az inl 0.112f
-cwire33 azb net4 0.112f
-cwire34 az inr 0.110f
-cwire35 ampb inr 0.094f
-cwire36 amp inr 0.092f
-cwire37 amp inl 0.086f
-cwire38 ampb net4 0.061f
-cwire39 net4 outb 0.060f
-cwire40 az net4 0.058f
-cwire41 net4 vvdd 0.043f
-cwire42 net4 vdd 0.032f
-cwire43 inr net4 0.027f
-cwire44 ampb inl 0.023f
-cwire45 ampb out 0.013f
+* layout/sense_slice.py with the sizes of cells/sense_slice.spice (digest b579fb567b8ef0ca)
+* wiring in fF: inl 4.71, inr 4.46, out 6.58, outb 5.59, net4 2.29
+cwire0 out vss 2.542f
+cwire1 inl vss 2.132f
+cwire2 outb vss 2.097f
+cwire3 inr vss 1.558f
+cwire4 net4 vss 0.849f
+cwire5 out vvdd 0.827f
+cwire6 inr vvdd 0.719f
+cwire7 outb vvdd 0.698f
+cwire8 azb inr 0.695f
+cwire9 azb inl 0.674f
+cwire10 azb outb 0.646f
+cwire11 azb out 0.620f
+cwire12 out outb 0.603f
+cwire13 inr out 0.559f
+cwire14 az out 0.399f
+cwire15 inl net4 0.390f
+cwire16 az outb 0.372f
+cwire17 foot out 0.368f
+cwire18 inr outb 0.344f
+cwire19 inl out 0.334f
+cwire20 foot outb 0.315f
+cwire21 amp outb 0.305f
+cwire22 amp out 0.304f
+cwire23 net4 rbl 0.296f
+cwire24 inl vvdd 0.290f
+cwire25 amp inl 0.266f
+cwire26 net4 rblen 0.230f
+cwire27 az inr 0.218f
+cwire28 inl outb 0.201f
+cwire29 az inl 0.189f
+cwire30 amp inr 0.172f
+cwire31 net4 vref 0.141f
+cwire32 net4 vdd 0.128f
+cwire33 inl inr 0.093f
+cwire34 ampb inr 0.090f
+cwire35 net4 refen 0.069f
+cwire36 ampb inl 0.065f
+cwire37 net4 refenb 0.051f
+cwire38 net4 rblenb 0.039f
+cwire39 net4 pchb 0.033f
+cwire40 amp net4 0.028f
+cwire41 ampb net4 0.023f
+cwire42 inl rblen 0.023f
+cwire43 net4 vvdd 0.015f
+cwire44 inl refenb 0.014f
+cwire45 out sao 0.013f
+cwire46 inl refen 0.013f
+cwire47 foot inr 0.013f
+cwire48 out twin 0.013f
+cwire49 inl pchb 0.012f
+cwire50 ampb outb 0.011f
+cwire51 inl vdd 0.011f

@@ -2,11 +2,11 @@
 """Draw the sense slice of cells/sense_slice.spice as build/layout/sense_slice.gds.
 
 The slice is two array columns wide. CELL_PITCH_UM below must equal CELL_WIDTH_UM in
-scripts/type_column.py, which sizes the column's estimated wire loads. The pitch is 3.3 um
-because the two cap_cmim sit side by side, one over each half, and their TopMetal1 plates
-need 1.64 um of width and 1.64 um of space each.
+scripts/type_column.py, which sizes the column's estimated wire loads. Every w and l is read
+from the schematic, and each stage spaces its columns for its own gate lengths.
 """
 
+import math
 import pathlib
 import re
 import sys
@@ -49,6 +49,15 @@ def label(level, text, x, y):
 
 def column(index):
     return AXIS + PITCH * (index - 7)
+
+
+def spacing(length):
+    """Node to gate distance for a gate of this length, on the 5 nm grid.
+
+    The poly of a long gate runs past the taller active of its neighbour node, so it keeps
+    Gat.d (0.07 um) from that active as well as the contact rules.
+    """
+    return max(PITCH, math.ceil((length / 2 + 0.15 + 0.07) / 0.005 - 1e-6) * 0.005)
 
 
 def column_pitch():
@@ -158,7 +167,26 @@ class Stage:
         self.pmos = bool(self.pseg)
         self.straps = straps
         self.stubs = {"u": [], "d": []}
-        self.labels = []
+        self.columns = self.positions()
+
+    def positions(self):
+        """x of every column, spread outward from the axis where a gate is long."""
+        gaps = [PITCH] * 14
+        for first, chain in self.pseg + self.nseg:
+            for index, entry in enumerate(chain):
+                if index % 2:
+                    col = first + index
+                    for gap in (col - 1, col):
+                        gaps[gap] = max(gaps[gap], spacing(size(entry[0])[1]))
+        xs = {7: AXIS}
+        for col in range(8, 15):
+            xs[col] = xs[col - 1] + gaps[col - 1]
+        for col in range(6, -1, -1):
+            xs[col] = xs[col + 1] - gaps[col]
+        return xs
+
+    def x(self, col):
+        return self.columns[col]
 
     @staticmethod
     def gate_width(entry):
@@ -195,8 +223,12 @@ class Stage:
         for first, chain in self.pseg:
             nodes_p.update(self.chain(chain, first, "p"))
         if self.pmos:
-            x0 = column(min(first for first, _ in self.pseg)) - 0.15 - 0.31
-            x1 = column(max(first + len(chain) - 1 for first, chain in self.pseg)) + 0.15 + 0.31
+            x0 = self.x(min(first for first, _ in self.pseg)) - 0.15 - 0.31
+            x1 = self.x(max(first + len(chain) - 1 for first, chain in self.pseg)) + 0.15 + 0.31
+
+            # a well that would end within half the well space of the slice edge runs out to it
+            x0 = 0.0 if x0 < 0.31 else x0
+            x1 = WIDTH if x1 > WIDTH - 0.31 else x1
             rect(NWELL, x0, self.yp0 - 0.31, x1, self.top)
             rect(PSD, x0 + 0.13, self.yp0 - 0.30, x1 - 0.13, self.yp1 + 0.30)
             tap_rail("n", self.ntap, x0 + 0.24, x1 - 0.24)
@@ -210,11 +242,11 @@ class Stage:
         nodes = {}
         for index, entry in enumerate(entries):
             col = first + index
-            x = column(col)
+            x = self.x(col)
             if index % 2:
                 width = widths[index // 2]
                 y0, y1 = (self.yp0, self.yp0 + width) if kind == "p" else (self.yn1 - width, self.yn1)
-                rect(ACTIV, x - 0.26, y0, x + 0.26, y1)
+                rect(ACTIV, self.x(col - 1) + 0.15, y0, self.x(col + 1) - 0.15, y1)
                 continue
             beside = [widths[k] for k in (index // 2 - 1, index // 2) if 0 <= k < len(widths)]
             height = max([0.30] + beside)
@@ -237,23 +269,24 @@ class Stage:
         pgates = {first + i: e for first, chain in self.pseg for i, e in enumerate(chain) if i % 2}
         ngates = {first + i: e for first, chain in self.nseg for i, e in enumerate(chain) if i % 2}
         for col in sorted(set(pgates) | set(ngates)):
-            x = column(col)
+            x = self.x(col)
             p, n = pgates.get(col), ngates.get(col)
             if p and n and p[1] == n[1]:
+                if size(p[0])[1] != size(n[0])[1]:
+                    raise SystemExit(f"{self.name}: {p[0]} and {n[0]} share a poly but differ in l")
                 wn, wp = self.gate_width(n), self.gate_width(p)
                 low, high = self.yn1 - wn - 0.18, self.yp0 + wp + 0.18
-                self.poly_and_pad(x, low, high, p[2], p[1])
+                self.poly_and_pad(x, low, high, p[2], p[1], size(p[0])[1])
                 continue
             if p:
                 wp = self.gate_width(p)
-                self.poly_and_pad(x, self.yp0 - 0.18, self.yp0 + wp + 0.18, "u", p[1])
+                self.poly_and_pad(x, self.yp0 - 0.18, self.yp0 + wp + 0.18, "u", p[1], size(p[0])[1])
             if n:
                 wn = self.gate_width(n)
                 pad = n[2] if not self.pmos or n[2] == "r" else "d"
-                self.poly_and_pad(x, self.yn1 - wn - 0.18, self.yn1 + 0.18, pad, n[1])
+                self.poly_and_pad(x, self.yn1 - wn - 0.18, self.yn1 + 0.18, pad, n[1], size(n[0])[1])
 
-    def poly_and_pad(self, x, low, high, pad, net):
-        length = 0.13
+    def poly_and_pad(self, x, low, high, pad, net, length):
         if pad == "g":
             rect(GATPOLY, x - length / 2, low, x + length / 2, high)
             y = self.middle()
@@ -280,7 +313,7 @@ class Stage:
 
     def nodes(self, nodes_p, nodes_n):
         for col in sorted(set(nodes_p) | set(nodes_n)):
-            x = column(col)
+            x = self.x(col)
             p, n = nodes_p.get(col), nodes_n.get(col)
             if p and n and p[0] == n[0] and p[1] != "-" and n[1] != "-":
                 wire(2, x, n[2] - 0.145, x, p[2] + 0.145)
@@ -301,7 +334,7 @@ class Stage:
 
     def strap(self, kind, left, right):
         y0 = (self.yp0 + 0.15) if kind == "p" else (self.yn1 - 0.15)
-        rect(METAL[1], column(left) - 0.105, y0 - 0.105, column(right) + 0.105, y0 + 0.105)
+        rect(METAL[1], self.x(left) - 0.105, y0 - 0.105, self.x(right) + 0.105, y0 + 0.105)
 
 
 def stage_list():
@@ -324,7 +357,7 @@ def stage_list():
         Stage("s4", "vdd", 4,
               [("vdd", "r"), ("xpre", "pchb", "u"), ("rbl", "j"), ("xrblgp", "rblenb", "u"),
                ("net4", "j"), ("xrefgp", "refenb", "u"), ("vref", "j")],
-              [("rbl", "j"), ("xrblgn", "rblen", "d"), ("net4", "d"), ("xrefgn", "refen", "d"), ("vref", "j")],
+              [("rbl", "j"), ("xrblgn", "rblen", "d"), ("net4", "j"), ("xrefgn", "refen", "d"), ("vref", "j")],
               nfirst=6),
 
         # latch switches, and the phase complements on the axis
@@ -367,9 +400,9 @@ CHANNELS = {
     "s1 s2": ["rblg", "rblenb", "isob", None, "pchb"],
     "s2 s3": ["refg", "isob", "refenb", "rblen", "rblenb"],
     "s3 s4": ["pchb", "rblenb", "refenb", "refen"],
-    "s4 sw": ["ampb", "az", "amp", None, "net4", "rblen", "refen"],
-    "sw core": ["az", "out", "outb", "azb", None, "amp"],
-    "core buf": [("out", "foot", "outb"), "az", "azb"],
+    "s4 sw": ["ampb", "az", "amp", "rblen", "refen"],
+    "sw core": ["az", "vss", "out", "outb", "vss", "azb", "amp"],
+    "core buf": [("out", "foot", "outb"), "vss", "az", "azb"],
 }
 
 # vertical metal4 spines: net, column, the channels that it joins
@@ -377,12 +410,12 @@ SPINES = [
     ("pchb", 4, ["above s1", "s1 s2", "s3 s4"]),
     ("rblenb", 5, ["s1 s2", "s2 s3", "s3 s4"]),
     ("isob", 6, ["s1 s2", "s2 s3"]),
-    ("rblen", 7, ["s2 s3", "s4 sw"]),
     ("refenb", 8, ["s2 s3", "s3 s4"]),
-    ("refen", 9, ["s3 s4", "s4 sw"]),
+    ("rblen", 12, ["s2 s3", "s4 sw"]),
+    ("refen", 13, ["s3 s4", "s4 sw"]),
     ("az", 7, ["s4 sw", "sw core", "core buf"]),
-    ("azb", 6, ["sw core", "core buf"]),
-    ("azb", 8, ["sw core", "core buf"]),
+    ("azb", 5, ["sw core", "core buf"]),
+    ("azb", 9, ["sw core", "core buf"]),
     ("amp", 6, ["s4 sw", "sw core"]),
     ("amp", 8, ["s4 sw", "sw core"]),
 ]
@@ -391,48 +424,70 @@ PORT_LABELS = {"iso": "above s1", "pch": "above s1", "rblg": "s1 s2", "refg": "s
                "az": "s4 sw", "amp": "s4 sw"}
 
 
+def stack(x, y, first, last):
+    """Stacked vias from metal level first up to metal level last."""
+    for level in range(first, last):
+        via(level, x, y)
+        if level + 1 < last:
+            pad(level + 1, x, y)
+
+
 def island(x, y, first):
     """Stacked vias from metal level first up to a metal5 island under TopVia1."""
-    for level in range(first, 5):
-        via(level, x, y)
-        if level < 4:
-            pad(level + 1, x, y)
+    stack(x, y, first, 5)
     box(METAL[5], x, y, 0.62, 0.62)
     box(TOPVIA1, x, y, 0.42, 0.42)
 
 
-def cap(name, x, top, low, high):
-    """A cap_cmim centred on x with its metal5 plate ending at top; TopMetal1 joins the islands at low and high."""
-    side = size(name)[0]
-    plate = side + 1.2
-    rect(METAL[5], x - plate / 2, top - plate, x + plate / 2, top)
-    centre = top - plate / 2
-    box(MIM, x, centre, side, side)
-    box(VMIM, x, centre, 0.42, 0.42)
-    rect(TOPMETAL1, x - 0.82, low - 0.63, x + 0.82, high + 0.63)
-    return top
+def cap(name, left, bottom, strap, island_y):
+    """A cap_cmim with its MIM from (left, bottom); its TopMetal1 reaches the island at (strap, island_y)."""
+    width, length = size(name)
+    top = bottom + length
+    rect(METAL[5], left - 0.6, bottom - 0.6, left + width + 0.6, top + 0.6)
+    rect(MIM, left, bottom, left + width, top)
+    rect(TOPMETAL1, left, bottom, left + width, top)
+    rect(TOPMETAL1, strap - 0.82, min(bottom, island_y - 0.63), strap + 0.82, max(top, island_y + 0.63))
+
+    # vmim array as the kit's pcell spaces it
+    columns = int((width - 0.72 + 0.84) / 1.26 + 1e-6)
+    rows = int((length - 0.72 + 0.84) / 1.26 + 1e-6)
+    for i in range(columns):
+        for j in range(rows):
+            x = left + (width - columns * 1.26 + 0.84) / 2 + 0.21 + 1.26 * i
+            y = bottom + (length - rows * 1.26 + 0.84) / 2 + 0.21 + 1.26 * j
+            box(VMIM, x, y, 0.42, 0.42)
 
 
-def main():
-    column_pitch()
-    stages = stage_list()
+def place(stages, base):
+    """Stack the stages from base upward, each with its channel above; returns tracks, shields and height."""
     names = [stage.name for stage in stages]
-    order = list(reversed(stages))
-
-    # place from the bottom up, a channel above each stage
-    tracks = {}
-    y = 0.0
-    for stage in order:
+    tracks, shields = {}, []
+    y = base
+    for stage in reversed(stages):
         top = stage.place(y)
         key = "above s1" if stage.name == "s1" else f"{names[names.index(stage.name) - 1]} {stage.name}"
         rows = CHANNELS[key]
         tracks[key] = {}
         for n, entry in enumerate(rows):
             for net in (entry if isinstance(entry, tuple) else (entry,)):
-                if net:
+                if net == "vss":
+                    shields.append(top + 0.25 + PITCH * n)
+                elif net:
                     tracks[key][net] = top + 0.25 + PITCH * n
         y = top + 0.25 + PITCH * (len(rows) - 1) + 0.35
-    height = y
+    return tracks, shields, y
+
+
+def main():
+    column_pitch()
+    stages = stage_list()
+    names = [stage.name for stage in stages]
+    s4, switches, core, buf = stages[3], stages[4], stages[5], stages[6]
+
+    # xc2 lies over the output buffer, so the buffer sits high enough for its plate to reach the out track
+    c2_plate = size("xc2")[1] + 1.2
+    base = max(0.0, c2_plate - 0.2 - (buf.place(0.0) + 0.25))
+    tracks, shields, height = place(stages, base)
 
     for stage in stages:
         stage.draw()
@@ -461,31 +516,46 @@ def main():
             via(3, x, tracks[key][net], "x", "y")
             spans.setdefault((key, net), []).append(x)
 
-    # top plates: stacked vias from the inl and inr diffusion in the gaps of the switch row and the core
-    switches, core = stages[4], stages[5]
-    for col in (3, 11):
-        island(column(col), switches.middle(), 2)
-        island(column(col), core.middle(), 1)
-        wire(1, column(col), core.middle(), column(6 if col == 3 else 8), core.middle(), width=0.21)
-    plate_top = switches.middle() - 0.31 - 0.24 - PITCH
+    # vss shield tracks across the slice, tied to the vss spine
+    for y in shields:
+        rect(METAL[3], column(0) - 0.145, y - 0.10, column(14) + 0.145, y + 0.10)
+        via(3, column(0), y, "x", "y")
 
-    # vss shields in the switch row between each island and the phase inverters
+    # inl and inr: metal1 to the inverter gates in the core gap, and a metal4 riser each from the core
+    # gap to the switch-row gap; inl rises to its TopMetal1 in the switch gap, inr in the core gap
+    left, right = switches.x(3), switches.x(11)
+    wire(1, core.x(3), core.middle(), core.x(6), core.middle(), width=0.21)
+    wire(1, core.x(8), core.middle(), core.x(11), core.middle(), width=0.21)
+    for x in (left, right):
+        wire(4, x, core.middle() - 0.145, x, switches.middle() + 0.145)
+    stack(left, core.middle(), 1, 4)
+    island(left, switches.middle(), 2)
+    island(right, core.middle(), 1)
+    stack(right, switches.middle(), 2, 4)
+
+    # vss shields in the switch row between the risers and the phase inverters
     for col in (4, 10):
-        via(1, column(col), switches.ptap)
-        wire(2, column(col), switches.ptap, column(col), switches.yp0)
-    cap("xc1", column(3), plate_top, core.middle(), switches.middle())
-    cap("xc2", column(11), plate_top - size("xc1")[0] + size("xc2")[0], core.middle(), switches.middle())
+        via(1, switches.x(col), switches.ptap)
+        wire(2, switches.x(col), switches.ptap, switches.x(col), switches.yp0)
 
-    # bottom plates: net4 comes down a spine at the left edge, out rises from its track
-    net4_y = tracks["s4 sw"]["net4"]
-    via(3, column(1), net4_y, "x", "y")
-    wire(4, column(1), plate_top - 0.5, column(1), net4_y + 0.145)
-    via(4, column(1), plate_top - 0.4)
-    spans[("s4 sw", "net4")].append(column(1))
-    out_y = tracks["sw core"]["out"]
-    via(3, column(13), out_y, "x", "y")
-    pad(4, column(13), out_y)
-    via(4, column(13), out_y)
+    # xc1 over the input gates at the left, xc2 over the output buffer at the right
+    c1_width, c2_width = size("xc1")[0], size("xc2")[0]
+    edge = column(0) + 0.1 + 0.07 + 0.6
+    if edge + max(c1_width, c2_width) + 0.6 > column(12) - 0.1:
+        raise SystemExit("the capacitors do not fit between the edge spine and the rblen spine")
+    c1_bottom = s4.bottom + 0.6
+    if c1_bottom + size("xc1")[1] + 0.6 > s4.top:
+        raise SystemExit("xc1 is taller than the input gate row")
+    cap("xc1", edge, c1_bottom, left, switches.middle())
+    c2_bottom = tracks["core buf"]["out"] + 0.2 - c2_plate + 0.6
+    cap("xc2", WIDTH - edge - c2_width, c2_bottom, right, core.middle())
+
+    # bottom plates: net4 rises in the input gate row, out from its track under the buffer's plate
+    stack(s4.x(8), s4.middle(), 2, 5)
+    out_y = tracks["core buf"]["out"]
+    via(3, core.x(5), out_y, "x", "y")
+    pad(4, core.x(5), out_y)
+    via(4, core.x(5), out_y)
 
     for (key, net), xs in spans.items():
         yt = tracks[key][net]
@@ -504,10 +574,9 @@ def main():
     # port labels
     for net, key in PORT_LABELS.items():
         label(3, net, min(spans[(key, net)]), tracks[key][net])
-    s4, buf = stages[3], stages[6]
-    label(2, "rbl", column(6), (s4.yn1 + s4.yp0) / 2)
-    label(2, "vref", column(10), (s4.yn1 + s4.yp0) / 2)
-    label(2, "sao", column(1), (buf.yn1 + buf.yp0) / 2)
+    label(2, "rbl", s4.x(6), s4.middle())
+    label(2, "vref", s4.x(10), s4.middle())
+    label(2, "sao", buf.x(1), buf.middle())
     label(4, "vdd", column(14), vdd_rails[0])
     label(4, "vvdd", column(14), vvdd_rails[0])
     label(4, "vss", column(0), vss_rails[0])
