@@ -1,11 +1,11 @@
 * drawn wiring on the sense nodes, typed out by scripts/slice_wiring.py from the extraction of
-* layout/sense_slice.py with the sizes of cells/sense_slice.spice (digest b579fb567b8ef0ca)
-* wiring in fF: inl 4.71, inr 4.46, out 6.58, outb 5.59, net4 2.29
+* layout/sense_slice.py with the sizes of cells/sense_slice.spice (digest 16d9da93c9eb3dd5)
+* wiring in fF: inl 4.62, inr 4.46, out 6.58, outb 5.59, net4 2.25
 cwire0 out vss 2.542f
-cwire1 inl vss 2.132f
+cwire1 inl vss 2.100f
 cwire2 outb vss 2.097f
 cwire3 inr vss 1.558f
-cwire4 net4 vss 0.849f
+cwire4 net4 vss 0.922f
 cwire5 out vvdd 0.827f
 cwire6 inr vvdd 0.719f
 cwire7 outb vvdd 0.698f
@@ -16,40 +16,38 @@ cwire11 azb out 0.620f
 cwire12 out outb 0.603f
 cwire13 inr out 0.559f
 cwire14 az out 0.399f
-cwire15 inl net4 0.390f
-cwire16 az outb 0.372f
-cwire17 foot out 0.368f
+cwire15 az outb 0.372f
+cwire16 foot out 0.368f
+cwire17 inl net4 0.368f
 cwire18 inr outb 0.344f
 cwire19 inl out 0.334f
 cwire20 foot outb 0.315f
 cwire21 amp outb 0.305f
 cwire22 amp out 0.304f
-cwire23 net4 rbl 0.296f
-cwire24 inl vvdd 0.290f
+cwire23 net4 rbl 0.297f
+cwire24 inl vvdd 0.289f
 cwire25 amp inl 0.266f
-cwire26 net4 rblen 0.230f
-cwire27 az inr 0.218f
-cwire28 inl outb 0.201f
-cwire29 az inl 0.189f
-cwire30 amp inr 0.172f
-cwire31 net4 vref 0.141f
-cwire32 net4 vdd 0.128f
+cwire26 az inr 0.218f
+cwire27 inl outb 0.201f
+cwire28 az inl 0.189f
+cwire29 amp inr 0.172f
+cwire30 net4 rblen 0.172f
+cwire31 net4 vref 0.138f
+cwire32 net4 vdd 0.121f
 cwire33 inl inr 0.093f
 cwire34 ampb inr 0.090f
-cwire35 net4 refen 0.069f
-cwire36 ampb inl 0.065f
-cwire37 net4 refenb 0.051f
+cwire35 ampb inl 0.063f
+cwire36 net4 refenb 0.050f
+cwire37 net4 refen 0.049f
 cwire38 net4 rblenb 0.039f
 cwire39 net4 pchb 0.033f
 cwire40 amp net4 0.028f
 cwire41 ampb net4 0.023f
-cwire42 inl rblen 0.023f
-cwire43 net4 vvdd 0.015f
-cwire44 inl refenb 0.014f
-cwire45 out sao 0.013f
-cwire46 inl refen 0.013f
-cwire47 foot inr 0.013f
-cwire48 out twin 0.013f
-cwire49 inl pchb 0.012f
-cwire50 ampb outb 0.011f
-cwire51 inl vdd 0.011f
+cwire42 inl rblen 0.021f
+cwire43 net4 vvdd 0.014f
+cwire44 out sao 0.013f
+cwire45 foot inr 0.013f
+cwire46 out twin 0.013f
+cwire47 inl pchb 0.012f
+cwire48 inl vdd 0.011f
+cwire49 ampb outb 0.011f

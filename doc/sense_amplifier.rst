@@ -257,8 +257,8 @@ The schematic ``cells/sense_slice.spice`` carries no wiring, so LVS can compare 
 sense node, typed out by ``scripts/slice_wiring.py`` (``make wiring``), and names the drawing that it was
 typed from. ``make wired`` puts that wiring inside a copy of the schematic, which the design runs of
 ``benches/design.toml`` simulate (``make design BENCH=settling CORNER=ss_1p08V_m40C``). ``make generated``
-fails when the typed wiring no longer matches the drawing. The wiring of the present (third) drawing, in
-fF, with the couplings above 0.3 fF:
+fails when the typed wiring no longer matches the drawing. The wiring of the present drawing, with the
+capacitors stacked and the switches and inverters long, in fF, with the couplings above 0.3 fF:
 
 .. list-table::
    :header-rows: 1
@@ -268,30 +268,34 @@ fF, with the couplings above 0.3 fF:
      - Wiring
      - Largest couplings
    * - INL
-     - 3.54
-     - vss 1.16, inr 0.77, net4 0.44
+     - 4.66
+     - vss 2.10, azb 0.67, net4 0.37, out 0.33
    * - INR
-     - 3.51
-     - vss 1.07, inl 0.77, out 0.49, vvdd 0.41
+     - 4.46
+     - vss 1.56, vvdd 0.72, azb 0.70, out 0.56, outb 0.34
    * - OUT
-     - 6.20
-     - az 1.34, vvdd 1.02, vss 0.84, azb 0.79, outb 0.53, inr 0.49, amp 0.41
+     - 6.59
+     - vss 2.54, vvdd 0.83, azb 0.62, outb 0.60, inr 0.56, az 0.40, foot 0.37, inl 0.33, amp 0.30
    * - OUTB
-     - 5.01
-     - azb 1.25, vss 0.78, vvdd 0.72, az 0.67, out 0.53, amp 0.33
+     - 5.60
+     - vss 2.10, vvdd 0.70, azb 0.65, out 0.60, az 0.37, inr 0.34, foot 0.31, amp 0.30
    * - NET4
-     - 4.52
-     - vss 1.96, rblen 0.58, inl 0.44, refen 0.32, amp 0.31
+     - 2.27
+     - vss 0.92, inl 0.37
 
-On the wired schematic the landed sizes give an offset of -78.8 mV at tt 1.2 V 27 C without mismatch
+The third drawing, at the sizes before the long-channel switches and inverters, put 3.54 fF on INL,
+3.51 fF on INR, 6.20 fF on OUT, 5.01 fF on OUTB and 4.52 fF on NET4, with az 1.34 fF onto OUT against
+0.67 fF onto OUTB and azb 1.25 fF onto OUTB against 0.79 fF onto OUT. The figures below are from that wiring.
+
+On the wired schematic those sizes gave an offset of -78.8 mV at tt 1.2 V 27 C without mismatch
 (-6.9 mV without the wiring), and the settling bench ends PRE at ss 1.08 V -40 C 12.1 mV below the trip
 point after a read of a 1 and 8.1 mV above it after a 0 (the extraction gives 11.8 mV). The settling
 bench also prints net4_split_mv, the difference of NET4 between a slice on an RBL step of +50 mV and one
 on -50 mV when AMP crosses half the supply. NET4 must follow RBL before AMP, so this figure should be
 near 100 mV. The wired schematic gives 74.5 mV at ss cold with the landed RBL gate.
 
-The larger coupling capacitors that the wiring asks for have not yet been adopted. The attempts, none of
-which settled within 1 mV at ss cold, are in the design failures (Larger coupling capacitors slow the
+The larger coupling capacitors of the present sizes were first tried on that wiring. Those attempts, none
+of which settled within 1 mV at ss cold, are in the design failures (Larger coupling capacitors slow the
 cold auto-zero).
 
 Auto-zero loop at ss 1.08 V -40 C

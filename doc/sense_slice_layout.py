@@ -17,5 +17,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# portrait, the slice is 6.6 um wide and about 42 um tall
-view.save_image(os.path.join(root, "doc", "sense_slice_layout.png"), 330, 2100)
+# portrait, the slice is 6.6 um wide and about 44.5 um tall
+view.save_image(os.path.join(root, "doc", "sense_slice_layout.png"), 330, 2224)

@@ -538,17 +538,18 @@ def main():
         via(1, switches.x(col), switches.ptap)
         wire(2, switches.x(col), switches.ptap, switches.x(col), switches.yp0)
 
-    # xc1 over the input gates at the left, xc2 over the output buffer at the right
-    c1_width, c2_width = size("xc1")[0], size("xc2")[0]
-    edge = column(0) + 0.1 + 0.07 + 0.6
-    if edge + max(c1_width, c2_width) + 0.6 > column(12) - 0.1:
-        raise SystemExit("the capacitors do not fit between the edge spine and the rblen spine")
+    # xc1 over the input gates at the left, xc2 over the output buffer at the right. The plate of xc1
+    # runs over the vss spine to keep 0.65 um from the rblen spine, whose fringe would couple onto net4.
+    c1_left = 0.8
+    c2_left = WIDTH - (column(0) + 0.1 + 0.07 + 0.6) - size("xc2")[0]
+    if c1_left + size("xc1")[0] + 0.6 > column(12) - 0.1 - 0.5:
+        raise SystemExit("xc1 comes too near the rblen spine")
     c1_bottom = s4.bottom + 0.6
     if c1_bottom + size("xc1")[1] + 0.6 > s4.top:
         raise SystemExit("xc1 is taller than the input gate row")
-    cap("xc1", edge, c1_bottom, left, switches.middle())
+    cap("xc1", c1_left, c1_bottom, left, switches.middle())
     c2_bottom = tracks["core buf"]["out"] + 0.2 - c2_plate + 0.6
-    cap("xc2", WIDTH - edge - c2_width, c2_bottom, right, core.middle())
+    cap("xc2", c2_left, c2_bottom, right, core.middle())
 
     # bottom plates: net4 rises in the input gate row, out from its track under the buffer's plate
     stack(s4.x(8), s4.middle(), 2, 5)

@@ -142,20 +142,26 @@ port is not built. `signoff/sense_slice.toml` ends in SIGNOFF PASS.
 
 The sense slice is drawn by `layout/sense_slice.py` (`make layout`, written to `build/layout/sense_slice.gds`)
 at the width of two array columns, 6.6 um for the 3.3 um cell pitch that `scripts/type_column.py` assumes, and
-is 42.0 um tall. The pitch is set by the two cap_cmim, which sit side by side, one over each half of the
-latch, and whose TopMetal1 plates need 1.64 um of width and of space. Each stage places a PMOS row over an
-NMOS row on a 0.41 um column grid, with its own well tie and substrate tie rails. Metal2 stubs reach metal3
-tracks between the stages, and metal4 spines join the tracks.
+is 44.48 um tall. The script reads w and l of every device from `cells/sense_slice.spice`. Each stage places
+a PMOS row over an NMOS row, with its own well tie and substrate tie rails, on a column grid of 0.41 um that
+it widens wherever a gate is long, so the latch core spaces its 0.5 um auto-zero switches and dummies at
+0.47 um and its 0.3 um inverters at 0.41 um. A well that would end within 0.31 um of the slice edge runs out
+to the edge. Metal2 stubs reach metal3 tracks between the stages, and metal4 spines join the tracks.
 
 The amplifier is three stages, mirrored about the slice axis. The latch core holds both inverters around
 the footer node, with the auto-zero switches and their dummies outside them. The latch switches sit above
 it with the phase complements on the axis, and the output buffer, its twin and the two-finger footer sit
-below it. Neither inl nor inr has a track. Each is joined on metal1 and metal2 in the gap between the PMOS
-and NMOS rows, where the inverter gates are also contacted, and rises through stacked vias from the gaps of the
-switch row and the latch core to the TopMetal1 strap of its capacitor. Vss shields run in metal2 between the
-islands and the phase complements, and the az, azb and amp spines are placed symmetrically about the axis. The wells of the PMOS that touch RBL
-or VREF are on VDD, and those of the amplifier are on VVDD, in separate wells. `doc/sense_slice_layout.png`
-is drawn from the GDS by `doc/sense_slice_layout.py`.
+below it. The two cap_cmim lie one above the other on MIM between Metal5 and TopMetal1. C1 (3.2 um square)
+sits at the left over the input gates, where net4 rises straight into its Metal5 plate, and C2 (2.82 um
+square) sits at the right over the output buffer, whose out track reaches its plate from below. Neither
+plate lies over a phase line. Neither inl nor inr has a track. Each is joined on metal1 and metal2 in the
+gap between the PMOS and NMOS rows, where the inverter gates are also contacted, and a metal4 riser joins
+its nodes in the core and in the switch row. Inl rises through stacked vias in the switch-row gap to the
+TopMetal1 of C1 and inr in the core gap to that of C2. Out and outb cross between the switch row and the
+core on adjacent tracks with a vss shield track on either side, and every phase line reaches the two sides
+through the same crossings. The rblen and refen spines run at the right edge, clear of the plate of C1.
+The wells of the PMOS that touch RBL or VREF are on VDD, and those of the amplifier are on VVDD, in separate
+wells. `doc/sense_slice_layout.png` is drawn from the GDS by `doc/sense_slice_layout.py`.
 
 `signoff/sense_slice.toml` holds DRC, LVS and extraction of the slice and the row `slice_reads_wrong`
 (`benches/slice_read.sp`, the slice alone on a 40 fF read bitline that sits 100 mV above or 300 mV below VREF
@@ -175,21 +181,26 @@ the settling run at tt 1.2 V 27 C and ss 1.08 V -40 C, measured at half supply.
 
 In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches, and the extracted
 slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
-64.0 fF of wiring capacitance.
+69.6 fF of wiring capacitance.
 
 | Net | Wiring, extracted (fF) | Largest phase line onto it (fF) |
 |---|---|---|
-| inl | 3.55 | azb 0.27 |
-| inr | 3.52 | azb 0.20 |
-| out | 6.21 | az 1.34 |
-| outb | 5.03 | azb 1.25 |
-| net4 | 4.55 | amp 0.31 |
+| inl | 4.66 | azb 0.67 |
+| inr | 4.46 | azb 0.70 |
+| out | 6.59 | azb 0.62 |
+| outb | 5.60 | azb 0.65 |
+| net4 | 2.27 | rblen 0.17 |
 
-The extraction does not yet sense like the schematic, so the register file's benches (`signoff/regfile.toml`,
-`benches/targets.toml`, `benches/crossings.toml`) simulate the slice's schematic, which no longer carries the
-estimated wire loads of the first cut, and the slice's layout key stays out of them. A copy of
-`signoff/regfile.toml` with the layout key was run outside CI, one bench at a time. Its figures are from the
-extracted slice:
+Every phase line (az, azb, amp, ampb, rblen, rblenb, refen and refenb) couples onto out and onto outb within
+0.03 fF of each other, and onto inl and onto inr within 0.09 fF (amp, 0.27 against 0.17 fF). Inl and inr
+couple by 0.09 fF. The larger part of the phase coupling onto inl and inr comes from the gates of the long
+auto-zero switches and dummies next to their nodes, which the halves share equally.
+
+The register file's benches (`signoff/regfile.toml`, `benches/targets.toml`, `benches/crossings.toml`)
+simulate the slice's schematic, which no longer carries the estimated wire loads of the first cut, and the
+slice's layout key stays out of them. The present drawing has not been run in them. A copy of
+`signoff/regfile.toml` with the layout key was run outside CI, one bench at a time, on the previous drawing
+with the sizes before the long-channel switches and inverters. Its figures are from that extraction:
 
 | Bench, extracted slice | tt 1.2 V 27 C | ss 1.08 V -40 C | Schematic, same bench |
 |---|---|---|---|
@@ -199,7 +210,7 @@ extracted slice:
 | settling, worst of INL and INR at the end of PRE | | 11.8 mV (1.17 mV at sf cold) | 2.35 mV at ss cold |
 
 The two inverters amplify the RBL step for three chain stages before AMP closes the latch, and the wiring on
-the sense nodes (3.5 to 6.2 fF each) cuts their gain, so the latch's own mismatch reaches the input. With that
+the sense nodes of that drawing (3.5 to 6.2 fF each) cuts their gain, so the latch's own mismatch reaches the input. With that
 wiring removed from the extracted netlist the sigma at tt is 3.4 mV over 12 samples. AMP taken one,
 two and three stages later gave 19.2, 12.3 and 8.3 mV at tt and an access of 3.29, 3.38 and 3.62 ns at ss
 cold, and with one stage later the whole macro at ss cold read 8 of 64 bits wrong. None of these was
@@ -211,11 +222,12 @@ The slice's schematic, which LVS compares, carries no wiring. `make wiring` type
 extraction that touches INL, INR, OUT, OUTB or NET4 into `cells/sense_slice_wiring.spice`, `make wired`
 puts it inside a copy of the schematic, and `benches/design.toml` simulates that copy (`make design
 BENCH=settling CORNER=ss_1p08V_m40C`, also `offset`, `offset_plain` and `function`). `make generated` fails
-when the typed wiring no longer matches the drawing. With the wiring of the present drawing the landed
-sizes give an offset of -78.8 mV at tt without mismatch (-6.9 mV without the wiring), and the settling
-bench ends PRE at ss 1.08 V -40 C 12.1 mV from the trip point (11.8 mV on the extraction). Three sizings
-with C1 and C2 several times their node were run there. The best ended PRE within 1.8 mV at ss cold but
-took the latch 1.9 ns to the rails for a read of a 1, and none was adopted or drawn (`doc/failures.rst`,
+when the typed wiring no longer matches the drawing. The typed wiring is that of the present drawing,
+which has not been simulated there yet. With the wiring of the previous drawing the sizes before the
+long-channel switches and inverters gave an offset of -78.8 mV at tt without mismatch (-6.9 mV without the
+wiring), and the settling bench ended PRE at ss 1.08 V -40 C 12.1 mV from the trip point (11.8 mV on the
+extraction). Three sizings with C1 and C2 several times their node were run on that wiring. The best ended
+PRE within 1.8 mV at ss cold but took the latch 1.9 ns to the rails for a read of a 1 (`doc/failures.rst`,
 Larger coupling capacitors slow the cold auto-zero, and `doc/sense_amplifier.rst`).
 
 ## Commands
