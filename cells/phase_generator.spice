@@ -22,6 +22,10 @@ xs6 c5 c6 vvdd vss phase_stage
 xs7 c6 c7 vvdd vss phase_stage
 xs8 c7 c8 vvdd vss phase_stage
 xs9 c8 c9 vvdd vss phase_stage
+xs10 c9 c10 vvdd vss phase_stage
+xs11 c10 c11 vvdd vss phase_stage
+xs12 c11 c12 vvdd vss phase_stage
+xs13 c12 c13 vvdd vss phase_stage
 
 * taps, squared up by kit gates
 xtb d_fire c1 vvdd vss sg13g2_inv_1
@@ -32,8 +36,11 @@ xtd2 d_sample c5 vvdd vss sg13g2_inv_1
 xtd3 d_sample_late_b d_sample vvdd vss sg13g2_inv_1
 xtd4 d_sample_later d_sample_late_b vvdd vss sg13g2_inv_1
 xtd5 d_sample_last_b d_sample_later vvdd vss sg13g2_inv_1
-xte d_amp_b c8 vvdd vss sg13g2_inv_1
-xtf d_latch c9 vvdd vss sg13g2_inv_1
+* amp rises seven stages after the sample instant, since both inverters integrate the coupled
+* step against the drawn load on out and outb and that gain sets the offset. It still falls three
+* stages after auto-zero starts, to leave the auto-zero its whole window.
+xte d_amp_b c12 c8 vvdd vss sg13g2_nand2_1
+xtf d_latch c13 vvdd vss sg13g2_inv_1
 
 * wordline windows, held off by the sequencer until the rail is up
 xenr en_r_raw ck re_l wl_en vvdd vss sg13g2_and3_1
