@@ -12,15 +12,15 @@ sense slice alone on a 40 fF read bitline, a 1 and a 0 from either previous read
 .param fall0 = {t0 - period/2}
 .param fall1 = {t1 - period/2}
 .param pch_on = {slow ? 0.44e-9 : 0.29e-9}
-.param rblg_off = {slow ? 1.22e-9 : 0.93e-9}
-.param az_on = {slow ? 1.67e-9 : 1.27e-9}
+.param rblg_off = {slow ? 1.23e-9 : 0.94e-9}
+.param az_on = {slow ? 1.75e-9 : 1.33e-9}
 .param refg_on = {slow ? 1.68e-9 : 1.28e-9}
-.param amp_off = {slow ? 1.95e-9 : 1.54e-9}
-.param pch_off = {slow ? 0.98e-9 : 0.70e-9}
-.param az_off = {slow ? 1.49e-9 : 1.14e-9}
+.param amp_off = {slow ? 2.00e-9 : 1.57e-9}
+.param pch_off = {slow ? 0.99e-9 : 0.71e-9}
+.param az_off = {slow ? 1.55e-9 : 1.18e-9}
 .param refg_off = {slow ? 1.50e-9 : 1.15e-9}
-.param rblg_on = {slow ? 1.66e-9 : 1.25e-9}
-.param amp_on = {slow ? 1.94e-9 : 1.54e-9}
+.param rblg_on = {slow ? 1.67e-9 : 1.26e-9}
+.param amp_on = {slow ? 2.61e-9 : 2.09e-9}
 .param tstop = {t1 + amp_on + 1.1e-9}
 
 * bitline levels after precharge, against vref at the sample instant

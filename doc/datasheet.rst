@@ -146,7 +146,7 @@ Power
      -
      - 4.9 mA
 
-A clock stopped low with RE high holds the sense inverters at their trip points and draws about 0.35 mA at
+A clock stopped low with RE high holds the sense inverters at their trip points and draws about 0.41 mA at
 tt until the clock runs again.
 
 Sense offset

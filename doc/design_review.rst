@@ -242,29 +242,31 @@ passed yet.
      - The search spans 160 mV either side of VREF on a 0.625 mV grid. It starts narrow and widens
        only from an edge that it has not tried, so it gives the nine-step bisection's answer.
      - offset bench, model bench
-     - met on the schematic. The extracted slice reaches -128 mV after a 0 at ss cold (B7).
+     - met on the extraction (means of -17 to -32 mV by history, see the sense amplifier reference)
    * - B7
      - With the extracted slice in the benches, the offset sigma at tt is 20.3 mV over 40 samples where
        the schematic gives 4.53 mV, and with AMP one stage later the whole macro at ss 1.08 V -40 C reads
        8 of 64 bits wrong. The inverters amplify for three chain stages only, and the drawing's wiring on
        the sense nodes (3.5 to 6.2 fF each) cuts their gain, so the latch's own mismatch reaches the input.
      - serious
-     - None yet. A later AMP trades access for gain (8.3 mV over 12 samples for three stages, 3.62 ns at
-       ss cold). The drawing must cut the wiring on the sense nodes, and the benches simulate the
-       schematic until it does.
-     - offset bench, function bench and make macro with the slice's layout key
-     - open (sense_slice_extracted in signoff/pending)
+     - Long-channel switches and inverters that conduct and amplify at mid-rail at ss cold, C1 and C2 of
+       16.4 and 12.8 fF, a drawing with balanced phase couplings, and AMP seven chain stages after the
+       sample instant (3.31 ns access at ss cold on the extraction).
+     - offset bench, function bench and make macro, all on the extraction
+     - met: see D1
    * - D1
      - The slice's capacitors are the size of its wiring (3.5 to 6.2 fF on each sense node against C1 of
        4.1 fF and C2 of 3.2 fF), so about a quarter of each step reaches the next inverter and the latch's
        own mismatch reaches the input: 20.3 mV sigma at tt on the extraction.
      - serious
-     - C1 and C2 several times the node that each drives, with the auto-zero made faster in proportion,
-       and a drawing that balances or shields the phase lines over the two sides. Not yet carried: three
-       sizings on the wired schematic are recorded in the design failures, and none settled within 1 mV
-       at ss cold.
-     - offset bench on the extraction at tt and ss cold, design runs on the wired schematic
-     - open (sense_slice_extracted)
+     - C1 16.4 fF and C2 12.8 fF, four times the first cut. The auto-zero and latch switches have gates
+       of 0.5 and 0.3 um, where the kit's halo implant leaves a lower threshold, so they conduct at
+       mid-rail at ss cold (68 uS for the auto-zero pair against 1.6 uS before), and the inverters have
+       0.3 um gates. A sixth drawing couples each phase line onto the two sides within 0.1 fF, and AMP
+       rises seven stages after the sample instant so that the inverters' gain in the window covers the
+       drawn load. The ratio to the node is 1.2 and 0.9, not several times (coupling_ratio).
+     - offset bench on the extraction at tt and ss cold
+     - met on the extraction (figures in the README); the ratio is open (coupling_ratio)
    * - D2
      - The offset rows take the midpoint of the thresholds after a read of a 1 and after a 0, which no
        read sees. At ss 1.08 V -40 C the threshold after a 1 has a sigma of 11.9 mV against 6.7 mV for
@@ -272,8 +274,7 @@ passed yet.
      - serious
      - Rows of the project's own hold each threshold to 8 mV sigma at tt and ss cold.
      - offset bench, rows offset_after_1_tt, offset_after_1_cold, offset_after_0_tt, offset_after_0_cold
-     - rows in. tt 4.55 and 4.52 mV, ss cold 6.17 mV after a 0 and 11.89 mV after a 1, missed (CI of
-       83382d1, schematic)
+     - met on the extraction at both corners (figures in the README)
    * - D3
      - CI took 59 minutes on 8 cores and about 21,300 s of CPU time, which a 2-core machine would take
        about three hours to run.
@@ -281,7 +282,7 @@ passed yet.
      - Simulated time and saved nodes are cut, and the offset searches start narrow at the same
        resolution. No sample, corner, row or fault is dropped.
      - .ci/run on a clean clone, CPU time of every bench in the README
-     - open: 40.9 minutes and 14,419 s for 83382d1, from 59 minutes and about 21,300 s (ci_time)
+     - figures of the last clean run in the README; open while they exceed 30 minutes or 12,000 s (ci_time)
    * - D4
      - The slice's schematic was simulated with no wire load on its sense nodes, so every schematic figure
        of the sense path was optimistic.
@@ -298,13 +299,15 @@ passed yet.
      - The switch conductance rises with the node capacitance before the capacitors are adopted, and they
        are adopted only when the settling bench gives 1 mV from both histories at ss and sf cold.
      - make settling and make design BENCH=settling at ss and sf cold
-     - open: the best sizing on the wired schematic gives 1.8 mV at ss cold with a latch of 1.9 ns
+     - open: the long-channel switch conducts 68 uS at the cold trip point, a 0.3 ns pole on INL, but
+       the extraction ends PRE 1.63 mV from the trip point at ss cold and 1.57 mV at sf cold on INL after
+       a read of a 1, within 0.63 mV elsewhere (autozero_settling_cold)
    * - E4
      - NET4 does not follow RBL before AMP at ss cold: steps of plus and minus 50 mV left NET4 4.6 mV
        apart at AMP on the extraction.
      - serious
      - The settling bench prints NET4's difference at AMP for the two steps (net4_split_mv). The RBL gate
-       is to open earlier or be wider with the resized capacitors.
+       is 1 um wide (its time constant with the drawn NET4 is below a third of the window in
+       ``sizing/first_cut.py``), and AMP comes seven stages after the sample instant.
      - settling bench, net4_split_mv
-     - open: 74.5 mV on the wired schematic at ss cold with the landed slice, 59.6 mV with the third
-       sizing
+     - met: 98.5 mV of the 100 mV at ss cold on the extraction

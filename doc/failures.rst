@@ -183,8 +183,8 @@ Extracted slice short of gain in the sample window
    of 3.29, 3.38 and 3.62 ns. With AMP one stage later the function bench read every bit right at all five
    corners, but the whole macro at ss cold read four 1s of row 32 and four of the second read of row 63 as
    0s, and the offset sigma at ss cold was 30.6 mV over 11 samples. A footer of twice the width did not
-   help (21.8 mV over 6 samples). None was adopted. The drawing must cut the wiring on every sense node,
-   and until it does the register file's benches simulate the slice's schematic.
+   help (21.8 mV over 6 samples). None was adopted. The register file's benches simulated the slice's
+   schematic until the sixth drawing below.
 
 Schematic sized without its drawn wiring
    Every figure of the sense path came from a schematic whose sense nodes carried no wiring, while the
@@ -237,7 +237,19 @@ Larger coupling capacitors slow the cold auto-zero
    pulls INL and INR to vss while both az and amp are high did not remove the memory either, because
    that window lasts only 0.2 ns at ss cold, and because NET4 of a slice that has just read a 0 has
    risen only to 0.81 V when the reference gate takes it, so each history starts PRE from another
-   level. None of these sizings was adopted, and the macro keeps the landed sizes. Still open (sense_slice_extracted in signoff/pending).
+   level. None of these sizings was adopted. The fix is in the entry on minimum-length switches below.
+
+Memory of the last read at ss cold
+   With the minimum-length slice the threshold after a read of a 1 at ss 1.08 V -40 C had a sigma of
+   11.89 mV over 40 samples (6.17 mV after a read of a 0). Diagnostic runs of the settling bench on the
+   wired schematic held nodes with ideal switches (not a circuit of the macro) from the clock fall until
+   az rose. INL after a read of a 1 less the same after a 0 was -20.2 mV with nothing held, -19.2 mV with
+   NET4 at VDD, +7.8 mV with INL, INR, OUT and OUTB at 0.55 V and -1.7 mV with both. A reset of PMOS of
+   0.3 um to VVDD and VDD while pch and amp were high and az low removed the memory, but the auto-zero from
+   VVDD left INL 14.6 mV short at the end of PRE, the thresholds of 4 samples at ss cold spread from -29.7
+   to +42.8 mV and the latch took 2.5 ns to the rails, so it was not carried. Cause and fix: the
+   auto-zero switch did not conduct at mid-rail (entry Minimum-length switches dead at mid-rail at ss
+   cold).
 
 Stacked capacitors for the provisional sizes
    A fifth drawing placed the two capacitors one above the other at the slice edges, each over the rows of
@@ -269,3 +281,61 @@ Sign-off run over its time
    old bisection. The run of 83382d1 took 40.9 minutes and 14,419 s with every figure unchanged at the
    precision of the README. Still open: the offset benches take 7,680 s, because each of their runs repeats
    the 11 ns read that sets the history.
+
+Minimum-length switches dead at mid-rail at ss cold
+   Every sizing above kept the kit's minimum gate length of 0.13 um, where the halo implant gives the
+   highest threshold. A sweep of a 1 um transmission gate at 0.55 V and ss 1.08 V -40 C gave 5.4 uS at
+   l = 0.13 um, 18 uS at 0.18 um, 44 uS at 0.26 um and 68 uS at 0.5 um, and a 0.45 um over 0.9 um
+   inverter pair on its footer drew 0.42 uA each at l = 0.13 um against 2.1 uA at l = 0.3 um, with a gain
+   of 36 in place of 23. Fix: auto-zero switches of 1 um at l = 0.5 um (dummies 0.5 um), latch switches of
+   0.5 um at l = 0.3 um, and the inverters at l = 0.3 um, with C1 16.4 fF and C2 12.8 fF and a 1 um RBL
+   gate. On the schematic without wiring these sizes gave 4.67 mV at tt and 3.04 mV at ss cold over 8
+   samples each (3.04 and 3.10 mV for the two histories), a plain latch of 24.3 mV, and settling within
+   0.9 mV on the schematic with the third drawing's wiring.
+
+Phase lines coupled unequally onto the sense nodes
+   With the long-channel sizes and the third drawing's wiring the offset at tt was -43.4 mV without
+   mismatch and 9.96 mV sigma over 4 samples (5.80 mV without the wiring). The drawing coupled az 1.34 fF
+   onto out and 0.67 fF onto outb, and azb the other way round. A systematic error behind the first
+   stage reaches the input through that stage's gain, which differs from sample to sample, so the mean
+   became spread. Fix: a sixth drawing with the capacitors stacked over the input gates and the output
+   buffer, out and outb crossing on adjacent tracks between vss shields, and inl and inr on Metal4
+   risers, so each phase line couples onto the two sides within 0.1 fF (table in the sense amplifier
+   reference). The mean fell to -9 mV at tt, but the sigma on the schematic with the new wiring was still
+   8.52 mV at tt and 8.72 mV at ss cold over 8 samples. Runs with only the wiring to the rails gave
+   6.11 mV, with only the couplings 6.88 mV, and with the phase couplings removed 7.10 mV, so the load on
+   the sense nodes as a whole set the rest.
+
+Sample window short of gain with the drawn load
+   From the sample instant to AMP, three chain stages, both inverters integrate the coupled step into
+   the load on OUT and OUTB, and with C2 and the drawn wiring on OUT that time-limited gain, not the
+   inverters' DC gain, sets how much of the latch's own mismatch reaches the input. Fix: AMP rises seven
+   stages after the sample instant. On the wired schematic AMP at five stages gave 4.77 mV at tt and
+   7.03 mV at ss cold (after a read of a 1 7.47 mV), and at seven stages 4.82 and 5.83 mV, over 8 samples
+   each, for an access at ss cold of 3.00 and 3.23 ns.
+
+Equalization took the auto-zero window
+   The first phase generator with the later AMP also let AMP fall seven stages after the clock fall, so
+   the latch switches tied the four sense nodes together for most of PRE at ss cold and each inverter had
+   about 2.6 ns of its own loop. On the extraction the two histories then differed by 6 to 29 mV from
+   sample to sample at ss 1.08 V -40 C, and the sigma after a read of a 0 was 13.95 mV over 8 samples.
+   Fix: AMP is the AND of the chain's twelfth and eighth stages, so it still falls three stages after
+   auto-zero starts. The extraction then gave 5.12 mV at tt and 4.93 mV at ss cold (5.49 and 5.87 mV for
+   the two histories) over 8 samples.
+
+Auto-zero settling short of 1 mV on the extraction
+   The settling bench on the extraction ends PRE 1.63 mV below the trip point on INL after a read of a 1
+   at ss 1.08 V -40 C (0.63 mV after a read of a 0) and 1.57 mV at sf cold, although the switch pole
+   there is about 0.3 ns against a 4.6 ns window (``sizing/first_cut.py``). The same figure at ss and sf
+   cold, where the loops differ in speed, points at an error that the window does not shrink. On the
+   wired schematic, auto-zero switches of 0.7, 1.0 and 1.5 um at l = 0.5 um and 1.0 um at l = 0.8 um gave
+   worst errors of 2.06, 1.54, 1.41 and 1.52 mV, each on another history or node. The offset rows for each
+   history are met, so the drawn sizes were kept. Still open (autozero_settling_cold in signoff/pending).
+
+Coupling capacitors short of three times their node
+   With the gates at l = 0.3 um, the long switches' junctions and the drawn wiring, INL and INR carry about
+   12.7 fF each, so C1 and C2 are 1.2 and 0.9 times their node. On the wired schematic with the present
+   phase generator, C1 4.4 um and C2 3.6 um square (29 and 19 fF) gave 3.64 mV at tt and 2.91 mV at ss cold
+   over 8 samples, and both at 5.0 um (37.5 fF) 3.24 and 2.88 mV, but the means after a read of a 1 and a
+   read of a 0 at ss cold were 27 and 50 mV apart (12 mV with the drawn sizes), because the auto-zero then
+   settles further from the trip point. They were not adopted. Still open (coupling_ratio in signoff/pending).

@@ -35,7 +35,7 @@ BLOCKS = {"function": "read and write path", "wake": "header and wake sequencer"
           "settling": "sense slice auto-zero"}
 
 # The auto-zero requirement is no row of the locked limits, so it is held here.
-SETTLE_SOURCE = "muntin-regfile architecture, section Read cycle"
+SETTLE_SOURCE = "Sense amplifier, section Settling requirement"
 SETTLE_MV = 1.0
 
 

@@ -28,6 +28,11 @@ GRID_UM = 0.05
 # sizings with g_sw at the trip point of 0.22 gm and above met 1 mV in half a period, those at
 # 0.19 gm and below missed it, so the first cut takes a quarter.
 SWITCH_TO_GM = 0.25
+# The kit's halo implant lowers vt as the gate grows longer, so at mid-rail at ss cold a 0.5 um
+# gate conducts about ten times as much as a 0.13 um one of the same width (sizing/autozero.sp).
+SWITCH_LENGTH_UM = 0.5
+# clock fall to the sample instant at ss 1.08 V -40 C, from the settling bench
+PRECHARGE_WINDOW_NS = 4.6
 
 # sense slice against its drawn wiring: each coupling capacitor several times the node that it drives,
 # and net4 on the rbl gate settled three time constants before amp at ss cold
@@ -37,7 +42,7 @@ GATE_FF_UM = 1.8
 JUNCTION_FF_UM = 0.5
 RBL_GATE_TIME_CONSTANTS = 3.0
 # rbl gate on to amp at ss 1.08 V -40 C, from the phase generator's instants in the settling run
-RBL_WINDOW_NS = 0.28
+RBL_WINDOW_NS = 0.94
 SLICE = ROOT / "cells" / "sense_slice.spice"
 WIRING = ROOT / "cells" / "sense_slice_wiring.spice"
 
@@ -90,13 +95,18 @@ def loop_figures(path: pathlib.Path) -> dict[str, float]:
     return figures
 
 
-def slice_sizes() -> dict[str, float]:
+def slice_sizes(column: int = 2) -> dict[str, float]:
     sizes = {}
     for line in SLICE.read_text().splitlines():
         match = re.match(r"(x\w+)\s.*\bw=([0-9.]+)u\s+l=([0-9.]+)u", line)
         if match:
-            sizes[match.group(1)] = float(match.group(2))
+            sizes[match.group(1)] = float(match.group(column))
     return sizes
+
+
+def gate_ff(sizes: dict[str, float], lengths: dict[str, float], names: tuple) -> float:
+    # GATE_FF_UM holds at the minimum length; a longer gate adds its channel area
+    return sum(GATE_FF_UM * sizes[name] * lengths[name] / 0.13 for name in names)
 
 
 def drawn_wiring() -> dict[str, float]:
@@ -155,25 +165,37 @@ def main() -> int:
     pull_down = current_ua / access_per_um
     print(f"write driver nmos w = {up(pull_down):.2f} um: {WBL_FF:.0f} fF to half supply in {BITLINE_FALL_NS} ns at sf cold")
 
-    # auto-zero switch at the trip point of the latch inverters, cold corners
+    # auto-zero switch at the trip point of the latch inverters, cold corners, long and minimum gate
     widths = []
+    sizes, lengths, wiring = slice_sizes(), slice_sizes(3), drawn_wiring()
     for corner in ("ss_1p08V_m40C", "sf_1p08V_m40C"):
         loop = corners[corner]["loop"]
         trip = loop["autozero_trip_v"]
         per_um = at(corners[corner]["switch"], "vcm", "gsw_us_um", trip)
+        short = at(corners[corner]["switch"], "vcm", "gsw_short_us_um", trip)
         widths.append(SWITCH_TO_GM * loop["autozero_gm_us"] / per_um)
         print(f"{corner}: trip {trip:.3f} V, inverter gm {loop['autozero_gm_us']:.1f} uS, "
-              f"switch {per_um:.2f} uS/um there")
-    print(f"auto-zero switch w = {up(max(widths)):.2f} um: {SWITCH_TO_GM:g} of the inverter gm at the cold trip point")
+              f"switch {per_um:.2f} uS/um there at l = {SWITCH_LENGTH_UM} um, {short:.2f} uS/um at l = 0.13 um")
+    print(f"auto-zero switch w = {up(max(widths)):.2f} um at l = {SWITCH_LENGTH_UM} um: {SWITCH_TO_GM:g} of the "
+          f"inverter gm at the cold trip point, drawn {sizes['xaz1n']:.2f} um")
+
+    # settling pole of the inl loop at ss cold: switch conductance over inl with c1
+    loop = corners["ss_1p08V_m40C"]["loop"]
+    per_um = at(corners["ss_1p08V_m40C"]["switch"], "vcm", "gsw_us_um", loop["autozero_trip_v"])
+    inl = (wiring["inl"] + gate_ff(sizes, lengths, ("xinv1n", "xinv1p")) + CMIM_FF_UM2 * sizes["xc1"] ** 2
+           + JUNCTION_FF_UM * (sizes["xaz1n"] + sizes["xaz1p"] + sizes["xls1n"] + sizes["xls1p"]
+                               + 2 * (sizes["xaz1dn"] + sizes["xaz1dp"])))
+    pole_ns = inl * 1e-15 / (per_um * 1e-6 * sizes["xaz1n"]) * 1e9
+    print(f"inl loop at ss cold: {inl:.1f} fF on {per_um * sizes['xaz1n']:.0f} uS, switch pole {pole_ns:.2f} ns "
+          f"against a precharge window of {PRECHARGE_WINDOW_NS} ns ({PRECHARGE_WINDOW_NS / pole_ns:.0f} poles)")
 
     # coupling capacitors against the drawn node, gates and switch junctions of each side
-    sizes, wiring = slice_sizes(), drawn_wiring()
     nodes = {
         "xc1": ("inl", ("xinv1n", "xinv1p"), ("xaz1n", "xaz1p", "xls1n", "xls1p"), ("xaz1dn", "xaz1dp")),
         "xc2": ("inr", ("xinv2n", "xinv2p"), ("xaz2n", "xaz2p", "xls2n", "xls2p"), ("xaz2dn", "xaz2dp")),
     }
     for capacitor, (node, gates, switches, dummies) in nodes.items():
-        own = (wiring[node] + GATE_FF_UM * sum(sizes[d] for d in gates)
+        own = (wiring[node] + gate_ff(sizes, lengths, gates)
                + JUNCTION_FF_UM * (sum(sizes[d] for d in switches) + 2 * sum(sizes[d] for d in dummies)))
         needed = COUPLING_RATIO * own
         side = math.sqrt(needed / CMIM_FF_UM2)
@@ -182,7 +204,7 @@ def main() -> int:
               f"drawn {drawn:.1f} fF, ratio {drawn / own:.1f}")
 
     # rbl gate: net4 with c1 in series with inl follows rbl within the window before amp
-    inl_own = wiring["inl"] + GATE_FF_UM * (sizes["xinv1n"] + sizes["xinv1p"])
+    inl_own = wiring["inl"] + gate_ff(sizes, lengths, ("xinv1n", "xinv1p"))
     c1 = CMIM_FF_UM2 * sizes["xc1"] ** 2
     net4 = wiring["net4"] + c1 * inl_own / (c1 + inl_own)
     per_um = corners["ss_1p08V_m40C"]["loop"]["rbl_gate_us_um"]

@@ -13,7 +13,7 @@ latch. Cancellation runs on every access, so power-down loses no calibration sta
 opens in the clock-low phase before a read and is qualified by RE through a latch that is transparent while
 the clock is low, so RE should be valid at the clock fall (an RE that arrives later shortens the auto-zero,
 which has not been simulated). A clock stopped low with RE high keeps the sense inverters at their trip
-points, about 0.35 mA at tt, until it runs again. A PMOS header gates the
+points, about 0.41 mA at tt, until it runs again. A PMOS header gates the
 periphery in sleep while the array keeps its data on the always-on supply, and a clocked wake sequencer brings
 the macro back in two clock cycles.
 
@@ -171,13 +171,15 @@ the settling run at tt 1.2 V 27 C and ss 1.08 V -40 C, measured at half supply.
 | Phase edge | tt | ss 1.08 V -40 C |
 |---|---|---|
 | pch rises, after the clock fall | 0.29 ns | 0.44 ns |
-| rblg falls, after the clock fall | 0.93 ns | 1.22 ns |
-| az and refg rise, after the clock fall | 1.27 ns | 1.67 ns |
-| amp falls, after the clock fall | 1.54 ns | 1.95 ns |
-| pch falls, after the clock rise | 0.70 ns | 0.98 ns |
-| az and refg fall, after the clock rise | 1.14 ns | 1.49 ns |
-| rblg rises, after the clock rise | 1.25 ns | 1.66 ns |
-| amp rises, after the clock rise | 1.54 ns | 1.94 ns |
+| rblg falls, after the clock fall | 0.94 ns | 1.23 ns |
+| refg rises, after the clock fall | 1.28 ns | 1.68 ns |
+| az rises, after the clock fall | 1.33 ns | 1.75 ns |
+| amp falls, after the clock fall | 1.57 ns | 2.00 ns |
+| pch falls, after the clock rise | 0.71 ns | 0.99 ns |
+| refg falls, after the clock rise | 1.15 ns | 1.50 ns |
+| az falls, after the clock rise | 1.18 ns | 1.55 ns |
+| rblg rises, after the clock rise | 1.26 ns | 1.67 ns |
+| amp rises, after the clock rise | 2.09 ns | 2.61 ns |
 
 In the run of `signoff run signoff/sense_slice.toml`, DRC finds no error, LVS matches, and the extracted
 slice reads all four reads right at tt 1.2 V 27 C, ss 1.08 V -40 C and ff 1.32 V 85 C. The extraction holds
@@ -197,24 +199,9 @@ couple by 0.09 fF. The larger part of the phase coupling onto inl and inr comes 
 auto-zero switches and dummies next to their nodes, which the halves share equally.
 
 The register file's benches (`signoff/regfile.toml`, `benches/targets.toml`, `benches/crossings.toml`)
-simulate the slice's schematic, which no longer carries the estimated wire loads of the first cut, and the
-slice's layout key stays out of them. The present drawing has not been run in them. A copy of
-`signoff/regfile.toml` with the layout key was run outside CI, one bench at a time, on the previous drawing
-with the sizes before the long-channel switches and inverters. Its figures are from that extraction:
-
-| Bench, extracted slice | tt 1.2 V 27 C | ss 1.08 V -40 C | Schematic, same bench |
-|---|---|---|---|
-| function, bits wrong and access | | 0, 2.76 ns | 0, 3.04 ns at ss cold |
-| offset, sigma and mean | 20.3 mV and +33.3 mV (40 samples) | | 4.53 mV and -7.2 mV at tt |
-| offset without mismatch, after a 1 and after a 0 | +25.3 and +25.3 mV | +28.4 and -121.6 mV | -7.2 and -6.6 mV at tt |
-| settling, worst of INL and INR at the end of PRE | | 11.8 mV (1.17 mV at sf cold) | 2.35 mV at ss cold |
-
-The two inverters amplify the RBL step for three chain stages before AMP closes the latch, and the wiring on
-the sense nodes of that drawing (3.5 to 6.2 fF each) cuts their gain, so the latch's own mismatch reaches the input. With that
-wiring removed from the extracted netlist the sigma at tt is 3.4 mV over 12 samples. AMP taken one,
-two and three stages later gave 19.2, 12.3 and 8.3 mV at tt and an access of 3.29, 3.38 and 3.62 ns at ss
-cold, and with one stage later the whole macro at ss cold read 8 of 64 bits wrong. None of these was
-adopted (`doc/failures.rst`, row sense_slice_extracted of `signoff/pending`).
+simulate the slice's extraction through its layout key, so every figure of the sense path in the results
+above comes from the extracted slice. The sizes, the auto-zero at the cold corners, the coupling ratios,
+the read margin and the energy per read are in `doc/sense_amplifier.rst`.
 
 ### Design runs on the drawn wiring
 
@@ -222,13 +209,8 @@ The slice's schematic, which LVS compares, carries no wiring. `make wiring` type
 extraction that touches INL, INR, OUT, OUTB or NET4 into `cells/sense_slice_wiring.spice`, `make wired`
 puts it inside a copy of the schematic, and `benches/design.toml` simulates that copy (`make design
 BENCH=settling CORNER=ss_1p08V_m40C`, also `offset`, `offset_plain` and `function`). `make generated` fails
-when the typed wiring no longer matches the drawing. The typed wiring is that of the present drawing,
-which has not been simulated there yet. With the wiring of the previous drawing the sizes before the
-long-channel switches and inverters gave an offset of -78.8 mV at tt without mismatch (-6.9 mV without the
-wiring), and the settling bench ended PRE at ss 1.08 V -40 C 12.1 mV from the trip point (11.8 mV on the
-extraction). Three sizings with C1 and C2 several times their node were run on that wiring. The best ended
-PRE within 1.8 mV at ss cold but took the latch 1.9 ns to the rails for a read of a 1 (`doc/failures.rst`,
-Larger coupling capacitors slow the cold auto-zero, and `doc/sense_amplifier.rst`).
+when the typed wiring no longer matches the drawing. The sizings tried on the wired schematic, and the
+ones that failed, are in `doc/failures.rst`.
 
 ## Commands
 
