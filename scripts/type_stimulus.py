@@ -3,6 +3,9 @@
 
 import argparse
 import pathlib
+import re
+import struct
+import sys
 
 PERIOD_NS = 10.0
 FIRST_RISE_NS = 1.0
@@ -471,10 +474,109 @@ def write_bench(name, plan, data, out):
     (out / f"{name}_stimulus.spice").write_text("\n".join(text) + "\n")
 
 
+class RestartError(Exception):
+    pass
+
+
+def final_voltages(path):
+    """Node voltages at the last point of an ngspice raw file, ascii or binary, in the file's order.
+
+    Internal nodes of the compact models (names with #) are left out, since .ic cannot reach them.
+    """
+    data = pathlib.Path(path).read_bytes()
+    for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
+        start = data.find(marker)
+        if start >= 0:
+            break
+    else:
+        raise RestartError(f"{path} holds no values")
+    header = data[:start].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RestartError(f"{path} has no variable or point count") from None
+    if fields.get("Flags", "").strip() != "real" or points < 1:
+        raise RestartError(f"{path} is not a real waveform with points")
+    names = [line.split() for line in header[header.index("Variables:") + 1:]] if "Variables:" in header else []
+    if len(names) != count:
+        raise RestartError(f"{path} lists {len(names)} variables, not {count}")
+
+    body = data[start + len(marker):]
+    if binary:
+        if len(body) < points * count * 8:
+            raise RestartError(f"{path} is cut short")
+        values = struct.unpack_from(f"<{count}d", body, (points - 1) * count * 8)
+    else:
+        words = body.split()
+        if len(words) < points * (count + 1):
+            raise RestartError(f"{path} is cut short")
+        values = [float(word) for word in words[(points - 1) * (count + 1) + 1:points * (count + 1)]]
+
+    voltages = []
+    for (_, name, kind, *_), value in zip(names, values):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and "#" not in node.group(1):
+            voltages.append((node.group(1), value))
+    if not voltages:
+        raise RestartError(f"{path} holds no node voltage")
+    return voltages
+
+
+def source_only_nodes(lines):
+    """Nodes that no element but a source touches, such as the output of a behavioural probe.
+
+    KLU has no diagonal element for such a node, and an .ic on it stops the run.
+    """
+    sourced, touched = set(), set()
+    target = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            target = None
+        elif words[0][0] == "+":
+            if target is not None:
+                target.update(line.strip()[1:].split())
+        elif words[0][0].lower() in "vibefgh":
+            sourced.update(words[1:3])
+            target = None
+        else:
+            touched.update(words[1:])
+            target = touched
+    return sourced - touched
+
+
+def write_restart(raw, circuit, celsius, deck):
+    """The expanded circuit with .temp and an .ic for every node at the last point of a saved run."""
+    lines = [line for line in pathlib.Path(circuit).read_text().splitlines() if line.strip().lower() != ".end"]
+    if not any(line.lower().startswith(".tran") for line in lines):
+        raise RestartError(f"{circuit} has no .tran line")
+    skipped = source_only_nodes(lines)
+    states = [f".ic v({node})={value:.15e}" for node, value in final_voltages(raw) if node not in skipped]
+    # the expanded listing of ngspice drops .temp
+    text = lines + [f".temp {celsius:.6g}"] + states + [".end"]
+    pathlib.Path(deck).write_text("\n".join(text) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches", help="folder to write into")
+    restart = parser.add_argument_group("restarted runs", "an offset bench's circuit started from a saved state")
+    restart.add_argument("--restart", metavar="RAW", help="raw file whose last point is the state")
+    restart.add_argument("--circuit", help="expanded circuit, from listing runnable")
+    restart.add_argument("--celsius", type=float, help="temperature of the saved run")
+    restart.add_argument("--deck", help="deck to write")
     args = parser.parse_args()
+    if args.restart:
+        if None in (args.circuit, args.celsius, args.deck):
+            parser.error("--restart needs --circuit, --celsius and --deck")
+        try:
+            write_restart(args.restart, args.circuit, args.celsius, args.deck)
+        except (RestartError, OSError) as error:
+            print(f"type_stimulus: {error}", file=sys.stderr)
+            sys.exit(1)
+        return
     out = pathlib.Path(args.out)
     for name, make in (("function", function_plan), ("wake", wake_plan), ("sleep", sleep_plan), ("power", power_plan),
                        ("model_read", model_read_plan)):

@@ -132,6 +132,18 @@ def test_included_project_files_are_inlined(tmp_path, monkeypatch):
         bench.inline(deck)
 
 
+def test_decks_name_the_project_root(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.spice").write_text("r1 a b 1k\n")
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include $ROOT/benches/inner.spice\n.control\nshell python3 $ROOT/x.py\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    deck = bench.write_deck("run", template, tmp_path, "header.spice", "netlist.spice", "cells.spice")
+    text = deck.read_text()
+    assert "$ROOT" not in text
+    assert f"shell python3 {tmp_path}/x.py" in text
+
+
 def test_offsets_read_per_sample():
     import million
 
