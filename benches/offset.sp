@@ -47,7 +47,8 @@ set num_threads=1
 * Each history read runs once from time zero to the handover with every node saved, the first one in
 * the circuit as loaded. The trials run in an expanded copy of the circuit, taken with the sources
 * shifted to the handover, which keeps this sample's mismatch. Each trial starts from an .ic on every
-* node and gets its step through alter.
+* node and gets its step through alter. The circuit before is removed ahead of each copy, so no trial
+* can run in it.
 foreach before 0.13 -0.3
   if $before < 0
     alterparam prior = $before
@@ -67,7 +68,6 @@ foreach before 0.13 -0.3
 end
 shell rm -f offset_trial.cir
 let instant = decide_time - handover_time
-let trial_end = instant + 0.1e-9
 let rise = step_begin_time - handover_time
 let settle = step_end_time - handover_time
 
@@ -80,6 +80,7 @@ let grid = 0.16 / 256
 let centre = 0
 let reach = 32 * grid
 foreach before -0.3 0.13
+  remcirc
   source offset_trial_$before
   shell rm -f offset_trial_$before
   save sao
@@ -94,18 +95,12 @@ foreach before -0.3 0.13
     let level = rbl_reference + middle
     alter @vrbl_source[pwl] = [ 0 $&rbl_high $&rise $&rbl_high $&settle $&level ]
     run
-    let ended = time[length(time) - 1]
     let decision = -1e9
     meas tran decision find v(sao) at=$&instant
     set reading = "$&decision"
-    set reached = "$&ended"
     destroy all
     if $reading < -1
       echo "decision measure failed"
-      quit 1
-    end
-    if abs($reached - trial_end) > 1e-12
-      echo "the trial did not start from the handover"
       quit 1
     end
     if $reading > 0.6

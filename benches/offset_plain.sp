@@ -52,7 +52,7 @@ set num_threads=1
 * The history read runs once from time zero to the handover with every node saved, in the circuit as
 * loaded. The trials run in an expanded copy of the circuit, taken with the sources shifted to the
 * handover, which keeps this sample's mismatch. Each trial starts from an .ic on every node and gets its
-* step through alter.
+* step through alter. The loaded circuit is removed first, so no trial can run in it.
 tran 50e-12 $&handover_time
 write offset_history
 destroy all
@@ -62,11 +62,11 @@ reset
 listing runnable > offset_trial.cir
 shell python3 $ROOT/scripts/type_stimulus.py --restart offset_history --circuit offset_trial.cir --celsius $&celsius --deck offset_trial_after_one
 shell rm -f offset_history offset_trial.cir
+remcirc
 source offset_trial_after_one
 shell rm -f offset_trial_after_one
 save sao
 let instant = decide_time - handover_time
-let trial_end = instant + 0.1e-9
 let rise = step_begin_time - handover_time
 let settle = step_end_time - handover_time
 
@@ -85,18 +85,12 @@ while searching > 0
   let level = rbl_reference + middle
   alter @vrbl_source[pwl] = [ 0 $&rbl_high $&rise $&rbl_high $&settle $&level ]
   run
-  let ended = time[length(time) - 1]
   let decision = -1e9
   meas tran decision find v(sao) at=$&instant
   set reading = "$&decision"
-  set reached = "$&ended"
   destroy all
   if $reading < -1
     echo "decision measure failed"
-    quit 1
-  end
-  if abs($reached - trial_end) > 1e-12
-    echo "the trial did not start from the handover"
     quit 1
   end
   if $reading > 0.6

@@ -7,14 +7,15 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def search(tmp_path, bench, after_one, after_zero=0.0):
+def search(tmp_path, bench, after_one, after_zero=0.0, script="scripts/type_stimulus.py"):
     """Runs a bench on a stand-in slice whose output flips at known steps.
 
     The stand-in holds the rbl level of the history read on a capacitor, so the threshold that a trial
     sees reaches it only through the state that the trial restarts from.
     """
     deck = []
-    for line in (ROOT / "benches" / bench).read_text().replace("$ROOT", str(ROOT)).splitlines():
+    text = (ROOT / "benches" / bench).read_text().replace("$ROOT/scripts/type_stimulus.py", str(ROOT / script))
+    for line in text.splitlines():
         if line.startswith(".include") or line.lower().startswith("x"):
             continue
         if line.startswith("rrbl "):
@@ -91,5 +92,12 @@ def test_plain_search_matches_the_whole_bisection(tmp_path, offset):
 
 def test_plain_offset_outside_the_bracket_stops_the_bench(tmp_path):
     code, figures, _ = search(tmp_path, "offset_plain.sp", -0.1598)
+    assert code != 0
+    assert "offset_mv" not in figures
+
+
+@pytest.mark.parametrize("bench", ["offset.sp", "offset_plain.sp"])
+def test_a_trial_deck_that_was_not_written_stops_the_bench(tmp_path, bench):
+    code, figures, _ = search(tmp_path, bench, 2.21e-3, 2.83e-3, script="scripts/missing.py")
     assert code != 0
     assert "offset_mv" not in figures

@@ -75,6 +75,7 @@ let settle = step_end_time - handover_time
 
 let index = 0
 foreach before -0.3 0.13
+  remcirc
   source sense_trial_$before
   shell rm -f sense_trial_$before
   save vdd clk pch az amp le sao rd decision xslice.inl xslice.inr xslice.net4
