@@ -20,6 +20,9 @@ vre_source re_source 0 {vdd}
 .param prior = 0.13
 .param step_begin = {rise2 + 0.1e-9}
 .param step_end = {rise2 + 0.4e-9}
+* The amplify instant at ss 1.08 V -40 C is 1.94 ns after the clock edge and a 130 mV step resolves
+* 0.48 ns later, so no trial ends before 3 ns after the edge.
+.param earliest = {rise2 + 3e-9}
 
 * rbl from a pwl behind 1 kOhm once the precharge has let go, 40 fF estimates 64 read-port drains and wire
 vrbl_source rbl_source 0 pwl({-shift} {vdd} {rise1 + 0.1e-9 - shift} {vdd} {rise1 + 0.4e-9 - shift} {vref_level + prior}
@@ -38,6 +41,7 @@ xnext sao_b sao vvdd 0 sg13g2_inv_1
 .csparam step_end_time = {step_end}
 .csparam rbl_high = {vdd}
 .csparam rbl_reference = {vref_level}
+.csparam earliest_time = {earliest}
 
 .tran 50e-12 {decide + 0.1e-9 - shift}
 
@@ -70,6 +74,9 @@ shell rm -f offset_trial.cir
 let instant = decide_time - handover_time
 let rise = step_begin_time - handover_time
 let settle = step_end_time - handover_time
+let earliest = earliest_time - handover_time
+let rail_high = 0.95 * rbl_high
+let rail_low = 0.05 * rbl_high
 
 * one search after a read of a 0 and one after a read of a 1, each to the 0.625 mV cell of a bisection
 * over 160 mV either side of VREF
@@ -83,7 +90,11 @@ foreach before -0.3 0.13
   remcirc
   source offset_trial_$before
   shell rm -f offset_trial_$before
-  save sao
+  save sao xslice.twin
+  * A trial ends once the latch holds sao and its twin on outb at opposite rails, which it keeps
+  * to the decision instant, and its decision is read there.
+  stop when time > $&earliest when v(sao) > $&rail_high when v(xslice.twin) < $&rail_low
+  stop when time > $&earliest when v(xslice.twin) > $&rail_high when v(sao) < $&rail_low
   let low = centre - reach
   let high = centre + reach
   let span = 2 * reach
@@ -95,8 +106,14 @@ foreach before -0.3 0.13
     let level = rbl_reference + middle
     alter @vrbl_source[pwl] = [ 0 $&rbl_high $&rise $&rbl_high $&settle $&level ]
     run
-    let decision = -1e9
-    meas tran decision find v(sao) at=$&instant
+    let last = length(time) - 1
+    if time[last] < instant
+      let decision = v(sao)[last]
+      print decision
+    else
+      let decision = -1e9
+      meas tran decision find v(sao) at=$&instant
+    end
     set reading = "$&decision"
     destroy all
     if $reading < -1

@@ -11,7 +11,8 @@ def search(tmp_path, bench, after_one, after_zero=0.0, script="scripts/type_stim
     """Runs a bench on a stand-in slice whose output flips at known steps.
 
     The stand-in holds the rbl level of the history read on a capacitor, so the threshold that a trial
-    sees reaches it only through the state that the trial restarts from.
+    sees reaches it only through the state that the trial restarts from. Its output swings 100 mV for each
+    mV of step, so trials within 6 mV of the threshold never reach a rail and run to the decision instant.
     """
     deck = []
     text = (ROOT / "benches" / bench).read_text().replace("$ROOT/scripts/type_stimulus.py", str(ROOT / script))
@@ -26,8 +27,9 @@ def search(tmp_path, bench, after_one, after_zero=0.0, script="scripts/type_stim
                 "shold rbl memory window 0 hold",
                 ".model hold sw vt=0.5 ron=1k roff=1e15",
                 "cmemory memory 0 1p",
-                f"bsao sao 0 v = v(rbl) - {{vref_level}} > (v(memory) > {{vdd - 0.05}} ? {after_one} : {after_zero})"
-                " ? {vdd} : 0",
+                f".func threshold() {{v(memory) > vdd - 0.05 ? {after_one} : {after_zero}}}",
+                "bsao sao 0 v = min(max(0.6 + 100 * (v(rbl) - {vref_level} - threshold()), 0), {vdd})",
+                "btwin xslice.twin 0 v = {vdd} - v(sao)",
             ]
         deck.append(line)
     path = tmp_path / "search.sp"
@@ -36,7 +38,8 @@ def search(tmp_path, bench, after_one, after_zero=0.0, script="scripts/type_stim
     # print gives six digits, well inside a cell
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     runs = result.stdout.count("Initial Transient Solution")
-    return result.returncode, figures, runs
+    stopped = result.stderr.count("condition met")
+    return result.returncode, figures, runs, stopped
 
 
 def bisection_mv(threshold):
@@ -63,7 +66,7 @@ def bisection_mv(threshold):
     (-159.1e-3, 158.7e-3),
 ])
 def test_offset_search_matches_the_whole_bisection(tmp_path, after_one, after_zero):
-    code, figures, _ = search(tmp_path, "offset.sp", after_one, after_zero)
+    code, figures, *_ = search(tmp_path, "offset.sp", after_one, after_zero)
     assert code == 0
     assert figures["offset_after_1_mv"] == pytest.approx(bisection_mv(after_one), abs=0.01)
     assert figures["offset_after_0_mv"] == pytest.approx(bisection_mv(after_zero), abs=0.01)
@@ -71,33 +74,35 @@ def test_offset_search_matches_the_whole_bisection(tmp_path, after_one, after_ze
 
 
 def test_offset_search_at_tt_takes_eight_trials_after_two_history_reads(tmp_path):
-    _, _, runs = search(tmp_path, "offset.sp", -7.43e-3, -7.07e-3)
+    _, _, runs, stopped = search(tmp_path, "offset.sp", -7.43e-3, -7.07e-3)
     assert runs == 2 + 8
+    # only the first trial, 7 mV above the threshold, reaches a rail and ends at the earliest decision
+    assert stopped == 1
 
 
 @pytest.mark.parametrize("after_one, after_zero", [(0.1597, 0.0), (0.0, -0.2), (0.3, 0.0)])
 def test_offset_outside_the_bracket_stops_the_bench(tmp_path, after_one, after_zero):
     assert bisection_mv(after_one) is None or bisection_mv(after_zero) is None
-    code, figures, _ = search(tmp_path, "offset.sp", after_one, after_zero)
+    code, figures, *_ = search(tmp_path, "offset.sp", after_one, after_zero)
     assert code != 0
     assert "offset_mv" not in figures
 
 
 @pytest.mark.parametrize("offset", [21.53e-3, -3.07e-3, -95.41e-3, 118.2e-3])
 def test_plain_search_matches_the_whole_bisection(tmp_path, offset):
-    code, figures, _ = search(tmp_path, "offset_plain.sp", offset)
+    code, figures, *_ = search(tmp_path, "offset_plain.sp", offset)
     assert code == 0
     assert figures["offset_mv"] == pytest.approx(bisection_mv(offset), abs=0.01)
 
 
 def test_plain_offset_outside_the_bracket_stops_the_bench(tmp_path):
-    code, figures, _ = search(tmp_path, "offset_plain.sp", -0.1598)
+    code, figures, *_ = search(tmp_path, "offset_plain.sp", -0.1598)
     assert code != 0
     assert "offset_mv" not in figures
 
 
 @pytest.mark.parametrize("bench", ["offset.sp", "offset_plain.sp"])
 def test_a_trial_deck_that_was_not_written_stops_the_bench(tmp_path, bench):
-    code, figures, _ = search(tmp_path, bench, 2.21e-3, 2.83e-3, script="scripts/missing.py")
+    code, figures, *_ = search(tmp_path, bench, 2.21e-3, 2.83e-3, script="scripts/missing.py")
     assert code != 0
     assert "offset_mv" not in figures
