@@ -45,7 +45,7 @@ def write_deck(name, template, folder, header, netlist, kit_cells, replace=None)
         if key not in body:
             raise MeasureError(f"{template.name} has no {key}")
         body = body.replace(key, value)
-    # the offset bench calls a project script from its control block
+    # the sense deck calls a project script from its control block
     body = body.replace("$ROOT", str(ROOT))
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells}", body, ""])
     deck = folder / f"{name}.sp"
