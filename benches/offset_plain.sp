@@ -38,7 +38,6 @@ vdecide decide 0 {decide}
 
 .control
 set num_threads=1
-save sao decide
 
 * equalizing erases the last read, so one search after a read of a 1, to the 0.625 mV cell of a bisection
 * over 160 mV either side of VREF
@@ -55,6 +54,8 @@ while searching > 0
   let middle = low + grid * floor(nint((high - low) / grid) / 2)
   alterparam step = $&middle
   reset
+  * reset drops the save list, so each trial sets it again
+  save sao decide
   run
   let instant = v(decide)[0]
   let decision = -1e9
