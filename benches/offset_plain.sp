@@ -3,23 +3,28 @@ sense slice input offset as a plain latch, on the macro's phase generator, bisec
 .include $ROOT/benches/sense_harness.spice
 
 * the slice precharges from time zero, reads the prior step at the first rise and the trial step at the second
+* Trials restart at the handover, 50 ps before the second clock edge, so every source runs shift earlier there.
 .param period = 10e-9
 .param edge = 0.1e-9
 .param rise1 = 1e-9
 .param rise2 = {rise1 + period}
 .param decide = {rise2 + period/2 - 0.5e-9}
+.param handover = {rise2 - edge/2 - 0.05e-9}
+.param shift = 0
 .param vref_level = {vdd - 0.13}
-vclk_source clk_source 0 pulse(0 {vdd} {rise1 - edge/2} {edge} {edge} {period/2 - edge} {period})
+vclk_source clk_source 0 pulse(0 {vdd} {rise1 - edge/2 - shift} {edge} {edge} {period/2 - edge} {period})
 vre_source re_source 0 {vdd}
 
 * trial step, and the step of the read before it (0.13 V reads a 1, -0.3 V a 0)
 .param step = 0
 .param prior = 0.13
+.param step_begin = {rise2 + 0.1e-9}
+.param step_end = {rise2 + 0.4e-9}
 
 * rbl from a pwl behind 1 kOhm once the precharge has let go, 40 fF estimates 64 read-port drains and wire
-vrbl_source rbl_source 0 pwl(0 {vdd} {rise1 + 0.1e-9} {vdd} {rise1 + 0.4e-9} {vref_level + prior}
-+ {rise1 + period/2} {vref_level + prior} {rise1 + period/2 + 0.3e-9} {vdd}
-+ {rise2 + 0.1e-9} {vdd} {rise2 + 0.4e-9} {vref_level + step})
+vrbl_source rbl_source 0 pwl({-shift} {vdd} {rise1 + 0.1e-9 - shift} {vdd} {rise1 + 0.4e-9 - shift} {vref_level + prior}
++ {rise1 + period/2 - shift} {vref_level + prior} {rise1 + period/2 + 0.3e-9 - shift} {vdd}
++ {step_begin - shift} {vdd} {step_end - shift} {vref_level + step})
 rrbl rbl_source rbl 1k
 crbl rbl 0 40f
 
@@ -31,20 +36,45 @@ xamp_plain_buffer amp_plain amp_plain_b vvdd 0 sg13g2_buf_4
 xslice rbl vref pch refg rblg az amp_plain 0 sao vdd vvdd 0 sense_slice
 xnext sao_b sao vvdd 0 sg13g2_inv_1
 
-* decision instant, read back by the control block
-vdecide decide 0 {decide}
+* instants and levels for the control block
+.csparam handover_time = {handover}
+.csparam decide_time = {decide}
+.csparam step_begin_time = {step_begin}
+.csparam step_end_time = {step_end}
+.csparam rbl_high = {vdd}
+.csparam rbl_reference = {vref_level}
 
-.tran 50e-12 {decide + 0.1e-9}
+.tran 50e-12 {decide + 0.1e-9 - shift}
 
 .control
 set num_threads=1
+
+* The history read runs once from time zero to the handover with every node saved, in the circuit as
+* loaded. The trials run in an expanded copy of the circuit, taken with the sources shifted to the
+* handover, which keeps this sample's mismatch. Each trial starts from an .ic on every node and gets its
+* step through alter. The loaded circuit is removed first, so no trial can run in it.
+tran 50e-12 $&handover_time
+write offset_history
+destroy all
+let celsius = @rrbl[temp]
+alterparam shift = $&handover_time
+reset
+listing runnable > offset_trial.cir
+shell python3 $ROOT/scripts/type_stimulus.py --restart offset_history --circuit offset_trial.cir --celsius $&celsius --deck offset_trial_after_one
+shell rm -f offset_history offset_trial.cir
+remcirc
+source offset_trial_after_one
+shell rm -f offset_trial_after_one
+save sao
+let instant = decide_time - handover_time
+let rise = step_begin_time - handover_time
+let settle = step_end_time - handover_time
 
 * equalizing erases the last read, so one search after a read of a 1, to the 0.625 mV cell of a bisection
 * over 160 mV either side of VREF
 * It starts 80 mV either side of VREF on that bisection's grid, where most samples sit, and grows to
 * 160 mV when it ends on an edge it never tried.
 let grid = 0.16 / 256
-alterparam prior = 0.13
 let low = -128 * grid
 let high = 128 * grid
 let low_tried = 0
@@ -52,12 +82,9 @@ let high_tried = 0
 let searching = 1
 while searching > 0
   let middle = low + grid * floor(nint((high - low) / grid) / 2)
-  alterparam step = $&middle
-  reset
-  * reset drops the save list, so each trial sets it again
-  save sao decide
+  let level = rbl_reference + middle
+  alter @vrbl_source[pwl] = [ 0 $&rbl_high $&rise $&rbl_high $&settle $&level ]
   run
-  let instant = v(decide)[0]
   let decision = -1e9
   meas tran decision find v(sao) at=$&instant
   set reading = "$&decision"

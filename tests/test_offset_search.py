@@ -7,28 +7,32 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def control_block(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+def search(tmp_path, bench, after_one, after_zero=0.0, script="scripts/type_stimulus.py"):
+    """Runs a bench on a stand-in slice whose output flips at known steps.
 
-
-def search(tmp_path, bench, after_one, after_zero=0.0):
-    """Runs a bench's offset search on a stand-in slice whose output flips at known steps."""
-    deck = [
-        "offset search on a stand-in slice",
-        ".param vdd=1.2",
-        ".param step=0",
-        ".param prior=0.13",
-        f".param threshold={{prior > 0 ? {after_one} : {after_zero}}}",
-        "vsao sao 0 {step > threshold ? vdd : 0}",
-        "vdecide decide 0 0.5n",
-        ".tran 0.1n 1n",
-        control_block(bench),
-        ".end",
-    ]
+    The stand-in holds the rbl level of the history read on a capacitor, so the threshold that a trial
+    sees reaches it only through the state that the trial restarts from.
+    """
+    deck = []
+    text = (ROOT / "benches" / bench).read_text().replace("$ROOT/scripts/type_stimulus.py", str(ROOT / script))
+    for line in text.splitlines():
+        if line.startswith(".include") or line.lower().startswith("x"):
+            continue
+        if line.startswith("rrbl "):
+            deck += [
+                ".param vdd=1.2",
+                "vwindow window 0 pwl({-shift} 0 {rise1 + 1e-9 - shift} 0 {rise1 + 1.01e-9 - shift} 1"
+                " {rise1 + 4e-9 - shift} 1 {rise1 + 4.01e-9 - shift} 0)",
+                "shold rbl memory window 0 hold",
+                ".model hold sw vt=0.5 ron=1k roff=1e15",
+                "cmemory memory 0 1p",
+                f"bsao sao 0 v = v(rbl) - {{vref_level}} > (v(memory) > {{vdd - 0.05}} ? {after_one} : {after_zero})"
+                " ? {vdd} : 0",
+            ]
+        deck.append(line)
     path = tmp_path / "search.sp"
     path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
     # print gives six digits, well inside a cell
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     runs = result.stdout.count("Initial Transient Solution")
@@ -66,9 +70,9 @@ def test_offset_search_matches_the_whole_bisection(tmp_path, after_one, after_ze
     assert figures["offset_mv"] == pytest.approx((bisection_mv(after_one) + bisection_mv(after_zero)) / 2, abs=0.01)
 
 
-def test_offset_search_at_tt_takes_eight_runs(tmp_path):
+def test_offset_search_at_tt_takes_eight_trials_after_two_history_reads(tmp_path):
     _, _, runs = search(tmp_path, "offset.sp", -7.43e-3, -7.07e-3)
-    assert runs == 8
+    assert runs == 2 + 8
 
 
 @pytest.mark.parametrize("after_one, after_zero", [(0.1597, 0.0), (0.0, -0.2), (0.3, 0.0)])
@@ -88,5 +92,12 @@ def test_plain_search_matches_the_whole_bisection(tmp_path, offset):
 
 def test_plain_offset_outside_the_bracket_stops_the_bench(tmp_path):
     code, figures, _ = search(tmp_path, "offset_plain.sp", -0.1598)
+    assert code != 0
+    assert "offset_mv" not in figures
+
+
+@pytest.mark.parametrize("bench", ["offset.sp", "offset_plain.sp"])
+def test_a_trial_deck_that_was_not_written_stops_the_bench(tmp_path, bench):
+    code, figures, _ = search(tmp_path, bench, 2.21e-3, 2.83e-3, script="scripts/missing.py")
     assert code != 0
     assert "offset_mv" not in figures
