@@ -120,12 +120,16 @@ def test_drawn_reads_fail_at_the_tail_rate():
     assert least < 0
 
 
-def test_included_project_files_are_inlined(tmp_path, monkeypatch):
+def project_with_include(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "inner.spice").write_text("r1 a b 1k\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include $ROOT/benches/inner.spice\n.end\n")
     monkeypatch.setattr(bench, "ROOT", tmp_path)
+    return tmp_path / "deck.sp"
+
+
+def test_included_project_files_are_inlined(tmp_path, monkeypatch):
+    deck = project_with_include(tmp_path, monkeypatch)
+    deck.write_text("title\n.include $ROOT/benches/inner.spice\n.end\n")
     assert bench.inline(deck) == ["title", "* from benches/inner.spice", "r1 a b 1k", ".end"]
     deck.write_text("title\n.include $ROOT/benches/missing.spice\n")
     with pytest.raises(MeasureError):
@@ -133,11 +137,8 @@ def test_included_project_files_are_inlined(tmp_path, monkeypatch):
 
 
 def test_decks_name_the_project_root(tmp_path, monkeypatch):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "inner.spice").write_text("r1 a b 1k\n")
-    template = tmp_path / "deck.sp"
+    template = project_with_include(tmp_path, monkeypatch)
     template.write_text("title\n.include $ROOT/benches/inner.spice\n.control\nshell python3 $ROOT/x.py\n.endc\n.end\n")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
     deck = bench.write_deck("run", template, tmp_path, "header.spice", "netlist.spice", "cells.spice")
     text = deck.read_text()
     assert "$ROOT" not in text
