@@ -51,6 +51,8 @@ Pins
    * - VREF
      - analog input
      - Sense reference, VDD - 130 mV, through a source resistance of at most 2 kOhm. Decoupled on chip.
+       Each read takes about 42 fC from the 16 slices' NET4 and C1 into VREF, whatever the data (estimate
+       from the extracted capacitances, sense amplifier reference).
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V.

@@ -94,18 +94,20 @@ measure_failures, and no figure is printed when any measure failed. Words are pr
 Results
 -------
 
-The figures come from the schematic (transistor-level blocks with estimated wire loads, the sense slice
-as its schematic, since the extracted slice is not yet in the benches). The run at tt_1p20V_27C took 999 s
-of CPU time and 18 minutes of wall-clock time on one thread beside other runs. The runs at ss_1p08V_m40C
-and sf_1p08V_m40C ran side by side, one thread each, and took about 11 minutes of wall-clock time each. No
-measure failed in any of them. Every corner read back every word that was written.
+The figures come from transistor-level blocks with estimated wire loads and the extracted sense slice,
+which the macro's leaf cells take from ``benches/targets.toml`` like the sign-off, on commit 42564cc. The
+runs at tt_1p20V_27C and ss_1p08V_m40C ran side by side, one thread each beside other runs, and took about
+28 and 27 minutes of wall-clock time. No measure failed in either. Both corners read back every word that
+was written. The macro has not been run with the extracted slice at sf 1.08 V -40 C, ff 1.32 V 85 C or fs
+1.08 V 85 C. An earlier run of the slice's schematic, before the long-channel sizes, also read every word
+right at sf 1.08 V -40 C (access 2.31 ns).
 
-.. list-table:: Words written and read (the same at every corner run)
+.. list-table:: Words written and read (the same at both corners)
    :header-rows: 1
 
    * - Row
      - Written
-     - Read at tt, ss cold and sf cold
+     - Read at tt and ss cold
    * - 63
      - 0xa5c3 (42435)
      - 0xa5c3 (42435)
@@ -125,18 +127,15 @@ measure failed in any of them. Every corner read back every word that was writte
    * - Figure
      - tt 1.2 V 27 C
      - ss 1.08 V -40 C
-     - sf 1.08 V -40 C
    * - macro_bits_wrong
      - 0 of 64
      - 0 of 64
-     - 0 of 64
    * - macro_access_ns
-     - 2.05 ns
-     - 2.93 ns
-     - 2.31 ns
+     - 2.57 ns
+     - 3.54 ns
    * - ready_ns
      - 19.15 ns
      - 19.25 ns
-     - 19.19 ns
 
-The macro has not been run at ff 1.32 V 85 C or fs 1.08 V 85 C.
+The macro's access at ss cold is 0.23 ns longer than the critical slice's in the function bench (3.31 ns),
+which is within the 4.0 ns limit.
