@@ -279,8 +279,13 @@ Sign-off run over its time
    the offset searches start 20 mV either side of VREF (80 mV for the plain latch) and 1.25 mV either side
    of the first history's answer, widening only from an edge that they have not tried, on the grid of the
    old bisection. The run of 83382d1 took 40.9 minutes and 14,419 s with every figure unchanged at the
-   precision of the README. Still open: the offset benches take 7,680 s, because each of their runs repeats
-   the 11 ns read that sets the history.
+   precision of the README. The offset benches then took 7,680 s, because each of their runs repeated the
+   11 ns read that sets the history. Fix: each history read runs once, the node voltages just before the
+   trial's clock edge are written out, and every trial starts from them in a copy of the circuit with the
+   sources shifted (``scripts/type_stimulus.py --restart``). On the extracted slice six samples at tt and
+   ss cold gave the same thresholds as whole runs in 2.3 times less CPU. On the earlier slice one plain
+   latch sample of eight moved by one 0.625 mV cell, within the 20 uV by which any change of time steps
+   moves a threshold there. The clean run of 30ef9f3 took 28.1 minutes and 9,418 s.
 
 Minimum-length switches dead at mid-rail at ss cold
    Every sizing above kept the kit's minimum gate length of 0.13 um, where the halo implant gives the
@@ -339,3 +344,22 @@ Coupling capacitors short of three times their node
    over 8 samples, and both at 5.0 um (37.5 fF) 3.24 and 2.88 mV, but the means after a read of a 1 and a
    read of a 0 at ss cold were 27 and 50 mV apart (12 mV with the drawn sizes), because the auto-zero then
    settles further from the trip point. They were not adopted. Still open (coupling_ratio in signoff/pending).
+
+Memory after a read of a 0 at ss cold
+   The sign-off run of 30ef9f3 on the extracted slice gave a sigma of 9.17 mV after a read of a 0 at ss
+   1.08 V -40 C over 40 samples, against 8 mV (5.83 mV after a read of a 1, 7.01 mV for the midpoint).
+   The two thresholds of a sample differ by -4.4 to -28.8 mV there (mean -13.5 mV), against -1.2 to
+   -1.9 mV at tt, so the memory of the last read varies with the sample's mismatch at that corner, while
+   the settling bench without mismatch leaves INL after the two histories only 1.0 mV apart. Letting AMP
+   fall one, three or five stages after auto-zero starts, so that the four sense nodes are equalized for
+   a shorter or a longer time, gave 6.64, 6.53 and 6.67 mV over 16 samples on the wired schematic, no
+   change. A later AMP would cost access at ss 1.08 V 85 C, which is 3.85 ns over the crossings. Still
+   open (regfile:spec:offset_after_0_cold in signoff/pending).
+
+Thick-oxide read stack no longer caught by the read margin
+   The planted fault that draws every read stack in the thick-oxide device took model_read_margin_mv to
+   27.9 mV at ss 1.08 V -40 C with the three-stage sample window. With the window seven stages long, the
+   weak stack (10.5 uA against 84 uA) still develops enough RBL step by AMP, and the sign-off run of
+   30ef9f3 gave a margin of 117 mV at ss cold and 140 to 142 mV at the other corners with the fault, and
+   a transistor access of 3.97 ns at ss cold. The fault stays in the configuration as a listed miss
+   (regfile:faults:thick_oxide_read_stack in signoff/pending).
