@@ -8,10 +8,10 @@ release. The array is built from 8T cells on the always-on supply. Each single-e
 by an offset-canceling sense amplifier that auto-zeroes on every access, so sleep loses no calibration
 state. A PMOS header gates the periphery in sleep and a clocked sequencer wakes it in two clock edges.
 
-Every figure below names its source: the schematic (transistor-level blocks with estimated wire loads and
-the sense slice as its schematic), the model, or an extracted layout. No figure of the register file comes
-from an extracted layout yet, because the extracted sense slice does not yet sense like its schematic (see
-Not met).
+Every figure below names its source and its run. Figures of the register file come from transistor-level
+blocks with estimated wire loads and the extracted sense slice (named "extracted slice" below), which every
+bench simulates, or from the model. The sign-off run is that of ``make ci`` on a clean clone of commit
+dddb356.
 
 Pins
 ----
@@ -77,7 +77,7 @@ completes. The wordline clamps close at N+1. At N+2 the isolation closes, both h
 gated rail is discharged. When PD falls, the weak header turns on without a clock, the main header follows
 at the next edge (E1), and READY rises at the edge after (E2). The first read is sampled at E3.
 
-.. list-table:: Timing, schematic, sign-off run of commit 9cd8d72 (CI of the previous landing, same circuits)
+.. list-table:: Timing, extracted slice, sign-off run of commit dddb356
    :header-rows: 1
 
    * - Parameter
@@ -87,40 +87,40 @@ at the next edge (E1), and READY rises at the edge after (E2). The first read is
      - Worst over the crossings
    * - Access, CLK rise to RD at half supply, 20 fF
      - at most 4.0 ns
-     - 2.04 ns
-     - 3.04 ns (ss 1.08 V -40 C)
-     - 3.11 ns (ss 1.08 V 85 C)
+     - 2.55 ns
+     - 3.31 ns (ss 1.08 V -40 C)
+     - 3.85 ns (ss 1.08 V 85 C)
    * - Wake, PD fall to READY
      - at most 30 ns
      - 19.84 ns
      - 19.95 ns (ss 1.08 V -40 C)
-     - within the limit at every crossing
+     - within the limit at every crossing (slice's schematic before the long-channel sizes)
    * - Access of the read launched on READY
      - at most 4.0 ns
-     - 2.03 ns
-     - 2.95 ns (ss 1.08 V -40 C)
-     - within the limit at every crossing
+     - 2.54 ns
+     - 3.31 ns (ss 1.08 V -40 C)
+     - not run on this slice at the crossings
 
 .. image:: access_crossings.png
 
 The access over the crossings (``doc/plots/datasheet_plots.py`` from the tables of ``doc/crossings.rst``,
-schematic) falls with supply and rises with temperature, and is longest for slow NMOS at 1.08 V.
+extracted slice) falls with supply and rises with temperature, and is longest for slow NMOS at 1.08 V.
 
 Function
 --------
 
 A checkerboard and its inverse written to rows 0, 1, 7, 8, 31, 32, 62 and 63 of the critical column, each
-row read back while the next is written, read with no wrong bit at every corner (schematic, sign-off run of
-9cd8d72, before the reads and writes were pipelined).
+row read back while the next is written, read with no wrong bit at every corner and at every crossing
+(extracted slice, sign-off run of dddb356 and ``make crossings``).
 Data written before sleep read back unchanged on the first read after wake at every corner. The whole macro
-(``make macro``, 16 columns of 64 cells, schematic) writes 0xa5c3 to row 63, 0x5a3c to row 0 and 0x0ff0 to row
-32 (the last during a read of row 63) and reads every word back right at tt 1.2 V 27 C, ss 1.08 V -40 C and
-sf 1.08 V -40 C, with an access of 2.05, 2.93 and 2.31 ns (``doc/macro.rst``).
+(``make macro``, 16 columns of 64 cells, extracted slice) writes 0xa5c3 to row 63, 0x5a3c to row 0 and 0x0ff0
+to row 32 (the last during a read of row 63) and reads every word back right at tt 1.2 V 27 C and ss 1.08 V
+-40 C, with an access of 2.57 and 3.54 ns (``doc/macro.rst``).
 
 Power
 -----
 
-.. list-table:: Schematic, sign-off run of commit 9cd8d72
+.. list-table:: Extracted slice, sign-off run of commit dddb356
    :header-rows: 1
 
    * - Parameter
@@ -128,13 +128,13 @@ Power
      - Figure
    * - Active power, a read every cycle at 100 MHz, tt 1.2 V 27 C
      - at most 1.0 mW
-     - 0.693 mW
+     - 0.881 mW
    * - Idle, clock running with no access, tt
      -
-     - 106 uW
+     - 110 uW
    * - Clock stopped low, no access, tt
      -
-     - 0.21 uA
+     - 0.23 uA
    * - Sleep, array retaining, ff 1.32 V 85 C, VDD pin
      - at most 25 uA
      - 4.74 uA
@@ -154,7 +154,7 @@ tt until the clock runs again.
 Sense offset
 ------------
 
-.. list-table:: Schematic, 40 fixed-seed mismatch samples, sign-off run of commit 9cd8d72
+.. list-table:: Extracted slice, 40 fixed-seed mismatch samples, sign-off run of commit dddb356
    :header-rows: 1
 
    * - Parameter
@@ -163,50 +163,51 @@ Sense offset
      - ss 1.08 V -40 C
    * - Offset sigma after cancellation
      - at most 8 mV (stretch 4 mV)
-     - 4.53 mV
-     - 6.74 mV
+     - 4.15 mV
+     - 7.01 mV
    * - Offset mean
      -
-     - -7.2 mV
-     - -3.4 mV
-   * - Memory of the previous read, largest of 40 samples
+     - -15.4 mV
+     - -22.5 mV
+   * - Memory of the previous read (after a 1 less after a 0), range over 40 samples
      -
-     - 0.3 mV
-     - 15.6 mV
+     - -1.9 to -1.2 mV
+     - -28.8 to -4.4 mV
    * - Offset sigma after a 1 and after a 0
      - at most 8 mV each (project rows)
-     - 4.55 mV and 4.52 mV (CI of 83382d1)
-     - 11.9 mV (missed) and 6.2 mV
+     - 4.15 mV and 4.16 mV
+     - 5.83 mV and 9.17 mV (missed)
    * - Plain latch sensing, same devices
      -
-     - 29.8 mV
+     - 16.2 mV
      -
    * - Cancellation ratio
      - at most 0.4
-     - 0.152
+     - 0.256
      -
 
 .. image:: offset_distribution.png
 
 The distributions (``doc/plots/datasheet_plots.py`` from ``doc/plots/offset_samples.csv``, which
 ``doc/plots/collect_offsets.py`` copied out of that run) show the cancelled offset at both corners and the
-plain latch at tt. At ss cold the auto-zero ends 2.35 mV short of the trip point, so a read remembers the one
-before it (``doc/sense_amplifier.rst``).
+plain latch at tt. At ss cold a read remembers the one before it by an amount that varies with each
+sample's mismatch (``doc/failures.rst``, Memory after a read of a 0 at ss cold).
 
 Read model and failure probability
 ----------------------------------
 
 The model (``doc/model.rst``) predicts access from the phase generator's instants, the bitline step, the
 latch's regeneration and the output path, each from a block simulation at the same corner, and agrees with a
-transistor read of the far rows within 1.3 to 2.4% at the five corners (model bench, schematic, run outside
-CI one corner at a time). Its read margin beyond the mean offset and three times the kT/C estimate is 126.6
-mV at ss 1.08 V -40 C and 130 to 132 mV elsewhere, against the 48 mV that six sigma of the offset limit
-take. The kT/C term is an estimate from ``.noise``, 1.2 to 2.5 mV rms referred to the input.
+transistor read of the far rows within 1.3 to 9.2% at the five corners (model bench, extracted slice,
+sign-off run of dddb356). Its read margin beyond the mean offset and three times the kT/C estimate is 139.1
+to 144.1 mV at the five corners, against the 48 mV that six sigma of the offset limit take. The kT/C term
+is an estimate from ``.noise``, 0.62 to 0.78 mV rms referred to the input.
 
 .. image:: failure_probability.png
 
 The failure probability of a read against the sense time (``doc/plots/datasheet_plots.py`` from
-``doc/million.json``, model with 16 offset samples a corner, ``make million``) falls below 1e-20 within
+``doc/million.json``, model with 16 offset samples a corner, ``make million``, last run on the slice's
+schematic before the long-channel sizes and not run again on this slice) falls below 1e-20 within
 0.25 ns of sense time at every corner. The supply enters through the corner (1.08, 1.2 and 1.32 V). At ss
 1.08 V -40 C it levels at 1.8e-23, set by the read of a 1 against an offset sigma of 13.1 mV (the worse of
 the two memories over 16 samples). Markers give each corner's own sense time, and curves below 1e-30 are not
@@ -256,26 +257,27 @@ Not met
      - Figure
      - Reason
    * - Stretch access, at most 2.5 ns
-     - 3.04 ns at ss 1.08 V -40 C, 2.62 ns at fs 1.08 V 85 C
-     - The latch of a 1 resolves 0.48 ns after the amplify instant at ss cold.
+     - 3.31 ns at ss 1.08 V -40 C, 3.28 ns at fs 1.08 V 85 C, 2.55 ns at tt
+     - AMP rises seven chain stages after the sample instant, so that the inverters' gain covers the drawn
+       load on the sense nodes.
    * - Stretch offset sigma, at most 4 mV
-     - 4.53 mV at tt, 6.74 mV at ss cold
-     - The residual has not been broken down by source. At ss cold the auto-zero ends short of its trip point.
-   * - Auto-zero settling within 1 mV at ss 1.08 V -40 C
-     - 2.45 mV (2.35 mV before the settling bench gained its two stepped slices)
-     - Three recorded attempts (``doc/failures.rst``), best 0.51 mV with sizes that miss the cold offset row.
-       The trip points lie where the transmission gates conduct least (``doc/sense_amplifier.rst``).
-   * - Offset sigma after a read of a 1 at ss 1.08 V -40 C, at most 8 mV
-     - 11.9 mV over 40 samples (schematic, CI of 83382d1)
-     - The auto-zero ends short of its trip point with the sign of the last read.
-   * - CI within 30 minutes and 12,000 s of CPU time
-     - 40.9 minutes and 14,419 s (CI of 83382d1)
-     - The offset benches take 7,680 s, and each of their runs repeats the read that sets the history.
-   * - Extracted sense slice in the register file's benches
-     - Offset sigma 20.3 mV at tt over 40 samples, against 4.53 mV for the schematic
-     - The wiring on the sense nodes cuts the inverters' gain in the sample window, so the latch's own
-       mismatch reaches the input (``README.md``, ``doc/failures.rst``). The slice passes DRC and LVS and
-       reads correctly on its own at tt, ss cold and ff hot.
+     - 4.15 mV at tt, 7.01 mV at ss cold
+     - The residual has not been broken down by source. At ss cold the memory of the last read varies
+       from sample to sample.
+   * - Offset sigma after a read of a 0 at ss 1.08 V -40 C, at most 8 mV (project row)
+     - 9.17 mV over 40 samples (extracted slice, sign-off run of dddb356)
+     - The memory of the previous read varies with each sample's mismatch at that corner
+       (``doc/failures.rst``).
+   * - Auto-zero settling within 1 mV
+     - 1.63 mV on INL after a read of a 1 at ss 1.08 V -40 C, 1.29 to 2.27 mV over the crossings
+     - The same figure at every corner points at the present read's RBL coupled onto NET4 rather than at
+       the loop (``doc/sense_amplifier.rst``). Every other settle figure is within 0.74 mV.
+   * - C1 and C2 several times their nodes
+     - 1.2 and 0.9 times
+     - Larger capacitors lowered the sigma but moved the two histories apart at ss cold.
+   * - Planted thick-oxide read-stack fault caught by the model's read margin
+     - 117 mV at ss cold with the fault, against 48 mV
+     - The seven-stage sample window tolerates the weaker stack. The fault stays in as a listed miss.
    * - Second read port with replica-bitline self-timing
      - none
      - Not built. The macro has one read port.

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, and a reading of that run added D1 to D4, E3 and E4. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, and a reading of that run added D1 to D4, E3 and E4. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit dddb356 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -65,7 +65,8 @@ passed yet.
      - Half-size dummies and a 4.1 fF C1, and VREF recentred at VDD - 130 mV. The offset benches print each
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
-     - mean -7.2 mV, sigma 4.53 mV at tt; mean -3.4 mV, sigma 6.74 mV at ss cold (40 samples each)
+     - mean -15.4 mV, sigma 4.15 mV at tt; mean -22.5 mV, sigma 7.01 mV at ss cold (40 samples each,
+       extracted slice, sign-off run of dddb356)
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
@@ -80,8 +81,7 @@ passed yet.
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - met: 29.8 mV plain against 4.53 mV cancelled, ratio 0.152; two wider sizings that settle at ss cold
-       gave ratio 0.57 and a missed cold offset (A1)
+     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of dddb356)
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
@@ -106,7 +106,7 @@ passed yet.
      - moderate
      - The access budget carries 0.65 ns for the output path, and the latch opens as AMP resolves.
      - function bench access at every corner
-     - met: 3.04 ns at ss 1.08 V -40 C
+     - met: 3.31 ns at ss 1.08 V -40 C on the extracted slice, 3.85 ns over the crossings
    * - DR13
      - VREF carried a data-dependent load through its source resistance.
      - moderate
@@ -168,21 +168,22 @@ passed yet.
      - The column's supply and bitlines lead its port list, so ngspice no longer takes the 132nd terminal
        (vdd) for a parameter. A test holds every instance line to vdd within the first 99 terminals.
      - make macro at tt, reset and woken, three words written and read back, one read during a write
-     - met at tt, ss 1.08 V -40 C and sf 1.08 V -40 C: the four words read right, access 2.05, 2.93 and 2.31 ns (schematic)
+     - met at tt and ss 1.08 V -40 C on the extracted slice: the four words read right, access 2.57 and 3.54 ns
    * - A1
      - The cold auto-zero leaves INR 33 mV from its trip point at the end of PRE.
      - serious
      - PRE opens at the clock fall before the read and lasts half a period. Two wider sizings met 1 mV but
        lost an offset row, so the first-cut sizes stay.
      - make settling at ss and sf cold, offset_sigma_cold
-     - open: 2.35 mV at ss cold after three attempts; offset_sigma_cold met at 6.74 mV
+     - open: 1.63 mV on INL after a read of a 1 at ss cold on the extracted slice (see E3);
+       offset_sigma_cold met at 7.01 mV
    * - A2
      - The offset benches' windows and VREF were the macro's at no corner but tt.
      - moderate
      - The offset benches drive the slice from the phase generator with its RE latch, CLK and RE through
        200 Ohm, and VREF through 2 kOhm onto the header's own decoupling.
      - offset and offset_plain benches at every corner of their rows
-     - met: offset_sigma_tt 4.53 mV and offset_sigma_cold 6.74 mV on the phase generator
+     - met: offset_sigma_tt 4.15 mV and offset_sigma_cold 7.01 mV on the phase generator (extracted slice)
    * - A3
      - A read's memory of the previous read is averaged away by offset_mv.
      - moderate
@@ -199,7 +200,7 @@ passed yet.
      - At ss 1.08 V -40 C the read of a 1 sets the access: the latch resolves the 130 mV step 0.48 ns after
        the amplify instant, after the output latch has opened, where a 0 has resolved before it.
      - moderate
-     - None yet. The access limit holds (3.04 ns), and the 2.5 ns stretch row stays missed.
+     - None yet. The access limit holds (3.31 ns), and the 2.5 ns stretch row stays missed.
      - model bench (regeneration fit and decision instants at every corner)
      - printed: model access 2.90 ns, transistor 2.97 ns at ss cold
    * - B2
@@ -226,7 +227,7 @@ passed yet.
      - The decision is timed where OUT and OUTB are half a supply apart, whenever that happens after the
        sample instant.
      - model bench (six steps of both signs at every corner)
-     - met: the model agrees with the transistor read within 2.4% at the five corners
+     - met: the model agrees with the transistor read within 9.2% at the five corners (extracted slice)
    * - B5
      - The platform's power grid for the sequencer needs a core at least 53.6 um a side, over six times the
        cell area.
@@ -274,7 +275,8 @@ passed yet.
      - serious
      - Rows of the project's own hold each threshold to 8 mV sigma at tt and ss cold.
      - offset bench, rows offset_after_1_tt, offset_after_1_cold, offset_after_0_tt, offset_after_0_cold
-     - met on the extraction at both corners (figures in the README)
+     - tt met on the extraction, and after a read of a 1 at ss cold; after a read of a 0 at ss cold
+       9.17 mV over 40 samples, open (regfile:spec:offset_after_0_cold)
    * - D3
      - CI took 59 minutes on 8 cores and about 21,300 s of CPU time, which a 2-core machine would take
        about three hours to run.
@@ -290,7 +292,8 @@ passed yet.
      - The design runs simulate the schematic with the extraction's wiring on every sense node
        (``benches/design.toml``), kept out of the netlist that LVS compares, and ``make generated`` fails
        when that wiring no longer matches the drawing.
-     - make design; the wired settling run at ss cold gives 12.1 mV against 11.8 mV on the extraction
+     - make design; with the present drawing the wired settling run at ss cold ends INL after a read of a
+       1 at -1.54 mV against -1.63 mV on the extraction
      - met
    * - E3
      - Larger capacitors slow the cold auto-zero: four times C1 and C2 with the landed switches left the

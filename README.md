@@ -47,95 +47,91 @@ the macro back in two clock cycles.
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the sense
-slice as its schematic) in the sign-off run of `make ci` on a clean clone of commit 83382d1 (`bash .ci/run`,
-40.9 minutes on 8 cores and 14,419 s of CPU time in all). Its figures equal those of the sign-off run of
-commit 1b3b96c of the same circuits at the precision given here. The pipelined function bench moved the
-access at tt from 2.0357 to 2.0378 ns. The table gives
-the typical corner, and the last column the worst of all five corners
-where the row runs at every corner. The sense slice is drawn and signed off on its own, but its extraction
-does not yet sense like the schematic (see below), so no figure here comes from an extracted layout.
+Every figure below comes from the sign-off run of `make ci` on a clean clone of commit dddb356 (`bash
+.ci/run`, 26.8 minutes on 8 cores and 9,035 s of CPU time in all). The sense slice is simulated from its
+extraction in every bench, and the other blocks are transistor-level schematics with estimated wire loads.
+The table gives the typical corner, and the last column the worst of all five corners where the row runs at
+every corner.
 
 | Row | Limit | tt 1.2 V 27 C | Worst corner | Bench |
 |---|---|---|---|---|
 | function_tt and function_corners, bits wrong of 16 reads and 2 hold checks | 0 | 0 | 0 | function |
-| access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 2.04 ns | 3.04 ns (ss 1.08 V -40 C) | function |
-| offset_sigma_tt, 40 fixed-seed samples | at most 8 mV | 4.53 mV | | offset |
-| offset_sigma_cold, 40 samples at ss 1.08 V -40 C | at most 8 mV | | 6.74 mV | offset |
-| offset_after_1_tt and offset_after_1_cold, threshold after a read of a 1 | at most 8 mV | 4.55 mV | 11.89 mV (ss 1.08 V -40 C), missed | offset |
-| offset_after_0_tt and offset_after_0_cold, threshold after a read of a 0 | at most 8 mV | 4.52 mV | 6.17 mV (ss 1.08 V -40 C) | offset |
-| offset_sigma_plain_tt, plain latch sensing | none | 29.8 mV | | offset_plain |
-| offset_cancel_ratio | at most 0.4 | 0.152 | | offset, offset_plain |
+| access_ns, clock edge to RD at half supply, 20 fF | at most 4.0 ns | 2.55 ns | 3.31 ns (ss 1.08 V -40 C) | function |
+| offset_sigma_tt, 40 fixed-seed samples | at most 8 mV | 4.15 mV | | offset |
+| offset_sigma_cold, 40 samples at ss 1.08 V -40 C | at most 8 mV | | 7.01 mV | offset |
+| offset_after_1_tt and offset_after_1_cold, threshold after a read of a 1 | at most 8 mV | 4.15 mV | 5.83 mV (ss 1.08 V -40 C) | offset |
+| offset_after_0_tt and offset_after_0_cold, threshold after a read of a 0 | at most 8 mV | 4.16 mV | 9.17 mV (ss 1.08 V -40 C), missed | offset |
+| offset_sigma_plain_tt, plain latch sensing | none | 16.2 mV | | offset_plain |
+| offset_cancel_ratio | at most 0.4 | 0.256 | | offset, offset_plain |
 | wake_ns, PD fall to READY | at most 30 ns | 19.84 ns | 19.95 ns (ss 1.08 V -40 C) | wake |
-| wake_access_ns, first read launched on READY | at most 4.0 ns | 2.03 ns | 2.95 ns (ss 1.08 V -40 C) | wake |
+| wake_access_ns, first read launched on READY | at most 4.0 ns | 2.54 ns | 3.31 ns (ss 1.08 V -40 C) | wake |
 | wake_bits_wrong | 0 | 0 | 0 | wake |
 | sleep_current_ua, 16 columns plus shared parts | at most 25 uA | | 4.74 uA (ff 1.32 V 85 C) | sleep |
-| active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.693 mW | | power |
-| model_access_error_pct, model against a transistor read of the far rows | at most 15% | 1.5% | 2.4% (ss 1.08 V -40 C) | model |
-| model_read_margin_mv, project row: margin beyond the mean offset and 3 sigma of kT/C | at least 48 mV | 130.9 mV | 126.6 mV (ss 1.08 V -40 C) | model |
+| active_power_mw, a read every cycle at 100 MHz | at most 1.0 mW | 0.881 mW | | power |
+| model_access_error_pct, model against a transistor read of the far rows | at most 15% | 1.5% | 9.2% (ss 1.08 V -40 C) | model |
+| model_read_margin_mv, project row: margin beyond the mean offset and 3 sigma of kT/C | at least 48 mV | 140.7 mV | 139.1 mV (fs 1.08 V 85 C) | model |
 | sequencer_bench_failures, Icarus bench and reset test on RTL and netlist | 0 | 0 | | sequencer |
 | sequencer_setup_slack_ns and hold, slow and fast Liberty, 5% derate | at least 0 | 1.03 ns, 0.14 ns | | sequencer_flow |
 | sequencer_route_violations | 0 | 0 | | sequencer_flow |
 
-Access at the other corners: 1.70 ns at ff 1.32 V 85 C, 2.29 ns at sf 1.08 V -40 C and 2.62 ns at fs 1.08 V
-85 C. The stretch rows miss: access 3.04 ns against 2.5 ns, and offset sigma 4.53 mV at tt and 6.74 mV at ss
-cold against 4 mV. Over the 18 corner crossings (`make crossings`, schematic, `doc/crossings.rst`) every
-function, wake and sleep figure holds its limit, and the worst access is 3.11 ns at ss 1.08 V 85 C. The only
-misses there are the auto-zero settling figures at ss 1.08 V -40 C, up to 3.24 mV with res and cap bcs.
+Access at the other corners: 2.15 ns at ff 1.32 V 85 C, 2.81 ns at sf 1.08 V -40 C and 3.28 ns at fs 1.08 V
+85 C. The stretch rows miss: access 3.31 ns against 2.5 ns, and offset sigma 4.15 mV at tt and 7.01 mV at ss
+cold against 4 mV. Over the 18 corner crossings (`make crossings` on the extracted slice, `doc/crossings.rst`)
+the function bench reads every bit right and the worst access is 3.85 ns at ss 1.08 V 85 C. The only misses
+there are the auto-zero settling figure of INL after a read of a 1, 1.29 to 2.27 mV against 1 mV, at every
+crossing. The wake and sleep benches were last run at the crossings on the slice's schematic before the
+long-channel sizes (commit 2da25d3), not on this slice.
 
-The rows on each history are the project's own. At ss cold the threshold after a read of a 1 misses its
-limit, because the auto-zero there ends PRE 2.45 mV from the trip point with the sign of the last read
-(row offset_after_1_cold of `signoff/pending`).
+The rows on each history are the project's own. At ss cold the threshold after a read of a 0 misses its
+limit, because the memory of the previous read there varies with each sample's mismatch (row
+regfile:spec:offset_after_0_cold of `signoff/pending`). The planted fault that draws the read stacks in the
+thick-oxide device no longer takes the model's read margin below its row, because the longer sample window
+tolerates the weaker stack (117 mV at ss cold with the fault), and it stays in as a listed miss.
 
-The run took 40.9 minutes and 14,419 s of CPU time, against 59 minutes and about 21,300 s before the bench
-cuts of this landing and against the 30 minutes and 12,000 s that CI is held to. The function bench reads
-each row back in the cycle that writes the next (22 cycles in place of 39), the slice benches take their
-first access on the first cycle after READY and end 0.25 ns after their last check, each wake episode
-sleeps for six cycles in place of seven, and the offset searches start narrow on the grid of the old
-bisection, so they give its answers in 8 runs at tt and about 14 at ss cold in place of 18. CPU time of
-each bench in that run, from its one-thread runs:
+The run took 26.8 minutes and 9,035 s of CPU time, within the 30 minutes and 12,000 s that CI is held to.
+The offset trials start from the state that their history read leaves, in place of repeating that read
+(`doc/failures.rst`, Sign-off run over its time). Time of each bench in that run, from the file times of its
+one-thread runs:
 
 | Bench | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.08 V -40 C | fs 1.08 V 85 C | In all |
 |---|---|---|---|---|---|---|
-| function | 374 s | 356 s | 402 s | 360 s | 351 s | 1,843 s |
-| wake | 375 s | 360 s | 384 s | 362 s | 371 s | 1,852 s |
-| offset, 40 samples a corner | 2,180 s (41 to 69 s a sample) | 3,402 s (53 to 151 s) | | | | 5,582 s |
-| offset_plain, 40 samples | 2,098 s (43 to 100 s) | | | | | 2,098 s |
-| power | 303 s | | | | | 303 s |
-| sleep | | | 15 s | | | 15 s |
-| model | 229 s | 263 s | 225 s | 238 s | 231 s | 1,186 s |
-| sequencer and sequencer_flow | 62 s | | | | | 62 s |
-| fault oversized_dummy (function_tt) | 299 s | | | | | 299 s |
-| fault thick_oxide_read_stack (model_read_margin_mv) | 215 s | 241 s | 207 s | 209 s | 204 s | 1,076 s |
-| fault clamped_state_headers_off, fault open_inl_strap | 4 s and 2 s | | | | | 6 s |
-| sense_slice.toml, DRC, LVS, extraction and slice_read | 19 s | | | | | 19 s |
-
-The offset benches take half of it, and each of their runs repeats the 11 ns read that sets the history, so
-the 12,000 s are not reached within cuts of simulated time and saved nodes (row ci_time of
-`signoff/pending`).
+| function | 314 s | 294 s | 326 s | 308 s | 289 s | 1,531 s |
+| wake | 339 s | 342 s | 332 s | 337 s | 314 s | 1,664 s |
+| offset, 40 samples a corner | 1,225 s (26 to 49 s a sample) | 1,506 s (26 to 49 s) | | | | 2,731 s |
+| offset_plain, 40 samples | 722 s (16 to 20 s) | | | | | 722 s |
+| power | 280 s | | | | | 280 s |
+| sleep | | | 14 s | | | 14 s |
+| model | 185 s | 184 s | 167 s | 172 s | 163 s | 871 s |
+| sequencer and sequencer_flow | 50 s | | | | | 50 s |
+| fault oversized_dummy (function_tt) | 285 s | | | | | 285 s |
+| fault thick_oxide_read_stack (model_read_margin_mv) | 171 s | 168 s | 152 s | 155 s | 145 s | 791 s |
+| fault clamped_state_headers_off, fault open_inl_strap | 3 s and 1 s | | | | | 4 s |
+| sense_slice.toml, DRC, LVS, extraction and slice_read | 12 s | | | | | 12 s |
 
 Asleep at ff 1.32 V 85 C the macro draws 4.74 uA from VDD (the row's figure) and 2.06 uA from the VREF pin,
 the gate leakage of the VREF MOS decoupling, so all pins together draw 6.80 uA.
 
-The sense offset's mean is -7.2 mV at tt and -3.4 mV at ss cold. The memory of the previous read, half
-the difference between the offset after a read of a 1 and after a read of a 0, is at most 0.3 mV at tt,
-where the equalization at the start of the precharge phase erases the last read. At ss cold it reaches
-15.6 mV in one sample, and the offset after a 1 has a sigma of 11.9 mV against 6.2 mV after a 0, because
-the auto-zero there ends 2.35 mV short of its trip point (`doc/sense_amplifier.rst`).
+The sense offset's mean is -15.4 mV at tt and -22.5 mV at ss cold (midpoint of the two histories). The
+memory of the previous read, the offset after a read of a 1 less that after a read of a 0, is -1.2 to -1.9
+mV at tt and -4.4 to -28.8 mV at ss cold (mean -13.5 mV) over the 40 samples. The sizes, the auto-zero at
+the cold corners, the coupling ratios, the read margin with the drawn NET4 and the energy per read are in
+`doc/sense_amplifier.rst`. A read spends 211 fJ (a 0) to 242 fJ (a 1) of the gated supply in one slice at tt
+and 73 to 89 fJ at ss cold (settling bench on the extraction).
 
-Figures that no row bounds, from the same run: VVDD before PD falls at most 0.78 mV and at E2 at least
-99.99% of VDD, peak VDD current at wake 3.2 mA at tt and 4.9 mA at ff (wake); idle cycles 106 uW and a
-stopped clock 0.21 uA at tt (power). The whole macro, run by `make macro` at tt 1.2 V 27 C, ss 1.08 V -40 C and sf 1.08 V -40 C, writes and reads
-back its three words with no wrong bit and an access of 2.05, 2.93 and 2.31 ns (`doc/macro.rst`). The
-datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with the transistor read within
-2.4% at every corner, and a million reads drawn from it at each corner gave no failure, with a least margin
-of 70.9 mV at ss 1.08 V -40 C (`doc/million.rst`). Its kT/C term is an estimate from `.noise`.
+Figures that no row bounds, from the same run: VVDD before PD falls at most 0.80 mV and at E2 at least
+99.99% of VDD, peak VDD current at wake 3.2 mA at tt and 4.9 mA at ff (wake); idle cycles 110 uW and a
+stopped clock 0.23 uA at tt (power). The whole macro, run by `make macro` at tt 1.2 V 27 C and ss 1.08 V -40 C
+on the extracted slice, writes and reads back its three words with no wrong bit and an access of 2.57 and
+3.54 ns (`doc/macro.rst`). The datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with
+the transistor read within 9.2% at every corner. The million-read run (`doc/million.rst`) was last made on
+the slice's schematic before the long-channel sizes and has not been run again. Its kT/C term is an estimate
+from `.noise`.
 
 The rows still open, and every part not built yet, are listed in `signoff/pending`. The run of
-`signoff/regfile.toml` ends in SIGNOFF OPEN. Every locked row is met on the benches as they stand, which
-simulate the sense slice's schematic, and the one row that fails (offset_after_1_cold) stands on the pending
-list. The verdict does not cover the rest of that list either: the extracted sense slice misses the offset
-row, the auto-zero settling at ss 1.08 V -40 C misses its 1 mV, CI is over its time, and the second read
+`signoff/regfile.toml` ends in SIGNOFF OPEN: every locked row is met on the extracted slice at every corner
+where it runs, and the project's row offset_after_0_cold and the thick-oxide fault stand on the pending
+list. The verdict does not cover the rest of that list either: the auto-zero settling misses its 1 mV on
+INL after a read of a 1, the coupling capacitors are not several times their nodes, and the second read
 port is not built. `signoff/sense_slice.toml` ends in SIGNOFF PASS.
 
 ## Sense slice layout
