@@ -173,13 +173,13 @@ to switch) with a third slice held in auto-zero. Extracted slice, in mV:
      - -0.39
      - 98.5 mV
      - 1.08 ns
-   * - sf 1.08 V -40 C
-     - see crossings
-     -
-     -
-     -
-     -
-     -
+   * - sf 1.08 V -40 C, typical passives
+     - -1.70
+     - -0.45
+     - -0.42
+     - -0.43
+     - not printed
+     - not printed
    * - tt 1.2 V 27 C
      - -1.91
      - -0.59
@@ -202,7 +202,7 @@ to switch) with a third slice held in auto-zero. Extracted slice, in mV:
      - 98.9 mV
      - 0.74 ns
 
-The sf cold figures are in the crossings page (``make crossings``). NET4 split is the difference of NET4
+The sf cold row comes from the crossings page (``make crossings``), which prints the settle figures only. NET4 split is the difference of NET4
 between a slice on an RBL step of +50 mV and one on -50 mV when AMP crosses half the supply. Only INL
 after a read of a 1 misses 1 mV, at every corner alike, including tt and ff where the loop is several
 times faster. The slice on which it is measured reads a 0 in the second read, whose RBL is already
@@ -301,8 +301,8 @@ against the 62 fF of RBL, so NET4 takes 15% of the step when the RBL gate opens.
      - 52
      - 52
 
-The measured mean offset of the extraction lies between -17 and -32 mV by corner and history (README),
-below VREF, so it adds to the margin of a read of a 1 and takes at most 32 mV from that of a 0. The
+The measured mean offset of the extraction lies between -15 and -29 mV by corner and history (README),
+below VREF, so it adds to the margin of a read of a 1 and takes at most 29 mV from that of a 0. The
 model's own read margin (``model_read_margin_mv``) is given in the README.
 
 Energy
