@@ -353,7 +353,8 @@ Memory after a read of a 0 at ss cold
    the settling bench without mismatch leaves INL after the two histories only 1.0 mV apart. Letting AMP
    fall one, three or five stages after auto-zero starts, so that the four sense nodes are equalized for
    a shorter or a longer time, gave 6.64, 6.53 and 6.67 mV over 16 samples on the wired schematic, no
-   change. A later AMP would cost access at ss 1.08 V 85 C, which is 3.85 ns over the crossings. Still
+   change. On the same 16 samples, auto-zero switches of 1.5 um (dummies 0.75 um) gave 8.59 mV, an RBL
+   gate of 0.3 um 7.16 mV, and inverters of 0.3 um over 0.6 um 10.67 mV. A later AMP would cost access at ss 1.08 V 85 C, which is 3.85 ns over the crossings. Still
    open (regfile:spec:offset_after_0_cold in signoff/pending).
 
 Thick-oxide read stack no longer caught by the read margin
