@@ -285,7 +285,8 @@ Sign-off run over its time
    sources shifted (``scripts/type_stimulus.py --restart``). On the extracted slice six samples at tt and
    ss cold gave the same thresholds as whole runs in 2.3 times less CPU. On the earlier slice one plain
    latch sample of eight moved by one 0.625 mV cell, within the 20 uV by which any change of time steps
-   moves a threshold there. The clean run of 30ef9f3 took 28.1 minutes and 9,418 s.
+   moves a threshold there. The clean runs of 30ef9f3 and dddb356 took 28.1 and 26.8 minutes and 9,418 and
+   9,035 s.
 
 Minimum-length switches dead at mid-rail at ss cold
    Every sizing above kept the kit's minimum gate length of 0.13 um, where the halo implant gives the
@@ -346,7 +347,7 @@ Coupling capacitors short of three times their node
    settles further from the trip point. They were not adopted. Still open (coupling_ratio in signoff/pending).
 
 Memory after a read of a 0 at ss cold
-   The sign-off run of 30ef9f3 on the extracted slice gave a sigma of 9.17 mV after a read of a 0 at ss
+   The sign-off runs of 30ef9f3 and dddb356 on the extracted slice gave a sigma of 9.17 mV after a read of a 0 at ss
    1.08 V -40 C over 40 samples, against 8 mV (5.83 mV after a read of a 1, 7.01 mV for the midpoint).
    The two thresholds of a sample differ by -4.4 to -28.8 mV there (mean -13.5 mV), against -1.2 to
    -1.9 mV at tt, so the memory of the last read varies with the sample's mismatch at that corner, while
@@ -361,6 +362,6 @@ Thick-oxide read stack no longer caught by the read margin
    The planted fault that draws every read stack in the thick-oxide device took model_read_margin_mv to
    27.9 mV at ss 1.08 V -40 C with the three-stage sample window. With the window seven stages long, the
    weak stack (10.5 uA against 84 uA) still develops enough RBL step by AMP, and the sign-off run of
-   30ef9f3 gave a margin of 117 mV at ss cold and 140 to 142 mV at the other corners with the fault, and
+   30ef9f3 and that of dddb356 gave a margin of 117 mV at ss cold and 140 to 142 mV at the other corners with the fault, and
    a transistor access of 3.97 ns at ss cold. The fault stays in the configuration as a listed miss
    (regfile:faults:thick_oxide_read_stack in signoff/pending).
