@@ -95,18 +95,34 @@ def loop_figures(path: pathlib.Path) -> dict[str, float]:
     return figures
 
 
-def slice_sizes(column: int = 2) -> dict[str, float]:
-    sizes = {}
+def slice_sizes() -> tuple[dict[str, float], dict[str, float]]:
+    """Widths and lengths of the slice's devices, in um (a capacitor's l is its other side)."""
+    widths, lengths = {}, {}
     for line in SLICE.read_text().splitlines():
         match = re.match(r"(x\w+)\s.*\bw=([0-9.]+)u\s+l=([0-9.]+)u", line)
         if match:
-            sizes[match.group(1)] = float(match.group(column))
-    return sizes
+            widths[match.group(1)] = float(match.group(2))
+            lengths[match.group(1)] = float(match.group(3))
+    return widths, lengths
 
 
 def gate_ff(sizes: dict[str, float], lengths: dict[str, float], names: tuple) -> float:
     # GATE_FF_UM holds at the minimum length; a longer gate adds its channel area
     return sum(GATE_FF_UM * sizes[name] * lengths[name] / 0.13 for name in names)
+
+
+# each coupling capacitor's node: its wiring, the inverter gates, the switch and dummy junctions
+SENSE_NODES = {
+    "xc1": ("inl", ("xinv1n", "xinv1p"), ("xaz1n", "xaz1p", "xls1n", "xls1p"), ("xaz1dn", "xaz1dp")),
+    "xc2": ("inr", ("xinv2n", "xinv2p"), ("xaz2n", "xaz2p", "xls2n", "xls2p"), ("xaz2dn", "xaz2dp")),
+}
+
+
+def node_ff(capacitor: str, sizes: dict[str, float], lengths: dict[str, float], wiring: dict[str, float]) -> float:
+    """Capacitance of the node that a coupling capacitor drives, without the capacitor."""
+    node, gates, switches, dummies = SENSE_NODES[capacitor]
+    return (wiring[node] + gate_ff(sizes, lengths, gates)
+            + JUNCTION_FF_UM * (sum(sizes[d] for d in switches) + 2 * sum(sizes[d] for d in dummies)))
 
 
 def drawn_wiring() -> dict[str, float]:
@@ -167,7 +183,7 @@ def main() -> int:
 
     # auto-zero switch at the trip point of the latch inverters, cold corners, long and minimum gate
     widths = []
-    sizes, lengths, wiring = slice_sizes(), slice_sizes(3), drawn_wiring()
+    (sizes, lengths), wiring = slice_sizes(), drawn_wiring()
     for corner in ("ss_1p08V_m40C", "sf_1p08V_m40C"):
         loop = corners[corner]["loop"]
         trip = loop["autozero_trip_v"]
@@ -182,21 +198,14 @@ def main() -> int:
     # settling pole of the inl loop at ss cold: switch conductance over inl with c1
     loop = corners["ss_1p08V_m40C"]["loop"]
     per_um = at(corners["ss_1p08V_m40C"]["switch"], "vcm", "gsw_us_um", loop["autozero_trip_v"])
-    inl = (wiring["inl"] + gate_ff(sizes, lengths, ("xinv1n", "xinv1p")) + CMIM_FF_UM2 * sizes["xc1"] ** 2
-           + JUNCTION_FF_UM * (sizes["xaz1n"] + sizes["xaz1p"] + sizes["xls1n"] + sizes["xls1p"]
-                               + 2 * (sizes["xaz1dn"] + sizes["xaz1dp"])))
+    inl = node_ff("xc1", sizes, lengths, wiring) + CMIM_FF_UM2 * sizes["xc1"] ** 2
     pole_ns = inl * 1e-15 / (per_um * 1e-6 * sizes["xaz1n"]) * 1e9
     print(f"inl loop at ss cold: {inl:.1f} fF on {per_um * sizes['xaz1n']:.0f} uS, switch pole {pole_ns:.2f} ns "
           f"against a precharge window of {PRECHARGE_WINDOW_NS} ns ({PRECHARGE_WINDOW_NS / pole_ns:.0f} poles)")
 
     # coupling capacitors against the drawn node, gates and switch junctions of each side
-    nodes = {
-        "xc1": ("inl", ("xinv1n", "xinv1p"), ("xaz1n", "xaz1p", "xls1n", "xls1p"), ("xaz1dn", "xaz1dp")),
-        "xc2": ("inr", ("xinv2n", "xinv2p"), ("xaz2n", "xaz2p", "xls2n", "xls2p"), ("xaz2dn", "xaz2dp")),
-    }
-    for capacitor, (node, gates, switches, dummies) in nodes.items():
-        own = (wiring[node] + gate_ff(sizes, lengths, gates)
-               + JUNCTION_FF_UM * (sum(sizes[d] for d in switches) + 2 * sum(sizes[d] for d in dummies)))
+    for capacitor, (node, *_) in SENSE_NODES.items():
+        own = node_ff(capacitor, sizes, lengths, wiring)
         needed = COUPLING_RATIO * own
         side = math.sqrt(needed / CMIM_FF_UM2)
         drawn = CMIM_FF_UM2 * sizes[capacitor] ** 2
