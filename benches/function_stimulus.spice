@@ -19,71 +19,29 @@ vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 56.0
 vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0})
 vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1})
 vwd_source wd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
+vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 206.000n {vdd*0} 206.100n {vdd*1})
+vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1})
+vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1})
+vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1})
+vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1})
+vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 96.000n {vdd*1} 96.100n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1})
 
 .ic v(xslice.xcolumn.xcell0.q)={vdd} v(xslice.xcolumn.xcell0.qb)=0
 .ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
-.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
-.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
-.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
 .ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
 .ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
 .ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
 .ic v(xslice.xcolumn.xcell8.q)={vdd} v(xslice.xcolumn.xcell8.qb)=0
-.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
-.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
-.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
-.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
-.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
-.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
-.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
-.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
-.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
-.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
-.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
-.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
-.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
-.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
-.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
-.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
-.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
-.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
-.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
-.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
-.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
-.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
 .ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
 .ic v(xslice.xcolumn.xcell32.q)={vdd} v(xslice.xcolumn.xcell32.qb)=0
-.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
-.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
-.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
-.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
-.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
-.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
-.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
 .ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
-.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
-.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
-.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
-.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
-.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
-.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
-.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
-.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
-.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
-.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
-.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
-.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
-.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
-.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
-.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
-.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
-.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
-.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
-.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
-.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
-.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
 .ic v(xslice.xcolumn.xcell62.q)={vdd} v(xslice.xcolumn.xcell62.qb)=0
 .ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
+.ic v(xslice.xcolumn.xidle0.q)=0 v(xslice.xcolumn.xidle0.qb)={vdd}
+.ic v(xslice.xcolumn.xidle1.q)=0 v(xslice.xcolumn.xidle1.qb)={vdd}
+.ic v(xslice.xcolumn.xidle2.q)=0 v(xslice.xcolumn.xidle2.qb)={vdd}
+.ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
 .tran 50p 220.750n
@@ -732,6 +690,696 @@ if rd_early17 < half | rd_late17 < half
   let hold_wrong = hold_wrong + 1
 end
 let bits_wrong = bits_wrong + hold_wrong
+let bits_read_b = 0
+let bits_wrong_b = 0
+let hold_wrong_b = 0
+let access_ns_b = 0
+let access_count_b = 0
+let rd_before_b0 = -1e9
+meas tran rd_before_b0 find v(rd_b) at=51.000n
+if rd_before_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b0 = -1e9
+meas tran rd_early_b0 find v(rd_b) at=55.000n
+if rd_early_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b0 = -1e9
+meas tran rd_late_b0 find v(rd_b) at=60.500n
+if rd_late_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b0 > half | rd_late_b0 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b0 > half
+    let clock_b0 = -1e9
+    meas tran clock_b0 when v(clk)=$&half rise=1 from=50.000n
+    if clock_b0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b0 = -1e9
+    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=51.000n
+    if rd_valid_b0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b0 = (rd_valid_b0 - clock_b0) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b0 > access_ns_b
+      let access_ns_b = access_b0
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b1 = -1e9
+meas tran rd_before_b1 find v(rd_b) at=61.000n
+if rd_before_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b1 = -1e9
+meas tran rd_early_b1 find v(rd_b) at=65.000n
+if rd_early_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b1 = -1e9
+meas tran rd_late_b1 find v(rd_b) at=70.500n
+if rd_late_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b1 < half | rd_late_b1 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b1 < half
+    let clock_b1 = -1e9
+    meas tran clock_b1 when v(clk)=$&half rise=1 from=60.000n
+    if clock_b1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b1 = -1e9
+    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=61.000n
+    if rd_valid_b1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b1 = (rd_valid_b1 - clock_b1) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b1 > access_ns_b
+      let access_ns_b = access_b1
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b2 = -1e9
+meas tran rd_before_b2 find v(rd_b) at=71.000n
+if rd_before_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b2 = -1e9
+meas tran rd_early_b2 find v(rd_b) at=75.000n
+if rd_early_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b2 = -1e9
+meas tran rd_late_b2 find v(rd_b) at=80.500n
+if rd_late_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b2 > half | rd_late_b2 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b2 > half
+    let clock_b2 = -1e9
+    meas tran clock_b2 when v(clk)=$&half rise=1 from=70.000n
+    if clock_b2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b2 = -1e9
+    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=71.000n
+    if rd_valid_b2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b2 = (rd_valid_b2 - clock_b2) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b2 > access_ns_b
+      let access_ns_b = access_b2
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b3 = -1e9
+meas tran rd_before_b3 find v(rd_b) at=81.000n
+if rd_before_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b3 = -1e9
+meas tran rd_early_b3 find v(rd_b) at=85.000n
+if rd_early_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b3 = -1e9
+meas tran rd_late_b3 find v(rd_b) at=90.500n
+if rd_late_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b3 < half | rd_late_b3 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b3 < half
+    let clock_b3 = -1e9
+    meas tran clock_b3 when v(clk)=$&half rise=1 from=80.000n
+    if clock_b3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b3 = -1e9
+    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=81.000n
+    if rd_valid_b3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b3 = (rd_valid_b3 - clock_b3) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b3 > access_ns_b
+      let access_ns_b = access_b3
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b4 = -1e9
+meas tran rd_before_b4 find v(rd_b) at=91.000n
+if rd_before_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b4 = -1e9
+meas tran rd_early_b4 find v(rd_b) at=95.000n
+if rd_early_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b4 = -1e9
+meas tran rd_late_b4 find v(rd_b) at=100.500n
+if rd_late_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b4 > half | rd_late_b4 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b4 > half
+    let clock_b4 = -1e9
+    meas tran clock_b4 when v(clk)=$&half rise=1 from=90.000n
+    if clock_b4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b4 = -1e9
+    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=91.000n
+    if rd_valid_b4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b4 = (rd_valid_b4 - clock_b4) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b4 > access_ns_b
+      let access_ns_b = access_b4
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b5 = -1e9
+meas tran rd_before_b5 find v(rd_b) at=101.000n
+if rd_before_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b5 = -1e9
+meas tran rd_early_b5 find v(rd_b) at=105.000n
+if rd_early_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b5 = -1e9
+meas tran rd_late_b5 find v(rd_b) at=110.500n
+if rd_late_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b5 < half | rd_late_b5 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b5 < half
+    let clock_b5 = -1e9
+    meas tran clock_b5 when v(clk)=$&half rise=1 from=100.000n
+    if clock_b5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b5 = -1e9
+    meas tran rd_valid_b5 when v(rd_b)=$&half cross=1 from=101.000n
+    if rd_valid_b5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b5 = (rd_valid_b5 - clock_b5) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b5 > access_ns_b
+      let access_ns_b = access_b5
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b6 = -1e9
+meas tran rd_before_b6 find v(rd_b) at=111.000n
+if rd_before_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b6 = -1e9
+meas tran rd_early_b6 find v(rd_b) at=115.000n
+if rd_early_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b6 = -1e9
+meas tran rd_late_b6 find v(rd_b) at=120.500n
+if rd_late_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b6 > half | rd_late_b6 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b6 > half
+    let clock_b6 = -1e9
+    meas tran clock_b6 when v(clk)=$&half rise=1 from=110.000n
+    if clock_b6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b6 = -1e9
+    meas tran rd_valid_b6 when v(rd_b)=$&half cross=1 from=111.000n
+    if rd_valid_b6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b6 = (rd_valid_b6 - clock_b6) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b6 > access_ns_b
+      let access_ns_b = access_b6
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b7 = -1e9
+meas tran rd_before_b7 find v(rd_b) at=121.000n
+if rd_before_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b7 = -1e9
+meas tran rd_early_b7 find v(rd_b) at=125.000n
+if rd_early_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b7 = -1e9
+meas tran rd_late_b7 find v(rd_b) at=130.500n
+if rd_late_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b7 < half | rd_late_b7 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b7 < half
+    let clock_b7 = -1e9
+    meas tran clock_b7 when v(clk)=$&half rise=1 from=120.000n
+    if clock_b7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b7 = -1e9
+    meas tran rd_valid_b7 when v(rd_b)=$&half cross=1 from=121.000n
+    if rd_valid_b7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b7 = (rd_valid_b7 - clock_b7) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b7 > access_ns_b
+      let access_ns_b = access_b7
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b8 = -1e9
+meas tran rd_before_b8 find v(rd_b) at=131.000n
+if rd_before_b8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b8 = -1e9
+meas tran rd_early_b8 find v(rd_b) at=135.000n
+if rd_early_b8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b8 = -1e9
+meas tran rd_late_b8 find v(rd_b) at=140.500n
+if rd_late_b8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b8 > half | rd_late_b8 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b8 > half
+    let clock_b8 = -1e9
+    meas tran clock_b8 when v(clk)=$&half rise=1 from=130.000n
+    if clock_b8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b8 = -1e9
+    meas tran rd_valid_b8 when v(rd_b)=$&half cross=1 from=131.000n
+    if rd_valid_b8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b8 = (rd_valid_b8 - clock_b8) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b8 > access_ns_b
+      let access_ns_b = access_b8
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b9 = -1e9
+meas tran rd_before_b9 find v(rd_b) at=141.000n
+if rd_before_b9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b9 = -1e9
+meas tran rd_early_b9 find v(rd_b) at=145.000n
+if rd_early_b9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b9 = -1e9
+meas tran rd_late_b9 find v(rd_b) at=150.500n
+if rd_late_b9 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b9 < half | rd_late_b9 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b9 < half
+    let clock_b9 = -1e9
+    meas tran clock_b9 when v(clk)=$&half rise=1 from=140.000n
+    if clock_b9 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b9 = -1e9
+    meas tran rd_valid_b9 when v(rd_b)=$&half cross=1 from=141.000n
+    if rd_valid_b9 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b9 = (rd_valid_b9 - clock_b9) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b9 > access_ns_b
+      let access_ns_b = access_b9
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b10 = -1e9
+meas tran rd_before_b10 find v(rd_b) at=151.000n
+if rd_before_b10 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b10 = -1e9
+meas tran rd_early_b10 find v(rd_b) at=155.000n
+if rd_early_b10 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b10 = -1e9
+meas tran rd_late_b10 find v(rd_b) at=160.500n
+if rd_late_b10 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b10 > half | rd_late_b10 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b10 > half
+    let clock_b10 = -1e9
+    meas tran clock_b10 when v(clk)=$&half rise=1 from=150.000n
+    if clock_b10 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b10 = -1e9
+    meas tran rd_valid_b10 when v(rd_b)=$&half cross=1 from=151.000n
+    if rd_valid_b10 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b10 = (rd_valid_b10 - clock_b10) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b10 > access_ns_b
+      let access_ns_b = access_b10
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b11 = -1e9
+meas tran rd_before_b11 find v(rd_b) at=161.000n
+if rd_before_b11 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b11 = -1e9
+meas tran rd_early_b11 find v(rd_b) at=165.000n
+if rd_early_b11 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b11 = -1e9
+meas tran rd_late_b11 find v(rd_b) at=170.500n
+if rd_late_b11 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b11 < half | rd_late_b11 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b11 < half
+    let clock_b11 = -1e9
+    meas tran clock_b11 when v(clk)=$&half rise=1 from=160.000n
+    if clock_b11 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b11 = -1e9
+    meas tran rd_valid_b11 when v(rd_b)=$&half cross=1 from=161.000n
+    if rd_valid_b11 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b11 = (rd_valid_b11 - clock_b11) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b11 > access_ns_b
+      let access_ns_b = access_b11
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b12 = -1e9
+meas tran rd_before_b12 find v(rd_b) at=171.000n
+if rd_before_b12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b12 = -1e9
+meas tran rd_early_b12 find v(rd_b) at=175.000n
+if rd_early_b12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b12 = -1e9
+meas tran rd_late_b12 find v(rd_b) at=180.500n
+if rd_late_b12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b12 > half | rd_late_b12 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b12 > half
+    let clock_b12 = -1e9
+    meas tran clock_b12 when v(clk)=$&half rise=1 from=170.000n
+    if clock_b12 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b12 = -1e9
+    meas tran rd_valid_b12 when v(rd_b)=$&half cross=1 from=171.000n
+    if rd_valid_b12 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b12 = (rd_valid_b12 - clock_b12) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b12 > access_ns_b
+      let access_ns_b = access_b12
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b13 = -1e9
+meas tran rd_before_b13 find v(rd_b) at=181.000n
+if rd_before_b13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b13 = -1e9
+meas tran rd_early_b13 find v(rd_b) at=185.000n
+if rd_early_b13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b13 = -1e9
+meas tran rd_late_b13 find v(rd_b) at=190.500n
+if rd_late_b13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b13 < half | rd_late_b13 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b13 < half
+    let clock_b13 = -1e9
+    meas tran clock_b13 when v(clk)=$&half rise=1 from=180.000n
+    if clock_b13 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b13 = -1e9
+    meas tran rd_valid_b13 when v(rd_b)=$&half cross=1 from=181.000n
+    if rd_valid_b13 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b13 = (rd_valid_b13 - clock_b13) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b13 > access_ns_b
+      let access_ns_b = access_b13
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b14 = -1e9
+meas tran rd_before_b14 find v(rd_b) at=191.000n
+if rd_before_b14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b14 = -1e9
+meas tran rd_early_b14 find v(rd_b) at=195.000n
+if rd_early_b14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b14 = -1e9
+meas tran rd_late_b14 find v(rd_b) at=200.500n
+if rd_late_b14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b14 < half | rd_late_b14 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b14 < half
+    let clock_b14 = -1e9
+    meas tran clock_b14 when v(clk)=$&half rise=1 from=190.000n
+    if clock_b14 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b14 = -1e9
+    meas tran rd_valid_b14 when v(rd_b)=$&half cross=1 from=191.000n
+    if rd_valid_b14 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b14 = (rd_valid_b14 - clock_b14) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b14 > access_ns_b
+      let access_ns_b = access_b14
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b15 = -1e9
+meas tran rd_before_b15 find v(rd_b) at=201.000n
+if rd_before_b15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b15 = -1e9
+meas tran rd_early_b15 find v(rd_b) at=205.000n
+if rd_early_b15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b15 = -1e9
+meas tran rd_late_b15 find v(rd_b) at=210.500n
+if rd_late_b15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b15 < half | rd_late_b15 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b15 < half
+    let clock_b15 = -1e9
+    meas tran clock_b15 when v(clk)=$&half rise=1 from=200.000n
+    if clock_b15 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b15 = -1e9
+    meas tran rd_valid_b15 when v(rd_b)=$&half cross=1 from=201.000n
+    if rd_valid_b15 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b15 = (rd_valid_b15 - clock_b15) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b15 > access_ns_b
+      let access_ns_b = access_b15
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b16 = -1e9
+meas tran rd_before_b16 find v(rd_b) at=211.000n
+if rd_before_b16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b16 = -1e9
+meas tran rd_early_b16 find v(rd_b) at=215.000n
+if rd_early_b16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b16 = -1e9
+meas tran rd_late_b16 find v(rd_b) at=220.500n
+if rd_late_b16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b16 > half | rd_late_b16 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b16 > half
+    let clock_b16 = -1e9
+    meas tran clock_b16 when v(clk)=$&half rise=1 from=210.000n
+    if clock_b16 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b16 = -1e9
+    meas tran rd_valid_b16 when v(rd_b)=$&half cross=1 from=211.000n
+    if rd_valid_b16 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b16 = (rd_valid_b16 - clock_b16) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b16 > access_ns_b
+      let access_ns_b = access_b16
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let bits_wrong_b = bits_wrong_b + hold_wrong_b
+let timed_clock = -1e9
+meas tran timed_clock when v(clk)=$&half rise=1 from=70.000n
+if timed_clock = -1e9
+  let measure_failures = measure_failures + 1
+end
+let pre_b_end = -1e9
+meas tran pre_b_end when v(xslice.az_b)=$&half fall=1 from=71.000n
+if pre_b_end = -1e9
+  let measure_failures = measure_failures + 1
+end
+let replica_fire = -1e9
+meas tran replica_fire when v(xslice.xreplica.fire)=$&half rise=1 from=71.000n
+if replica_fire = -1e9
+  let measure_failures = measure_failures + 1
+end
+let chain_amp = -1e9
+meas tran chain_amp when v(xslice.amp_chain_b)=$&half rise=1 from=71.000n
+if chain_amp = -1e9
+  let measure_failures = measure_failures + 1
+end
+let amp_b_rise = -1e9
+meas tran amp_b_rise when v(xslice.amp_b)=$&half rise=1 from=71.000n
+if amp_b_rise = -1e9
+  let measure_failures = measure_failures + 1
+end
+let pre_b_end_ns = (pre_b_end - timed_clock) * 1e9
+let replica_fire_ns = (replica_fire - timed_clock) * 1e9
+let chain_amp_ns = (chain_amp - timed_clock) * 1e9
+let amp_b_ns = (amp_b_rise - timed_clock) * 1e9
+let amp_b_set_by_replica = 0
+if replica_fire > chain_amp
+  let amp_b_set_by_replica = 1
+end
+let rbl_b_at_fire = -1e9
+meas tran rbl_b_at_fire find v(xslice.rbl_b) at=$&replica_fire
+if rbl_b_at_fire = -1e9
+  let measure_failures = measure_failures + 1
+end
+let vref_at_fire = -1e9
+meas tran vref_at_fire find v(vref) at=$&replica_fire
+if vref_at_fire = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rbl_b_at_amp = -1e9
+meas tran rbl_b_at_amp find v(xslice.rbl_b) at=$&amp_b_rise
+if rbl_b_at_amp = -1e9
+  let measure_failures = measure_failures + 1
+end
+let vref_at_amp = -1e9
+meas tran vref_at_amp find v(vref) at=$&amp_b_rise
+if vref_at_amp = -1e9
+  let measure_failures = measure_failures + 1
+end
+let below_vref_at_fire_mv = (vref_at_fire - rbl_b_at_fire) * 1e3
+let below_vref_at_amp_b_mv = (vref_at_amp - rbl_b_at_amp) * 1e3
 echo measure_failures = $&measure_failures
 if measure_failures = 0
   echo bits_read = $&bits_read
@@ -741,5 +1389,19 @@ if measure_failures = 0
   if access_count > 0
     echo access_ns = $&access_ns
   end
+  echo bits_read_b = $&bits_read_b
+  echo bits_wrong_b = $&bits_wrong_b
+  echo hold_wrong_b = $&hold_wrong_b
+  echo access_count_b = $&access_count_b
+  if access_count_b > 0
+    echo access_ns_b = $&access_ns_b
+  end
+  echo pre_b_end_ns = $&pre_b_end_ns
+  echo replica_fire_ns = $&replica_fire_ns
+  echo chain_amp_ns = $&chain_amp_ns
+  echo amp_b_ns = $&amp_b_ns
+  echo amp_b_set_by_replica = $&amp_b_set_by_replica
+  echo below_vref_at_fire_mv = $&below_vref_at_fire_mv
+  echo below_vref_at_amp_b_mv = $&below_vref_at_amp_b_mv
 end
 .endc

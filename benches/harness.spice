@@ -1,4 +1,4 @@
-* critical slice with its supplies, pin drivers and rd load, shared by the slice benches
+* critical slice with its supplies, pin drivers and rd loads, shared by the slice benches
 
 * KLU and a looser reltol make the slice runs about three times faster; the block benches keep reltol 1e-4
 .option klu reltol=1e-3
@@ -33,7 +33,15 @@ rwa3 wa3_source wa3 200
 rwa4 wa4_source wa4 200
 rwa5 wa5_source wa5 200
 rwd wd_source wd 200
+rre_b re_b_source re_b 200
+rra_b0 ra_b0_source ra_b0 200
+rra_b1 ra_b1_source ra_b1 200
+rra_b2 ra_b2_source ra_b2 200
+rra_b3 ra_b3_source ra_b3 200
+rra_b4 ra_b4_source ra_b4 200
+rra_b5 ra_b5_source ra_b5 200
 
-xslice clk pd rst_n re ra0 ra1 ra2 ra3 ra4 ra5 we wa0 wa1 wa2 wa3 wa4 wa5 wd rd ready vref vdd vdd_col 0 regfile_slice
-* rd pin load
+xslice clk pd rst_n re ra0 ra1 ra2 ra3 ra4 ra5 we wa0 wa1 wa2 wa3 wa4 wa5 wd rd re_b ra_b0 ra_b1 ra_b2 ra_b3 ra_b4 ra_b5 rd_b ready vref vdd vdd_col 0 regfile_slice
+* rd and rd_b pin loads
 crd rd 0 20f
+crd_b rd_b 0 20f

@@ -1,11 +1,11 @@
 * stimulus of the power bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0})
 vpd_source pd_source 0 pwl(0.000n {vdd*0})
 vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
-vre_source re_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
+vre_source re_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
 vra1_source ra1_source 0 pwl(0.000n {vdd*0})
 vra2_source ra2_source 0 pwl(0.000n {vdd*0})
 vra3_source ra3_source 0 pwl(0.000n {vdd*0})
@@ -19,74 +19,32 @@ vwa3_source wa3_source 0 pwl(0.000n {vdd*0})
 vwa4_source wa4_source 0 pwl(0.000n {vdd*0})
 vwa5_source wa5_source 0 pwl(0.000n {vdd*0})
 vwd_source wd_source 0 pwl(0.000n {vdd*0})
+vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
+vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0})
+vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0})
+vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0})
+vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0})
+vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0})
 
 .ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
 .ic v(xslice.xcolumn.xcell1.q)={vdd} v(xslice.xcolumn.xcell1.qb)=0
-.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
-.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
-.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
 .ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
 .ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
 .ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
 .ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
-.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
-.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
-.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
-.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
-.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
-.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
-.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
-.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
-.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
-.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
-.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
-.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
-.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
-.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
-.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
-.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
-.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
-.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
-.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
-.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
-.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
-.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
 .ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
 .ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
-.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
-.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
-.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
-.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
-.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
-.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
-.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
 .ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
-.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
-.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
-.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
-.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
-.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
-.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
-.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
-.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
-.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
-.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
-.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
-.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
-.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
-.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
-.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
-.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
-.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
-.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
-.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
-.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
-.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
 .ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
 .ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
+.ic v(xslice.xcolumn.xidle0.q)=0 v(xslice.xcolumn.xidle0.qb)={vdd}
+.ic v(xslice.xcolumn.xidle1.q)=0 v(xslice.xcolumn.xidle1.qb)={vdd}
+.ic v(xslice.xcolumn.xidle2.q)=0 v(xslice.xcolumn.xidle2.qb)={vdd}
+.ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
-.tran 50p 232.000n
+.tran 50p 272.000n
 
 .control
 set num_threads=1
@@ -451,10 +409,10 @@ meas tran rd_late9 find v(rd) at=130.500n
 if rd_late9 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early9 < half | rd_late9 < half
+if rd_early9 > half | rd_late9 > half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before9 < half
+  if rd_before9 > half
     let clock9 = -1e9
     meas tran clock9 when v(clk)=$&half rise=1 from=120.000n
     if clock9 = -1e9
@@ -488,10 +446,10 @@ meas tran rd_late10 find v(rd) at=140.500n
 if rd_late10 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early10 > half | rd_late10 > half
+if rd_early10 < half | rd_late10 < half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before10 > half
+  if rd_before10 < half
     let clock10 = -1e9
     meas tran clock10 when v(clk)=$&half rise=1 from=130.000n
     if clock10 = -1e9
@@ -525,10 +483,10 @@ meas tran rd_late11 find v(rd) at=150.500n
 if rd_late11 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early11 < half | rd_late11 < half
+if rd_early11 > half | rd_late11 > half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before11 < half
+  if rd_before11 > half
     let clock11 = -1e9
     meas tran clock11 when v(clk)=$&half rise=1 from=140.000n
     if clock11 = -1e9
@@ -547,21 +505,582 @@ else
   end
 end
 let bits_read = bits_read + 1
+let rd_before12 = -1e9
+meas tran rd_before12 find v(rd) at=151.000n
+if rd_before12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early12 = -1e9
+meas tran rd_early12 find v(rd) at=155.000n
+if rd_early12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late12 = -1e9
+meas tran rd_late12 find v(rd) at=160.500n
+if rd_late12 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early12 < half | rd_late12 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before12 < half
+    let clock12 = -1e9
+    meas tran clock12 when v(clk)=$&half rise=1 from=150.000n
+    if clock12 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid12 = -1e9
+    meas tran rd_valid12 when v(rd)=$&half cross=1 from=151.000n
+    if rd_valid12 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access12 = (rd_valid12 - clock12) * 1e9
+    let access_count = access_count + 1
+    if access12 > access_ns
+      let access_ns = access12
+    end
+  end
+end
+let bits_read = bits_read + 1
+let rd_before13 = -1e9
+meas tran rd_before13 find v(rd) at=161.000n
+if rd_before13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early13 = -1e9
+meas tran rd_early13 find v(rd) at=165.000n
+if rd_early13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late13 = -1e9
+meas tran rd_late13 find v(rd) at=170.500n
+if rd_late13 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early13 > half | rd_late13 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before13 > half
+    let clock13 = -1e9
+    meas tran clock13 when v(clk)=$&half rise=1 from=160.000n
+    if clock13 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid13 = -1e9
+    meas tran rd_valid13 when v(rd)=$&half cross=1 from=161.000n
+    if rd_valid13 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access13 = (rd_valid13 - clock13) * 1e9
+    let access_count = access_count + 1
+    if access13 > access_ns
+      let access_ns = access13
+    end
+  end
+end
+let bits_read = bits_read + 1
+let rd_before14 = -1e9
+meas tran rd_before14 find v(rd) at=171.000n
+if rd_before14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early14 = -1e9
+meas tran rd_early14 find v(rd) at=175.000n
+if rd_early14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late14 = -1e9
+meas tran rd_late14 find v(rd) at=180.500n
+if rd_late14 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early14 < half | rd_late14 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before14 < half
+    let clock14 = -1e9
+    meas tran clock14 when v(clk)=$&half rise=1 from=170.000n
+    if clock14 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid14 = -1e9
+    meas tran rd_valid14 when v(rd)=$&half cross=1 from=171.000n
+    if rd_valid14 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access14 = (rd_valid14 - clock14) * 1e9
+    let access_count = access_count + 1
+    if access14 > access_ns
+      let access_ns = access14
+    end
+  end
+end
+let bits_read = bits_read + 1
+let rd_before15 = -1e9
+meas tran rd_before15 find v(rd) at=181.000n
+if rd_before15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early15 = -1e9
+meas tran rd_early15 find v(rd) at=185.000n
+if rd_early15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late15 = -1e9
+meas tran rd_late15 find v(rd) at=190.500n
+if rd_late15 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early15 > half | rd_late15 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before15 > half
+    let clock15 = -1e9
+    meas tran clock15 when v(clk)=$&half rise=1 from=180.000n
+    if clock15 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid15 = -1e9
+    meas tran rd_valid15 when v(rd)=$&half cross=1 from=181.000n
+    if rd_valid15 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access15 = (rd_valid15 - clock15) * 1e9
+    let access_count = access_count + 1
+    if access15 > access_ns
+      let access_ns = access15
+    end
+  end
+end
+let bits_read = bits_read + 1
+let rd_before16 = -1e9
+meas tran rd_before16 find v(rd) at=191.000n
+if rd_before16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early16 = -1e9
+meas tran rd_early16 find v(rd) at=195.000n
+if rd_early16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late16 = -1e9
+meas tran rd_late16 find v(rd) at=200.500n
+if rd_late16 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early16 < half | rd_late16 < half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before16 < half
+    let clock16 = -1e9
+    meas tran clock16 when v(clk)=$&half rise=1 from=190.000n
+    if clock16 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid16 = -1e9
+    meas tran rd_valid16 when v(rd)=$&half cross=1 from=191.000n
+    if rd_valid16 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access16 = (rd_valid16 - clock16) * 1e9
+    let access_count = access_count + 1
+    if access16 > access_ns
+      let access_ns = access16
+    end
+  end
+end
+let bits_read = bits_read + 1
+let rd_before17 = -1e9
+meas tran rd_before17 find v(rd) at=201.000n
+if rd_before17 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early17 = -1e9
+meas tran rd_early17 find v(rd) at=205.000n
+if rd_early17 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late17 = -1e9
+meas tran rd_late17 find v(rd) at=210.500n
+if rd_late17 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early17 > half | rd_late17 > half
+  let bits_wrong = bits_wrong + 1
+else
+  if rd_before17 > half
+    let clock17 = -1e9
+    meas tran clock17 when v(clk)=$&half rise=1 from=200.000n
+    if clock17 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid17 = -1e9
+    meas tran rd_valid17 when v(rd)=$&half cross=1 from=201.000n
+    if rd_valid17 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access17 = (rd_valid17 - clock17) * 1e9
+    let access_count = access_count + 1
+    if access17 > access_ns
+      let access_ns = access17
+    end
+  end
+end
+let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
+let bits_read_b = 0
+let bits_wrong_b = 0
+let hold_wrong_b = 0
+let access_ns_b = 0
+let access_count_b = 0
+let rd_before_b0 = -1e9
+meas tran rd_before_b0 find v(rd_b) at=121.000n
+if rd_before_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b0 = -1e9
+meas tran rd_early_b0 find v(rd_b) at=125.000n
+if rd_early_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b0 = -1e9
+meas tran rd_late_b0 find v(rd_b) at=130.500n
+if rd_late_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b0 < half | rd_late_b0 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b0 < half
+    let clock_b0 = -1e9
+    meas tran clock_b0 when v(clk)=$&half rise=1 from=120.000n
+    if clock_b0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b0 = -1e9
+    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=121.000n
+    if rd_valid_b0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b0 = (rd_valid_b0 - clock_b0) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b0 > access_ns_b
+      let access_ns_b = access_b0
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b1 = -1e9
+meas tran rd_before_b1 find v(rd_b) at=131.000n
+if rd_before_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b1 = -1e9
+meas tran rd_early_b1 find v(rd_b) at=135.000n
+if rd_early_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b1 = -1e9
+meas tran rd_late_b1 find v(rd_b) at=140.500n
+if rd_late_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b1 > half | rd_late_b1 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b1 > half
+    let clock_b1 = -1e9
+    meas tran clock_b1 when v(clk)=$&half rise=1 from=130.000n
+    if clock_b1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b1 = -1e9
+    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=131.000n
+    if rd_valid_b1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b1 = (rd_valid_b1 - clock_b1) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b1 > access_ns_b
+      let access_ns_b = access_b1
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b2 = -1e9
+meas tran rd_before_b2 find v(rd_b) at=141.000n
+if rd_before_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b2 = -1e9
+meas tran rd_early_b2 find v(rd_b) at=145.000n
+if rd_early_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b2 = -1e9
+meas tran rd_late_b2 find v(rd_b) at=150.500n
+if rd_late_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b2 < half | rd_late_b2 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b2 < half
+    let clock_b2 = -1e9
+    meas tran clock_b2 when v(clk)=$&half rise=1 from=140.000n
+    if clock_b2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b2 = -1e9
+    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=141.000n
+    if rd_valid_b2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b2 = (rd_valid_b2 - clock_b2) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b2 > access_ns_b
+      let access_ns_b = access_b2
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b3 = -1e9
+meas tran rd_before_b3 find v(rd_b) at=151.000n
+if rd_before_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b3 = -1e9
+meas tran rd_early_b3 find v(rd_b) at=155.000n
+if rd_early_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b3 = -1e9
+meas tran rd_late_b3 find v(rd_b) at=160.500n
+if rd_late_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b3 > half | rd_late_b3 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b3 > half
+    let clock_b3 = -1e9
+    meas tran clock_b3 when v(clk)=$&half rise=1 from=150.000n
+    if clock_b3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b3 = -1e9
+    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=151.000n
+    if rd_valid_b3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b3 = (rd_valid_b3 - clock_b3) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b3 > access_ns_b
+      let access_ns_b = access_b3
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b4 = -1e9
+meas tran rd_before_b4 find v(rd_b) at=161.000n
+if rd_before_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b4 = -1e9
+meas tran rd_early_b4 find v(rd_b) at=165.000n
+if rd_early_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b4 = -1e9
+meas tran rd_late_b4 find v(rd_b) at=170.500n
+if rd_late_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b4 < half | rd_late_b4 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b4 < half
+    let clock_b4 = -1e9
+    meas tran clock_b4 when v(clk)=$&half rise=1 from=160.000n
+    if clock_b4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b4 = -1e9
+    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=161.000n
+    if rd_valid_b4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b4 = (rd_valid_b4 - clock_b4) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b4 > access_ns_b
+      let access_ns_b = access_b4
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b5 = -1e9
+meas tran rd_before_b5 find v(rd_b) at=171.000n
+if rd_before_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b5 = -1e9
+meas tran rd_early_b5 find v(rd_b) at=175.000n
+if rd_early_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b5 = -1e9
+meas tran rd_late_b5 find v(rd_b) at=180.500n
+if rd_late_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b5 > half | rd_late_b5 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b5 > half
+    let clock_b5 = -1e9
+    meas tran clock_b5 when v(clk)=$&half rise=1 from=170.000n
+    if clock_b5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b5 = -1e9
+    meas tran rd_valid_b5 when v(rd_b)=$&half cross=1 from=171.000n
+    if rd_valid_b5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b5 = (rd_valid_b5 - clock_b5) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b5 > access_ns_b
+      let access_ns_b = access_b5
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b6 = -1e9
+meas tran rd_before_b6 find v(rd_b) at=181.000n
+if rd_before_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b6 = -1e9
+meas tran rd_early_b6 find v(rd_b) at=185.000n
+if rd_early_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b6 = -1e9
+meas tran rd_late_b6 find v(rd_b) at=190.500n
+if rd_late_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b6 < half | rd_late_b6 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b6 < half
+    let clock_b6 = -1e9
+    meas tran clock_b6 when v(clk)=$&half rise=1 from=180.000n
+    if clock_b6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b6 = -1e9
+    meas tran rd_valid_b6 when v(rd_b)=$&half cross=1 from=181.000n
+    if rd_valid_b6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b6 = (rd_valid_b6 - clock_b6) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b6 > access_ns_b
+      let access_ns_b = access_b6
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b7 = -1e9
+meas tran rd_before_b7 find v(rd_b) at=191.000n
+if rd_before_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b7 = -1e9
+meas tran rd_early_b7 find v(rd_b) at=195.000n
+if rd_early_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b7 = -1e9
+meas tran rd_late_b7 find v(rd_b) at=200.500n
+if rd_late_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b7 > half | rd_late_b7 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b7 > half
+    let clock_b7 = -1e9
+    meas tran clock_b7 when v(clk)=$&half rise=1 from=190.000n
+    if clock_b7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b7 = -1e9
+    meas tran rd_valid_b7 when v(rd_b)=$&half cross=1 from=191.000n
+    if rd_valid_b7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b7 = (rd_valid_b7 - clock_b7) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b7 > access_ns_b
+      let access_ns_b = access_b7
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b8 = -1e9
+meas tran rd_before_b8 find v(rd_b) at=201.000n
+if rd_before_b8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b8 = -1e9
+meas tran rd_early_b8 find v(rd_b) at=205.000n
+if rd_early_b8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b8 = -1e9
+meas tran rd_late_b8 find v(rd_b) at=210.500n
+if rd_late_b8 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b8 < half | rd_late_b8 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b8 < half
+    let clock_b8 = -1e9
+    meas tran clock_b8 when v(clk)=$&half rise=1 from=200.000n
+    if clock_b8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b8 = -1e9
+    meas tran rd_valid_b8 when v(rd_b)=$&half cross=1 from=201.000n
+    if rd_valid_b8 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b8 = (rd_valid_b8 - clock_b8) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b8 > access_ns_b
+      let access_ns_b = access_b8
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let bits_wrong_b = bits_wrong_b + hold_wrong_b
 * the bit's gated current is read across its estimated 10 ohm rail
 let q_vdd = -1e9
-meas tran q_vdd integ i(vdd) from=71.000n to=151.000n
+meas tran q_vdd integ i(vdd) from=41.000n to=121.000n
 if q_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_column = -1e9
-meas tran q_column integ i(vdd_col) from=71.000n to=151.000n
+meas tran q_column integ i(vdd_col) from=41.000n to=121.000n
 if q_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)
 let flux_bit = -1e9
-meas tran flux_bit integ rail_drop from=71.000n to=151.000n
+meas tran flux_bit integ rail_drop from=41.000n to=121.000n
 if flux_bit = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -570,18 +1089,36 @@ let period = 10.0e-9
 let slice_mw = -(q_vdd + q_column) * supply_level / (8 * period) * 1e3
 let bit_mw = (-q_column + q_bit_gated) * supply_level / (8 * period) * 1e3
 let power_mw = slice_mw + 15 * bit_mw
+let q_both_vdd = -1e9
+meas tran q_both_vdd integ i(vdd) from=131.000n to=211.000n
+if q_both_vdd = -1e9
+  let measure_failures = measure_failures + 1
+end
+let q_both_column = -1e9
+meas tran q_both_column integ i(vdd_col) from=131.000n to=211.000n
+if q_both_column = -1e9
+  let measure_failures = measure_failures + 1
+end
+let flux_both_bit = -1e9
+meas tran flux_both_bit integ rail_drop from=131.000n to=211.000n
+if flux_both_bit = -1e9
+  let measure_failures = measure_failures + 1
+end
+let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / (8 * period) * 1e3
+let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / (8 * period) * 1e3
+let power_both_mw = both_slice_mw + 15 * both_bit_mw
 let q_idle_vdd = -1e9
-meas tran q_idle_vdd integ i(vdd) from=161.000n to=181.000n
+meas tran q_idle_vdd integ i(vdd) from=221.000n to=241.000n
 if q_idle_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_idle_column = -1e9
-meas tran q_idle_column integ i(vdd_col) from=161.000n to=181.000n
+meas tran q_idle_column integ i(vdd_col) from=221.000n to=241.000n
 if q_idle_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let flux_idle_bit = -1e9
-meas tran flux_idle_bit integ rail_drop from=161.000n to=181.000n
+meas tran flux_idle_bit integ rail_drop from=221.000n to=241.000n
 if flux_idle_bit = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -589,17 +1126,17 @@ let idle_slice = -(q_idle_vdd + q_idle_column)
 let idle_bit = -q_idle_column + flux_idle_bit / 10
 let idle_power_uw = (idle_slice + 15 * idle_bit) * supply_level / (20.000e-9) * 1e6
 let i_stopped_vdd = -1e9
-meas tran i_stopped_vdd avg i(vdd) from=191.000n to=231.000n
+meas tran i_stopped_vdd avg i(vdd) from=251.000n to=271.000n
 if i_stopped_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let i_stopped_column = -1e9
-meas tran i_stopped_column avg i(vdd_col) from=191.000n to=231.000n
+meas tran i_stopped_column avg i(vdd_col) from=251.000n to=271.000n
 if i_stopped_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let drop_stopped = -1e9
-meas tran drop_stopped avg rail_drop from=191.000n to=231.000n
+meas tran drop_stopped avg rail_drop from=251.000n to=271.000n
 if drop_stopped = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -613,9 +1150,19 @@ if measure_failures = 0
   if access_count > 0
     echo access_ns = $&access_ns
   end
+  echo bits_read_b = $&bits_read_b
+  echo bits_wrong_b = $&bits_wrong_b
+  echo hold_wrong_b = $&hold_wrong_b
+  echo access_count_b = $&access_count_b
+  if access_count_b > 0
+    echo access_ns_b = $&access_ns_b
+  end
   echo slice_mw = $&slice_mw
   echo bit_mw = $&bit_mw
   echo power_mw = $&power_mw
+  echo both_slice_mw = $&both_slice_mw
+  echo both_bit_mw = $&both_bit_mw
+  echo power_both_mw = $&power_both_mw
   echo idle_power_uw = $&idle_power_uw
   echo stopped_clock_ua = $&stopped_clock_ua
 end

@@ -19,71 +19,29 @@ vwa3_source wa3_source 0 pwl(0.000n {vdd*0})
 vwa4_source wa4_source 0 pwl(0.000n {vdd*0})
 vwa5_source wa5_source 0 pwl(0.000n {vdd*0})
 vwd_source wd_source 0 pwl(0.000n {vdd*0})
+vre_b_source re_b_source 0 pwl(0.000n {vdd*0})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0})
+vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0})
+vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0})
+vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0})
+vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0})
+vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0})
 
 .ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
 .ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
-.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
-.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
-.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
 .ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
 .ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
 .ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
 .ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
-.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
-.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
-.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
-.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
-.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
-.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
-.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
-.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
-.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
-.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
-.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
-.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
-.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
-.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
-.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
-.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
-.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
-.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
-.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
-.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
-.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
-.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
 .ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
 .ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
-.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
-.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
-.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
-.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
-.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
-.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
-.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
 .ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
-.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
-.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
-.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
-.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
-.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
-.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
-.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
-.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
-.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
-.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
-.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
-.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
-.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
-.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
-.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
-.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
-.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
-.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
-.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
-.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
-.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
 .ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
 .ic v(xslice.xcolumn.xcell63.q)=0 v(xslice.xcolumn.xcell63.qb)={vdd}
+.ic v(xslice.xcolumn.xidle0.q)=0 v(xslice.xcolumn.xidle0.qb)={vdd}
+.ic v(xslice.xcolumn.xidle1.q)=0 v(xslice.xcolumn.xidle1.qb)={vdd}
+.ic v(xslice.xcolumn.xidle2.q)=0 v(xslice.xcolumn.xidle2.qb)={vdd}
+.ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
 .tran 1000p 152.000n

@@ -1,92 +1,50 @@
 * stimulus of the wake bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0} 290.950n {vdd*0} 291.050n {vdd*1} 295.950n {vdd*1} 296.050n {vdd*0} 300.950n {vdd*0} 301.050n {vdd*1} 305.950n {vdd*1} 306.050n {vdd*0})
-vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 101.300n {vdd*1} 101.400n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 240.000n {vdd*1} 240.100n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 101.300n {vdd*1} 101.400n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 230.000n {vdd*1} 230.100n {vdd*0})
 vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
 vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vra1_source ra1_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1})
-vra2_source ra2_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0} 286.000n {vdd*0} 286.100n {vdd*1})
-vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vra4_source ra4_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vra5_source ra5_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1} 276.000n {vdd*1} 276.100n {vdd*0})
-vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
 vwd_source wd_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0})
+vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1})
+vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1})
+vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
 
 .ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
 .ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
-.ic v(xslice.xcolumn.xcell2.q)=0 v(xslice.xcolumn.xcell2.qb)={vdd}
-.ic v(xslice.xcolumn.xcell3.q)=0 v(xslice.xcolumn.xcell3.qb)={vdd}
-.ic v(xslice.xcolumn.xcell4.q)=0 v(xslice.xcolumn.xcell4.qb)={vdd}
 .ic v(xslice.xcolumn.xcell5.q)=0 v(xslice.xcolumn.xcell5.qb)={vdd}
 .ic v(xslice.xcolumn.xcell6.q)=0 v(xslice.xcolumn.xcell6.qb)={vdd}
 .ic v(xslice.xcolumn.xcell7.q)=0 v(xslice.xcolumn.xcell7.qb)={vdd}
 .ic v(xslice.xcolumn.xcell8.q)=0 v(xslice.xcolumn.xcell8.qb)={vdd}
-.ic v(xslice.xcolumn.xcell9.q)=0 v(xslice.xcolumn.xcell9.qb)={vdd}
-.ic v(xslice.xcolumn.xcell10.q)=0 v(xslice.xcolumn.xcell10.qb)={vdd}
-.ic v(xslice.xcolumn.xcell11.q)=0 v(xslice.xcolumn.xcell11.qb)={vdd}
-.ic v(xslice.xcolumn.xcell12.q)=0 v(xslice.xcolumn.xcell12.qb)={vdd}
-.ic v(xslice.xcolumn.xcell13.q)=0 v(xslice.xcolumn.xcell13.qb)={vdd}
-.ic v(xslice.xcolumn.xcell14.q)=0 v(xslice.xcolumn.xcell14.qb)={vdd}
-.ic v(xslice.xcolumn.xcell15.q)=0 v(xslice.xcolumn.xcell15.qb)={vdd}
-.ic v(xslice.xcolumn.xcell16.q)=0 v(xslice.xcolumn.xcell16.qb)={vdd}
-.ic v(xslice.xcolumn.xcell17.q)=0 v(xslice.xcolumn.xcell17.qb)={vdd}
-.ic v(xslice.xcolumn.xcell18.q)=0 v(xslice.xcolumn.xcell18.qb)={vdd}
-.ic v(xslice.xcolumn.xcell19.q)=0 v(xslice.xcolumn.xcell19.qb)={vdd}
-.ic v(xslice.xcolumn.xcell20.q)=0 v(xslice.xcolumn.xcell20.qb)={vdd}
-.ic v(xslice.xcolumn.xcell21.q)=0 v(xslice.xcolumn.xcell21.qb)={vdd}
-.ic v(xslice.xcolumn.xcell22.q)=0 v(xslice.xcolumn.xcell22.qb)={vdd}
-.ic v(xslice.xcolumn.xcell23.q)=0 v(xslice.xcolumn.xcell23.qb)={vdd}
-.ic v(xslice.xcolumn.xcell24.q)=0 v(xslice.xcolumn.xcell24.qb)={vdd}
-.ic v(xslice.xcolumn.xcell25.q)=0 v(xslice.xcolumn.xcell25.qb)={vdd}
-.ic v(xslice.xcolumn.xcell26.q)=0 v(xslice.xcolumn.xcell26.qb)={vdd}
-.ic v(xslice.xcolumn.xcell27.q)=0 v(xslice.xcolumn.xcell27.qb)={vdd}
-.ic v(xslice.xcolumn.xcell28.q)=0 v(xslice.xcolumn.xcell28.qb)={vdd}
-.ic v(xslice.xcolumn.xcell29.q)=0 v(xslice.xcolumn.xcell29.qb)={vdd}
-.ic v(xslice.xcolumn.xcell30.q)=0 v(xslice.xcolumn.xcell30.qb)={vdd}
 .ic v(xslice.xcolumn.xcell31.q)=0 v(xslice.xcolumn.xcell31.qb)={vdd}
 .ic v(xslice.xcolumn.xcell32.q)=0 v(xslice.xcolumn.xcell32.qb)={vdd}
-.ic v(xslice.xcolumn.xcell33.q)=0 v(xslice.xcolumn.xcell33.qb)={vdd}
-.ic v(xslice.xcolumn.xcell34.q)=0 v(xslice.xcolumn.xcell34.qb)={vdd}
-.ic v(xslice.xcolumn.xcell35.q)=0 v(xslice.xcolumn.xcell35.qb)={vdd}
-.ic v(xslice.xcolumn.xcell36.q)=0 v(xslice.xcolumn.xcell36.qb)={vdd}
-.ic v(xslice.xcolumn.xcell37.q)=0 v(xslice.xcolumn.xcell37.qb)={vdd}
-.ic v(xslice.xcolumn.xcell38.q)=0 v(xslice.xcolumn.xcell38.qb)={vdd}
-.ic v(xslice.xcolumn.xcell39.q)=0 v(xslice.xcolumn.xcell39.qb)={vdd}
 .ic v(xslice.xcolumn.xcell40.q)=0 v(xslice.xcolumn.xcell40.qb)={vdd}
-.ic v(xslice.xcolumn.xcell41.q)=0 v(xslice.xcolumn.xcell41.qb)={vdd}
-.ic v(xslice.xcolumn.xcell42.q)=0 v(xslice.xcolumn.xcell42.qb)={vdd}
-.ic v(xslice.xcolumn.xcell43.q)=0 v(xslice.xcolumn.xcell43.qb)={vdd}
-.ic v(xslice.xcolumn.xcell44.q)=0 v(xslice.xcolumn.xcell44.qb)={vdd}
-.ic v(xslice.xcolumn.xcell45.q)=0 v(xslice.xcolumn.xcell45.qb)={vdd}
-.ic v(xslice.xcolumn.xcell46.q)=0 v(xslice.xcolumn.xcell46.qb)={vdd}
-.ic v(xslice.xcolumn.xcell47.q)=0 v(xslice.xcolumn.xcell47.qb)={vdd}
-.ic v(xslice.xcolumn.xcell48.q)=0 v(xslice.xcolumn.xcell48.qb)={vdd}
-.ic v(xslice.xcolumn.xcell49.q)=0 v(xslice.xcolumn.xcell49.qb)={vdd}
-.ic v(xslice.xcolumn.xcell50.q)=0 v(xslice.xcolumn.xcell50.qb)={vdd}
-.ic v(xslice.xcolumn.xcell51.q)=0 v(xslice.xcolumn.xcell51.qb)={vdd}
-.ic v(xslice.xcolumn.xcell52.q)=0 v(xslice.xcolumn.xcell52.qb)={vdd}
-.ic v(xslice.xcolumn.xcell53.q)=0 v(xslice.xcolumn.xcell53.qb)={vdd}
-.ic v(xslice.xcolumn.xcell54.q)=0 v(xslice.xcolumn.xcell54.qb)={vdd}
-.ic v(xslice.xcolumn.xcell55.q)=0 v(xslice.xcolumn.xcell55.qb)={vdd}
-.ic v(xslice.xcolumn.xcell56.q)=0 v(xslice.xcolumn.xcell56.qb)={vdd}
-.ic v(xslice.xcolumn.xcell57.q)=0 v(xslice.xcolumn.xcell57.qb)={vdd}
-.ic v(xslice.xcolumn.xcell58.q)=0 v(xslice.xcolumn.xcell58.qb)={vdd}
-.ic v(xslice.xcolumn.xcell59.q)=0 v(xslice.xcolumn.xcell59.qb)={vdd}
-.ic v(xslice.xcolumn.xcell60.q)=0 v(xslice.xcolumn.xcell60.qb)={vdd}
-.ic v(xslice.xcolumn.xcell61.q)=0 v(xslice.xcolumn.xcell61.qb)={vdd}
 .ic v(xslice.xcolumn.xcell62.q)=0 v(xslice.xcolumn.xcell62.qb)={vdd}
 .ic v(xslice.xcolumn.xcell63.q)={vdd} v(xslice.xcolumn.xcell63.qb)=0
+.ic v(xslice.xcolumn.xidle0.q)=0 v(xslice.xcolumn.xidle0.qb)={vdd}
+.ic v(xslice.xcolumn.xidle1.q)=0 v(xslice.xcolumn.xidle1.qb)={vdd}
+.ic v(xslice.xcolumn.xidle2.q)=0 v(xslice.xcolumn.xidle2.qb)={vdd}
+.ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
-.tran 50p 300.750n
+.tran 50p 280.750n
 
 .control
 set num_threads=1
@@ -289,31 +247,31 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before5 = -1e9
-meas tran rd_before5 find v(rd) at=171.000n
+meas tran rd_before5 find v(rd) at=251.000n
 if rd_before5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early5 = -1e9
-meas tran rd_early5 find v(rd) at=175.000n
+meas tran rd_early5 find v(rd) at=255.000n
 if rd_early5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late5 = -1e9
-meas tran rd_late5 find v(rd) at=180.500n
+meas tran rd_late5 find v(rd) at=260.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early5 < half | rd_late5 < half
+if rd_early5 > half | rd_late5 > half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before5 < half
+  if rd_before5 > half
     let clock5 = -1e9
-    meas tran clock5 when v(clk)=$&half rise=1 from=170.000n
+    meas tran clock5 when v(clk)=$&half rise=1 from=250.000n
     if clock5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid5 = -1e9
-    meas tran rd_valid5 when v(rd)=$&half cross=1 from=171.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=251.000n
     if rd_valid5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -340,10 +298,10 @@ meas tran rd_late6 find v(rd) at=270.500n
 if rd_late6 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early6 > half | rd_late6 > half
+if rd_early6 < half | rd_late6 < half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before6 > half
+  if rd_before6 < half
     let clock6 = -1e9
     meas tran clock6 when v(clk)=$&half rise=1 from=260.000n
     if clock6 = -1e9
@@ -399,81 +357,309 @@ else
   end
 end
 let bits_read = bits_read + 1
-let rd_before8 = -1e9
-meas tran rd_before8 find v(rd) at=281.000n
-if rd_before8 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early8 = -1e9
-meas tran rd_early8 find v(rd) at=285.000n
-if rd_early8 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late8 = -1e9
-meas tran rd_late8 find v(rd) at=290.500n
-if rd_late8 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early8 < half | rd_late8 < half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before8 < half
-    let clock8 = -1e9
-    meas tran clock8 when v(clk)=$&half rise=1 from=280.000n
-    if clock8 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid8 = -1e9
-    meas tran rd_valid8 when v(rd)=$&half cross=1 from=281.000n
-    if rd_valid8 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access8 = (rd_valid8 - clock8) * 1e9
-    let access_count = access_count + 1
-    if access8 > access_ns
-      let access_ns = access8
-    end
-  end
-end
-let bits_read = bits_read + 1
-let rd_before9 = -1e9
-meas tran rd_before9 find v(rd) at=291.000n
-if rd_before9 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early9 = -1e9
-meas tran rd_early9 find v(rd) at=295.000n
-if rd_early9 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late9 = -1e9
-meas tran rd_late9 find v(rd) at=300.500n
-if rd_late9 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early9 > half | rd_late9 > half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before9 > half
-    let clock9 = -1e9
-    meas tran clock9 when v(clk)=$&half rise=1 from=290.000n
-    if clock9 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid9 = -1e9
-    meas tran rd_valid9 when v(rd)=$&half cross=1 from=291.000n
-    if rd_valid9 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access9 = (rd_valid9 - clock9) * 1e9
-    let access_count = access_count + 1
-    if access9 > access_ns
-      let access_ns = access9
-    end
-  end
-end
-let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
+let bits_read_b = 0
+let bits_wrong_b = 0
+let hold_wrong_b = 0
+let access_ns_b = 0
+let access_count_b = 0
+let rd_before_b0 = -1e9
+meas tran rd_before_b0 find v(rd_b) at=41.000n
+if rd_before_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b0 = -1e9
+meas tran rd_early_b0 find v(rd_b) at=45.000n
+if rd_early_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b0 = -1e9
+meas tran rd_late_b0 find v(rd_b) at=50.500n
+if rd_late_b0 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b0 < half | rd_late_b0 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b0 < half
+    let clock_b0 = -1e9
+    meas tran clock_b0 when v(clk)=$&half rise=1 from=40.000n
+    if clock_b0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b0 = -1e9
+    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=41.000n
+    if rd_valid_b0 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b0 = (rd_valid_b0 - clock_b0) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b0 > access_ns_b
+      let access_ns_b = access_b0
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b1 = -1e9
+meas tran rd_before_b1 find v(rd_b) at=131.000n
+if rd_before_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b1 = -1e9
+meas tran rd_early_b1 find v(rd_b) at=135.000n
+if rd_early_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b1 = -1e9
+meas tran rd_late_b1 find v(rd_b) at=140.500n
+if rd_late_b1 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b1 < half | rd_late_b1 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b1 < half
+    let clock_b1 = -1e9
+    meas tran clock_b1 when v(clk)=$&half rise=1 from=130.000n
+    if clock_b1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b1 = -1e9
+    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=131.000n
+    if rd_valid_b1 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b1 = (rd_valid_b1 - clock_b1) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b1 > access_ns_b
+      let access_ns_b = access_b1
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b2 = -1e9
+meas tran rd_before_b2 find v(rd_b) at=141.000n
+if rd_before_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b2 = -1e9
+meas tran rd_early_b2 find v(rd_b) at=145.000n
+if rd_early_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b2 = -1e9
+meas tran rd_late_b2 find v(rd_b) at=150.500n
+if rd_late_b2 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b2 < half | rd_late_b2 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b2 < half
+    let clock_b2 = -1e9
+    meas tran clock_b2 when v(clk)=$&half rise=1 from=140.000n
+    if clock_b2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b2 = -1e9
+    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=141.000n
+    if rd_valid_b2 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b2 = (rd_valid_b2 - clock_b2) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b2 > access_ns_b
+      let access_ns_b = access_b2
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b3 = -1e9
+meas tran rd_before_b3 find v(rd_b) at=151.000n
+if rd_before_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b3 = -1e9
+meas tran rd_early_b3 find v(rd_b) at=155.000n
+if rd_early_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b3 = -1e9
+meas tran rd_late_b3 find v(rd_b) at=160.500n
+if rd_late_b3 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b3 < half | rd_late_b3 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b3 < half
+    let clock_b3 = -1e9
+    meas tran clock_b3 when v(clk)=$&half rise=1 from=150.000n
+    if clock_b3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b3 = -1e9
+    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=151.000n
+    if rd_valid_b3 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b3 = (rd_valid_b3 - clock_b3) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b3 > access_ns_b
+      let access_ns_b = access_b3
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b4 = -1e9
+meas tran rd_before_b4 find v(rd_b) at=161.000n
+if rd_before_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b4 = -1e9
+meas tran rd_early_b4 find v(rd_b) at=165.000n
+if rd_early_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b4 = -1e9
+meas tran rd_late_b4 find v(rd_b) at=170.500n
+if rd_late_b4 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b4 < half | rd_late_b4 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b4 < half
+    let clock_b4 = -1e9
+    meas tran clock_b4 when v(clk)=$&half rise=1 from=160.000n
+    if clock_b4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b4 = -1e9
+    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=161.000n
+    if rd_valid_b4 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b4 = (rd_valid_b4 - clock_b4) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b4 > access_ns_b
+      let access_ns_b = access_b4
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b5 = -1e9
+meas tran rd_before_b5 find v(rd_b) at=251.000n
+if rd_before_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b5 = -1e9
+meas tran rd_early_b5 find v(rd_b) at=255.000n
+if rd_early_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b5 = -1e9
+meas tran rd_late_b5 find v(rd_b) at=260.500n
+if rd_late_b5 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b5 < half | rd_late_b5 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b5 < half
+    let clock_b5 = -1e9
+    meas tran clock_b5 when v(clk)=$&half rise=1 from=250.000n
+    if clock_b5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b5 = -1e9
+    meas tran rd_valid_b5 when v(rd_b)=$&half cross=1 from=251.000n
+    if rd_valid_b5 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b5 = (rd_valid_b5 - clock_b5) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b5 > access_ns_b
+      let access_ns_b = access_b5
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b6 = -1e9
+meas tran rd_before_b6 find v(rd_b) at=261.000n
+if rd_before_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b6 = -1e9
+meas tran rd_early_b6 find v(rd_b) at=265.000n
+if rd_early_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b6 = -1e9
+meas tran rd_late_b6 find v(rd_b) at=270.500n
+if rd_late_b6 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b6 < half | rd_late_b6 < half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b6 < half
+    let clock_b6 = -1e9
+    meas tran clock_b6 when v(clk)=$&half rise=1 from=260.000n
+    if clock_b6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b6 = -1e9
+    meas tran rd_valid_b6 when v(rd_b)=$&half cross=1 from=261.000n
+    if rd_valid_b6 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b6 = (rd_valid_b6 - clock_b6) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b6 > access_ns_b
+      let access_ns_b = access_b6
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let rd_before_b7 = -1e9
+meas tran rd_before_b7 find v(rd_b) at=271.000n
+if rd_before_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_early_b7 = -1e9
+meas tran rd_early_b7 find v(rd_b) at=275.000n
+if rd_early_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rd_late_b7 = -1e9
+meas tran rd_late_b7 find v(rd_b) at=280.500n
+if rd_late_b7 = -1e9
+  let measure_failures = measure_failures + 1
+end
+if rd_early_b7 > half | rd_late_b7 > half
+  let bits_wrong_b = bits_wrong_b + 1
+else
+  if rd_before_b7 > half
+    let clock_b7 = -1e9
+    meas tran clock_b7 when v(clk)=$&half rise=1 from=270.000n
+    if clock_b7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let rd_valid_b7 = -1e9
+    meas tran rd_valid_b7 when v(rd_b)=$&half cross=1 from=271.000n
+    if rd_valid_b7 = -1e9
+      let measure_failures = measure_failures + 1
+    end
+    let access_b7 = (rd_valid_b7 - clock_b7) * 1e9
+    let access_count_b = access_count_b + 1
+    if access_b7 > access_ns_b
+      let access_ns_b = access_b7
+    end
+  end
+end
+let bits_read_b = bits_read_b + 1
+let bits_wrong_b = bits_wrong_b + hold_wrong_b
 let wake_ns = 0
 let vvdd_sleep_mv = 0
 let vvdd_e2_pct = 100
@@ -541,7 +727,7 @@ if vvdd_released2 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released2 * 1e3
 end
 let vvdd_second2 = -1e9
-meas tran vvdd_second2 find v(xslice.vvdd) at=251.000n
+meas tran vvdd_second2 find v(xslice.vvdd) at=241.000n
 if vvdd_second2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -566,6 +752,13 @@ if measure_failures = 0
   echo access_count = $&access_count
   if access_count > 0
     echo access_ns = $&access_ns
+  end
+  echo bits_read_b = $&bits_read_b
+  echo bits_wrong_b = $&bits_wrong_b
+  echo hold_wrong_b = $&hold_wrong_b
+  echo access_count_b = $&access_count_b
+  if access_count_b > 0
+    echo access_ns_b = $&access_ns_b
   end
   echo wake1_ns = $&wake1
   echo vvdd_e2_pct1 = $&vvdd_pct1

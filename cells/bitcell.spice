@@ -1,6 +1,6 @@
-* 8T register file cell
+* 10T register file cell: the 8T cell with a second read stack for port b
 
-.subckt bitcell wwl rwl wbl wblb rbl vdd vss
+.subckt bitcell wwl rwl rwl_b wbl wblb rbl rbl_b vdd vss
 
 * storage pair
 xpq q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u     $ min: weak against the access device at sf cold
@@ -15,5 +15,9 @@ xwqb wblb wwl qb vss sg13_lv_nmos w=0.3u l=0.13u  $ 2x the pull-up: flips the ce
 * read stack, rbl falls when q = 0
 xra rbl rwl stack vss sg13_lv_nmos w=0.6u l=0.13u  $ 430 mV on rbl in 0.5 ns at ss cold
 xrb stack qb vss vss sg13_lv_nmos w=0.9u l=0.13u   $ wider than xra, adds no rbl load
+
+* read stack of port b, rbl_b falls when q = 0
+xrab rbl_b rwl_b stack_b vss sg13_lv_nmos w=0.6u l=0.13u  $ as xra, so both ports share one timing and margin
+xrbb stack_b qb vss vss sg13_lv_nmos w=0.9u l=0.13u       $ as xrb, the two gates add 1.8 um to qb
 
 .ends

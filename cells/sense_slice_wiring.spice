@@ -1,5 +1,5 @@
 * drawn wiring on the sense nodes, typed out by scripts/slice_wiring.py from the extraction of
-* layout/sense_slice.py with the sizes of cells/sense_slice.spice (digest 16d9da93c9eb3dd5)
+* layout/sense_slice.py with the sizes of cells/sense_slice.spice (digest a7ad3d847ac74b68)
 * wiring in fF: inl 4.62, inr 4.46, out 6.58, outb 5.59, net4 2.25
 cwire0 out vss 2.542f
 cwire1 inl vss 2.100f

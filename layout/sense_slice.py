@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Draw the sense slice of cells/sense_slice.spice as build/layout/sense_slice.gds.
 
-The slice is two array columns wide. CELL_PITCH_UM below must equal CELL_WIDTH_UM in
-scripts/type_column.py, which sizes the column's estimated wire loads. Every w and l is read
-from the schematic, and each stage spaces its columns for its own gate lengths.
+The slice was drawn for two columns of the 8T cell and sits within two columns of the 10T cell,
+whose width scripts/type_column.py gives as CELL_WIDTH_UM. Every w and l is read from the
+schematic, and each stage spaces its columns for its own gate lengths.
 """
 
 import math
@@ -13,8 +13,7 @@ import sys
 
 import gdstk
 
-CELL_PITCH_UM = 3.3
-WIDTH = 2 * CELL_PITCH_UM
+WIDTH = 6.6
 AXIS = WIDTH / 2
 PITCH = 0.41
 
@@ -63,8 +62,12 @@ def spacing(length):
 def column_pitch():
     text = (ROOT / "scripts" / "type_column.py").read_text()
     match = re.search(r"^CELL_WIDTH_UM = ([0-9.]+)", text, re.MULTILINE)
-    if match is None or float(match.group(1)) != CELL_PITCH_UM:
-        raise SystemExit(f"scripts/type_column.py must type the column at a {CELL_PITCH_UM:g} um cell pitch")
+    if match is None:
+        raise SystemExit("scripts/type_column.py gives no CELL_WIDTH_UM")
+    pitch = float(match.group(1))
+    if 2 * pitch < WIDTH:
+        raise SystemExit(f"a {WIDTH:g} um slice does not fit two columns at a {pitch:g} um cell pitch")
+    return pitch
 
 
 def device_sizes():
@@ -479,7 +482,7 @@ def place(stages, base):
 
 
 def main():
-    column_pitch()
+    pitch = column_pitch()
     stages = stage_list()
     names = [stage.name for stage in stages]
     s4, switches, core, buf = stages[3], stages[4], stages[5], stages[6]
@@ -586,7 +589,7 @@ def main():
     library.add(cell)
     TARGET.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(TARGET)
-    print(f"sense_slice {WIDTH:g} x {height:.3f} um at a {CELL_PITCH_UM:g} um cell pitch: {TARGET}")
+    print(f"sense_slice {WIDTH:g} x {height:.3f} um within two columns at a {pitch:g} um cell pitch: {TARGET}")
     return 0
 
 

@@ -3,12 +3,18 @@
 
 import argparse
 import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import type_column  # noqa: E402
 
 ROWS = 64
 BITS = 16
 READ_ROWS = (0, 1, 5, 6, 7, 8, 31, 32, 62, 63)
 WRITE_ROWS = READ_ROWS + (40,)
+BUILT_ROWS = tuple(sorted(set(WRITE_ROWS)))
 PHASE_SIGNALS = ("pch", "refg", "rblg", "az", "amp")
+PHASE_SIGNALS_B = tuple(f"{signal}_b" for signal in PHASE_SIGNALS)
 
 
 def group_lines(prefix, row):
@@ -69,7 +75,30 @@ def common_front():
         "xphase clk re_l we_q wl_en ck en_r en_w wfire pch refg rblg az amp le vvdd vss phase_generator",
         "",
         "* predecoders",
-    ] + predecoders("r", "raq", "en_r") + predecoders("w", "waq", "en_w")
+    ] + predecoders("r", "raq", "en_r") + predecoders("w", "waq", "en_w") + [
+        "",
+        "* port b: enable and address registers, gated by ready like port a's",
+        "xre_gate_b re_ready_b re_b ready vvdd vss sg13g2_and2_1",
+        "xre_latch_b re_l_b re_ready_b ck_b vvdd vvdd vss sg13g2_dllrq_1",
+    ] + [
+        f"xra_register_b{k} rbq{k} ck_b ra_b{k} vvdd vvdd vss sg13g2_dfrbpq_1" for k in range(6)
+    ] + [
+        "",
+        "* port b: a copy of the phase generator with no write, its amplify tap and output latch window",
+        "* timed again by the replica bitline",
+        "xphase_b clk re_l_b vss wl_en ck_b en_r_b en_w_b wfire_b pch_b refg_b rblg_b az_b amp_chain_b le_chain_b "
+        "vvdd vss phase_generator",
+        "",
+        "* port b: predecoders",
+    ] + predecoders("b", "rbq", "en_r_b") + [
+        "",
+        "* port b: replica wordline, from a predecoder that passes en_r_b and a driver at the far end of the decoder",
+        "xbpre_replica vvdd vvdd en_r_b replica_p0 replica_p1 replica_p2 replica_p3 vvdd vss wordline_predecoder",
+        "xreplica_load replica_p3 vvdd vss predecode_load gates=13",
+        "xrwl_replica replica_p3 replica_p3 replica_p3 clamp rwl_replica vvdd vss wordline_driver",
+        "xrow_load_replica vss vss rwl_replica vdd vss row_load",
+        "xreplica rwl_replica pch_b iso ck_b re_l_b amp_chain_b le_chain_b amp_b le_b vdd vvdd vss replica_bitline",
+    ]
 
 
 def load_subckts():
@@ -83,54 +112,62 @@ def load_subckts():
     ]
 
 
-def bit_lines(suffix, array_supply, gated_supply, read_rows=range(ROWS), write_rows=range(ROWS)):
-    wwl = " ".join(f"wwl{row}" if row in write_rows else "vss" for row in range(ROWS))
-    rwl = " ".join(f"rwl{row}" if row in read_rows else "vss" for row in range(ROWS))
+def bit_lines(suffix, array_supply, gated_supply, read_rows=range(ROWS), write_rows=range(ROWS), column="column",
+              built_rows=range(ROWS)):
+    wwl = " ".join(f"wwl{row}" if row in write_rows else "vss" for row in built_rows)
+    rwl = " ".join(f"rwl{row}" if row in read_rows else "vss" for row in built_rows)
+    rwl_b = " ".join(f"rwlb{row}" if row in read_rows else "vss" for row in built_rows)
     b = suffix
     return [
-        f"xcolumn{b} {array_supply} vss wbl{b} wblb{b} rbl{b} {wwl} {rwl} column",
+        f"xcolumn{b} {array_supply} vss wbl{b} wblb{b} rbl{b} rbl_b{b} {wwl} {rwl} {rwl_b} {column}",
         f"xwd_register{b} wdq{b} ck wd{b} {gated_supply} {gated_supply} vss sg13g2_dfrbpq_1",
         f"xwrite{b} wfire wdq{b} wbl{b} wblb{b} {gated_supply} vss write_driver",
         f"xsense{b} rbl{b} vref pch refg rblg az amp iso sao{b} {array_supply} {gated_supply} vss sense_slice",
         f"xoutput_latch{b} rdq{b} sao{b} le {gated_supply} vss sg13g2_dlhq_1",
         f"xoutput_iso{b} rd{b} rdq{b} iso_b {array_supply} vss sg13g2_and2_1",
+        f"xsense_b{b} rbl_b{b} vref pch_b refg_b rblg_b az_b amp_b iso sao_b{b} {array_supply} {gated_supply} vss sense_slice",
+        f"xoutput_latch_b{b} rdq_b{b} sao_b{b} le_b {gated_supply} vss sg13g2_dlhq_1",
+        f"xoutput_iso_b{b} rd_b{b} rdq_b{b} iso_b {array_supply} vss sg13g2_and2_1",
     ]
 
 
 def slice_netlist():
     lines = header_lines("critical slice: bit 15, farthest from the wordline drivers, with the whole periphery")
     lines += load_subckts()
+    bitcell = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice").read_text()
+    lines += type_column.column_lines(bitcell, "column_slice", BUILT_ROWS) + [""]
     ports = "clk pd rst_n re " + " ".join(f"ra{k}" for k in range(6)) + " we " + " ".join(
-        f"wa{k}" for k in range(6)) + " wd rd ready vref vdd vdd_col vss"
+        f"wa{k}" for k in range(6)) + " wd rd re_b " + " ".join(f"ra_b{k}" for k in range(6)) + " rd_b ready vref vdd vdd_col vss"
     lines.append(f".subckt regfile_slice {ports}")
     lines.append("")
     lines += common_front()
-    lines += predecode_loads("r", READ_ROWS) + predecode_loads("w", WRITE_ROWS)
+    lines += predecode_loads("r", READ_ROWS) + predecode_loads("w", WRITE_ROWS) + predecode_loads("b", READ_ROWS)
     lines.append("")
     lines.append("* row drivers of the rows that the benches select")
     lines.append("* the wordlines of every other row are tied to vss, where their off drivers hold them")
     for row in range(ROWS):
         if row in READ_ROWS:
             lines.append(f"xrwl{row} {' '.join(group_lines('rp', row))} clamp rwl{row} vvdd vss wordline_driver")
+            lines.append(f"xrwlb{row} {' '.join(group_lines('bp', row))} clamp rwlb{row} vvdd vss wordline_driver")
         if row in WRITE_ROWS:
             lines.append(f"xwwl{row} {' '.join(group_lines('wp', row))} clamp wwl{row} vvdd vss wordline_driver")
         if row in READ_ROWS or row in WRITE_ROWS:
-            rwl = f"rwl{row}" if row in READ_ROWS else "vss"
+            rwl = f"rwl{row} rwlb{row}" if row in READ_ROWS else "vss vss"
             lines.append(f"xrow_load{row} wwl{row} {rwl} vdd vss row_load")
     lines.append("")
     lines.append("* critical bit")
     lines.append("* estimated rail resistance from the header mesh to one slice; the power bench reads the bit's gated current across it")
     lines.append("rrail_bit vvdd vvdd_bit 10")
-    lines += bit_lines("", "vdd_col", "vvdd_bit", READ_ROWS, WRITE_ROWS)
+    lines += bit_lines("", "vdd_col", "vvdd_bit", READ_ROWS, WRITE_ROWS, "column_slice", BUILT_ROWS)
     lines += [
         "",
         "* loads of the 15 bits that are not built",
     ]
-    for signal in PHASE_SIGNALS + ("wfire", "le"):
+    for signal in PHASE_SIGNALS + ("wfire", "le") + PHASE_SIGNALS_B + ("le_b",):
         lines.append(f"xload_{signal} {signal} vvdd vss phase_load")
     lines.append("xload_ck ck vvdd vss phase_load count=15")
-    lines.append("* estimated gated capacitance of the 15 bits that are not built")
-    lines.append("cperiphery_bits vvdd vss 1p")
+    lines.append("* estimated gated capacitance of the 15 bits that are not built, 0.5 pF of it port b's slices and latches")
+    lines.append("cperiphery_bits vvdd vss 1.5p")
     lines.append(".ends regfile_slice")
     return "\n".join(lines) + "\n"
 
@@ -139,7 +176,8 @@ def macro_netlist():
     lines = header_lines("whole macro, 64 words by 16 bits")
     ports = ("clk pd rst_n re " + " ".join(f"ra{k}" for k in range(6)) + " we " + " ".join(
         f"wa{k}" for k in range(6)) + " " + " ".join(f"wd{b}" for b in range(BITS)) + " " + " ".join(
-        f"rd{b}" for b in range(BITS)) + " ready vref vdd vss")
+        f"rd{b}" for b in range(BITS)) + " re_b " + " ".join(f"ra_b{k}" for k in range(6)) + " " + " ".join(
+        f"rd_b{b}" for b in range(BITS)) + " ready vref vdd vss")
     lines.append(f".subckt regfile {ports}")
     lines.append("")
     lines += common_front()
@@ -148,6 +186,7 @@ def macro_netlist():
     for row in range(ROWS):
         lines.append(f"xrwl{row} {' '.join(group_lines('rp', row))} clamp rwl{row} vvdd vss wordline_driver")
         lines.append(f"xwwl{row} {' '.join(group_lines('wp', row))} clamp wwl{row} vvdd vss wordline_driver")
+        lines.append(f"xrwlb{row} {' '.join(group_lines('bp', row))} clamp rwlb{row} vvdd vss wordline_driver")
     lines.append("")
     lines.append("* bits")
     for bit in range(BITS):

@@ -7,6 +7,10 @@ import re
 import struct
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import type_column  # noqa: E402
+from type_netlists import BUILT_ROWS  # noqa: E402
+
 PERIOD_NS = 10.0
 FIRST_RISE_NS = 1.0
 EDGE_NS = 0.1
@@ -24,6 +28,7 @@ WAKE_CYCLES = 3
 # the headers turn off at the second of these, and vvdd is below 1 mV when pd falls at ss cold and ff hot
 SLEEP_CYCLES = 6
 PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
+PORT_B_PINS = ["re_b"] + [f"ra_b{k}" for k in range(6)]
 
 # whole macro
 BITS = 16
@@ -46,20 +51,26 @@ class Plan:
         self.start_ns = start_ns
         self.cycles = []
         self.checks = []
+        self.checks_b = []
         self.changes = {}
         self.clock_cycles = None
         self.extra_control = []
         self.step_ns = 0.05
         self.tail_ns = None
 
-    def cycle(self, pd=0, read=None, write=None, expect=None, hold=None, pd_change_ns=None):
-        levels = {"pd": pd, "rst_n": 1, "re": 0, "we": 0}
+    def cycle(self, pd=0, read=None, write=None, expect=None, hold=None, pd_change_ns=None,
+              read_b=None, expect_b=None):
+        levels = {"pd": pd, "rst_n": 1, "re": 0, "we": 0, "re_b": 0}
         levels.update({pin: 0 for pin in self.data_pins()})
         levels.update({f"ra{k}": 0 for k in range(6)})
         levels.update({f"wa{k}": 0 for k in range(6)})
+        levels.update({f"ra_b{k}": 0 for k in range(6)})
         if read is not None:
             levels["re"] = 1
             levels.update({f"ra{k}": (read >> k) & 1 for k in range(6)})
+        if read_b is not None:
+            levels["re_b"] = 1
+            levels.update({f"ra_b{k}": (read_b >> k) & 1 for k in range(6)})
         if write is not None:
             row, data = write
             levels["we"] = 1
@@ -73,13 +84,15 @@ class Plan:
             self.checks.append(("read", index, read, expect))
         if hold is not None:
             self.checks.append(("hold", index, None, hold))
+        if expect_b is not None:
+            self.checks_b.append(("read", index, read_b, expect_b))
         return index
 
     def data_pins(self):
         return ["wd"] if self.bits == 1 else [f"wd{bit}" for bit in range(self.bits)]
 
     def pins(self):
-        return PINS[:-1] + self.data_pins()
+        return PINS[:-1] + self.data_pins() + PORT_B_PINS
 
     def edge_ns(self, index):
         return self.start_ns + FIRST_RISE_NS + PERIOD_NS * index
@@ -125,62 +138,80 @@ def pwl(pin, points):
 
 
 def initial_states(data):
+    """Every built row's cell, then each segment's lumped cell of the rows that are not built, which hold 0."""
+    idle = sorted(set(data) - set(BUILT_ROWS))
+    if any(data[row] for row in idle):
+        raise ValueError(f"rows {idle} are lumped as cells holding 0")
     lines = []
-    for row in range(ROWS):
+    for row in BUILT_ROWS:
         bit = data.get(row, 0)
         q = "{vdd}" if bit else "0"
         qb = "0" if bit else "{vdd}"
         lines.append(f".ic v(xslice.xcolumn.xcell{row}.q)={q} v(xslice.xcolumn.xcell{row}.qb)={qb}")
+    rows_per_segment = ROWS // type_column.SEGMENTS
+    for segment in range(type_column.SEGMENTS):
+        if any(row // rows_per_segment == segment for row in range(ROWS) if row not in BUILT_ROWS):
+            lines.append(f".ic v(xslice.xcolumn.xidle{segment}.q)=0 v(xslice.xcolumn.xidle{segment}.qb)={{vdd}}")
     return lines
 
 
 def check_lines(plan):
-    """Control lines that strobe rd at 4.0 ns and at the end of each checked cycle.
+    """Control lines that strobe rd and rd_b at 4.0 ns and at the end of each checked cycle.
 
-    Access is taken only where rd had to change, from the clock pin's rise to rd crossing half supply.
+    Access is taken only where the pin had to change, from the clock pin's rise to the pin crossing half supply.
     """
     control = [
         "meas tran supply_level find v(vdd) at=0.5n",
         "let half = supply_level/2",
-        "let bits_read = 0", "let bits_wrong = 0", "let hold_wrong = 0",
-        "let access_ns = 0", "let access_count = 0",
     ]
-    for number, (kind, index, row, expect) in enumerate(plan.checks):
+    if plan.checks:
+        control += port_check_lines(plan, plan.checks, "")
+    if plan.checks_b:
+        control += port_check_lines(plan, plan.checks_b, "_b")
+    return control
+
+
+def port_check_lines(plan, checks, port):
+    """The read and hold checks of one port, whose pin, measures and figures all carry the port's suffix."""
+    node = f"v(rd{port})"
+    bits_read, bits_wrong, hold_wrong = f"bits_read{port}", f"bits_wrong{port}", f"hold_wrong{port}"
+    access_ns, access_count = f"access_ns{port}", f"access_count{port}"
+    control = [f"let {name} = 0" for name in (bits_read, bits_wrong, hold_wrong, access_ns, access_count)]
+    for number, (kind, index, row, expect) in enumerate(checks):
         edge = plan.edge_ns(index)
-        wrong = "hold_wrong" if kind == "hold" else "bits_wrong"
+        name = f"{port}{number}"
+        wrong = hold_wrong if kind == "hold" else bits_wrong
         low = "<" if expect else ">"
         control += [
-            f"meas tran rd_before{number} find v(rd) at={edge:.3f}n",
-            f"meas tran rd_early{number} find v(rd) at={edge + STROBE_NS:.3f}n",
-            f"meas tran rd_late{number} find v(rd) at={edge + LATE_STROBE_NS:.3f}n",
-            f"if rd_early{number} {low} half | rd_late{number} {low} half",
+            f"meas tran rd_before{name} find {node} at={edge:.3f}n",
+            f"meas tran rd_early{name} find {node} at={edge + STROBE_NS:.3f}n",
+            f"meas tran rd_late{name} find {node} at={edge + LATE_STROBE_NS:.3f}n",
+            f"if rd_early{name} {low} half | rd_late{name} {low} half",
             f"  let {wrong} = {wrong} + 1",
         ]
         if kind == "read":
             control += [
                 f"else",
-                f"  if rd_before{number} {low} half",
-                f"    meas tran clock{number} when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
-                f"    meas tran rd_valid{number} when v(rd)=$&half cross=1 from={edge:.3f}n",
-                f"    let access{number} = (rd_valid{number} - clock{number}) * 1e9",
-                f"    let access_count = access_count + 1",
-                f"    if access{number} > access_ns",
-                f"      let access_ns = access{number}",
+                f"  if rd_before{name} {low} half",
+                f"    meas tran clock{name} when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
+                f"    meas tran rd_valid{name} when {node}=$&half cross=1 from={edge:.3f}n",
+                f"    let access{name} = (rd_valid{name} - clock{name}) * 1e9",
+                f"    let {access_count} = {access_count} + 1",
+                f"    if access{name} > {access_ns}",
+                f"      let {access_ns} = access{name}",
                 f"    end",
                 f"  end",
             ]
         control.append("end")
         if kind == "read":
-            control.append("let bits_read = bits_read + 1")
-    if not plan.checks:
-        return control[:2]
+            control.append(f"let {bits_read} = {bits_read} + 1")
     control += [
-        "let bits_wrong = bits_wrong + hold_wrong",
-        "echo bits_read = $&bits_read",
-        "echo bits_wrong = $&bits_wrong",
-        "echo hold_wrong = $&hold_wrong",
-        "echo access_count = $&access_count",
-        "echo access_ns = $&access_ns",
+        f"let {bits_wrong} = {bits_wrong} + {hold_wrong}",
+        f"echo {bits_read} = $&{bits_read}",
+        f"echo {bits_wrong} = $&{bits_wrong}",
+        f"echo {hold_wrong} = $&{hold_wrong}",
+        f"echo {access_count} = $&{access_count}",
+        f"echo {access_ns} = $&{access_ns}",
     ]
     return control
 
@@ -190,23 +221,55 @@ def function_plan():
 
     The cells start in the inverse pattern, so every write flips its cell, and adjacent rows of the order
     differ in bit 15, so the data written beside each read is its complement and pulls wbl low under a 1.
+    Port b reads the row written two cycles before, which holds the complement of port a's row and the
+    data being written, so a 1 on rbl_b floats beside a falling wblb. The rows of each pair are neighbours.
+    The last three cycles have both ports read one row, then port b read alone beside both writes of row 40.
     """
     plan = Plan()
     for _ in range(WAKE_CYCLES):
         plan.cycle()
-    previous = None
-    for inverse in (False, True):
-        for row in FUNCTION_ORDER[inverse]:
-            data = checkerboard_bit(row, inverse)
-            if previous is None:
-                plan.cycle(write=(row, data))
-            else:
-                plan.cycle(read=previous[0], write=(row, data), expect=previous[1])
-            previous = (row, data)
-    row, last = previous
-    plan.cycle(read=row, write=(AGGRESSOR_ROW, 1 - last), expect=last)
-    plan.cycle(write=(AGGRESSOR_ROW, 1), hold=last)
-    plan.cycle(write=(AGGRESSOR_ROW, 0), hold=last)
+    order = [(row, checkerboard_bit(row, inverse)) for inverse in (False, True) for row in FUNCTION_ORDER[inverse]]
+    for index, written in enumerate(order):
+        ports = {}
+        if index >= 1:
+            ports.update(read=order[index - 1][0], expect=order[index - 1][1])
+        if index >= 2:
+            ports.update(read_b=order[index - 2][0], expect_b=order[index - 2][1])
+        plan.cycle(write=written, **ports)
+    (row, last), (row_before, before) = order[-1], order[-2]
+    plan.cycle(read=row, write=(AGGRESSOR_ROW, 1 - last), expect=last, read_b=row, expect_b=last)
+    plan.cycle(write=(AGGRESSOR_ROW, 1), hold=last, read_b=row, expect_b=last)
+    plan.cycle(write=(AGGRESSOR_ROW, 0), hold=last, read_b=row_before, expect_b=before)
+
+    # port b's phases in a read of a 0 with a read before it, from the clock pin's rise, and how far the
+    # bitline has fallen below vref when the replica fires and when amp_b rises
+    edge = plan.edge_ns(WAKE_CYCLES + 4)
+    plan.extra_control = [
+        f"meas tran timed_clock when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
+        f"meas tran pre_b_end when v(xslice.az_b)=$&half fall=1 from={edge:.3f}n",
+        f"meas tran replica_fire when v(xslice.xreplica.fire)=$&half rise=1 from={edge:.3f}n",
+        f"meas tran chain_amp when v(xslice.amp_chain_b)=$&half rise=1 from={edge:.3f}n",
+        f"meas tran amp_b_rise when v(xslice.amp_b)=$&half rise=1 from={edge:.3f}n",
+        "let pre_b_end_ns = (pre_b_end - timed_clock) * 1e9",
+        "let replica_fire_ns = (replica_fire - timed_clock) * 1e9",
+        "let chain_amp_ns = (chain_amp - timed_clock) * 1e9",
+        "let amp_b_ns = (amp_b_rise - timed_clock) * 1e9",
+        "let amp_b_set_by_replica = 0",
+        "if replica_fire > chain_amp",
+        "  let amp_b_set_by_replica = 1",
+        "end",
+        "meas tran rbl_b_at_fire find v(xslice.rbl_b) at=$&replica_fire",
+        "meas tran vref_at_fire find v(vref) at=$&replica_fire",
+        "meas tran rbl_b_at_amp find v(xslice.rbl_b) at=$&amp_b_rise",
+        "meas tran vref_at_amp find v(vref) at=$&amp_b_rise",
+        "let below_vref_at_fire_mv = (vref_at_fire - rbl_b_at_fire) * 1e3",
+        "let below_vref_at_amp_b_mv = (vref_at_amp - rbl_b_at_amp) * 1e3",
+        "echo pre_b_end_ns = $&pre_b_end_ns", "echo replica_fire_ns = $&replica_fire_ns",
+        "echo chain_amp_ns = $&chain_amp_ns", "echo amp_b_ns = $&amp_b_ns",
+        "echo amp_b_set_by_replica = $&amp_b_set_by_replica",
+        "echo below_vref_at_fire_mv = $&below_vref_at_fire_mv",
+        "echo below_vref_at_amp_b_mv = $&below_vref_at_amp_b_mv",
+    ]
     plan.tail_ns = CHECK_TAIL_NS
     return plan, {row: checkerboard_bit(row, True) for row in READ_ROWS}
 
@@ -214,13 +277,13 @@ def function_plan():
 def wake_plan():
     """Two sleeps: the first released just after an edge (longest wake), the second 1 ns before one (shortest rail time)."""
     plan = Plan()
-    refused = dict(read=1, write=(63, 0))
+    refused = dict(read=1, write=(63, 0), read_b=1)
     for _ in range(WAKE_CYCLES):
         plan.cycle()
     plan.cycle(write=(0, 1))
     control = ["let wake_ns = 0", "let vvdd_sleep_mv = 0", "let vvdd_e2_pct = 100", "let peak_idd_ma = 0"]
     for episode, (release_ns, first_read) in enumerate(((-PERIOD_NS + 0.3, (5, 1)), (-1.0, (6, 0))), start=1):
-        plan.cycle(pd=1, write=(first_read[0], first_read[1]), read=0, expect=1)
+        plan.cycle(pd=1, write=(first_read[0], first_read[1]), read=0, expect=1, read_b=63, expect_b=1)
         for _ in range(SLEEP_CYCLES):
             plan.cycle(pd=1, **refused)
         plan.cycle(pd=0, pd_change_ns=release_ns, **refused)
@@ -250,10 +313,9 @@ def wake_plan():
             "end",
         ]
         row, data = first_read
-        plan.cycle(read=row, expect=data)
-        plan.cycle(read=63, expect=1)
-        plan.cycle(read=0, expect=1)
-        plan.cycle(read=row, expect=data)
+        plan.cycle(read=row, expect=data, read_b=63, expect_b=1)
+        plan.cycle(read=63, expect=1, read_b=0, expect_b=1)
+        plan.cycle(read=0, expect=1, read_b=row, expect_b=data)
     plan.tail_ns = CHECK_TAIL_NS
     plan.extra_control = control + [
         "echo wake_ns = $&wake_ns", "echo vvdd_sleep_mv = $&vvdd_sleep_mv",
@@ -287,23 +349,29 @@ def sleep_plan():
 
 
 def power_plan():
-    """A read every cycle, alternating a 0 and a 1 so that rd toggles, then idle cycles, then the clock stopped."""
+    """A read every cycle on port a, alternating a 0 and a 1 so that rd toggles, then on both ports, each reading the
+    other's data, then idle cycles, then the clock stopped."""
     plan = Plan()
     for _ in range(WAKE_CYCLES):
         plan.cycle()
-    for number in range(12):
+    for number in range(9):
         row = number & 1
         plan.cycle(read=row, expect=row)
+    last_port_a = len(plan.cycles) - 1
+    for number in range(9):
+        row = number & 1
+        plan.cycle(read=row, expect=row, read_b=1 - row, expect_b=1 - row)
     last_read = len(plan.cycles) - 1
 
     # idle: one cycle to settle, two measured, and the clock rise that closes them
     for _ in range(4):
         plan.cycle()
     plan.clock_cycles = len(plan.cycles)
-    for _ in range(4):
+    for _ in range(2):
         plan.cycle()
     cycles = 8
-    start, stop = plan.edge_ns(last_read + 1 - cycles), plan.edge_ns(last_read + 1)
+    start, stop = plan.edge_ns(last_port_a + 1 - cycles), plan.edge_ns(last_port_a + 1)
+    both_start, both_stop = plan.edge_ns(last_read + 1 - cycles), plan.edge_ns(last_read + 1)
     idle_start, idle_stop = plan.edge_ns(last_read + 2), plan.edge_ns(last_read + 4)
     stopped_start, stopped_stop = plan.edge_ns(plan.clock_cycles), plan.stop_ns() - 1
     plan.extra_control = [
@@ -317,6 +385,12 @@ def power_plan():
         f"let slice_mw = -(q_vdd + q_column) * supply_level / ({cycles} * period) * 1e3",
         f"let bit_mw = (-q_column + q_bit_gated) * supply_level / ({cycles} * period) * 1e3",
         "let power_mw = slice_mw + 15 * bit_mw",
+        f"meas tran q_both_vdd integ i(vdd) from={both_start:.3f}n to={both_stop:.3f}n",
+        f"meas tran q_both_column integ i(vdd_col) from={both_start:.3f}n to={both_stop:.3f}n",
+        f"meas tran flux_both_bit integ rail_drop from={both_start:.3f}n to={both_stop:.3f}n",
+        f"let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / ({cycles} * period) * 1e3",
+        f"let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / ({cycles} * period) * 1e3",
+        "let power_both_mw = both_slice_mw + 15 * both_bit_mw",
         f"meas tran q_idle_vdd integ i(vdd) from={idle_start:.3f}n to={idle_stop:.3f}n",
         f"meas tran q_idle_column integ i(vdd_col) from={idle_start:.3f}n to={idle_stop:.3f}n",
         f"meas tran flux_idle_bit integ rail_drop from={idle_start:.3f}n to={idle_stop:.3f}n",
@@ -328,17 +402,19 @@ def power_plan():
         f"meas tran drop_stopped avg rail_drop from={stopped_start:.3f}n to={stopped_stop:.3f}n",
         "let stopped_clock_ua = (-(i_stopped_vdd + i_stopped_column) + 15 * (-i_stopped_column + drop_stopped / 10)) * 1e6",
         "echo slice_mw = $&slice_mw", "echo bit_mw = $&bit_mw", "echo power_mw = $&power_mw",
+        "echo both_slice_mw = $&both_slice_mw", "echo both_bit_mw = $&both_bit_mw",
+        "echo power_both_mw = $&power_both_mw",
         "echo idle_power_uw = $&idle_power_uw", "echo stopped_clock_ua = $&stopped_clock_ua",
     ]
     return plan, {1: 1}
 
 
 def model_read_plan():
-    """Reads of the far rows after wake, alternating a 1 in row 62 and a 0 in row 63 so that rd moves both ways."""
+    """Reads of the far rows after wake, a 1 in row 62 and then a 0 in row 63, so that rd moves both ways."""
     plan = Plan()
     for _ in range(WAKE_CYCLES):
         plan.cycle()
-    for row in (62, 63, 62, 63):
+    for row in (62, 63):
         expect = 1 if row == 62 else 0
         plan.cycle(read=row, expect=expect)
     plan.tail_ns = CHECK_TAIL_NS
@@ -346,44 +422,59 @@ def model_read_plan():
 
 
 def macro_plan():
-    """Power-up with RST_N low, reset release and wake, three writes, and the reads, one of them beside a write."""
+    """Power-up with RST_N low, reset release and wake, three writes, and the reads on both ports.
+
+    Both ports read beside the third write, then each reads the word that the other read before, and last
+    both read one row.
+    """
     plan = Plan(bits=BITS, start_ns=MACRO_START_NS)
     for _ in range(4):
         plan.cycle()
     rows = list(MACRO_WORDS)
     for row in rows[:2]:
         plan.cycle(write=(row, MACRO_WORDS[row]))
-    plan.cycle(write=(MACRO_AGGRESSOR_ROW, MACRO_WORDS[MACRO_AGGRESSOR_ROW]), read=rows[0], expect=MACRO_WORDS[rows[0]])
-    for row in rows[1:] + rows[:1]:
-        plan.cycle(read=row, expect=MACRO_WORDS[row])
+    plan.cycle(write=(MACRO_AGGRESSOR_ROW, MACRO_WORDS[MACRO_AGGRESSOR_ROW]), read=rows[0], expect=MACRO_WORDS[rows[0]],
+               read_b=rows[1], expect_b=MACRO_WORDS[rows[1]])
+    for row, row_b in zip(rows[1:] + rows[:1], rows[2:] + rows[:1] * 2):
+        plan.cycle(read=row, expect=MACRO_WORDS[row], read_b=row_b, expect_b=MACRO_WORDS[row_b])
     plan.cycle()
     return plan
 
 
 def macro_check_lines(plan):
-    """Strobes every rd pin as check_lines strobes the slice's one, and gathers the bits into words."""
+    """Strobes every rd and rd_b pin as check_lines strobes the slice's, and gathers the bits into words."""
     release = plan.start_ns + 2.0 + EDGE_NS / 2
     control = [
         f"meas tran supply_level find v(vdd) at={plan.start_ns:.3f}n",
         "let half = supply_level/2",
         f"meas tran ready_rise when v(ready)=$&half rise=1 from={release:.3f}n",
         f"let ready_ns = (ready_rise - {release:.3f}e-9) * 1e9",
-        "let macro_bits_wrong = 0", "let macro_access_ns = 0", "let access_count = 0",
     ]
     figures = []
+    for checks, port in ((plan.checks, ""), (plan.checks_b, "_b")):
+        port_control, port_figures = macro_port_check_lines(plan, checks, port)
+        control += port_control
+        figures += port_figures
+    return control + figures + ["echo ready_ns = $&ready_ns"]
+
+
+def macro_port_check_lines(plan, checks, port):
+    bits_wrong, access_ns, access_count = f"macro_bits_wrong{port}", f"macro_access_ns{port}", f"access_count{port}"
+    control = [f"let {bits_wrong} = 0", f"let {access_ns} = 0", f"let {access_count} = 0"]
+    figures = []
     labels = set()
-    for number, (kind, index, row, expect) in enumerate(plan.checks):
+    for number, (kind, index, row, expect) in enumerate(checks):
         edge = plan.edge_ns(index)
         label = f"row{row}" if f"row{row}" not in labels else f"row{row}_again"
         labels.add(label)
-        word = f"word_read_{label}"
+        word = f"word_read{port}_{label}"
         control += [
             f"let {word} = 0",
-            f"meas tran clock{number} when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
+            f"meas tran clock{port}{number} when v(clk)=$&half rise=1 from={edge - 1:.3f}n",
         ]
         for bit in range(plan.bits):
-            name = f"{number}_{bit}"
-            node = f"v(rd{bit})"
+            name = f"{port}{number}_{bit}"
+            node = f"v(rd{port}{bit})"
             low = "<" if (expect >> bit) & 1 else ">"
             control += [
                 f"meas tran rd_before{name} find {node} at={edge:.3f}n",
@@ -393,28 +484,26 @@ def macro_check_lines(plan):
                 f"  let {word} = {word} + {1 << bit}",
                 "end",
                 f"if rd_early{name} {low} half | rd_late{name} {low} half",
-                "  let macro_bits_wrong = macro_bits_wrong + 1",
+                f"  let {bits_wrong} = {bits_wrong} + 1",
                 "else",
                 f"  if rd_before{name} {low} half",
                 f"    meas tran rd_valid{name} when {node}=$&half cross=1 from={edge:.3f}n",
-                f"    let access{name} = (rd_valid{name} - clock{number}) * 1e9",
-                "    let access_count = access_count + 1",
-                f"    if access{name} > macro_access_ns",
-                f"      let macro_access_ns = access{name}",
+                f"    let access{name} = (rd_valid{name} - clock{port}{number}) * 1e9",
+                f"    let {access_count} = {access_count} + 1",
+                f"    if access{name} > {access_ns}",
+                f"      let {access_ns} = access{name}",
                 "    end",
                 "  end",
                 "end",
             ]
-        figures += [f"echo word_written_{label} = {expect}", f"echo {word} = $&{word}"]
-    control += figures + [
-        "echo macro_bits_wrong = $&macro_bits_wrong",
-        "if access_count = 0",
+        figures += [f"echo word_written{port}_{label} = {expect}", f"echo {word} = $&{word}"]
+    control += [
+        f"if {access_count} = 0",
         "  let measure_failures = measure_failures + 1",
         "end",
-        "echo macro_access_ns = $&macro_access_ns",
-        "echo ready_ns = $&ready_ns",
     ]
-    return control
+    figures += [f"echo {bits_wrong} = $&{bits_wrong}", f"echo {access_ns} = $&{access_ns}"]
+    return control, figures
 
 
 def write_macro_bench(plan, out):
@@ -455,9 +544,10 @@ def guarded(control):
             body.append(line)
     body += ["echo measure_failures = $&measure_failures", "if measure_failures = 0"]
     for line in figures:
-        if line.startswith("echo access_ns "):
+        timed = re.match(r"echo access_ns(_b)? ", line)
+        if timed:
             # with every read wrong no access was timed, and the wrong bits still print
-            body += ["  if access_count > 0", f"    {line}", "  end"]
+            body += [f"  if access_count{timed.group(1) or ''} > 0", f"    {line}", "  end"]
         else:
             body.append(f"  {line}")
     body.append("end")

@@ -171,3 +171,58 @@ def test_checked_plans_stop_between_the_last_strobe_and_the_next_rise():
         plan, _ = make()
         last_strobe = plan.edge_ns(max(check[1] for check in plan.checks)) + stimulus.LATE_STROBE_NS
         assert last_strobe < plan.stop_ns() < plan.edge_ns(len(plan.cycles)) - stimulus.EDGE_NS / 2
+
+
+def test_port_b_checks_strobe_rd_b_alone(tmp_path):
+    plan = stimulus.Plan()
+    plan.cycle()
+    plan.cycle(read_b=0, expect_b=1)
+    plan.cycle(read_b=1, expect_b=0)
+    plan.cycle()
+    figures = run_checks(tmp_path, plan, edges(plan, 2.5, 3.5), node="rd_b")
+    assert figures["measure_failures"] == 0
+    assert figures["bits_wrong_b"] == 0
+    assert figures["access_ns_b"] == pytest.approx(3.5, abs=0.05)
+    assert "bits_wrong" not in figures
+
+
+def test_port_b_late_data_is_a_wrong_bit_of_port_b(tmp_path):
+    plan = stimulus.Plan()
+    plan.cycle()
+    plan.cycle(read_b=0, expect_b=1)
+    plan.cycle(read_b=1, expect_b=0)
+    plan.cycle()
+    figures = run_checks(tmp_path, plan, edges(plan, 2.0, 4.5), node="rd_b")
+    assert figures["bits_wrong_b"] == 1
+
+
+def port_b_read(levels):
+    return sum(levels[f"ra_b{k}"] << k for k in range(6)) if levels["re_b"] else None
+
+
+def test_function_plan_port_b_reads_the_stored_data_in_every_case():
+    plan, initial = stimulus.function_plan()
+    stored = {row: initial.get(row, 0) for row in range(stimulus.ROWS)}
+    checks = {index: (row, expect) for _, index, row, expect in plan.checks_b}
+    port_a = {index: (row, expect) for kind, index, row, expect in plan.checks if kind == "read"}
+    opposite_neighbours = same_row = beside_falling_wblb = alone = 0
+    for index, levels in enumerate(plan.cycles):
+        read, written = cycle_fields(levels)
+        read_b = port_b_read(levels)
+        if read_b is not None:
+            assert checks[index] == (read_b, stored[read_b])
+            if written is not None:
+                assert written[0] != read_b
+                beside_falling_wblb += written[1] == 1 and stored[read_b] == 1
+            if read is None:
+                alone += 1
+            elif read == read_b:
+                same_row += 1
+            elif abs(read - read_b) == 1 and stored[read] != stored[read_b] and written is not None:
+                opposite_neighbours += 1
+        if written is not None:
+            stored[written[0]] = written[1]
+    assert len(checks) == len([levels for levels in plan.cycles if levels["re_b"]])
+    assert opposite_neighbours >= 6 and same_row >= 1 and alone >= 2 and beside_falling_wblb >= 4
+    assert {expect for _, expect in checks.values()} == {0, 1}
+    assert set(port_a) & set(checks)

@@ -6,17 +6,20 @@ model block: read bitline, read current of the far cell, leakage of the other ce
 
 vdd vdd 0 {vdd}
 vrbl rbl 0 dc {vdd} ac 1
+vrbl_b rbl_b 0 {vdd}
 vrwl rwl63 0 {vdd}
 vwbl wbl 0 {vdd}
 vwblb wblb 0 {vdd}
 vref vref 0 {vdd - 0.13}
 
-* every write wordline and every other read wordline off
-xcolumn vdd 0 wbl wblb rbl
+* every write wordline, every other read wordline and every port b wordline off
+xcolumn vdd 0 wbl wblb rbl rbl_b
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl63 column
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl63
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
 
 * sense slice on its bitline in auto-zero, precharge and rbl gate off
 xslice rbl vref 0 vdd 0 vdd 0 0 sao vdd vdd 0 sense_slice

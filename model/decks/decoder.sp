@@ -45,8 +45,8 @@ xrload2_3 rp2_3 vvdd 0 predecode_load gates=14
 * far row: driver, 15 cells of load and the cell of the critical bit
 xrwl63 rp0_3 rp1_3 rp2_3 0 rwl63 vvdd 0 wordline_driver
 xrwl0 rp0_0 rp1_0 rp2_0 0 rwl0 vvdd 0 wordline_driver
-xrow_load63 0 rwl63 vdd 0 row_load
-xcell63 0 rwl63 vdd vdd vdd vdd 0 bitcell
+xrow_load63 0 rwl63 0 vdd 0 row_load
+xcell63 0 rwl63 0 vdd vdd vdd vdd vdd 0 bitcell
 
 vrise rise_instant 0 {rise2}
 .tran 20e-12 {rise2 + 3e-9}
