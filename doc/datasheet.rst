@@ -1,12 +1,13 @@
 muntin-regfile datasheet
 ========================
 
-muntin-regfile is a 64-word by 16-bit register file with one write port and one read port on IHP SG13G2
+muntin-regfile is a 64-word by 16-bit register file with one write port and two read ports on IHP SG13G2
 (sg13_lv devices), for the always-on domain of a low-power microcontroller. A read takes at most 4.0 ns
-from the clock edge, and the first read after a wake from power-down is correct within 30 ns of the
-release. The array is built from 8T cells on the always-on supply. Each single-ended read bitline is sensed
-by an offset-canceling sense amplifier that auto-zeroes on every access, so sleep loses no calibration
-state. A PMOS header gates the periphery in sleep and a clocked sequencer wakes it in two clock edges.
+from the clock edge on either port, and the first read after a wake from power-down is correct within 30
+ns of the release. The array is built from 10T cells on the always-on supply, with one read stack for
+each port. Each single-ended read bitline is sensed by an offset-canceling sense amplifier that
+auto-zeroes on every access, so sleep loses no calibration state. Port B's amplify phase is timed by a
+replica bitline as well as by its delay chain. A PMOS header gates the periphery in sleep and a clocked sequencer wakes it in two clock edges.
 
 Every figure below names its source and its run. Figures of the register file come from transistor-level
 blocks with estimated wire loads and the extracted sense slice (named "extracted slice" below), which every
@@ -37,6 +38,14 @@ Pins
    * - RD[15:0]
      - output
      - Read data, held until the next read completes, driven low while asleep.
+   * - RE_B, RA_B[5:0]
+     - input
+     - Read enable and address of port B, registered at the CLK rise and gated by READY like RE and RA.
+       Port B may read any row in the same cycle as port A and a write, port A's row included. A read of
+       the row written in the same cycle gives undefined data on either port.
+   * - RD_B[15:0]
+     - output
+     - Read data of port B, held until the next read of port B completes, driven low while asleep.
    * - PD
      - input
      - Power-down request, registered at the CLK rise like the other inputs. Any pulse width is allowed.
@@ -52,7 +61,8 @@ Pins
      - analog input
      - Sense reference, VDD - 130 mV, through a source resistance of at most 2 kOhm. Decoupled on chip.
        Each read takes about 42 fC from the 16 slices' NET4 and C1 into VREF, whatever the data (estimate
-       from the extracted capacitances, sense amplifier reference).
+       from the extracted capacitances, sense amplifier reference), so about 84 fC in a cycle where both
+       ports read.
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V.

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, and a reading of that run added D1 to D4, E3 and E4. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit dddb356 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit dddb356 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -314,3 +314,39 @@ passed yet.
        ``sizing/first_cut.py``), and AMP comes seven stages after the sample instant.
      - settling bench, net4_split_mv
      - met: 98.5 mV of the 100 mV at ss cold on the extraction
+   * - E1
+     - A replica that alone sets port B's amplify instant fires near 0.85 ns at tt and earlier at fs,
+       inside PRE_B, so the slice would decide as a plain latch, and the detector's reset at the clock fall
+       would end AMP_B before the next precharge.
+     - serious
+     - AMP_B is the later of the replica's fired flag and the copied chain's amplify tap, and falls with
+       the chain. The fired flag is set by the detector and cleared in the clock-low half after the chain's
+       amplify window closes, so the detector's reset does not end AMP_B. The output latches of port B open
+       only once the flag is set.
+     - function bench, which prints PRE_B's end, the replica's firing, the chain's tap and AMP_B
+       (``doc/read_port_b.rst``)
+     - met: the replica fires before PRE_B ends at tt, ff and fs (1.05 against 1.13 ns at tt) and
+       before the chain's tap at every corner, so the chain sets AMP_B everywhere and port B reads every
+       bit right at the five corners
+   * - E2
+     - With port A reading a 1 in row 0 and port B a 0 in row 1 at ss cold, RBL_B falls about 1 V while
+       RBL floats; 10 fF between them moves RBL about 170 mV and 2 fF about 40 mV.
+     - serious
+     - RBL_B runs between two VSS shields, at the far side of the cell from RBL, and next to the VDD line
+       of the next column, so the column's estimated loads put 0.1 fF between RBL and RBL_B (0.025 fF
+       a segment for the own column and the next one's) and 1 fF between RBL_B and WBLB. The margin
+       table holds read-to-read coupling to 5 mV (2 mV). The function bench reads neighbouring rows with
+       opposite data on the two ports while a third row is written, both ports on one row, and port B
+       alone beside both writes of row 40.
+     - function bench at every corner, port_b_function_tt, port_b_function_corners
+     - met at every corner, no wrong bit on either port
+   * - E5
+     - Both ports reading every cycle draw about 1.25 mW at tt.
+     - moderate
+     - A both-port figure of the project's own is printed against 1.0 mW as a stretch row
+       (active_power_both_ports_mw). The precharge crowbar, which flows for the whole half period even
+       where the loop settles sooner, is the first item to cut. It has not been cut.
+     - power bench, which reads on port A alone and then on both ports
+     - stretch row missed: 1.76 mW with both ports reading. Port B idle costs 0.11 mW, not the 0.04 mW
+       estimated, so the locked row with port B idle stands at 0.992 mW against 1.0 mW
+       (``doc/failures.rst``)

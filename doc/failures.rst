@@ -365,3 +365,35 @@ Thick-oxide read stack no longer caught by the read margin
    30ef9f3 and that of dddb356 gave a margin of 117 mV at ss cold and 140 to 142 mV at the other corners with the fault, and
    a transistor access of 3.97 ns at ss cold. The fault stays in the configuration as a listed miss
    (regfile:faults:thick_oxide_read_stack in signoff/pending).
+
+Replica detector of port B followed its bitline
+   The first detector of the replica bitline was an inverter followed by a kit inverter, so its output
+   was high while the replica stood precharged and low once it had fired. The fired flag was then set in
+   every clock-low half, and AMP_B followed the chain's amplify tap alone. The function bench still read
+   every bit right, because the chain's tap is later than the replica at every corner, but it printed the
+   replica's firing 5.9 ns after the clock edge at tt. Fix: one skewed inverter, whose output rises as the
+   replica falls, and a kit buffer.
+
+Second read port doubled the time of the slice benches
+   Port B's registers, decoder, phase generator, replica column, sense slice and second read stacks took
+   the critical slice from about 1,900 to 3,000 transistors. The function bench at tt grew from about 300
+   s to 510 to 600 s, and the CPU time of the sign-off run was estimated at 12,200 s and its wall-clock
+   time at 33 minutes, over the 12,000 s and 30 minutes that CI is held to. Cause: ngspice's time goes
+   into loading the devices, about 80% of the transient. Fix: the 53 rows that no bench accesses hold 0
+   with their wordlines off and are identical, so the critical slice's column carries them as one cell a
+   bitline segment with every device repeated through the kit's m, and the replica column carries its
+   leaking stacks the same way. Both are exact (sleep current 6.48923 uA with and without, function bench
+   at ss cold 3.3221 ns and 3.5135 ns on both ports with and without). The critical slice has 2,400
+   transistors and the function bench at tt takes 490 s. The model bench's transistor read was cut to two
+   reads (a 1, then a 0), the power bench measures eight read cycles after one settling cycle on each
+   port mode, the wake bench reads three cycles after each wake, and the benches are listed longest first.
+   The whole macro keeps one instance a cell.
+
+Port B idle costs 0.11 mW
+   The active power row (port B idle, port A reading every cycle at tt) rose from 0.881 mW to 0.992 mW
+   against 1.0 mW, where the review had estimated 0.04 mW for an idle port B. Of that, 0.06 mW is in the
+   shared part, mostly port B's copy of the phase generator and its seven registers, which are clocked
+   every cycle whether or not port B reads (the idle cycles of the power bench rose from 110 uW to 158
+   uW), and 0.05 mW is in the 16 bits. Not mended: the row is met. Gating the copied chain's clock with
+   RE_B would open the precharge phase of a first read after idle cycles at the rise of RE_B instead of
+   five stages after the clock fall, which has not been simulated.

@@ -294,12 +294,22 @@ against the 62 fF of RBL, so NET4 takes 15% of the step when the RBL gate opens.
    * - Loss to write coupling with the shield
      - 5
      - 5
+   * - Loss to read-to-read coupling from RBL_B, held to 5
+     - 2
+     - 0
    * - Remaining signal before the mean offset
-     - 84
+     - 82
      - at least 244
    * - Needed: 6 sigma of the offset limit plus 3 times kT/C
      - 52
      - 52
+
+The read-to-read row is the RBL_B of port B falling about 1.08 V at ss cold, in the same column or the
+next, while this RBL floats holding a 1. The column's estimated loads put 0.1 fF between the two lines,
+because RBL_B runs between two VSS shields at the far side of the cell from RBL and beside the next
+column's VDD line, which gives 0.1 / 62 x 1.08 V, about 2 mV. A read of a 0 only gains from it. The same
+row holds for port B's slice, whose RBL_B sees port A's RBL through the same 0.1 fF, and RBL_B meets WBLB
+through one shield as RBL meets WBL.
 
 The measured mean offset of the extraction lies between -15 and -29 mV by corner and history (README),
 below VREF, so it adds to the margin of a read of a 1 and takes at most 29 mV from that of a 0. The

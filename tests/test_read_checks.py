@@ -162,7 +162,7 @@ def test_first_access_follows_ready():
     """Reset lets go at 2 ns and READY rises at the second edge after it, so no plan accesses before cycle 3."""
     for make in (stimulus.function_plan, stimulus.wake_plan, stimulus.power_plan, stimulus.model_read_plan):
         plan, _ = make()
-        first = next(index for index, levels in enumerate(plan.cycles) if levels["re"] or levels["we"])
+        first = next(index for index, levels in enumerate(plan.cycles) if levels["re"] or levels["re_b"] or levels["we"])
         assert first >= 3
 
 

@@ -18,14 +18,16 @@ PINS = [
     ("PD", [(0, 0), (15, 1), (51, 0)]),
     ("READY", [(0, 1), (20, 0), (70, 1)]),
     ("RE, RA", [(0, 0), (5, 1), (15, 0), (75, 1), (85, 0)]),
+    ("RE_B, RA_B", [(0, 0), (5, 1), (15, 0), (75, 1), (85, 0)]),
     ("WE, WA, WD", [(0, 0), (5, 1), (15, 0)]),
     ("headers (weak, main)", [(0, 1), (40, 0), (51, 0.5), (60, 1)]),
     ("RD", [(0, 0.5), (12.5, 1), (82.5, 0)]),
+    ("RD_B", [(0, 0.5), (12.7, 0), (82.7, 1)]),
 ]
 NOTES = [
-    (10, "read and write\nsampled"), (20, "N: PD high,\nREADY falls"), (30, "N+1: clamps on"),
+    (10, "reads on both\nports and write\nsampled"), (20, "N: PD high,\nREADY falls"), (30, "N+1: clamps on"),
     (40, "N+2: headers off,\ndischarge on"), (51, "PD falls: weak\nheader on"), (60, "E1: main\nheader on"),
-    (70, "E2: READY\nrises"), (80, "E3: first\nread sampled"),
+    (70, "E2: READY\nrises"), (80, "E3: first reads\nsampled"),
 ]
 
 
@@ -37,7 +39,7 @@ def clock():
 
 
 def main():
-    figure, axes = plt.subplots(figsize=(8.0, 3.6))
+    figure, axes = plt.subplots(figsize=(8.0, 4.2))
     for row, (name, steps) in enumerate(PINS):
         base = (len(PINS) - row - 1) * 1.5
         steps = clock() if steps is None else steps
@@ -51,10 +53,10 @@ def main():
     for number, (time, note) in enumerate(NOTES):
         axes.axvline(time, color="gray", linewidth=0.5, linestyle=":")
         axes.text(time + 0.5, len(PINS) * 1.5 - 0.2 + 0.9 * (number % 2), note, fontsize=5.5, va="bottom")
-    axes.annotate("access, at most 4.0 ns", xy=(12.5, 0.9), xytext=(22, 0.4), fontsize=6,
+    axes.annotate("access, at most 4.0 ns on each port", xy=(12.5, 2.4), xytext=(22, 1.9), fontsize=6,
                   arrowprops={"arrowstyle": "->", "linewidth": 0.6})
-    axes.annotate("", xy=(70, 7.0), xytext=(51, 7.0), arrowprops={"arrowstyle": "<->", "linewidth": 0.6})
-    axes.text(53, 7.15, "wake, at most 30 ns", fontsize=6)
+    axes.annotate("", xy=(70, 10.0), xytext=(51, 10.0), arrowprops={"arrowstyle": "<->", "linewidth": 0.6})
+    axes.text(53, 10.15, "wake, at most 30 ns", fontsize=6)
     axes.set_xlim(-14, CYCLES * PERIOD)
     axes.set_ylim(-0.3, len(PINS) * 1.5 + 2.1)
     axes.set_xlabel("time (ns), 100 MHz clock; order of events only, not simulated", fontsize=7)

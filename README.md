@@ -1,11 +1,11 @@
 # muntin-regfile
 
-muntin-regfile is a 64-word by 16-bit register file with one write port and one read port, built from sg13_lv
-transistors of IHP SG13G2 for the always-on domain of a low-power microcontroller. Its main figure is a 4 ns
-read that is correct on the first access after a 30 ns wake from power-down.
+muntin-regfile is a 64-word by 16-bit register file with one write port and two read ports, built from
+sg13_lv transistors of IHP SG13G2 for the always-on domain of a low-power microcontroller. Its main figure is
+a 4 ns read that is correct on the first access after a 30 ns wake from power-down.
 
-The array uses an 8T cell, so a read never disturbs stored data and a read and a write to different rows can
-share a cycle. Each single-ended read bitline is sensed by an offset-canceling sense amplifier (after "A
+The array uses a 10T cell, an 8T cell with a second read stack, so a read never disturbs stored data and
+two reads and a write to a third row can share a cycle. Each single-ended read bitline is sensed by an offset-canceling sense amplifier (after "A
 Single-Ended Offset-Canceling Sense Amplifier Enabling Wide-Voltage Operations", Shen et al., IEEE TCAS-II,
 2023, Section III). Each latch inverter is precharged to its own trip point, which a cap_cmim stores, and the
 read-bitline step against VREF is amplified twice through the two capacitors before the pair closes into a
@@ -15,35 +15,54 @@ the clock is low, so RE should be valid at the clock fall (an RE that arrives la
 which has not been simulated). A clock stopped low with RE high keeps the sense inverters at their trip
 points, about 0.41 mA at tt, until it runs again. A PMOS header gates the
 periphery in sleep while the array keeps its data on the always-on supply, and a clocked wake sequencer brings
-the macro back in two clock cycles.
+the macro back in two clock cycles. Port B has its own registers, decoder, sense slices (the same drawn
+slice) and a copy of the phase generator, and a replica bitline holds its amplify phase back wherever the
+cells are slow against the delay chain (`doc/read_port_b.rst`).
 
 ```
-            RA,RE         WA,WE,WD                PD,RST_N   CLK
-              |              |                    |          |
-      +-------v--------------v-------+     +------v------+   |
+       RA,RE   RA_B,RE_B      WA,WE,WD        PD,RST_N      CLK
+         |         |              |               |          |
+      +--v---------v--------------v--+     +------v------+   |
       | input registers (gated rail) |<----+ wake        |<--+
-      +---+----------------------+---+     | sequencer   |   |
-          |                      |         | (always on) |   |
-  +-------v-------+      +-------v------+  +--+--+---+---+   |
-  | read wordline |      | write word-  |     |  |   |       |
-  | decoder and   |      | line decoder |  headers,  |  clamps, isolation
-  | drivers, clamp|      | drivers,clamp|  discharge |       |
-  +-------+-------+      +-------+------+     |      READY   |
-          | RWL[63:0]            | WWL[63:0]  v              |
-  +-------v----------------------v------+  +------------+    |
-  |  64 x 16 array of 8T cells (VDD)    |  | header and |    |
-  |  RBL[15:0]      WBL/WBLB[15:0]      |  | discharge  |    |
-  +-------+----------------------^------+  +------------+    |
-          |                      |                            |
-  +-------v---------+    +-------+-------+  +------------+   |
-  | sense slices x16|    | write drivers |  | phase      |<--+
-  | SOSA, 2 cmim,   |<---+ (NMOS)        |  | generator  |
-  | precharge, VREF |    +---------------+  | PRE SMP AMP|
-  +-------+---------+                       +------------+
-          | output latch, isolation (always on)
-          v
-        RD[15:0]
+      +--+---------+-------------+---+     | sequencer   |   |
+         |         |             |         | (always on) |   |
+  +------v--+ +----v-----+ +-----v------+  +--+--+---+---+   |
+  | RWL     | | RWL_B    | | WWL        |     |  |   |       |
+  | decoder,| | decoder, | | decoder,   |  headers,  |  clamps, isolation
+  | clamps  | | clamps   | | clamps     |  discharge |       |
+  +----+----+ +----+-----+ +-----+------+     |      READY   |
+       |RWL[63:0]  |RWL_B[63:0]  |WWL[63:0]   v              |
+  +----v-----------v-------------v------+  +------------+    |
+  |  64 x 16 array of 10T cells (VDD)   |  | header and |    |
+  |  RBL, RBL_B, WBL/WBLB [15:0]        |  | discharge  |    |
+  +--+-------------+-------------^------+  +------------+    |
+     |RBL          |RBL_B        |                            |
+  +--v---------+ +-v----------+ ++-------------+ +----------+ |
+  | slices A   | | slices B   | | write drivers| | phase    |<+
+  | x16, SOSA, | | x16, same  | | (NMOS)       | | gen. A,  |
+  | 2 cmim     | | drawing    | +--------------+ | gen. B,  |
+  +--+---------+ +-+----------+                  | replica  |
+     |             |  output latches, isolation  | bitline  |
+     v             v                             +----------+
+   RD[15:0]      RD_B[15:0]
 ```
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Clock, rising edge, 100 MHz |
+| RE, RA[5:0] | input | Port A read enable and address, registered at the CLK rise |
+| RE_B, RA_B[5:0] | input | Port B read enable and address, registered at the CLK rise |
+| WE, WA[5:0], WD[15:0] | input | Write enable, address and data, registered at the CLK rise |
+| RD[15:0], RD_B[15:0] | output | Read data of port A and port B, held until that port's next read, low asleep |
+| PD | input | Power-down request, registered at the CLK rise |
+| RST_N | input | Asynchronous reset of the wake sequencer |
+| READY | output | High while accesses are accepted; RE, RE_B and WE are gated by it |
+| VREF | analog input | Sense reference, VDD - 130 mV, at most 2 kOhm source resistance |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The datasheet (`doc/datasheet.rst`) gives the timing and the rules of each pin.
 
 ## Results at the typical corner
 
