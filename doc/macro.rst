@@ -1,9 +1,11 @@
 Whole macro
 ===========
 
-The whole macro netlist holds 16 columns of 64 cells, a write driver, sense slice, output latch and RD
-isolation gate for each bit, the 128 wordline drivers and one copy of the shared periphery (sequencer,
-header, input registers, phase generator and predecoders). It is typed out by the netlist script from the
+The whole macro netlist holds 16 columns of 64 cells, a write driver for each bit, a sense slice, output
+latch and isolation gate for each bit on each read port, the 192 wordline drivers, the replica bitline and
+one copy of the shared periphery (sequencer, header, input registers, the two phase generators and the
+predecoders). Every cell of the macro is its own instance, where the critical slice carries the rows that
+no bench accesses as one lumped instance a bitline segment. It is typed out by the netlist script from the
 same blocks as the critical slice, so the two differ only in how many columns and rows are built. The sign-off
 simulates the slice. The macro is simulated outside CI by a make target, with the same leaf cells as the
 sign-off configuration.
@@ -38,33 +40,42 @@ q and qb less than 1 V apart.
 
    * - Clock rise
      - Write
-     - Read
+     - Read, port A
+     - Read, port B
    * - 21 to 51 ns
      - none (reset release and wake)
+     - none
      - none
    * - 61 ns
      - row 63, 0xa5c3
      -
+     -
    * - 71 ns
      - row 0, 0x5a3c
+     -
      -
    * - 81 ns
      - row 32, 0x0ff0
      - row 63
+     - row 0
    * - 91 ns
      -
      - row 0
+     - row 32
    * - 101 ns
      -
      - row 32
+     - row 63
    * - 111 ns
      -
      - row 63
+     - row 63
 
 The words put a 0 and a 1 in every bit across rows 0 and 63, so that no bit can pass by its power-up
-value. The read of row 63 at 81 ns shares its cycle with the write of row 32, which pulls the write
-WBL of bits 0, 1, 13 and 15 low under a read of a 1. That is the case in which the coupling from WBL pulls a
-read bitline toward VREF.
+value. The reads at 81 ns share their cycle with the write of row 32, which pulls the write WBL of bits 0,
+1, 13 and 15 low under port A's read of a 1, the case in which the coupling from WBL pulls a read bitline
+toward VREF, and WBLB of bits 4 to 11 low beside port B's RBL_B, under its read of a 1 in bits 4, 5, 9 and 11. In each cycle from 81 ns on the two ports
+read different words, and at 111 ns the same one.
 
 Checks
 ------
@@ -82,10 +93,12 @@ measure_failures, and no figure is printed when any measure failed. Words are pr
      - Meaning
    * - word_written_rowN, word_read_rowN
      - Word written to row N and word read from it (row63_again for the second read of row 63)
-   * - macro_bits_wrong
-     - Bits wrong over the four reads of 16 bits
-   * - macro_access_ns
-     - Longest access over the bits that changed
+   * - word_written_b_rowN, word_read_b_rowN
+     - The same for port B
+   * - macro_bits_wrong, macro_bits_wrong_b
+     - Bits wrong over the four reads of 16 bits on each port
+   * - macro_access_ns, macro_access_ns_b
+     - Longest access over the bits that changed, on each port
    * - ready_ns
      - RST_N release to READY at half the supply
    * - measure_failures

@@ -156,8 +156,9 @@ port is not built. `signoff/sense_slice.toml` ends in SIGNOFF PASS.
 ## Sense slice layout
 
 The sense slice is drawn by `layout/sense_slice.py` (`make layout`, written to `build/layout/sense_slice.gds`)
-at the width of two array columns, 6.6 um for the 3.3 um cell pitch that `scripts/type_column.py` assumes, and
-is 44.48 um tall. The script reads w and l of every device from `cells/sense_slice.spice`. Each stage places
+6.6 um wide, the width of two columns of the 8T cell that it was drawn for, and 44.48 um tall. The 10T cell
+that `scripts/type_column.py` now assumes is 4.1 um wide, so the slice sits within the 8.2 um of its two
+columns and was not redrawn. Port A's and port B's slices stand in two rows on each side of the array. The script reads w and l of every device from `cells/sense_slice.spice`. Each stage places
 a PMOS row over an NMOS row, with its own well tie and substrate tie rails, on a column grid of 0.41 um that
 it widens wherever a gate is long, so the latch core spaces its 0.5 um auto-zero switches and dummies at
 0.47 um and its 0.3 um inverters at 0.41 um. A well that would end within 0.31 um of the slice edge runs out
