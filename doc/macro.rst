@@ -108,19 +108,19 @@ Results
 -------
 
 The figures come from transistor-level blocks with estimated wire loads and the extracted sense slice,
-which the macro's leaf cells take from ``benches/targets.toml`` like the sign-off, on commit 42564cc. The
-runs at tt_1p20V_27C and ss_1p08V_m40C ran side by side, one thread each beside other runs, and took about
-28 and 27 minutes of wall-clock time. No measure failed in either. Both corners read back every word that
-was written. The macro has not been run with the extracted slice at sf 1.08 V -40 C, ff 1.32 V 85 C or fs
-1.08 V 85 C. An earlier run of the slice's schematic, before the long-channel sizes, also read every word
-right at sf 1.08 V -40 C (access 2.31 ns).
+which the macro's leaf cells take from ``benches/targets.toml`` like the sign-off, on commit 0aa2de7 (the
+replica's leaking stacks were later typed as lumped instances, which gives the same circuit). The runs at
+tt_1p20V_27C and ss_1p08V_m40C ran side by side, one thread each beside other runs, and took 25 and 24
+minutes of wall-clock time. No measure failed in either. Both corners read back every word that was
+written, on both ports. The macro has not been run with port B at sf 1.08 V -40 C, ff 1.32 V 85 C or fs
+1.08 V 85 C.
 
-.. list-table:: Words written and read (the same at both corners)
+.. list-table:: Words written and read (the same at both corners and on both ports)
    :header-rows: 1
 
    * - Row
      - Written
-     - Read at tt and ss cold
+     - Read by port A and by port B at tt and ss cold
    * - 63
      - 0xa5c3 (42435)
      - 0xa5c3 (42435)
@@ -143,12 +143,21 @@ right at sf 1.08 V -40 C (access 2.31 ns).
    * - macro_bits_wrong
      - 0 of 64
      - 0 of 64
+   * - macro_bits_wrong_b
+     - 0 of 64
+     - 0 of 64
    * - macro_access_ns
-     - 2.57 ns
+     - 2.58 ns
+     - 3.58 ns
+   * - macro_access_ns_b
+     - 2.68 ns
      - 3.54 ns
    * - ready_ns
-     - 19.15 ns
-     - 19.25 ns
+     - 19.16 ns
+     - 19.26 ns
 
-The macro's access at ss cold is 0.23 ns longer than the critical slice's in the function bench (3.31 ns),
-which is within the 4.0 ns limit.
+The macro's access at ss cold is 0.26 ns longer on port A than the critical slice's in the function bench
+(3.32 ns), and on port B about the same as the slice's (3.51 ns), both within the 4.0 ns limit. In the
+macro the bits of a word cross half the supply within 10 ps of each other, so the difference lies in the
+shared path (clock, phase generator and decoder with their full loads, which the slice bench lumps), not
+in one bit's column.

@@ -53,13 +53,19 @@ def write_deck(name, template, folder, header, netlist, kit_cells, replace=None)
     return deck
 
 
-def simulate(deck, folder):
-    """One ngspice run in batch mode; its output is kept beside the deck."""
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice stopped on {deck.name} with exit code {result.returncode}")
-    return parse_figures(result.stdout)
+def start(deck, folder):
+    """One ngspice run in batch mode, started and left to run."""
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish(run, deck, folder):
+    """Waits for a run; its output is kept beside the deck."""
+    output, _ = run.communicate()
+    (folder / f"{deck.stem}.log").write_text(output)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice stopped on {deck.name} with exit code {run.returncode}")
+    return parse_figures(output)
 
 
 def initial_states(far_data):
@@ -170,15 +176,24 @@ def main():
         "offset": (ROOT / "benches/offset.sp", None),
         "read": (DECKS / "read.sp", None),
     }
+    # the transistor read, the longest run, goes beside the block runs, which follow one another
+    read = None
     try:
         runs = {}
-        for key, (template, replace) in decks.items():
-            deck = write_deck(key, template, folder, header, netlist, kit_cells, replace)
-            runs[key] = simulate(deck, folder)
+        decks = {key: write_deck(key, template, folder, header, netlist, kit_cells, replace)
+                 for key, (template, replace) in decks.items()}
+        read = start(decks["read"], folder)
+        for key, deck in decks.items():
+            if key != "read":
+                runs[key] = finish(start(deck, folder), deck, folder)
+        runs["read"] = finish(read, decks["read"], folder)
         corner = build_corner(name, vdd, runs)
         bits_wrong = require(runs["read"], "bits_wrong")
         transistor = require(runs["read"], "access_ns") * 1e-9 if bits_wrong == 0 else None
     except MeasureError as error:
+        if read is not None and read.poll() is None:
+            read.kill()
+            read.wait()
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 

@@ -38,11 +38,11 @@ def run_checks(tmp_path, plan, rd_points, node="rd"):
     return {name: float(value) for name, value in figures.items() if value not in ("",)}
 
 
-def two_reads():
+def two_reads(port=""):
     plan = stimulus.Plan()
     plan.cycle()
-    plan.cycle(read=0, expect=1)
-    plan.cycle(read=1, expect=0)
+    plan.cycle(**{f"read{port}": 0, f"expect{port}": 1})
+    plan.cycle(**{f"read{port}": 1, f"expect{port}": 0})
     plan.cycle()
     return plan
 
@@ -174,11 +174,7 @@ def test_checked_plans_stop_between_the_last_strobe_and_the_next_rise():
 
 
 def test_port_b_checks_strobe_rd_b_alone(tmp_path):
-    plan = stimulus.Plan()
-    plan.cycle()
-    plan.cycle(read_b=0, expect_b=1)
-    plan.cycle(read_b=1, expect_b=0)
-    plan.cycle()
+    plan = two_reads("_b")
     figures = run_checks(tmp_path, plan, edges(plan, 2.5, 3.5), node="rd_b")
     assert figures["measure_failures"] == 0
     assert figures["bits_wrong_b"] == 0
@@ -187,11 +183,7 @@ def test_port_b_checks_strobe_rd_b_alone(tmp_path):
 
 
 def test_port_b_late_data_is_a_wrong_bit_of_port_b(tmp_path):
-    plan = stimulus.Plan()
-    plan.cycle()
-    plan.cycle(read_b=0, expect_b=1)
-    plan.cycle(read_b=1, expect_b=0)
-    plan.cycle()
+    plan = two_reads("_b")
     figures = run_checks(tmp_path, plan, edges(plan, 2.0, 4.5), node="rd_b")
     assert figures["bits_wrong_b"] == 1
 

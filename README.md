@@ -243,7 +243,7 @@ The main job, the function bench of the critical slice at the typical corner, pr
 Other targets: `make layout` draws the sense slice, `make wiring` types its drawn wiring and `make design`
 runs one bench on the schematic with that wiring, `make settling` runs the sense slice's auto-zero
 settling bench at ss and sf 1.08 V -40 C, `make macro` powers up, wakes, writes and reads the whole macro
-at one corner (`CORNER`, default tt_1p20V_27C, about 17 minutes at tt), `make rtl` synthesises the wake
+at one corner (`CORNER`, default tt_1p20V_27C, about 25 minutes at tt), `make rtl` synthesises the wake
 sequencer to kit cells, `make sequencer` runs its Icarus bench and reset test on the RTL and the netlist
 (`doc/sequencer.rst`), `make flow` places and routes it through the stock OpenROAD flow and prints its
 worst slack at the slow and fast corners and its routing violations (`doc/sequencer_flow.rst`, about a
