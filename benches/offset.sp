@@ -73,11 +73,12 @@ let settle = step_end_time - handover_time
 
 * one search after a read of a 0 and one after a read of a 1, each to the 0.625 mV cell of a bisection
 * over 160 mV either side of VREF
-* Each trial lands on that bisection's grid, so the answer is the same. The first search starts 20 mV
-* either side of VREF and the second 1.25 mV either side of the first answer, where the two histories
-* sit at tt. A bracket that ends on an edge it never tried grows eightfold away from that edge, up to 160 mV.
+* Each trial lands on that bisection's grid, so the answer is the same wherever a search starts. The
+* first search starts 20 mV either side of 16.25 mV below VREF, near the mean offset, and the second
+* 2.5 mV either side of the first answer. A bracket that ends on an edge it never tried grows eightfold
+* away from that edge, up to 160 mV.
 let grid = 0.16 / 256
-let centre = 0
+let centre = -26 * grid
 let reach = 32 * grid
 foreach before -0.3 0.13
   remcirc
@@ -139,7 +140,7 @@ foreach before -0.3 0.13
     let after_zero = 1000 * (low + high) / 2
   end
   let centre = low
-  let reach = 2 * grid
+  let reach = 4 * grid
 end
 
 * the midpoint is the offset, half the difference is the memory of the last read

@@ -1,31 +1,31 @@
 * stimulus of the wake bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0} 270.950n {vdd*0} 271.050n {vdd*1} 275.950n {vdd*1} 276.050n {vdd*0} 280.950n {vdd*0} 281.050n {vdd*1} 285.950n {vdd*1} 286.050n {vdd*0})
-vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 101.300n {vdd*1} 101.400n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 230.000n {vdd*1} 230.100n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 101.300n {vdd*1} 101.400n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 220.000n {vdd*1} 220.100n {vdd*0})
 vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
 vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
-vra1_source ra1_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
-vra2_source ra2_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
-vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
-vra4_source ra4_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
-vra5_source ra5_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 256.000n {vdd*0} 256.100n {vdd*1} 266.000n {vdd*1} 266.100n {vdd*0})
-vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
-vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
-vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
-vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
-vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
-vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
-vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 246.000n {vdd*1} 246.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
 vwd_source wd_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0})
 vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1})
-vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0} 266.000n {vdd*0} 266.100n {vdd*1})
-vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
-vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1} 256.000n {vdd*1} 256.100n {vdd*0})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
+vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
+vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
+vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
 
 .ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
 .ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
@@ -44,7 +44,7 @@ vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 
 .ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
-.tran 50p 280.750n
+.tran 50p 260.750n
 
 .control
 set num_threads=1
@@ -210,31 +210,31 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before4 = -1e9
-meas tran rd_before4 find v(rd) at=161.000n
+meas tran rd_before4 find v(rd) at=241.000n
 if rd_before4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early4 = -1e9
-meas tran rd_early4 find v(rd) at=165.000n
+meas tran rd_early4 find v(rd) at=245.000n
 if rd_early4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late4 = -1e9
-meas tran rd_late4 find v(rd) at=170.500n
+meas tran rd_late4 find v(rd) at=250.500n
 if rd_late4 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early4 < half | rd_late4 < half
+if rd_early4 > half | rd_late4 > half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before4 < half
+  if rd_before4 > half
     let clock4 = -1e9
-    meas tran clock4 when v(clk)=$&half rise=1 from=160.000n
+    meas tran clock4 when v(clk)=$&half rise=1 from=240.000n
     if clock4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid4 = -1e9
-    meas tran rd_valid4 when v(rd)=$&half cross=1 from=161.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=241.000n
     if rd_valid4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -261,10 +261,10 @@ meas tran rd_late5 find v(rd) at=260.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early5 > half | rd_late5 > half
+if rd_early5 < half | rd_late5 < half
   let bits_wrong = bits_wrong + 1
 else
-  if rd_before5 > half
+  if rd_before5 < half
     let clock5 = -1e9
     meas tran clock5 when v(clk)=$&half rise=1 from=250.000n
     if clock5 = -1e9
@@ -279,80 +279,6 @@ else
     let access_count = access_count + 1
     if access5 > access_ns
       let access_ns = access5
-    end
-  end
-end
-let bits_read = bits_read + 1
-let rd_before6 = -1e9
-meas tran rd_before6 find v(rd) at=261.000n
-if rd_before6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early6 = -1e9
-meas tran rd_early6 find v(rd) at=265.000n
-if rd_early6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late6 = -1e9
-meas tran rd_late6 find v(rd) at=270.500n
-if rd_late6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early6 < half | rd_late6 < half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before6 < half
-    let clock6 = -1e9
-    meas tran clock6 when v(clk)=$&half rise=1 from=260.000n
-    if clock6 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid6 = -1e9
-    meas tran rd_valid6 when v(rd)=$&half cross=1 from=261.000n
-    if rd_valid6 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access6 = (rd_valid6 - clock6) * 1e9
-    let access_count = access_count + 1
-    if access6 > access_ns
-      let access_ns = access6
-    end
-  end
-end
-let bits_read = bits_read + 1
-let rd_before7 = -1e9
-meas tran rd_before7 find v(rd) at=271.000n
-if rd_before7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early7 = -1e9
-meas tran rd_early7 find v(rd) at=275.000n
-if rd_early7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late7 = -1e9
-meas tran rd_late7 find v(rd) at=280.500n
-if rd_late7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early7 < half | rd_late7 < half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before7 < half
-    let clock7 = -1e9
-    meas tran clock7 when v(clk)=$&half rise=1 from=270.000n
-    if clock7 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid7 = -1e9
-    meas tran rd_valid7 when v(rd)=$&half cross=1 from=271.000n
-    if rd_valid7 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access7 = (rd_valid7 - clock7) * 1e9
-    let access_count = access_count + 1
-    if access7 > access_ns
-      let access_ns = access7
     end
   end
 end
@@ -512,17 +438,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b4 = -1e9
-meas tran rd_before_b4 find v(rd_b) at=161.000n
+meas tran rd_before_b4 find v(rd_b) at=241.000n
 if rd_before_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b4 = -1e9
-meas tran rd_early_b4 find v(rd_b) at=165.000n
+meas tran rd_early_b4 find v(rd_b) at=245.000n
 if rd_early_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b4 = -1e9
-meas tran rd_late_b4 find v(rd_b) at=170.500n
+meas tran rd_late_b4 find v(rd_b) at=250.500n
 if rd_late_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -531,12 +457,12 @@ if rd_early_b4 < half | rd_late_b4 < half
 else
   if rd_before_b4 < half
     let clock_b4 = -1e9
-    meas tran clock_b4 when v(clk)=$&half rise=1 from=160.000n
+    meas tran clock_b4 when v(clk)=$&half rise=1 from=240.000n
     if clock_b4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b4 = -1e9
-    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=161.000n
+    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=241.000n
     if rd_valid_b4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -563,10 +489,10 @@ meas tran rd_late_b5 find v(rd_b) at=260.500n
 if rd_late_b5 = -1e9
   let measure_failures = measure_failures + 1
 end
-if rd_early_b5 < half | rd_late_b5 < half
+if rd_early_b5 > half | rd_late_b5 > half
   let bits_wrong_b = bits_wrong_b + 1
 else
-  if rd_before_b5 < half
+  if rd_before_b5 > half
     let clock_b5 = -1e9
     meas tran clock_b5 when v(clk)=$&half rise=1 from=250.000n
     if clock_b5 = -1e9
@@ -581,80 +507,6 @@ else
     let access_count_b = access_count_b + 1
     if access_b5 > access_ns_b
       let access_ns_b = access_b5
-    end
-  end
-end
-let bits_read_b = bits_read_b + 1
-let rd_before_b6 = -1e9
-meas tran rd_before_b6 find v(rd_b) at=261.000n
-if rd_before_b6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early_b6 = -1e9
-meas tran rd_early_b6 find v(rd_b) at=265.000n
-if rd_early_b6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late_b6 = -1e9
-meas tran rd_late_b6 find v(rd_b) at=270.500n
-if rd_late_b6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early_b6 < half | rd_late_b6 < half
-  let bits_wrong_b = bits_wrong_b + 1
-else
-  if rd_before_b6 < half
-    let clock_b6 = -1e9
-    meas tran clock_b6 when v(clk)=$&half rise=1 from=260.000n
-    if clock_b6 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid_b6 = -1e9
-    meas tran rd_valid_b6 when v(rd_b)=$&half cross=1 from=261.000n
-    if rd_valid_b6 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access_b6 = (rd_valid_b6 - clock_b6) * 1e9
-    let access_count_b = access_count_b + 1
-    if access_b6 > access_ns_b
-      let access_ns_b = access_b6
-    end
-  end
-end
-let bits_read_b = bits_read_b + 1
-let rd_before_b7 = -1e9
-meas tran rd_before_b7 find v(rd_b) at=271.000n
-if rd_before_b7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early_b7 = -1e9
-meas tran rd_early_b7 find v(rd_b) at=275.000n
-if rd_early_b7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late_b7 = -1e9
-meas tran rd_late_b7 find v(rd_b) at=280.500n
-if rd_late_b7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early_b7 > half | rd_late_b7 > half
-  let bits_wrong_b = bits_wrong_b + 1
-else
-  if rd_before_b7 > half
-    let clock_b7 = -1e9
-    meas tran clock_b7 when v(clk)=$&half rise=1 from=270.000n
-    if clock_b7 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid_b7 = -1e9
-    meas tran rd_valid_b7 when v(rd_b)=$&half cross=1 from=271.000n
-    if rd_valid_b7 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access_b7 = (rd_valid_b7 - clock_b7) * 1e9
-    let access_count_b = access_count_b + 1
-    if access_b7 > access_ns_b
-      let access_ns_b = access_b7
     end
   end
 end
@@ -727,7 +579,7 @@ if vvdd_released2 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released2 * 1e3
 end
 let vvdd_second2 = -1e9
-meas tran vvdd_second2 find v(xslice.vvdd) at=241.000n
+meas tran vvdd_second2 find v(xslice.vvdd) at=231.000n
 if vvdd_second2 = -1e9
   let measure_failures = measure_failures + 1
 end

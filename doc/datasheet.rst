@@ -12,7 +12,7 @@ replica bitline as well as by its delay chain. A PMOS header gates the periphery
 Every figure below names its source and its run. Figures of the register file come from transistor-level
 blocks with estimated wire loads and the extracted sense slice (named "extracted slice" below), which every
 bench simulates, or from the model. The sign-off run is that of ``make ci`` on a clean clone of commit
-dddb356.
+8416426.
 
 Pins
 ----
@@ -85,9 +85,10 @@ simulation. A read and a write are presented at a clock fall and sampled at the 
 within the access time. When PD is sampled high at edge N, READY falls and the access sampled at N still
 completes. The wordline clamps close at N+1. At N+2 the isolation closes, both headers turn off and the
 gated rail is discharged. When PD falls, the weak header turns on without a clock, the main header follows
-at the next edge (E1), and READY rises at the edge after (E2). The first read is sampled at E3.
+at the next edge (E1), and READY rises at the edge after (E2). The first reads are sampled at E3. Port B
+follows the same rules as port A, and its data appear on RD_B 0.09 to 0.19 ns after port A's would.
 
-.. list-table:: Timing, extracted slice, sign-off run of commit dddb356
+.. list-table:: Timing, extracted slice, sign-off run of commit 8416426
    :header-rows: 1
 
    * - Parameter
@@ -97,66 +98,84 @@ at the next edge (E1), and READY rises at the edge after (E2). The first read is
      - Worst over the crossings
    * - Access, CLK rise to RD at half supply, 20 fF
      - at most 4.0 ns
-     - 2.55 ns
-     - 3.31 ns (ss 1.08 V -40 C)
-     - 3.85 ns (ss 1.08 V 85 C)
+     - 2.54 ns
+     - 3.32 ns (ss 1.08 V -40 C)
+     - 3.85 ns (ss 1.08 V 85 C), one port, before port B was built
+   * - Access of port B, CLK rise to RD_B at half supply, 20 fF
+     - at most 4.0 ns (project row)
+     - 2.66 ns
+     - 3.51 ns (ss 1.08 V -40 C)
+     - not run at the crossings
    * - Wake, PD fall to READY
      - at most 30 ns
-     - 19.84 ns
-     - 19.95 ns (ss 1.08 V -40 C)
-     - within the limit at every crossing (slice's schematic before the long-channel sizes)
-   * - Access of the read launched on READY
+     - 19.85 ns
+     - 19.96 ns (ss 1.08 V -40 C)
+     - within the limit at every crossing (one port, slice's schematic before the long-channel sizes)
+   * - Access of the reads launched on READY, port A and port B
      - at most 4.0 ns
-     - 2.54 ns
-     - 3.31 ns (ss 1.08 V -40 C)
+     - 2.54 ns and 2.66 ns
+     - 3.32 ns and 3.50 ns (ss 1.08 V -40 C)
      - not run on this slice at the crossings
 
 .. image:: access_crossings.png
 
 The access over the crossings (``doc/plots/datasheet_plots.py`` from the tables of ``doc/crossings.rst``,
-extracted slice) falls with supply and rises with temperature, and is longest for slow NMOS at 1.08 V.
+extracted slice, one read port) falls with supply and rises with temperature, and is longest for slow
+NMOS at 1.08 V. The crossings have not been run since port B was added.
 
 Function
 --------
 
 A checkerboard and its inverse written to rows 0, 1, 7, 8, 31, 32, 62 and 63 of the critical column, each
-row read back while the next is written, read with no wrong bit at every corner and at every crossing
-(extracted slice, sign-off run of dddb356 and ``make crossings``).
-Data written before sleep read back unchanged on the first read after wake at every corner. The whole macro
-(``make macro``, 16 columns of 64 cells, extracted slice) writes 0xa5c3 to row 63, 0x5a3c to row 0 and 0x0ff0
-to row 32 (the last during a read of row 63) and reads every word back right at tt 1.2 V 27 C and ss 1.08 V
--40 C, with an access of 2.57 and 3.54 ns (``doc/macro.rst``).
+row read back on port A while the next is written and on port B in the same cycle, read with no wrong bit
+on either port at every corner (extracted slice, sign-off run of 8416426). Port B reads the row written two
+cycles before, which holds the complement of port A's data and is port A's neighbour in half the cycles,
+then both ports read one row, and port B reads beside the writes of a 1 and a 0 to another row
+(``doc/read_port_b.rst``). With one port, the same pattern read with no wrong bit at every crossing
+(``make crossings``, before port B was added). Data written before sleep read back unchanged on the first
+reads after wake on both ports at every corner. The whole macro (``make macro``, 16 columns of 64 cells,
+extracted slice) writes 0xa5c3 to row 63, 0x5a3c to row 0 and 0x0ff0 to row 32 (the last during reads of
+rows 63 and 0) and reads every word back right on both ports at tt 1.2 V 27 C and ss 1.08 V -40 C, with an
+access of 2.58 and 3.58 ns on port A and 2.68 and 3.54 ns on port B (``doc/macro.rst``).
 
 Power
 -----
 
-.. list-table:: Extracted slice, sign-off run of commit dddb356
+.. list-table:: Extracted slice, sign-off run of commit 8416426
    :header-rows: 1
 
    * - Parameter
      - Limit
      - Figure
-   * - Active power, a read every cycle at 100 MHz, tt 1.2 V 27 C
+   * - Active power, a read every cycle at 100 MHz on port A, port B idle, tt 1.2 V 27 C
      - at most 1.0 mW
-     - 0.881 mW
+     - 0.992 mW
+   * - Active power, a read every cycle on both ports, tt
+     - 1.0 mW (project stretch row)
+     - 1.76 mW
    * - Idle, clock running with no access, tt
      -
-     - 110 uW
+     - 158 uW
    * - Clock stopped low, no access, tt
      -
-     - 0.23 uA
+     - 0.34 uA
    * - Sleep, array retaining, ff 1.32 V 85 C, VDD pin
      - at most 25 uA
-     - 4.74 uA
+     - 6.49 uA
    * - Sleep, ff 1.32 V 85 C, VREF pin
      -
      - 2.06 uA
    * - Sleep, ff 1.32 V 85 C, all pins
      -
-     - 6.80 uA
+     - 8.55 uA
    * - Peak VDD current at wake, ff 1.32 V 85 C
      -
-     - 4.9 mA
+     - 6.9 mA
+
+Port B idle costs 0.11 mW of the active power row, mostly its copy of the phase generator and its
+registers, which are clocked every cycle (``doc/failures.rst``). The power of both ports reading misses
+the project's stretch row. Its largest item is the sense slices' precharge crowbar, which flows for the
+whole clock-low half.
 
 A clock stopped low with RE high holds the sense inverters at their trip points and draws about 0.41 mA at
 tt until the clock runs again.
@@ -164,7 +183,7 @@ tt until the clock runs again.
 Sense offset
 ------------
 
-.. list-table:: Extracted slice, 40 fixed-seed mismatch samples, sign-off run of commit dddb356
+.. list-table:: Extracted slice, 40 fixed-seed mismatch samples, sign-off run of commit 8416426
    :header-rows: 1
 
    * - Parameter
@@ -208,8 +227,8 @@ Read model and failure probability
 
 The model (``doc/model.rst``) predicts access from the phase generator's instants, the bitline step, the
 latch's regeneration and the output path, each from a block simulation at the same corner, and agrees with a
-transistor read of the far rows within 1.3 to 9.2% at the five corners (model bench, extracted slice,
-sign-off run of dddb356). Its read margin beyond the mean offset and three times the kT/C estimate is 139.1
+transistor read of the far rows within 0.7 to 9.1% at the five corners (model bench, extracted slice,
+sign-off run of 8416426). Its read margin beyond the mean offset and three times the kT/C estimate is 139.1
 to 144.1 mV at the five corners, against the 48 mV that six sigma of the offset limit take. The kT/C term
 is an estimate from ``.noise``, 0.62 to 0.78 mV rms referred to the input.
 
@@ -267,7 +286,7 @@ Not met
      - Figure
      - Reason
    * - Stretch access, at most 2.5 ns
-     - 3.31 ns at ss 1.08 V -40 C, 3.28 ns at fs 1.08 V 85 C, 2.55 ns at tt
+     - 3.32 ns at ss 1.08 V -40 C, 3.29 ns at fs 1.08 V 85 C, 2.54 ns at tt (port A)
      - AMP rises seven chain stages after the sample instant, so that the inverters' gain covers the drawn
        load on the sense nodes.
    * - Stretch offset sigma, at most 4 mV
@@ -275,7 +294,7 @@ Not met
      - The residual has not been broken down by source. At ss cold the memory of the last read varies
        from sample to sample.
    * - Offset sigma after a read of a 0 at ss 1.08 V -40 C, at most 8 mV (project row)
-     - 9.17 mV over 40 samples (extracted slice, sign-off run of dddb356)
+     - 9.17 mV over 40 samples (extracted slice, sign-off run of 8416426)
      - The memory of the previous read varies with each sample's mismatch at that corner
        (``doc/failures.rst``).
    * - Auto-zero settling within 1 mV
@@ -288,6 +307,6 @@ Not met
    * - Planted thick-oxide read-stack fault caught by the model's read margin
      - 117 mV at ss cold with the fault, against 48 mV
      - The seven-stage sample window tolerates the weaker stack. The fault stays in as a listed miss.
-   * - Second read port with replica-bitline self-timing
-     - none
-     - Not built. The macro has one read port.
+   * - Active power with both ports reading, at most 1.0 mW (project stretch row)
+     - 1.76 mW at tt
+     - The precharge crowbar of 32 slices flows for the whole clock-low half. It has not been cut.

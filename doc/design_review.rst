@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit dddb356 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit 8416426 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -24,7 +24,7 @@ passed yet.
      - The last drivers of the RBL gate, reference gate and precharge are on VDD and forced by iso. Every
        PMOS that touches RBL or VREF has its well on VDD.
      - sleep bench (VDD and VREF pin currents)
-     - met: 4.74 uA at ff 1.32 V 85 C, VREF pin 2.06 uA (decoupling gate leakage)
+     - met: 6.49 uA at ff 1.32 V 85 C with port B, VREF pin 2.06 uA (decoupling gate leakage)
    * - DR2
      - The gated periphery leaks too little to collapse VVDD within a bench, so the wake rows pass without
        a wake.
@@ -32,7 +32,8 @@ passed yet.
      - An always-on NMOS discharges VVDD once both headers are off and lets go when PD falls, before the
        weak header turns on.
      - wake bench (VVDD before PD falls, VVDD at E2, peak VDD current)
-     - met at all five corners: VVDD at most 0.8 mV before PD falls, 99.99% at E2, peak 4.9 mA
+     - met at all five corners: VVDD at most 1.3 mV before PD falls, 99.99% at E2, peak 6.9 mA at ff
+       with port B's periphery
    * - DR3
      - A write and a read sampled together with PD were cut short by clamps and isolation at the same edge.
      - serious
@@ -66,7 +67,7 @@ passed yet.
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
      - mean -15.4 mV, sigma 4.15 mV at tt; mean -22.5 mV, sigma 7.01 mV at ss cold (40 samples each,
-       extracted slice, sign-off run of dddb356)
+       extracted slice, sign-off run of 8416426)
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
@@ -81,7 +82,7 @@ passed yet.
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of dddb356)
+     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of 8416426)
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
@@ -106,7 +107,8 @@ passed yet.
      - moderate
      - The access budget carries 0.65 ns for the output path, and the latch opens as AMP resolves.
      - function bench access at every corner
-     - met: 3.31 ns at ss 1.08 V -40 C on the extracted slice, 3.85 ns over the crossings
+     - met: 3.32 ns at ss 1.08 V -40 C on the extracted slice (port B 3.51 ns), 3.85 ns over the
+       crossings with one port
    * - DR13
      - VREF carried a data-dependent load through its source resistance.
      - moderate
@@ -195,12 +197,12 @@ passed yet.
      - moderate
      - The README gives the total of all pins asleep beside the row.
      - sleep bench
-     - met: 4.74 uA from VDD and 2.06 uA from VREF at ff 1.32 V 85 C, 6.80 uA in all
+     - met: 6.49 uA from VDD and 2.06 uA from VREF at ff 1.32 V 85 C, 8.55 uA in all, with port B
    * - B1
      - At ss 1.08 V -40 C the read of a 1 sets the access: the latch resolves the 130 mV step 0.48 ns after
        the amplify instant, after the output latch has opened, where a 0 has resolved before it.
      - moderate
-     - None yet. The access limit holds (3.31 ns), and the 2.5 ns stretch row stays missed.
+     - None yet. The access limit holds (3.32 ns), and the 2.5 ns stretch row stays missed.
      - model bench (regeneration fit and decision instants at every corner)
      - printed: model access 2.90 ns, transistor 2.97 ns at ss cold
    * - B2
@@ -252,7 +254,7 @@ passed yet.
      - serious
      - Long-channel switches and inverters that conduct and amplify at mid-rail at ss cold, C1 and C2 of
        16.4 and 12.8 fF, a drawing with balanced phase couplings, and AMP seven chain stages after the
-       sample instant (3.31 ns access at ss cold on the extraction).
+       sample instant (3.32 ns access at ss cold on the extraction).
      - offset bench, function bench and make macro, all on the extraction
      - met: see D1
    * - D1

@@ -386,8 +386,26 @@ Second read port doubled the time of the slice benches
    at ss cold 3.3221 ns and 3.5135 ns on both ports with and without). The critical slice has 2,400
    transistors and the function bench at tt takes 490 s. The model bench's transistor read was cut to two
    reads (a 1, then a 0), the power bench measures eight read cycles after one settling cycle on each
-   port mode, the wake bench reads three cycles after each wake, and the benches are listed longest first.
-   The whole macro keeps one instance a cell.
+   port mode and the wake bench reads three cycles after each wake. The whole macro keeps one instance a
+   cell. A clean run with these cuts (commit 1ec34d0) still took 32.9 minutes and 11,086 s of CPU time,
+   because the planted faults run after every bench, and the thick-oxide fault's five model runs (two at a
+   time, about 200 s each) and the oversized-dummy fault's function run at tt (533 s) took 603 s after
+   the benches' 1,290 s. Fix: the oversized-dummy fault is planted in the slice's own configuration,
+   where the slice's read bench (a 1 at 100 mV above VREF) reads it wrong at all three corners in seconds,
+   and the model bench runs its transistor read beside its block runs, which took a model run at tt from
+   210 s to 157 s of wall-clock time. Listing the benches longest first changed nothing, because signoff
+   runs them in the order of the rows. The next clean run (commit 8416426) took 33.5 minutes and 13,366 s:
+   the same benches ran about 20% slower on the machine that day (function at tt 570 s against 479 s), and
+   the thick-oxide fault's five model runs, now four at a time, still took about 400 s after the benches.
+   Further fix: the model bench's transistor read of port A runs the critical slice without port B, which
+   shares with port A's read path only the clock pin, READY and the gated rail (2.5331 ns at tt against
+   2.5343 ns with port B), the wake
+   bench reads two cycles after each wake, each port reading two of rows 0, 63 and the row written with
+   PD, and the offset search starts its first bracket near the mean offset and its second 2.5 mV either
+   side of the first answer, which lands on the same cell of the same grid in fewer trials (9.0 against
+   13.6 at tt and 15.4 against 18.2 at ss cold, replayed on the 80 samples of that run). A decision
+   instant one ns earlier in the offset trials was tried and dropped, because the latch had not decided
+   by then at ss cold (23.3 mV sigma against 7.0 mV).
 
 Port B idle costs 0.11 mW
    The active power row (port B idle, port A reading every cycle at tt) rose from 0.881 mW to 0.992 mW

@@ -93,7 +93,9 @@ Block simulations
      - The offset bench's own deck, run once with no mismatch
      - Offset after a 1 and after a 0
    * - model/decks/read.sp
-     - The critical slice with the whole periphery: wake, then reads of row 62 (1), 63 (0), 62 and 63
+     - The critical slice with the whole periphery of port A, without port B, which shares only the clock
+       pin, READY and the gated rail with port A's read path: wake, then reads of row 62 (1) and 63 (0),
+       run beside the other decks
      - The transistor access, worst of the reads where RD changes
 
 Results

@@ -70,10 +70,13 @@ stuck replica) leaves RD_B holding its data. The precharge restores the replica 
 which resets the detector without ending AMP_B.
 
 With k = 2 the replica falls about twice as fast as a real cell, so it crosses 0.4 VDD when a real read
-of a 0 has moved its bitline about 0.3 VDD, over 300 mV at 1.08 V. A cell with a third less current than
-the mean is then still more than 60 mV beyond VREF, which sits 130 mV below VDD. The replica's own
-mismatch divides by the square root of k and the real cell's does not. The replica can only delay port
-B: where cells are fast against gates the chain's tap comes later and sets AMP_B.
+of a 0 has moved its bitline about 0.3 VDD. In the function bench the bitline of a read of a 0 (row 8, a
+near row) is 468 to 582 mV below VREF when the replica fires, over the five corners. A cell with a third
+less current than the mean would have moved two thirds as far from VDD, which leaves it at least 260 mV
+below VREF (sf 1.08 V -40 C), well beyond the read margin. A read of a 1 is held by the chain's tap, as on
+port A, because AMP_B never comes before it. The replica's own mismatch divides by the square root of k
+and the real cell's does not. The replica can only delay port B: where cells are fast against gates, the
+chain's tap comes later and sets AMP_B.
 
 Timing at the corners
 ---------------------
@@ -81,9 +84,122 @@ Timing at the corners
 The function bench prints port B's phases in a read of a 0 that follows a read, from the clock pin's
 rise, and the bitline's distance below VREF when the replica fires and when AMP_B rises.
 
-@TIMING@
+.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit 8416426
+   :header-rows: 1
+
+   * - Corner
+     - PRE_B ends
+     - Replica fires
+     - Chain's amplify tap
+     - AMP_B
+     - Set by
+     - RBL_B below VREF when the replica fires
+     - RBL_B below VREF at AMP_B
+   * - tt 1.2 V 27 C
+     - 1.13 ns
+     - 1.05 ns
+     - 2.02 ns
+     - 2.20 ns
+     - chain
+     - 558 mV
+     - 1061 mV
+   * - ss 1.08 V -40 C
+     - 1.50 ns
+     - 1.70 ns
+     - 2.52 ns
+     - 2.77 ns
+     - chain
+     - 538 mV
+     - 929 mV
+   * - ff 1.32 V 85 C
+     - 0.95 ns
+     - 0.79 ns
+     - 1.77 ns
+     - 1.90 ns
+     - chain
+     - 582 mV
+     - 1179 mV
+   * - sf 1.08 V -40 C
+     - 1.26 ns
+     - 1.36 ns
+     - 2.18 ns
+     - 2.40 ns
+     - chain
+     - 468 mV
+     - 929 mV
+   * - fs 1.08 V 85 C
+     - 1.46 ns
+     - 1.34 ns
+     - 2.61 ns
+     - 2.83 ns
+     - chain
+     - 528 mV
+     - 942 mV
+
+The replica fires inside PRE_B at tt, ff and fs, as the review of the plan expected (E1 of
+``doc/design_review.rst``), and 0.8 to 1.3 ns before the chain's tap at every corner, so the chain sets
+AMP_B at all five corners. AMP_B follows the tap by 0.13 to 0.25 ns, the delay of the gate that joins the
+flag and of its driver. The replica would set AMP_B only where the cells were much slower against the gates than
+at any of the five corners.
 
 Results
 -------
 
-@RESULTS@
+.. list-table:: Port B, extracted slice, sign-off run of commit 8416426
+   :header-rows: 1
+
+   * - Corner
+     - Bits wrong (function)
+     - Access (function)
+     - Access of the reads launched on READY (wake)
+     - Bits wrong (wake)
+     - Port A's access (function), for comparison
+   * - tt 1.2 V 27 C
+     - 0 of 17
+     - 2.66 ns
+     - 2.66 ns
+     - 0 of 8
+     - 2.54 ns
+   * - ss 1.08 V -40 C
+     - 0 of 17
+     - 3.51 ns
+     - 3.50 ns
+     - 0 of 8
+     - 3.32 ns
+   * - ff 1.32 V 85 C
+     - 0 of 17
+     - 2.24 ns
+     - 2.23 ns
+     - 0 of 8
+     - 2.15 ns
+   * - sf 1.08 V -40 C
+     - 0 of 17
+     - 2.97 ns
+     - 2.97 ns
+     - 0 of 8
+     - 2.81 ns
+   * - fs 1.08 V 85 C
+     - 0 of 17
+     - 3.42 ns
+     - 3.40 ns
+     - 0 of 8
+     - 3.29 ns
+
+Port B is 0.09 to 0.19 ns slower than port A, about the delay of the gate that joins the replica's flag
+into AMP_B and of the AND gate in its output-latch window. Its rows (port_b_function_tt,
+port_b_function_corners, port_b_access_ns, port_b_wake_bits_wrong and port_b_wake_access_ns) are the
+project's own and are met at every corner.
+
+The function bench's pattern has port B read, in the cycle that port A reads the row written before,
+the row written two cycles before. That row holds the complement of port A's data, and in half the
+cycles it is port A's neighbour (rows 0 and 1, 7 and 8, 31 and 32, 62 and 63), so a 0 on one port's
+bitline falls beside a floating 1 on the other's. It also holds the data being written in that cycle, so
+port B's reads of a 1 see WBLB fall. The last three cycles have both ports read one row beside a write
+of row 40, and port B read alone beside the writes of a 1 and of a 0 to row 40 while RD holds.
+
+With both ports reading every cycle the macro draws 1.76 mW at tt (power bench, project stretch row
+active_power_both_ports_mw against 1.0 mW), against about 1.25 mW in the plan. With port B idle it draws
+0.992 mW, the locked active power row. The precharge crowbar of the sense slices, which flows for the
+whole clock-low half, is the first item to cut. Asleep at ff 1.32 V 85 C the macro draws 6.49 uA from
+VDD with port B's stacks, decoder, clamps and slices counted (sleep bench), against 4.74 uA with one
+port. The whole macro reads every word right on both ports at tt and ss cold (``doc/macro.rst``).

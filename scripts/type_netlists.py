@@ -49,8 +49,8 @@ def header_lines(title):
     return [f"* {title}", "* typed out by scripts/type_netlists.py from the blocks under cells/; edit the script, not this file", ""]
 
 
-def common_front():
-    return [
+def common_front(port_b=True):
+    lines = [
         "* always-on control",
         "xsequencer clk pd rst_n ready wl_en clamp iso weak_on main_on discharge vdd vss wake_sequencer",
         "xheader weak_on main_on discharge vref vdd vvdd vss header",
@@ -75,7 +75,10 @@ def common_front():
         "xphase clk re_l we_q wl_en ck en_r en_w wfire pch refg rblg az amp le vvdd vss phase_generator",
         "",
         "* predecoders",
-    ] + predecoders("r", "raq", "en_r") + predecoders("w", "waq", "en_w") + [
+    ] + predecoders("r", "raq", "en_r") + predecoders("w", "waq", "en_w")
+    if not port_b:
+        return lines
+    return lines + [
         "",
         "* port b: enable and address registers, gated by ready like port a's",
         "xre_gate_b re_ready_b re_b ready vvdd vss sg13g2_and2_1",
@@ -113,18 +116,22 @@ def load_subckts():
 
 
 def bit_lines(suffix, array_supply, gated_supply, read_rows=range(ROWS), write_rows=range(ROWS), column="column",
-              built_rows=range(ROWS)):
+              built_rows=range(ROWS), port_b=True):
     wwl = " ".join(f"wwl{row}" if row in write_rows else "vss" for row in built_rows)
     rwl = " ".join(f"rwl{row}" if row in read_rows else "vss" for row in built_rows)
-    rwl_b = " ".join(f"rwlb{row}" if row in read_rows else "vss" for row in built_rows)
+    rwl_b = " ".join(f"rwlb{row}" if row in read_rows and port_b else "vss" for row in built_rows)
     b = suffix
-    return [
+    lines = [
         f"xcolumn{b} {array_supply} vss wbl{b} wblb{b} rbl{b} rbl_b{b} {wwl} {rwl} {rwl_b} {column}",
         f"xwd_register{b} wdq{b} ck wd{b} {gated_supply} {gated_supply} vss sg13g2_dfrbpq_1",
         f"xwrite{b} wfire wdq{b} wbl{b} wblb{b} {gated_supply} vss write_driver",
         f"xsense{b} rbl{b} vref pch refg rblg az amp iso sao{b} {array_supply} {gated_supply} vss sense_slice",
         f"xoutput_latch{b} rdq{b} sao{b} le {gated_supply} vss sg13g2_dlhq_1",
         f"xoutput_iso{b} rd{b} rdq{b} iso_b {array_supply} vss sg13g2_and2_1",
+    ]
+    if not port_b:
+        return lines
+    return lines + [
         f"xsense_b{b} rbl_b{b} vref pch_b refg_b rblg_b az_b amp_b iso sao_b{b} {array_supply} {gated_supply} vss sense_slice",
         f"xoutput_latch_b{b} rdq_b{b} sao_b{b} le_b {gated_supply} vss sg13g2_dlhq_1",
         f"xoutput_iso_b{b} rd_b{b} rdq_b{b} iso_b {array_supply} vss sg13g2_and2_1",
@@ -136,40 +143,56 @@ def slice_netlist():
     lines += load_subckts()
     bitcell = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "bitcell.spice").read_text()
     lines += type_column.column_lines(bitcell, "column_slice", BUILT_ROWS) + [""]
+    lines += slice_lines("regfile_slice", True) + [""]
+    lines += ["* the same slice without port b, for the model bench's transistor read of port a"]
+    lines += slice_lines("regfile_slice_port_a", False)
+    return "\n".join(lines) + "\n"
+
+
+def slice_lines(name, port_b):
+    lines = []
+    port_b_pins = " re_b " + " ".join(f"ra_b{k}" for k in range(6)) + " rd_b" if port_b else ""
     ports = "clk pd rst_n re " + " ".join(f"ra{k}" for k in range(6)) + " we " + " ".join(
-        f"wa{k}" for k in range(6)) + " wd rd re_b " + " ".join(f"ra_b{k}" for k in range(6)) + " rd_b ready vref vdd vdd_col vss"
-    lines.append(f".subckt regfile_slice {ports}")
+        f"wa{k}" for k in range(6)) + " wd rd" + port_b_pins + " ready vref vdd vdd_col vss"
+    lines.append(f".subckt {name} {ports}")
     lines.append("")
-    lines += common_front()
-    lines += predecode_loads("r", READ_ROWS) + predecode_loads("w", WRITE_ROWS) + predecode_loads("b", READ_ROWS)
+    lines += common_front(port_b)
+    lines += predecode_loads("r", READ_ROWS) + predecode_loads("w", WRITE_ROWS)
+    if port_b:
+        lines += predecode_loads("b", READ_ROWS)
     lines.append("")
     lines.append("* row drivers of the rows that the benches select")
     lines.append("* the wordlines of every other row are tied to vss, where their off drivers hold them")
     for row in range(ROWS):
         if row in READ_ROWS:
             lines.append(f"xrwl{row} {' '.join(group_lines('rp', row))} clamp rwl{row} vvdd vss wordline_driver")
-            lines.append(f"xrwlb{row} {' '.join(group_lines('bp', row))} clamp rwlb{row} vvdd vss wordline_driver")
+            if port_b:
+                lines.append(f"xrwlb{row} {' '.join(group_lines('bp', row))} clamp rwlb{row} vvdd vss wordline_driver")
         if row in WRITE_ROWS:
             lines.append(f"xwwl{row} {' '.join(group_lines('wp', row))} clamp wwl{row} vvdd vss wordline_driver")
         if row in READ_ROWS or row in WRITE_ROWS:
-            rwl = f"rwl{row} rwlb{row}" if row in READ_ROWS else "vss vss"
+            rwl = (f"rwl{row} rwlb{row}" if port_b else f"rwl{row} vss") if row in READ_ROWS else "vss vss"
             lines.append(f"xrow_load{row} wwl{row} {rwl} vdd vss row_load")
     lines.append("")
     lines.append("* critical bit")
     lines.append("* estimated rail resistance from the header mesh to one slice; the power bench reads the bit's gated current across it")
     lines.append("rrail_bit vvdd vvdd_bit 10")
-    lines += bit_lines("", "vdd_col", "vvdd_bit", READ_ROWS, WRITE_ROWS, "column_slice", BUILT_ROWS)
+    lines += bit_lines("", "vdd_col", "vvdd_bit", READ_ROWS, WRITE_ROWS, "column_slice", BUILT_ROWS, port_b)
     lines += [
         "",
         "* loads of the 15 bits that are not built",
     ]
-    for signal in PHASE_SIGNALS + ("wfire", "le") + PHASE_SIGNALS_B + ("le_b",):
+    for signal in PHASE_SIGNALS + ("wfire", "le") + (PHASE_SIGNALS_B + ("le_b",) if port_b else ()):
         lines.append(f"xload_{signal} {signal} vvdd vss phase_load")
     lines.append("xload_ck ck vvdd vss phase_load count=15")
-    lines.append("* estimated gated capacitance of the 15 bits that are not built, 0.5 pF of it port b's slices and latches")
-    lines.append("cperiphery_bits vvdd vss 1.5p")
-    lines.append(".ends regfile_slice")
-    return "\n".join(lines) + "\n"
+    if port_b:
+        lines.append("* estimated gated capacitance of the 15 bits that are not built, 0.5 pF of it port b's slices and latches")
+        lines.append("cperiphery_bits vvdd vss 1.5p")
+    else:
+        lines.append("* estimated gated capacitance of the 15 bits that are not built")
+        lines.append("cperiphery_bits vvdd vss 1p")
+    lines.append(f".ends {name}")
+    return lines
 
 
 def macro_netlist():

@@ -312,10 +312,10 @@ def wake_plan():
             f"  let peak_idd_ma = -idd_min{episode} * 1e3",
             "end",
         ]
+        # rows 0, 63 and the one written with pd are each read after the wake, each port reading two of them
         row, data = first_read
-        plan.cycle(read=row, expect=data, read_b=63, expect_b=1)
-        plan.cycle(read=63, expect=1, read_b=0, expect_b=1)
-        plan.cycle(read=0, expect=1, read_b=row, expect_b=data)
+        plan.cycle(read=row, expect=data, read_b=0, expect_b=1)
+        plan.cycle(read=63, expect=1, read_b=row, expect_b=data)
     plan.tail_ns = CHECK_TAIL_NS
     plan.extra_control = control + [
         "echo wake_ns = $&wake_ns", "echo vvdd_sleep_mv = $&vvdd_sleep_mv",

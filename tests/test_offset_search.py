@@ -70,9 +70,10 @@ def test_offset_search_matches_the_whole_bisection(tmp_path, after_one, after_ze
     assert figures["offset_mv"] == pytest.approx((bisection_mv(after_one) + bisection_mv(after_zero)) / 2, abs=0.01)
 
 
-def test_offset_search_at_tt_takes_eight_trials_after_two_history_reads(tmp_path):
-    _, _, runs = search(tmp_path, "offset.sp", -7.43e-3, -7.07e-3)
-    assert runs == 2 + 8
+def test_offset_search_at_tt_takes_nine_trials_after_two_history_reads(tmp_path):
+    # thresholds of a typical sample at tt: six halvings for the first search and three for the second
+    _, _, runs = search(tmp_path, "offset.sp", -20.37e-3, -19.13e-3)
+    assert runs == 2 + 9
 
 
 @pytest.mark.parametrize("after_one, after_zero", [(0.1597, 0.0), (0.0, -0.2), (0.3, 0.0)])

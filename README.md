@@ -267,7 +267,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a block, the critical slice and the whole macro |
+| cells/ | One SPICE subcircuit a block (the column and the replica column typed out by `scripts/type_column.py`), the critical slice and the whole macro |
 | benches/ | ngspice decks of the benches, their shared harness and typed-out stimulus |
 | rtl/ | The wake sequencer in SystemVerilog, its model of the sleep and wake table and its Icarus benches |
 | flow/ | The wake sequencer's configuration, constraints and power grid for the stock OpenROAD flow |
@@ -277,4 +277,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing sta
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the project's scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | model/ | The read model, its command bench and block decks, and the million-read run |
-| doc/ | Datasheet and its plots, design review table, design failures, the read model, the million-read run, the sense amplifier's settling, the wake sequencer's bench and flow, the whole-macro run, the corner crossings and the slice's layout picture |
+| doc/ | Datasheet and its plots, design review table, design failures, the read model, the million-read run, the sense amplifier's settling, read port B and its replica bitline, the wake sequencer's bench and flow, the whole-macro run, the corner crossings and the slice's layout picture |
