@@ -1,16 +1,16 @@
 * stimulus of the model_read bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0})
 vpd_source pd_source 0 pwl(0.000n {vdd*0})
-vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
-vre_source re_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra1_source ra1_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
-vra2_source ra2_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
-vra3_source ra3_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
-vra4_source ra4_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
-vra5_source ra5_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 0.200n {vdd*0} 0.300n {vdd*1})
+vre_source re_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1})
 vwe_source we_source 0 pwl(0.000n {vdd*0})
 vwa0_source wa0_source 0 pwl(0.000n {vdd*0})
 vwa1_source wa1_source 0 pwl(0.000n {vdd*0})
@@ -44,7 +44,7 @@ vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0})
 .ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
-.tran 50p 50.750n
+.tran 50p 40.750n
 
 .control
 set num_threads=1
@@ -62,17 +62,17 @@ let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
 let rd_before0 = -1e9
-meas tran rd_before0 find v(rd) at=31.000n
+meas tran rd_before0 find v(rd) at=21.000n
 if rd_before0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early0 = -1e9
-meas tran rd_early0 find v(rd) at=35.000n
+meas tran rd_early0 find v(rd) at=25.000n
 if rd_early0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late0 = -1e9
-meas tran rd_late0 find v(rd) at=40.500n
+meas tran rd_late0 find v(rd) at=30.500n
 if rd_late0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -81,12 +81,12 @@ if rd_early0 < half | rd_late0 < half
 else
   if rd_before0 < half
     let clock0 = -1e9
-    meas tran clock0 when v(clk)=$&half rise=1 from=30.000n
+    meas tran clock0 when v(clk)=$&half rise=1 from=20.000n
     if clock0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid0 = -1e9
-    meas tran rd_valid0 when v(rd)=$&half cross=1 from=31.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=21.000n
     if rd_valid0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -99,17 +99,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before1 = -1e9
-meas tran rd_before1 find v(rd) at=41.000n
+meas tran rd_before1 find v(rd) at=31.000n
 if rd_before1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early1 = -1e9
-meas tran rd_early1 find v(rd) at=45.000n
+meas tran rd_early1 find v(rd) at=35.000n
 if rd_early1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late1 = -1e9
-meas tran rd_late1 find v(rd) at=50.500n
+meas tran rd_late1 find v(rd) at=40.500n
 if rd_late1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -118,12 +118,12 @@ if rd_early1 > half | rd_late1 > half
 else
   if rd_before1 > half
     let clock1 = -1e9
-    meas tran clock1 when v(clk)=$&half rise=1 from=40.000n
+    meas tran clock1 when v(clk)=$&half rise=1 from=30.000n
     if clock1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid1 = -1e9
-    meas tran rd_valid1 when v(rd)=$&half cross=1 from=41.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=31.000n
     if rd_valid1 = -1e9
       let measure_failures = measure_failures + 1
     end

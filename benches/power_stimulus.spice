@@ -1,11 +1,11 @@
 * stimulus of the power bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0})
 vpd_source pd_source 0 pwl(0.000n {vdd*0})
-vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
-vre_source re_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 56.000n {vdd*0} 56.100n {vdd*1} 66.000n {vdd*1} 66.100n {vdd*0} 76.000n {vdd*0} 76.100n {vdd*1} 86.000n {vdd*1} 86.100n {vdd*0} 96.000n {vdd*0} 96.100n {vdd*1} 106.000n {vdd*1} 106.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 166.000n {vdd*0} 166.100n {vdd*1} 176.000n {vdd*1} 176.100n {vdd*0} 186.000n {vdd*0} 186.100n {vdd*1} 196.000n {vdd*1} 196.100n {vdd*0})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 0.200n {vdd*0} 0.300n {vdd*1})
+vre_source re_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 56.000n {vdd*1} 56.100n {vdd*0} 66.000n {vdd*0} 66.100n {vdd*1} 76.000n {vdd*1} 76.100n {vdd*0} 86.000n {vdd*0} 86.100n {vdd*1} 96.000n {vdd*1} 96.100n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
 vra1_source ra1_source 0 pwl(0.000n {vdd*0})
 vra2_source ra2_source 0 pwl(0.000n {vdd*0})
 vra3_source ra3_source 0 pwl(0.000n {vdd*0})
@@ -19,8 +19,8 @@ vwa3_source wa3_source 0 pwl(0.000n {vdd*0})
 vwa4_source wa4_source 0 pwl(0.000n {vdd*0})
 vwa5_source wa5_source 0 pwl(0.000n {vdd*0})
 vwd_source wd_source 0 pwl(0.000n {vdd*0})
-vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
-vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 166.000n {vdd*1} 166.100n {vdd*0} 176.000n {vdd*0} 176.100n {vdd*1} 186.000n {vdd*1} 186.100n {vdd*0} 196.000n {vdd*0} 196.100n {vdd*1} 206.000n {vdd*1} 206.100n {vdd*0})
+vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 106.000n {vdd*0} 106.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
 vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0})
 vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0})
 vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0})
@@ -44,7 +44,7 @@ vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0})
 .ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
-.tran 50p 272.000n
+.tran 50p 222.000n
 
 .control
 set num_threads=1
@@ -62,17 +62,17 @@ let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
 let rd_before0 = -1e9
-meas tran rd_before0 find v(rd) at=31.000n
+meas tran rd_before0 find v(rd) at=21.000n
 if rd_before0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early0 = -1e9
-meas tran rd_early0 find v(rd) at=35.000n
+meas tran rd_early0 find v(rd) at=25.000n
 if rd_early0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late0 = -1e9
-meas tran rd_late0 find v(rd) at=40.500n
+meas tran rd_late0 find v(rd) at=30.500n
 if rd_late0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -81,12 +81,12 @@ if rd_early0 > half | rd_late0 > half
 else
   if rd_before0 > half
     let clock0 = -1e9
-    meas tran clock0 when v(clk)=$&half rise=1 from=30.000n
+    meas tran clock0 when v(clk)=$&half rise=1 from=20.000n
     if clock0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid0 = -1e9
-    meas tran rd_valid0 when v(rd)=$&half cross=1 from=31.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=21.000n
     if rd_valid0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -99,17 +99,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before1 = -1e9
-meas tran rd_before1 find v(rd) at=41.000n
+meas tran rd_before1 find v(rd) at=31.000n
 if rd_before1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early1 = -1e9
-meas tran rd_early1 find v(rd) at=45.000n
+meas tran rd_early1 find v(rd) at=35.000n
 if rd_early1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late1 = -1e9
-meas tran rd_late1 find v(rd) at=50.500n
+meas tran rd_late1 find v(rd) at=40.500n
 if rd_late1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -118,12 +118,12 @@ if rd_early1 < half | rd_late1 < half
 else
   if rd_before1 < half
     let clock1 = -1e9
-    meas tran clock1 when v(clk)=$&half rise=1 from=40.000n
+    meas tran clock1 when v(clk)=$&half rise=1 from=30.000n
     if clock1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid1 = -1e9
-    meas tran rd_valid1 when v(rd)=$&half cross=1 from=41.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=31.000n
     if rd_valid1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -136,17 +136,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before2 = -1e9
-meas tran rd_before2 find v(rd) at=51.000n
+meas tran rd_before2 find v(rd) at=41.000n
 if rd_before2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early2 = -1e9
-meas tran rd_early2 find v(rd) at=55.000n
+meas tran rd_early2 find v(rd) at=45.000n
 if rd_early2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late2 = -1e9
-meas tran rd_late2 find v(rd) at=60.500n
+meas tran rd_late2 find v(rd) at=50.500n
 if rd_late2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -155,12 +155,12 @@ if rd_early2 > half | rd_late2 > half
 else
   if rd_before2 > half
     let clock2 = -1e9
-    meas tran clock2 when v(clk)=$&half rise=1 from=50.000n
+    meas tran clock2 when v(clk)=$&half rise=1 from=40.000n
     if clock2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid2 = -1e9
-    meas tran rd_valid2 when v(rd)=$&half cross=1 from=51.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=41.000n
     if rd_valid2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -173,17 +173,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before3 = -1e9
-meas tran rd_before3 find v(rd) at=61.000n
+meas tran rd_before3 find v(rd) at=51.000n
 if rd_before3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early3 = -1e9
-meas tran rd_early3 find v(rd) at=65.000n
+meas tran rd_early3 find v(rd) at=55.000n
 if rd_early3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late3 = -1e9
-meas tran rd_late3 find v(rd) at=70.500n
+meas tran rd_late3 find v(rd) at=60.500n
 if rd_late3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -192,12 +192,12 @@ if rd_early3 < half | rd_late3 < half
 else
   if rd_before3 < half
     let clock3 = -1e9
-    meas tran clock3 when v(clk)=$&half rise=1 from=60.000n
+    meas tran clock3 when v(clk)=$&half rise=1 from=50.000n
     if clock3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid3 = -1e9
-    meas tran rd_valid3 when v(rd)=$&half cross=1 from=61.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=51.000n
     if rd_valid3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -210,17 +210,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before4 = -1e9
-meas tran rd_before4 find v(rd) at=71.000n
+meas tran rd_before4 find v(rd) at=61.000n
 if rd_before4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early4 = -1e9
-meas tran rd_early4 find v(rd) at=75.000n
+meas tran rd_early4 find v(rd) at=65.000n
 if rd_early4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late4 = -1e9
-meas tran rd_late4 find v(rd) at=80.500n
+meas tran rd_late4 find v(rd) at=70.500n
 if rd_late4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -229,12 +229,12 @@ if rd_early4 > half | rd_late4 > half
 else
   if rd_before4 > half
     let clock4 = -1e9
-    meas tran clock4 when v(clk)=$&half rise=1 from=70.000n
+    meas tran clock4 when v(clk)=$&half rise=1 from=60.000n
     if clock4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid4 = -1e9
-    meas tran rd_valid4 when v(rd)=$&half cross=1 from=71.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=61.000n
     if rd_valid4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -247,17 +247,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before5 = -1e9
-meas tran rd_before5 find v(rd) at=81.000n
+meas tran rd_before5 find v(rd) at=71.000n
 if rd_before5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early5 = -1e9
-meas tran rd_early5 find v(rd) at=85.000n
+meas tran rd_early5 find v(rd) at=75.000n
 if rd_early5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late5 = -1e9
-meas tran rd_late5 find v(rd) at=90.500n
+meas tran rd_late5 find v(rd) at=80.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -266,12 +266,12 @@ if rd_early5 < half | rd_late5 < half
 else
   if rd_before5 < half
     let clock5 = -1e9
-    meas tran clock5 when v(clk)=$&half rise=1 from=80.000n
+    meas tran clock5 when v(clk)=$&half rise=1 from=70.000n
     if clock5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid5 = -1e9
-    meas tran rd_valid5 when v(rd)=$&half cross=1 from=81.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=71.000n
     if rd_valid5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -284,17 +284,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before6 = -1e9
-meas tran rd_before6 find v(rd) at=91.000n
+meas tran rd_before6 find v(rd) at=81.000n
 if rd_before6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early6 = -1e9
-meas tran rd_early6 find v(rd) at=95.000n
+meas tran rd_early6 find v(rd) at=85.000n
 if rd_early6 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late6 = -1e9
-meas tran rd_late6 find v(rd) at=100.500n
+meas tran rd_late6 find v(rd) at=90.500n
 if rd_late6 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -303,12 +303,12 @@ if rd_early6 > half | rd_late6 > half
 else
   if rd_before6 > half
     let clock6 = -1e9
-    meas tran clock6 when v(clk)=$&half rise=1 from=90.000n
+    meas tran clock6 when v(clk)=$&half rise=1 from=80.000n
     if clock6 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid6 = -1e9
-    meas tran rd_valid6 when v(rd)=$&half cross=1 from=91.000n
+    meas tran rd_valid6 when v(rd)=$&half cross=1 from=81.000n
     if rd_valid6 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -321,17 +321,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before7 = -1e9
-meas tran rd_before7 find v(rd) at=101.000n
+meas tran rd_before7 find v(rd) at=91.000n
 if rd_before7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early7 = -1e9
-meas tran rd_early7 find v(rd) at=105.000n
+meas tran rd_early7 find v(rd) at=95.000n
 if rd_early7 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late7 = -1e9
-meas tran rd_late7 find v(rd) at=110.500n
+meas tran rd_late7 find v(rd) at=100.500n
 if rd_late7 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -340,12 +340,12 @@ if rd_early7 < half | rd_late7 < half
 else
   if rd_before7 < half
     let clock7 = -1e9
-    meas tran clock7 when v(clk)=$&half rise=1 from=100.000n
+    meas tran clock7 when v(clk)=$&half rise=1 from=90.000n
     if clock7 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid7 = -1e9
-    meas tran rd_valid7 when v(rd)=$&half cross=1 from=101.000n
+    meas tran rd_valid7 when v(rd)=$&half cross=1 from=91.000n
     if rd_valid7 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -358,17 +358,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before8 = -1e9
-meas tran rd_before8 find v(rd) at=111.000n
+meas tran rd_before8 find v(rd) at=101.000n
 if rd_before8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early8 = -1e9
-meas tran rd_early8 find v(rd) at=115.000n
+meas tran rd_early8 find v(rd) at=105.000n
 if rd_early8 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late8 = -1e9
-meas tran rd_late8 find v(rd) at=120.500n
+meas tran rd_late8 find v(rd) at=110.500n
 if rd_late8 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -377,12 +377,12 @@ if rd_early8 > half | rd_late8 > half
 else
   if rd_before8 > half
     let clock8 = -1e9
-    meas tran clock8 when v(clk)=$&half rise=1 from=110.000n
+    meas tran clock8 when v(clk)=$&half rise=1 from=100.000n
     if clock8 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid8 = -1e9
-    meas tran rd_valid8 when v(rd)=$&half cross=1 from=111.000n
+    meas tran rd_valid8 when v(rd)=$&half cross=1 from=101.000n
     if rd_valid8 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -395,17 +395,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before9 = -1e9
-meas tran rd_before9 find v(rd) at=121.000n
+meas tran rd_before9 find v(rd) at=111.000n
 if rd_before9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early9 = -1e9
-meas tran rd_early9 find v(rd) at=125.000n
+meas tran rd_early9 find v(rd) at=115.000n
 if rd_early9 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late9 = -1e9
-meas tran rd_late9 find v(rd) at=130.500n
+meas tran rd_late9 find v(rd) at=120.500n
 if rd_late9 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -414,12 +414,12 @@ if rd_early9 > half | rd_late9 > half
 else
   if rd_before9 > half
     let clock9 = -1e9
-    meas tran clock9 when v(clk)=$&half rise=1 from=120.000n
+    meas tran clock9 when v(clk)=$&half rise=1 from=110.000n
     if clock9 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid9 = -1e9
-    meas tran rd_valid9 when v(rd)=$&half cross=1 from=121.000n
+    meas tran rd_valid9 when v(rd)=$&half cross=1 from=111.000n
     if rd_valid9 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -432,17 +432,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before10 = -1e9
-meas tran rd_before10 find v(rd) at=131.000n
+meas tran rd_before10 find v(rd) at=121.000n
 if rd_before10 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early10 = -1e9
-meas tran rd_early10 find v(rd) at=135.000n
+meas tran rd_early10 find v(rd) at=125.000n
 if rd_early10 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late10 = -1e9
-meas tran rd_late10 find v(rd) at=140.500n
+meas tran rd_late10 find v(rd) at=130.500n
 if rd_late10 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -451,12 +451,12 @@ if rd_early10 < half | rd_late10 < half
 else
   if rd_before10 < half
     let clock10 = -1e9
-    meas tran clock10 when v(clk)=$&half rise=1 from=130.000n
+    meas tran clock10 when v(clk)=$&half rise=1 from=120.000n
     if clock10 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid10 = -1e9
-    meas tran rd_valid10 when v(rd)=$&half cross=1 from=131.000n
+    meas tran rd_valid10 when v(rd)=$&half cross=1 from=121.000n
     if rd_valid10 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -469,17 +469,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before11 = -1e9
-meas tran rd_before11 find v(rd) at=141.000n
+meas tran rd_before11 find v(rd) at=131.000n
 if rd_before11 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early11 = -1e9
-meas tran rd_early11 find v(rd) at=145.000n
+meas tran rd_early11 find v(rd) at=135.000n
 if rd_early11 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late11 = -1e9
-meas tran rd_late11 find v(rd) at=150.500n
+meas tran rd_late11 find v(rd) at=140.500n
 if rd_late11 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -488,12 +488,12 @@ if rd_early11 > half | rd_late11 > half
 else
   if rd_before11 > half
     let clock11 = -1e9
-    meas tran clock11 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock11 when v(clk)=$&half rise=1 from=130.000n
     if clock11 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid11 = -1e9
-    meas tran rd_valid11 when v(rd)=$&half cross=1 from=141.000n
+    meas tran rd_valid11 when v(rd)=$&half cross=1 from=131.000n
     if rd_valid11 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -506,17 +506,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before12 = -1e9
-meas tran rd_before12 find v(rd) at=151.000n
+meas tran rd_before12 find v(rd) at=141.000n
 if rd_before12 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early12 = -1e9
-meas tran rd_early12 find v(rd) at=155.000n
+meas tran rd_early12 find v(rd) at=145.000n
 if rd_early12 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late12 = -1e9
-meas tran rd_late12 find v(rd) at=160.500n
+meas tran rd_late12 find v(rd) at=150.500n
 if rd_late12 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -525,12 +525,12 @@ if rd_early12 < half | rd_late12 < half
 else
   if rd_before12 < half
     let clock12 = -1e9
-    meas tran clock12 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock12 when v(clk)=$&half rise=1 from=140.000n
     if clock12 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid12 = -1e9
-    meas tran rd_valid12 when v(rd)=$&half cross=1 from=151.000n
+    meas tran rd_valid12 when v(rd)=$&half cross=1 from=141.000n
     if rd_valid12 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -543,17 +543,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before13 = -1e9
-meas tran rd_before13 find v(rd) at=161.000n
+meas tran rd_before13 find v(rd) at=151.000n
 if rd_before13 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early13 = -1e9
-meas tran rd_early13 find v(rd) at=165.000n
+meas tran rd_early13 find v(rd) at=155.000n
 if rd_early13 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late13 = -1e9
-meas tran rd_late13 find v(rd) at=170.500n
+meas tran rd_late13 find v(rd) at=160.500n
 if rd_late13 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -562,12 +562,12 @@ if rd_early13 > half | rd_late13 > half
 else
   if rd_before13 > half
     let clock13 = -1e9
-    meas tran clock13 when v(clk)=$&half rise=1 from=160.000n
+    meas tran clock13 when v(clk)=$&half rise=1 from=150.000n
     if clock13 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid13 = -1e9
-    meas tran rd_valid13 when v(rd)=$&half cross=1 from=161.000n
+    meas tran rd_valid13 when v(rd)=$&half cross=1 from=151.000n
     if rd_valid13 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -579,154 +579,6 @@ else
   end
 end
 let bits_read = bits_read + 1
-let rd_before14 = -1e9
-meas tran rd_before14 find v(rd) at=171.000n
-if rd_before14 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early14 = -1e9
-meas tran rd_early14 find v(rd) at=175.000n
-if rd_early14 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late14 = -1e9
-meas tran rd_late14 find v(rd) at=180.500n
-if rd_late14 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early14 < half | rd_late14 < half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before14 < half
-    let clock14 = -1e9
-    meas tran clock14 when v(clk)=$&half rise=1 from=170.000n
-    if clock14 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid14 = -1e9
-    meas tran rd_valid14 when v(rd)=$&half cross=1 from=171.000n
-    if rd_valid14 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access14 = (rd_valid14 - clock14) * 1e9
-    let access_count = access_count + 1
-    if access14 > access_ns
-      let access_ns = access14
-    end
-  end
-end
-let bits_read = bits_read + 1
-let rd_before15 = -1e9
-meas tran rd_before15 find v(rd) at=181.000n
-if rd_before15 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early15 = -1e9
-meas tran rd_early15 find v(rd) at=185.000n
-if rd_early15 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late15 = -1e9
-meas tran rd_late15 find v(rd) at=190.500n
-if rd_late15 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early15 > half | rd_late15 > half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before15 > half
-    let clock15 = -1e9
-    meas tran clock15 when v(clk)=$&half rise=1 from=180.000n
-    if clock15 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid15 = -1e9
-    meas tran rd_valid15 when v(rd)=$&half cross=1 from=181.000n
-    if rd_valid15 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access15 = (rd_valid15 - clock15) * 1e9
-    let access_count = access_count + 1
-    if access15 > access_ns
-      let access_ns = access15
-    end
-  end
-end
-let bits_read = bits_read + 1
-let rd_before16 = -1e9
-meas tran rd_before16 find v(rd) at=191.000n
-if rd_before16 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early16 = -1e9
-meas tran rd_early16 find v(rd) at=195.000n
-if rd_early16 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late16 = -1e9
-meas tran rd_late16 find v(rd) at=200.500n
-if rd_late16 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early16 < half | rd_late16 < half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before16 < half
-    let clock16 = -1e9
-    meas tran clock16 when v(clk)=$&half rise=1 from=190.000n
-    if clock16 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid16 = -1e9
-    meas tran rd_valid16 when v(rd)=$&half cross=1 from=191.000n
-    if rd_valid16 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access16 = (rd_valid16 - clock16) * 1e9
-    let access_count = access_count + 1
-    if access16 > access_ns
-      let access_ns = access16
-    end
-  end
-end
-let bits_read = bits_read + 1
-let rd_before17 = -1e9
-meas tran rd_before17 find v(rd) at=201.000n
-if rd_before17 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early17 = -1e9
-meas tran rd_early17 find v(rd) at=205.000n
-if rd_early17 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late17 = -1e9
-meas tran rd_late17 find v(rd) at=210.500n
-if rd_late17 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early17 > half | rd_late17 > half
-  let bits_wrong = bits_wrong + 1
-else
-  if rd_before17 > half
-    let clock17 = -1e9
-    meas tran clock17 when v(clk)=$&half rise=1 from=200.000n
-    if clock17 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid17 = -1e9
-    meas tran rd_valid17 when v(rd)=$&half cross=1 from=201.000n
-    if rd_valid17 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access17 = (rd_valid17 - clock17) * 1e9
-    let access_count = access_count + 1
-    if access17 > access_ns
-      let access_ns = access17
-    end
-  end
-end
-let bits_read = bits_read + 1
 let bits_wrong = bits_wrong + hold_wrong
 let bits_read_b = 0
 let bits_wrong_b = 0
@@ -734,17 +586,17 @@ let hold_wrong_b = 0
 let access_ns_b = 0
 let access_count_b = 0
 let rd_before_b0 = -1e9
-meas tran rd_before_b0 find v(rd_b) at=121.000n
+meas tran rd_before_b0 find v(rd_b) at=111.000n
 if rd_before_b0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b0 = -1e9
-meas tran rd_early_b0 find v(rd_b) at=125.000n
+meas tran rd_early_b0 find v(rd_b) at=115.000n
 if rd_early_b0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b0 = -1e9
-meas tran rd_late_b0 find v(rd_b) at=130.500n
+meas tran rd_late_b0 find v(rd_b) at=120.500n
 if rd_late_b0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -753,12 +605,12 @@ if rd_early_b0 < half | rd_late_b0 < half
 else
   if rd_before_b0 < half
     let clock_b0 = -1e9
-    meas tran clock_b0 when v(clk)=$&half rise=1 from=120.000n
+    meas tran clock_b0 when v(clk)=$&half rise=1 from=110.000n
     if clock_b0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b0 = -1e9
-    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=121.000n
+    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=111.000n
     if rd_valid_b0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -771,17 +623,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b1 = -1e9
-meas tran rd_before_b1 find v(rd_b) at=131.000n
+meas tran rd_before_b1 find v(rd_b) at=121.000n
 if rd_before_b1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b1 = -1e9
-meas tran rd_early_b1 find v(rd_b) at=135.000n
+meas tran rd_early_b1 find v(rd_b) at=125.000n
 if rd_early_b1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b1 = -1e9
-meas tran rd_late_b1 find v(rd_b) at=140.500n
+meas tran rd_late_b1 find v(rd_b) at=130.500n
 if rd_late_b1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -790,12 +642,12 @@ if rd_early_b1 > half | rd_late_b1 > half
 else
   if rd_before_b1 > half
     let clock_b1 = -1e9
-    meas tran clock_b1 when v(clk)=$&half rise=1 from=130.000n
+    meas tran clock_b1 when v(clk)=$&half rise=1 from=120.000n
     if clock_b1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b1 = -1e9
-    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=131.000n
+    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=121.000n
     if rd_valid_b1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -808,17 +660,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b2 = -1e9
-meas tran rd_before_b2 find v(rd_b) at=141.000n
+meas tran rd_before_b2 find v(rd_b) at=131.000n
 if rd_before_b2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b2 = -1e9
-meas tran rd_early_b2 find v(rd_b) at=145.000n
+meas tran rd_early_b2 find v(rd_b) at=135.000n
 if rd_early_b2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b2 = -1e9
-meas tran rd_late_b2 find v(rd_b) at=150.500n
+meas tran rd_late_b2 find v(rd_b) at=140.500n
 if rd_late_b2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -827,12 +679,12 @@ if rd_early_b2 < half | rd_late_b2 < half
 else
   if rd_before_b2 < half
     let clock_b2 = -1e9
-    meas tran clock_b2 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock_b2 when v(clk)=$&half rise=1 from=130.000n
     if clock_b2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b2 = -1e9
-    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=141.000n
+    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=131.000n
     if rd_valid_b2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -845,17 +697,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b3 = -1e9
-meas tran rd_before_b3 find v(rd_b) at=151.000n
+meas tran rd_before_b3 find v(rd_b) at=141.000n
 if rd_before_b3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b3 = -1e9
-meas tran rd_early_b3 find v(rd_b) at=155.000n
+meas tran rd_early_b3 find v(rd_b) at=145.000n
 if rd_early_b3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b3 = -1e9
-meas tran rd_late_b3 find v(rd_b) at=160.500n
+meas tran rd_late_b3 find v(rd_b) at=150.500n
 if rd_late_b3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -864,12 +716,12 @@ if rd_early_b3 > half | rd_late_b3 > half
 else
   if rd_before_b3 > half
     let clock_b3 = -1e9
-    meas tran clock_b3 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock_b3 when v(clk)=$&half rise=1 from=140.000n
     if clock_b3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b3 = -1e9
-    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=151.000n
+    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=141.000n
     if rd_valid_b3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -882,17 +734,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b4 = -1e9
-meas tran rd_before_b4 find v(rd_b) at=161.000n
+meas tran rd_before_b4 find v(rd_b) at=151.000n
 if rd_before_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b4 = -1e9
-meas tran rd_early_b4 find v(rd_b) at=165.000n
+meas tran rd_early_b4 find v(rd_b) at=155.000n
 if rd_early_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b4 = -1e9
-meas tran rd_late_b4 find v(rd_b) at=170.500n
+meas tran rd_late_b4 find v(rd_b) at=160.500n
 if rd_late_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -901,12 +753,12 @@ if rd_early_b4 < half | rd_late_b4 < half
 else
   if rd_before_b4 < half
     let clock_b4 = -1e9
-    meas tran clock_b4 when v(clk)=$&half rise=1 from=160.000n
+    meas tran clock_b4 when v(clk)=$&half rise=1 from=150.000n
     if clock_b4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b4 = -1e9
-    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=161.000n
+    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=151.000n
     if rd_valid_b4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -918,169 +770,21 @@ else
   end
 end
 let bits_read_b = bits_read_b + 1
-let rd_before_b5 = -1e9
-meas tran rd_before_b5 find v(rd_b) at=171.000n
-if rd_before_b5 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early_b5 = -1e9
-meas tran rd_early_b5 find v(rd_b) at=175.000n
-if rd_early_b5 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late_b5 = -1e9
-meas tran rd_late_b5 find v(rd_b) at=180.500n
-if rd_late_b5 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early_b5 > half | rd_late_b5 > half
-  let bits_wrong_b = bits_wrong_b + 1
-else
-  if rd_before_b5 > half
-    let clock_b5 = -1e9
-    meas tran clock_b5 when v(clk)=$&half rise=1 from=170.000n
-    if clock_b5 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid_b5 = -1e9
-    meas tran rd_valid_b5 when v(rd_b)=$&half cross=1 from=171.000n
-    if rd_valid_b5 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access_b5 = (rd_valid_b5 - clock_b5) * 1e9
-    let access_count_b = access_count_b + 1
-    if access_b5 > access_ns_b
-      let access_ns_b = access_b5
-    end
-  end
-end
-let bits_read_b = bits_read_b + 1
-let rd_before_b6 = -1e9
-meas tran rd_before_b6 find v(rd_b) at=181.000n
-if rd_before_b6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early_b6 = -1e9
-meas tran rd_early_b6 find v(rd_b) at=185.000n
-if rd_early_b6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late_b6 = -1e9
-meas tran rd_late_b6 find v(rd_b) at=190.500n
-if rd_late_b6 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early_b6 < half | rd_late_b6 < half
-  let bits_wrong_b = bits_wrong_b + 1
-else
-  if rd_before_b6 < half
-    let clock_b6 = -1e9
-    meas tran clock_b6 when v(clk)=$&half rise=1 from=180.000n
-    if clock_b6 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid_b6 = -1e9
-    meas tran rd_valid_b6 when v(rd_b)=$&half cross=1 from=181.000n
-    if rd_valid_b6 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access_b6 = (rd_valid_b6 - clock_b6) * 1e9
-    let access_count_b = access_count_b + 1
-    if access_b6 > access_ns_b
-      let access_ns_b = access_b6
-    end
-  end
-end
-let bits_read_b = bits_read_b + 1
-let rd_before_b7 = -1e9
-meas tran rd_before_b7 find v(rd_b) at=191.000n
-if rd_before_b7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early_b7 = -1e9
-meas tran rd_early_b7 find v(rd_b) at=195.000n
-if rd_early_b7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late_b7 = -1e9
-meas tran rd_late_b7 find v(rd_b) at=200.500n
-if rd_late_b7 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early_b7 > half | rd_late_b7 > half
-  let bits_wrong_b = bits_wrong_b + 1
-else
-  if rd_before_b7 > half
-    let clock_b7 = -1e9
-    meas tran clock_b7 when v(clk)=$&half rise=1 from=190.000n
-    if clock_b7 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid_b7 = -1e9
-    meas tran rd_valid_b7 when v(rd_b)=$&half cross=1 from=191.000n
-    if rd_valid_b7 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access_b7 = (rd_valid_b7 - clock_b7) * 1e9
-    let access_count_b = access_count_b + 1
-    if access_b7 > access_ns_b
-      let access_ns_b = access_b7
-    end
-  end
-end
-let bits_read_b = bits_read_b + 1
-let rd_before_b8 = -1e9
-meas tran rd_before_b8 find v(rd_b) at=201.000n
-if rd_before_b8 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_early_b8 = -1e9
-meas tran rd_early_b8 find v(rd_b) at=205.000n
-if rd_early_b8 = -1e9
-  let measure_failures = measure_failures + 1
-end
-let rd_late_b8 = -1e9
-meas tran rd_late_b8 find v(rd_b) at=210.500n
-if rd_late_b8 = -1e9
-  let measure_failures = measure_failures + 1
-end
-if rd_early_b8 < half | rd_late_b8 < half
-  let bits_wrong_b = bits_wrong_b + 1
-else
-  if rd_before_b8 < half
-    let clock_b8 = -1e9
-    meas tran clock_b8 when v(clk)=$&half rise=1 from=200.000n
-    if clock_b8 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let rd_valid_b8 = -1e9
-    meas tran rd_valid_b8 when v(rd_b)=$&half cross=1 from=201.000n
-    if rd_valid_b8 = -1e9
-      let measure_failures = measure_failures + 1
-    end
-    let access_b8 = (rd_valid_b8 - clock_b8) * 1e9
-    let access_count_b = access_count_b + 1
-    if access_b8 > access_ns_b
-      let access_ns_b = access_b8
-    end
-  end
-end
-let bits_read_b = bits_read_b + 1
 let bits_wrong_b = bits_wrong_b + hold_wrong_b
 * the bit's gated current is read across its estimated 10 ohm rail
 let q_vdd = -1e9
-meas tran q_vdd integ i(vdd) from=41.000n to=121.000n
+meas tran q_vdd integ i(vdd) from=31.000n to=111.000n
 if q_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_column = -1e9
-meas tran q_column integ i(vdd_col) from=41.000n to=121.000n
+meas tran q_column integ i(vdd_col) from=31.000n to=111.000n
 if q_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)
 let flux_bit = -1e9
-meas tran flux_bit integ rail_drop from=41.000n to=121.000n
+meas tran flux_bit integ rail_drop from=31.000n to=111.000n
 if flux_bit = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -1090,35 +794,35 @@ let slice_mw = -(q_vdd + q_column) * supply_level / (8 * period) * 1e3
 let bit_mw = (-q_column + q_bit_gated) * supply_level / (8 * period) * 1e3
 let power_mw = slice_mw + 15 * bit_mw
 let q_both_vdd = -1e9
-meas tran q_both_vdd integ i(vdd) from=131.000n to=211.000n
+meas tran q_both_vdd integ i(vdd) from=121.000n to=161.000n
 if q_both_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_both_column = -1e9
-meas tran q_both_column integ i(vdd_col) from=131.000n to=211.000n
+meas tran q_both_column integ i(vdd_col) from=121.000n to=161.000n
 if q_both_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let flux_both_bit = -1e9
-meas tran flux_both_bit integ rail_drop from=131.000n to=211.000n
+meas tran flux_both_bit integ rail_drop from=121.000n to=161.000n
 if flux_both_bit = -1e9
   let measure_failures = measure_failures + 1
 end
-let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / (8 * period) * 1e3
-let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / (8 * period) * 1e3
+let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / (4 * period) * 1e3
+let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / (4 * period) * 1e3
 let power_both_mw = both_slice_mw + 15 * both_bit_mw
 let q_idle_vdd = -1e9
-meas tran q_idle_vdd integ i(vdd) from=221.000n to=241.000n
+meas tran q_idle_vdd integ i(vdd) from=171.000n to=191.000n
 if q_idle_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let q_idle_column = -1e9
-meas tran q_idle_column integ i(vdd_col) from=221.000n to=241.000n
+meas tran q_idle_column integ i(vdd_col) from=171.000n to=191.000n
 if q_idle_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let flux_idle_bit = -1e9
-meas tran flux_idle_bit integ rail_drop from=221.000n to=241.000n
+meas tran flux_idle_bit integ rail_drop from=171.000n to=191.000n
 if flux_idle_bit = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -1126,17 +830,17 @@ let idle_slice = -(q_idle_vdd + q_idle_column)
 let idle_bit = -q_idle_column + flux_idle_bit / 10
 let idle_power_uw = (idle_slice + 15 * idle_bit) * supply_level / (20.000e-9) * 1e6
 let i_stopped_vdd = -1e9
-meas tran i_stopped_vdd avg i(vdd) from=251.000n to=271.000n
+meas tran i_stopped_vdd avg i(vdd) from=201.000n to=221.000n
 if i_stopped_vdd = -1e9
   let measure_failures = measure_failures + 1
 end
 let i_stopped_column = -1e9
-meas tran i_stopped_column avg i(vdd_col) from=251.000n to=271.000n
+meas tran i_stopped_column avg i(vdd_col) from=201.000n to=221.000n
 if i_stopped_column = -1e9
   let measure_failures = measure_failures + 1
 end
 let drop_stopped = -1e9
-meas tran drop_stopped avg rail_drop from=251.000n to=271.000n
+meas tran drop_stopped avg rail_drop from=201.000n to=221.000n
 if drop_stopped = -1e9
   let measure_failures = measure_failures + 1
 end

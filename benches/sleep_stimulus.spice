@@ -3,7 +3,7 @@
 
 vclk_source clk_source 0 pwl(0.000n {vdd*0})
 vpd_source pd_source 0 pwl(0.000n {vdd*1})
-vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 0.200n {vdd*0} 0.300n {vdd*1})
 vre_source re_source 0 pwl(0.000n {vdd*0})
 vra0_source ra0_source 0 pwl(0.000n {vdd*0})
 vra1_source ra1_source 0 pwl(0.000n {vdd*0})

@@ -1,31 +1,31 @@
 * stimulus of the wake bench
 * typed out by scripts/type_stimulus.py; edit the script, not this file
 
-vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0} 260.950n {vdd*0} 261.050n {vdd*1} 265.950n {vdd*1} 266.050n {vdd*0})
-vpd_source pd_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 101.300n {vdd*1} 101.400n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 220.000n {vdd*1} 220.100n {vdd*0})
-vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 2.000n {vdd*0} 2.100n {vdd*1})
-vre_source re_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra0_source ra0_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
-vra1_source ra1_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
-vra2_source ra2_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
-vra3_source ra3_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
-vra4_source ra4_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
-vra5_source ra5_source 0 pwl(0.000n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
-vwe_source we_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 46.000n {vdd*0} 46.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 156.000n {vdd*0} 156.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vwd_source wd_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0})
-vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1})
-vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 126.000n {vdd*1} 126.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 236.000n {vdd*1} 236.100n {vdd*0})
-vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
-vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0} 246.000n {vdd*0} 246.100n {vdd*1})
-vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
-vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
-vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 46.000n {vdd*1} 46.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 156.000n {vdd*1} 156.100n {vdd*0})
+vclk_source clk_source 0 pwl(0.000n {vdd*0} 0.950n {vdd*0} 1.050n {vdd*1} 5.950n {vdd*1} 6.050n {vdd*0} 10.950n {vdd*0} 11.050n {vdd*1} 15.950n {vdd*1} 16.050n {vdd*0} 20.950n {vdd*0} 21.050n {vdd*1} 25.950n {vdd*1} 26.050n {vdd*0} 30.950n {vdd*0} 31.050n {vdd*1} 35.950n {vdd*1} 36.050n {vdd*0} 40.950n {vdd*0} 41.050n {vdd*1} 45.950n {vdd*1} 46.050n {vdd*0} 50.950n {vdd*0} 51.050n {vdd*1} 55.950n {vdd*1} 56.050n {vdd*0} 60.950n {vdd*0} 61.050n {vdd*1} 65.950n {vdd*1} 66.050n {vdd*0} 70.950n {vdd*0} 71.050n {vdd*1} 75.950n {vdd*1} 76.050n {vdd*0} 80.950n {vdd*0} 81.050n {vdd*1} 85.950n {vdd*1} 86.050n {vdd*0} 90.950n {vdd*0} 91.050n {vdd*1} 95.950n {vdd*1} 96.050n {vdd*0} 100.950n {vdd*0} 101.050n {vdd*1} 105.950n {vdd*1} 106.050n {vdd*0} 110.950n {vdd*0} 111.050n {vdd*1} 115.950n {vdd*1} 116.050n {vdd*0} 120.950n {vdd*0} 121.050n {vdd*1} 125.950n {vdd*1} 126.050n {vdd*0} 130.950n {vdd*0} 131.050n {vdd*1} 135.950n {vdd*1} 136.050n {vdd*0} 140.950n {vdd*0} 141.050n {vdd*1} 145.950n {vdd*1} 146.050n {vdd*0} 150.950n {vdd*0} 151.050n {vdd*1} 155.950n {vdd*1} 156.050n {vdd*0} 160.950n {vdd*0} 161.050n {vdd*1} 165.950n {vdd*1} 166.050n {vdd*0} 170.950n {vdd*0} 171.050n {vdd*1} 175.950n {vdd*1} 176.050n {vdd*0} 180.950n {vdd*0} 181.050n {vdd*1} 185.950n {vdd*1} 186.050n {vdd*0} 190.950n {vdd*0} 191.050n {vdd*1} 195.950n {vdd*1} 196.050n {vdd*0} 200.950n {vdd*0} 201.050n {vdd*1} 205.950n {vdd*1} 206.050n {vdd*0} 210.950n {vdd*0} 211.050n {vdd*1} 215.950n {vdd*1} 216.050n {vdd*0} 220.950n {vdd*0} 221.050n {vdd*1} 225.950n {vdd*1} 226.050n {vdd*0} 230.950n {vdd*0} 231.050n {vdd*1} 235.950n {vdd*1} 236.050n {vdd*0} 240.950n {vdd*0} 241.050n {vdd*1} 245.950n {vdd*1} 246.050n {vdd*0} 250.950n {vdd*0} 251.050n {vdd*1} 255.950n {vdd*1} 256.050n {vdd*0})
+vpd_source pd_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 91.300n {vdd*1} 91.400n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 210.000n {vdd*1} 210.100n {vdd*0})
+vrst_n_source rst_n_source 0 pwl(0.000n {vdd*0} 0.200n {vdd*0} 0.300n {vdd*1})
+vre_source re_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
+vra0_source ra0_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra1_source ra1_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 226.000n {vdd*0} 226.100n {vdd*1})
+vra2_source ra2_source 0 pwl(0.000n {vdd*0} 116.000n {vdd*0} 116.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 226.000n {vdd*0} 226.100n {vdd*1})
+vra3_source ra3_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra4_source ra4_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra5_source ra5_source 0 pwl(0.000n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 136.000n {vdd*1} 136.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vwe_source we_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwa0_source wa0_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwa1_source wa1_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwa2_source wa2_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwa3_source wa3_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwa4_source wa4_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwa5_source wa5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 146.000n {vdd*0} 146.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vwd_source wd_source 0 pwl(0.000n {vdd*0} 16.000n {vdd*0} 16.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0})
+vre_b_source re_b_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1})
+vra_b0_source ra_b0_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 116.000n {vdd*1} 116.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 226.000n {vdd*1} 226.100n {vdd*0})
+vra_b1_source ra_b1_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra_b2_source ra_b2_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0} 126.000n {vdd*0} 126.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0} 236.000n {vdd*0} 236.100n {vdd*1})
+vra_b3_source ra_b3_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
+vra_b4_source ra_b4_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
+vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 26.000n {vdd*0} 26.100n {vdd*1} 36.000n {vdd*1} 36.100n {vdd*0} 136.000n {vdd*0} 136.100n {vdd*1} 146.000n {vdd*1} 146.100n {vdd*0})
 
 .ic v(xslice.xcolumn.xcell0.q)=0 v(xslice.xcolumn.xcell0.qb)={vdd}
 .ic v(xslice.xcolumn.xcell1.q)=0 v(xslice.xcolumn.xcell1.qb)={vdd}
@@ -44,7 +44,7 @@ vra_b5_source ra_b5_source 0 pwl(0.000n {vdd*0} 36.000n {vdd*0} 36.100n {vdd*1} 
 .ic v(xslice.xcolumn.xidle3.q)=0 v(xslice.xcolumn.xidle3.qb)={vdd}
 
 
-.tran 50p 260.750n
+.tran 50p 250.750n
 
 .control
 set num_threads=1
@@ -62,17 +62,17 @@ let hold_wrong = 0
 let access_ns = 0
 let access_count = 0
 let rd_before0 = -1e9
-meas tran rd_before0 find v(rd) at=41.000n
+meas tran rd_before0 find v(rd) at=31.000n
 if rd_before0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early0 = -1e9
-meas tran rd_early0 find v(rd) at=45.000n
+meas tran rd_early0 find v(rd) at=35.000n
 if rd_early0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late0 = -1e9
-meas tran rd_late0 find v(rd) at=50.500n
+meas tran rd_late0 find v(rd) at=40.500n
 if rd_late0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -81,12 +81,12 @@ if rd_early0 < half | rd_late0 < half
 else
   if rd_before0 < half
     let clock0 = -1e9
-    meas tran clock0 when v(clk)=$&half rise=1 from=40.000n
+    meas tran clock0 when v(clk)=$&half rise=1 from=30.000n
     if clock0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid0 = -1e9
-    meas tran rd_valid0 when v(rd)=$&half cross=1 from=41.000n
+    meas tran rd_valid0 when v(rd)=$&half cross=1 from=31.000n
     if rd_valid0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -99,17 +99,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before1 = -1e9
-meas tran rd_before1 find v(rd) at=131.000n
+meas tran rd_before1 find v(rd) at=121.000n
 if rd_before1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early1 = -1e9
-meas tran rd_early1 find v(rd) at=135.000n
+meas tran rd_early1 find v(rd) at=125.000n
 if rd_early1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late1 = -1e9
-meas tran rd_late1 find v(rd) at=140.500n
+meas tran rd_late1 find v(rd) at=130.500n
 if rd_late1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -118,12 +118,12 @@ if rd_early1 < half | rd_late1 < half
 else
   if rd_before1 < half
     let clock1 = -1e9
-    meas tran clock1 when v(clk)=$&half rise=1 from=130.000n
+    meas tran clock1 when v(clk)=$&half rise=1 from=120.000n
     if clock1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid1 = -1e9
-    meas tran rd_valid1 when v(rd)=$&half cross=1 from=131.000n
+    meas tran rd_valid1 when v(rd)=$&half cross=1 from=121.000n
     if rd_valid1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -136,17 +136,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before2 = -1e9
-meas tran rd_before2 find v(rd) at=141.000n
+meas tran rd_before2 find v(rd) at=131.000n
 if rd_before2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early2 = -1e9
-meas tran rd_early2 find v(rd) at=145.000n
+meas tran rd_early2 find v(rd) at=135.000n
 if rd_early2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late2 = -1e9
-meas tran rd_late2 find v(rd) at=150.500n
+meas tran rd_late2 find v(rd) at=140.500n
 if rd_late2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -155,12 +155,12 @@ if rd_early2 < half | rd_late2 < half
 else
   if rd_before2 < half
     let clock2 = -1e9
-    meas tran clock2 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock2 when v(clk)=$&half rise=1 from=130.000n
     if clock2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid2 = -1e9
-    meas tran rd_valid2 when v(rd)=$&half cross=1 from=141.000n
+    meas tran rd_valid2 when v(rd)=$&half cross=1 from=131.000n
     if rd_valid2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -173,17 +173,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before3 = -1e9
-meas tran rd_before3 find v(rd) at=151.000n
+meas tran rd_before3 find v(rd) at=141.000n
 if rd_before3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early3 = -1e9
-meas tran rd_early3 find v(rd) at=155.000n
+meas tran rd_early3 find v(rd) at=145.000n
 if rd_early3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late3 = -1e9
-meas tran rd_late3 find v(rd) at=160.500n
+meas tran rd_late3 find v(rd) at=150.500n
 if rd_late3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -192,12 +192,12 @@ if rd_early3 < half | rd_late3 < half
 else
   if rd_before3 < half
     let clock3 = -1e9
-    meas tran clock3 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock3 when v(clk)=$&half rise=1 from=140.000n
     if clock3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid3 = -1e9
-    meas tran rd_valid3 when v(rd)=$&half cross=1 from=151.000n
+    meas tran rd_valid3 when v(rd)=$&half cross=1 from=141.000n
     if rd_valid3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -210,17 +210,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before4 = -1e9
-meas tran rd_before4 find v(rd) at=241.000n
+meas tran rd_before4 find v(rd) at=231.000n
 if rd_before4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early4 = -1e9
-meas tran rd_early4 find v(rd) at=245.000n
+meas tran rd_early4 find v(rd) at=235.000n
 if rd_early4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late4 = -1e9
-meas tran rd_late4 find v(rd) at=250.500n
+meas tran rd_late4 find v(rd) at=240.500n
 if rd_late4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -229,12 +229,12 @@ if rd_early4 > half | rd_late4 > half
 else
   if rd_before4 > half
     let clock4 = -1e9
-    meas tran clock4 when v(clk)=$&half rise=1 from=240.000n
+    meas tran clock4 when v(clk)=$&half rise=1 from=230.000n
     if clock4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid4 = -1e9
-    meas tran rd_valid4 when v(rd)=$&half cross=1 from=241.000n
+    meas tran rd_valid4 when v(rd)=$&half cross=1 from=231.000n
     if rd_valid4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -247,17 +247,17 @@ else
 end
 let bits_read = bits_read + 1
 let rd_before5 = -1e9
-meas tran rd_before5 find v(rd) at=251.000n
+meas tran rd_before5 find v(rd) at=241.000n
 if rd_before5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early5 = -1e9
-meas tran rd_early5 find v(rd) at=255.000n
+meas tran rd_early5 find v(rd) at=245.000n
 if rd_early5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late5 = -1e9
-meas tran rd_late5 find v(rd) at=260.500n
+meas tran rd_late5 find v(rd) at=250.500n
 if rd_late5 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -266,12 +266,12 @@ if rd_early5 < half | rd_late5 < half
 else
   if rd_before5 < half
     let clock5 = -1e9
-    meas tran clock5 when v(clk)=$&half rise=1 from=250.000n
+    meas tran clock5 when v(clk)=$&half rise=1 from=240.000n
     if clock5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid5 = -1e9
-    meas tran rd_valid5 when v(rd)=$&half cross=1 from=251.000n
+    meas tran rd_valid5 when v(rd)=$&half cross=1 from=241.000n
     if rd_valid5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -290,17 +290,17 @@ let hold_wrong_b = 0
 let access_ns_b = 0
 let access_count_b = 0
 let rd_before_b0 = -1e9
-meas tran rd_before_b0 find v(rd_b) at=41.000n
+meas tran rd_before_b0 find v(rd_b) at=31.000n
 if rd_before_b0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b0 = -1e9
-meas tran rd_early_b0 find v(rd_b) at=45.000n
+meas tran rd_early_b0 find v(rd_b) at=35.000n
 if rd_early_b0 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b0 = -1e9
-meas tran rd_late_b0 find v(rd_b) at=50.500n
+meas tran rd_late_b0 find v(rd_b) at=40.500n
 if rd_late_b0 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -309,12 +309,12 @@ if rd_early_b0 < half | rd_late_b0 < half
 else
   if rd_before_b0 < half
     let clock_b0 = -1e9
-    meas tran clock_b0 when v(clk)=$&half rise=1 from=40.000n
+    meas tran clock_b0 when v(clk)=$&half rise=1 from=30.000n
     if clock_b0 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b0 = -1e9
-    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=41.000n
+    meas tran rd_valid_b0 when v(rd_b)=$&half cross=1 from=31.000n
     if rd_valid_b0 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -327,17 +327,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b1 = -1e9
-meas tran rd_before_b1 find v(rd_b) at=131.000n
+meas tran rd_before_b1 find v(rd_b) at=121.000n
 if rd_before_b1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b1 = -1e9
-meas tran rd_early_b1 find v(rd_b) at=135.000n
+meas tran rd_early_b1 find v(rd_b) at=125.000n
 if rd_early_b1 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b1 = -1e9
-meas tran rd_late_b1 find v(rd_b) at=140.500n
+meas tran rd_late_b1 find v(rd_b) at=130.500n
 if rd_late_b1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -346,12 +346,12 @@ if rd_early_b1 < half | rd_late_b1 < half
 else
   if rd_before_b1 < half
     let clock_b1 = -1e9
-    meas tran clock_b1 when v(clk)=$&half rise=1 from=130.000n
+    meas tran clock_b1 when v(clk)=$&half rise=1 from=120.000n
     if clock_b1 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b1 = -1e9
-    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=131.000n
+    meas tran rd_valid_b1 when v(rd_b)=$&half cross=1 from=121.000n
     if rd_valid_b1 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -364,17 +364,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b2 = -1e9
-meas tran rd_before_b2 find v(rd_b) at=141.000n
+meas tran rd_before_b2 find v(rd_b) at=131.000n
 if rd_before_b2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b2 = -1e9
-meas tran rd_early_b2 find v(rd_b) at=145.000n
+meas tran rd_early_b2 find v(rd_b) at=135.000n
 if rd_early_b2 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b2 = -1e9
-meas tran rd_late_b2 find v(rd_b) at=150.500n
+meas tran rd_late_b2 find v(rd_b) at=140.500n
 if rd_late_b2 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -383,12 +383,12 @@ if rd_early_b2 < half | rd_late_b2 < half
 else
   if rd_before_b2 < half
     let clock_b2 = -1e9
-    meas tran clock_b2 when v(clk)=$&half rise=1 from=140.000n
+    meas tran clock_b2 when v(clk)=$&half rise=1 from=130.000n
     if clock_b2 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b2 = -1e9
-    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=141.000n
+    meas tran rd_valid_b2 when v(rd_b)=$&half cross=1 from=131.000n
     if rd_valid_b2 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -401,17 +401,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b3 = -1e9
-meas tran rd_before_b3 find v(rd_b) at=151.000n
+meas tran rd_before_b3 find v(rd_b) at=141.000n
 if rd_before_b3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b3 = -1e9
-meas tran rd_early_b3 find v(rd_b) at=155.000n
+meas tran rd_early_b3 find v(rd_b) at=145.000n
 if rd_early_b3 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b3 = -1e9
-meas tran rd_late_b3 find v(rd_b) at=160.500n
+meas tran rd_late_b3 find v(rd_b) at=150.500n
 if rd_late_b3 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -420,12 +420,12 @@ if rd_early_b3 < half | rd_late_b3 < half
 else
   if rd_before_b3 < half
     let clock_b3 = -1e9
-    meas tran clock_b3 when v(clk)=$&half rise=1 from=150.000n
+    meas tran clock_b3 when v(clk)=$&half rise=1 from=140.000n
     if clock_b3 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b3 = -1e9
-    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=151.000n
+    meas tran rd_valid_b3 when v(rd_b)=$&half cross=1 from=141.000n
     if rd_valid_b3 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -438,17 +438,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b4 = -1e9
-meas tran rd_before_b4 find v(rd_b) at=241.000n
+meas tran rd_before_b4 find v(rd_b) at=231.000n
 if rd_before_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b4 = -1e9
-meas tran rd_early_b4 find v(rd_b) at=245.000n
+meas tran rd_early_b4 find v(rd_b) at=235.000n
 if rd_early_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b4 = -1e9
-meas tran rd_late_b4 find v(rd_b) at=250.500n
+meas tran rd_late_b4 find v(rd_b) at=240.500n
 if rd_late_b4 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -457,12 +457,12 @@ if rd_early_b4 < half | rd_late_b4 < half
 else
   if rd_before_b4 < half
     let clock_b4 = -1e9
-    meas tran clock_b4 when v(clk)=$&half rise=1 from=240.000n
+    meas tran clock_b4 when v(clk)=$&half rise=1 from=230.000n
     if clock_b4 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b4 = -1e9
-    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=241.000n
+    meas tran rd_valid_b4 when v(rd_b)=$&half cross=1 from=231.000n
     if rd_valid_b4 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -475,17 +475,17 @@ else
 end
 let bits_read_b = bits_read_b + 1
 let rd_before_b5 = -1e9
-meas tran rd_before_b5 find v(rd_b) at=251.000n
+meas tran rd_before_b5 find v(rd_b) at=241.000n
 if rd_before_b5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_early_b5 = -1e9
-meas tran rd_early_b5 find v(rd_b) at=255.000n
+meas tran rd_early_b5 find v(rd_b) at=245.000n
 if rd_early_b5 = -1e9
   let measure_failures = measure_failures + 1
 end
 let rd_late_b5 = -1e9
-meas tran rd_late_b5 find v(rd_b) at=260.500n
+meas tran rd_late_b5 find v(rd_b) at=250.500n
 if rd_late_b5 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -494,12 +494,12 @@ if rd_early_b5 > half | rd_late_b5 > half
 else
   if rd_before_b5 > half
     let clock_b5 = -1e9
-    meas tran clock_b5 when v(clk)=$&half rise=1 from=250.000n
+    meas tran clock_b5 when v(clk)=$&half rise=1 from=240.000n
     if clock_b5 = -1e9
       let measure_failures = measure_failures + 1
     end
     let rd_valid_b5 = -1e9
-    meas tran rd_valid_b5 when v(rd_b)=$&half cross=1 from=251.000n
+    meas tran rd_valid_b5 when v(rd_b)=$&half cross=1 from=241.000n
     if rd_valid_b5 = -1e9
       let measure_failures = measure_failures + 1
     end
@@ -539,7 +539,7 @@ if vvdd_released1 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released1 * 1e3
 end
 let vvdd_second1 = -1e9
-meas tran vvdd_second1 find v(xslice.vvdd) at=121.000n
+meas tran vvdd_second1 find v(xslice.vvdd) at=111.000n
 if vvdd_second1 = -1e9
   let measure_failures = measure_failures + 1
 end
@@ -579,7 +579,7 @@ if vvdd_released2 * 1e3 > vvdd_sleep_mv
   let vvdd_sleep_mv = vvdd_released2 * 1e3
 end
 let vvdd_second2 = -1e9
-meas tran vvdd_second2 find v(xslice.vvdd) at=231.000n
+meas tran vvdd_second2 find v(xslice.vvdd) at=221.000n
 if vvdd_second2 = -1e9
   let measure_failures = measure_failures + 1
 end

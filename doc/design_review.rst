@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit 8416426 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit 44a1668 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -67,7 +67,7 @@ passed yet.
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
      - mean -15.4 mV, sigma 4.15 mV at tt; mean -22.5 mV, sigma 7.01 mV at ss cold (40 samples each,
-       extracted slice, sign-off run of 8416426)
+       extracted slice, sign-off run of 44a1668)
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
@@ -82,7 +82,7 @@ passed yet.
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of 8416426)
+     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of 44a1668)
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate

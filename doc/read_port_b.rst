@@ -84,7 +84,7 @@ Timing at the corners
 The function bench prints port B's phases in a read of a 0 that follows a read, from the clock pin's
 rise, and the bitline's distance below VREF when the replica fires and when AMP_B rises.
 
-.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit 8416426
+.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit 44a1668
    :header-rows: 1
 
    * - Corner
@@ -145,7 +145,7 @@ at any of the five corners.
 Results
 -------
 
-.. list-table:: Port B, extracted slice, sign-off run of commit 8416426
+.. list-table:: Port B, extracted slice, sign-off run of commit 44a1668
    :header-rows: 1
 
    * - Corner

@@ -23,8 +23,10 @@ READ_ROWS = (0, 1, 7, 8, 31, 32, 62, 63)
 FUNCTION_ORDER = {False: (0, 1, 8, 7, 32, 31, 62, 63), True: (1, 0, 7, 8, 31, 32, 63, 62)}
 SENTINEL = "-1e9"
 AGGRESSOR_ROW = 40
-# reset lets go at 2 ns and READY rises at the second edge after it, so cycle 3 takes the first access
-WAKE_CYCLES = 3
+# reset lets go 0.8 ns before the first clock edge and READY rises at the second edge, so cycle 2 takes
+# the first access
+RESET_RELEASE_NS = 0.2
+WAKE_CYCLES = 2
 # the headers turn off at the second of these, and vvdd is below 1 mV when pd falls at ss cold and ff hot
 SLEEP_CYCLES = 6
 PINS = ["pd", "rst_n", "re"] + [f"ra{k}" for k in range(6)] + ["we"] + [f"wa{k}" for k in range(6)] + ["wd"]
@@ -57,6 +59,7 @@ class Plan:
         self.extra_control = []
         self.step_ns = 0.05
         self.tail_ns = None
+        self.reset_release_ns = RESET_RELEASE_NS
 
     def cycle(self, pd=0, read=None, write=None, expect=None, hold=None, pd_change_ns=None,
               read_b=None, expect_b=None):
@@ -104,7 +107,7 @@ class Plan:
 
 
 def pwl_lines(plan):
-    reset_ns = plan.start_ns + 2.0
+    reset_ns = plan.start_ns + plan.reset_release_ns
     lines = []
     clock = []
     clock_cycles = len(plan.cycles) + 1 if plan.clock_cycles is None else plan.clock_cycles
@@ -358,7 +361,7 @@ def power_plan():
         row = number & 1
         plan.cycle(read=row, expect=row)
     last_port_a = len(plan.cycles) - 1
-    for number in range(9):
+    for number in range(5):
         row = number & 1
         plan.cycle(read=row, expect=row, read_b=1 - row, expect_b=1 - row)
     last_read = len(plan.cycles) - 1
@@ -369,9 +372,10 @@ def power_plan():
     plan.clock_cycles = len(plan.cycles)
     for _ in range(2):
         plan.cycle()
-    cycles = 8
+    # eight read cycles for the locked row, four (two periods of the data) for the both-port figure
+    cycles, both_cycles = 8, 4
     start, stop = plan.edge_ns(last_port_a + 1 - cycles), plan.edge_ns(last_port_a + 1)
-    both_start, both_stop = plan.edge_ns(last_read + 1 - cycles), plan.edge_ns(last_read + 1)
+    both_start, both_stop = plan.edge_ns(last_read + 1 - both_cycles), plan.edge_ns(last_read + 1)
     idle_start, idle_stop = plan.edge_ns(last_read + 2), plan.edge_ns(last_read + 4)
     stopped_start, stopped_stop = plan.edge_ns(plan.clock_cycles), plan.stop_ns() - 1
     plan.extra_control = [
@@ -388,8 +392,8 @@ def power_plan():
         f"meas tran q_both_vdd integ i(vdd) from={both_start:.3f}n to={both_stop:.3f}n",
         f"meas tran q_both_column integ i(vdd_col) from={both_start:.3f}n to={both_stop:.3f}n",
         f"meas tran flux_both_bit integ rail_drop from={both_start:.3f}n to={both_stop:.3f}n",
-        f"let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / ({cycles} * period) * 1e3",
-        f"let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / ({cycles} * period) * 1e3",
+        f"let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / ({both_cycles} * period) * 1e3",
+        f"let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / ({both_cycles} * period) * 1e3",
         "let power_both_mw = both_slice_mw + 15 * both_bit_mw",
         f"meas tran q_idle_vdd integ i(vdd) from={idle_start:.3f}n to={idle_stop:.3f}n",
         f"meas tran q_idle_column integ i(vdd_col) from={idle_start:.3f}n to={idle_stop:.3f}n",
@@ -428,6 +432,7 @@ def macro_plan():
     both read one row.
     """
     plan = Plan(bits=BITS, start_ns=MACRO_START_NS)
+    plan.reset_release_ns = 2.0
     for _ in range(4):
         plan.cycle()
     rows = list(MACRO_WORDS)
@@ -443,7 +448,7 @@ def macro_plan():
 
 def macro_check_lines(plan):
     """Strobes every rd and rd_b pin as check_lines strobes the slice's, and gathers the bits into words."""
-    release = plan.start_ns + 2.0 + EDGE_NS / 2
+    release = plan.start_ns + plan.reset_release_ns + EDGE_NS / 2
     control = [
         f"meas tran supply_level find v(vdd) at={plan.start_ns:.3f}n",
         "let half = supply_level/2",

@@ -159,11 +159,11 @@ def test_function_plan_holds_rd_through_two_writes_of_row_40():
 
 
 def test_first_access_follows_ready():
-    """Reset lets go at 2 ns and READY rises at the second edge after it, so no plan accesses before cycle 3."""
+    """Reset lets go before the first edge and READY rises at the second, so no plan accesses before cycle 2."""
     for make in (stimulus.function_plan, stimulus.wake_plan, stimulus.power_plan, stimulus.model_read_plan):
         plan, _ = make()
         first = next(index for index, levels in enumerate(plan.cycles) if levels["re"] or levels["re_b"] or levels["we"])
-        assert first >= 3
+        assert first >= stimulus.WAKE_CYCLES == 2
 
 
 def test_checked_plans_stop_between_the_last_strobe_and_the_next_rise():
