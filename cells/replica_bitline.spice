@@ -13,7 +13,7 @@ xpre rbl pchb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ as a slice's, so the replica 
 xcolumn rbl rwl vdd vss replica_column
 
 * detector, high once the replica has fallen below its trip point
-xdetp fire_raw rbl vvdd vvdd sg13_lv_pmos w=0.3u l=0.13u  $ 1/3 of wn, trips near 0.4 vdd
+xdetp fire_raw rbl vvdd vvdd sg13_lv_pmos w=0.3u l=0.13u  $ 1/3 of wn, trips below mid-rail
 xdetn fire_raw rbl vss vss sg13_lv_nmos w=0.9u l=0.13u
 xdet fire fire_raw vvdd vss sg13g2_buf_1
 

@@ -12,7 +12,7 @@ replica bitline as well as by its delay chain. A PMOS header gates the periphery
 Every figure below names its source and its run. Figures of the register file come from transistor-level
 blocks with estimated wire loads and the extracted sense slice (named "extracted slice" below), which every
 bench simulates, or from the model. The sign-off run is that of ``make ci`` on a clean clone of commit
-44a1668.
+aefb2af.
 
 Pins
 ----
@@ -88,7 +88,7 @@ gated rail is discharged. When PD falls, the weak header turns on without a cloc
 at the next edge (E1), and READY rises at the edge after (E2). The first reads are sampled at E3. Port B
 follows the same rules as port A, and its data appear on RD_B 0.09 to 0.19 ns after port A's would.
 
-.. list-table:: Timing, extracted slice, sign-off run of commit 44a1668
+.. list-table:: Timing, extracted slice, sign-off run of commit aefb2af
    :header-rows: 1
 
    * - Parameter
@@ -128,7 +128,7 @@ Function
 
 A checkerboard and its inverse written to rows 0, 1, 7, 8, 31, 32, 62 and 63 of the critical column, each
 row read back on port A while the next is written and on port B in the same cycle, read with no wrong bit
-on either port at every corner (extracted slice, sign-off run of 44a1668). Port B reads the row written two
+on either port at every corner (extracted slice, sign-off run of aefb2af). Port B reads the row written two
 cycles before, which holds the complement of port A's data and is port A's neighbour in half the cycles,
 then both ports read one row, and port B reads beside the writes of a 1 and a 0 to another row
 (``doc/read_port_b.rst``). With one port, the same pattern read with no wrong bit at every crossing
@@ -141,7 +141,7 @@ access of 2.58 and 3.58 ns on port A and 2.68 and 3.54 ns on port B (``doc/macro
 Power
 -----
 
-.. list-table:: Extracted slice, sign-off run of commit 44a1668
+.. list-table:: Extracted slice, sign-off run of commit aefb2af
    :header-rows: 1
 
    * - Parameter
@@ -152,7 +152,7 @@ Power
      - 0.992 mW
    * - Active power, a read every cycle on both ports, tt
      - 1.0 mW (project stretch row)
-     - 1.76 mW
+     - 1.69 mW (over four read cycles)
    * - Idle, clock running with no access, tt
      -
      - 158 uW
@@ -170,7 +170,7 @@ Power
      - 8.55 uA
    * - Peak VDD current at wake, ff 1.32 V 85 C
      -
-     - 6.9 mA
+     - 6.7 mA
 
 Port B idle costs 0.11 mW of the active power row, mostly its copy of the phase generator and its
 registers, which are clocked every cycle (``doc/failures.rst``). The power of both ports reading misses
@@ -183,7 +183,7 @@ tt until the clock runs again.
 Sense offset
 ------------
 
-.. list-table:: Extracted slice, 40 fixed-seed mismatch samples, sign-off run of commit 44a1668
+.. list-table:: Extracted slice, 40 fixed-seed mismatch samples, sign-off run of commit aefb2af
    :header-rows: 1
 
    * - Parameter
@@ -227,8 +227,8 @@ Read model and failure probability
 
 The model (``doc/model.rst``) predicts access from the phase generator's instants, the bitline step, the
 latch's regeneration and the output path, each from a block simulation at the same corner, and agrees with a
-transistor read of the far rows within 0.7 to 9.1% at the five corners (model bench, extracted slice,
-sign-off run of 44a1668). Its read margin beyond the mean offset and three times the kT/C estimate is 139.1
+transistor read of the far rows within 1.4 to 9.2% at the five corners (model bench, extracted slice,
+sign-off run of aefb2af). Its read margin beyond the mean offset and three times the kT/C estimate is 139.1
 to 144.1 mV at the five corners, against the 48 mV that six sigma of the offset limit take. The kT/C term
 is an estimate from ``.noise``, 0.62 to 0.78 mV rms referred to the input.
 
@@ -294,7 +294,7 @@ Not met
      - The residual has not been broken down by source. At ss cold the memory of the last read varies
        from sample to sample.
    * - Offset sigma after a read of a 0 at ss 1.08 V -40 C, at most 8 mV (project row)
-     - 9.17 mV over 40 samples (extracted slice, sign-off run of 44a1668)
+     - 9.17 mV over 40 samples (extracted slice, sign-off run of aefb2af)
      - The memory of the previous read varies with each sample's mismatch at that corner
        (``doc/failures.rst``).
    * - Auto-zero settling within 1 mV
@@ -308,5 +308,5 @@ Not met
      - 117 mV at ss cold with the fault, against 48 mV
      - The seven-stage sample window tolerates the weaker stack. The fault stays in as a listed miss.
    * - Active power with both ports reading, at most 1.0 mW (project stretch row)
-     - 1.76 mW at tt
+     - 1.69 mW at tt
      - The precharge crowbar of 32 slices flows for the whole clock-low half. It has not been cut.

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit 44a1668 unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit aefb2af unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -32,7 +32,7 @@ passed yet.
      - An always-on NMOS discharges VVDD once both headers are off and lets go when PD falls, before the
        weak header turns on.
      - wake bench (VVDD before PD falls, VVDD at E2, peak VDD current)
-     - met at all five corners: VVDD at most 1.3 mV before PD falls, 99.99% at E2, peak 6.9 mA at ff
+     - met at all five corners: VVDD at most 1.3 mV before PD falls, 99.99% at E2, peak 6.7 mA at ff
        with port B's periphery
    * - DR3
      - A write and a read sampled together with PD were cut short by clamps and isolation at the same edge.
@@ -67,7 +67,7 @@ passed yet.
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
      - mean -15.4 mV, sigma 4.15 mV at tt; mean -22.5 mV, sigma 7.01 mV at ss cold (40 samples each,
-       extracted slice, sign-off run of 44a1668)
+       extracted slice, sign-off run of aefb2af)
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
@@ -82,7 +82,7 @@ passed yet.
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of 44a1668)
+     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of aefb2af)
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
@@ -286,7 +286,8 @@ passed yet.
      - Simulated time and saved nodes are cut, and the offset searches start narrow at the same
        resolution. No sample, corner, row or fault is dropped.
      - .ci/run on a clean clone, CPU time of every bench in the README
-     - figures of the last clean run in the README; open while they exceed 30 minutes or 12,000 s (ci_time)
+     - met: 25.1 minutes and 10,202 s of CPU time with port B (clean run of aefb2af), CPU time of every
+       bench in the README
    * - D4
      - The slice's schematic was simulated with no wire load on its sense nodes, so every schematic figure
        of the sense path was optimistic.
@@ -349,6 +350,6 @@ passed yet.
        (active_power_both_ports_mw). The precharge crowbar, which flows for the whole half period even
        where the loop settles sooner, is the first item to cut. It has not been cut.
      - power bench, which reads on port A alone and then on both ports
-     - stretch row missed: 1.76 mW with both ports reading. Port B idle costs 0.11 mW, not the 0.04 mW
+     - stretch row missed: 1.69 mW with both ports reading (four cycles). Port B idle costs 0.11 mW, not the 0.04 mW
        estimated, so the locked row with port B idle stands at 0.992 mW against 1.0 mW
        (``doc/failures.rst``)

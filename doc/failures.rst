@@ -405,7 +405,13 @@ Second read port doubled the time of the slice benches
    side of the first answer, which lands on the same cell of the same grid in fewer trials (9.0 against
    13.6 at tt and 15.4 against 18.2 at ss cold, replayed on the 80 samples of that run). A decision
    instant one ns earlier in the offset trials was tried and dropped, because the latch had not decided
-   by then at ss cold (23.3 mV sigma against 7.0 mV).
+   by then at ss cold (23.3 mV sigma against 7.0 mV). The clean run of commit 44a1668 took 30.4 minutes
+   and 11,942 s, still over. Last fix: the slice benches release reset 0.8 ns before the first clock edge,
+   so READY rises at the second edge and the first access comes one cycle earlier in every slice bench,
+   and the both-port power figure is taken over four read cycles, two periods of its data, after one
+   settling cycle. Four-cycle windows of the same run differ by up to 7%, so that figure is good to a few
+   percent (1.69 mW over four cycles, 1.76 mW over eight in the run of 44a1668). The clean run of aefb2af
+   took 25.1 minutes and 10,202 s.
 
 Port B idle costs 0.11 mW
    The active power row (port B idle, port A reading every cycle at tt) rose from 0.881 mW to 0.992 mW

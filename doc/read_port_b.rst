@@ -14,18 +14,18 @@ The cell is the 8T cell with a second read stack, two NMOS onto RBL_B gated by R
 device), so both ports develop the same bitline swing. Its data gate adds 0.9 um of gate to QB, which
 the write at sf cold still flips (function bench).
 
-The column (``scripts/type_column.py``) assumes a 10T cell 4.1 um wide and 2.5 um high, nine Metal2
-tracks across the cell: VDD, RBL, VSS, WBL, WBLB, VSS, RBL_B, VSS, and the stacks below. RBL_B has a
+The column (``scripts/type_column.py``) assumes a 10T cell 4.1 um wide and 2.5 um high, with eight Metal2
+tracks across it (VDD, RBL, VSS, WBL, WBLB, VSS, RBL_B and VSS) over the two read stacks. RBL_B has a
 VSS shield on each side and lies at the far side of the cell from RBL, next to the VDD track of the
 next column. Its estimated loads are 0.20 fF/um to ground, 1 fF to WBLB through one shield, as RBL
-has to WBL, and 0.1 fF to RBL, which also stands for the next column's RBL_B. With the junctions and
-gates of 64 stacks RBL_B carries the same load as RBL. Read-to-read coupling takes about 2 mV from a
+has to WBL, and 0.1 fF to RBL, which also stands for the next column's RBL_B. With the junctions of 64
+stacks RBL_B carries about the load of RBL. Read-to-read coupling takes about 2 mV from a
 read of a 1 at ss cold, against the 5 mV that the margin table of ``doc/sense_amplifier.rst`` holds it
-to. The wordlines are 16 cells of 4.1 um long.
+to. Each wordline runs over 16 cells of 4.1 um.
 
 The sense slice keeps its drawing, 6.6 um wide, and sits within the 8.2 um of two 10T columns. Port A's
-16 slices and port B's 16 are placed in two rows above and two rows below the array, each slice serving
-every second column of its side.
+16 slices and port B's 16 are placed in two rows above and two rows below the array, each slice two
+columns wide.
 
 Periphery
 ---------
@@ -61,16 +61,16 @@ data gate on, as cells holding 0, the leakiest data. The replica wordline is dri
 at the far end of the decoder, through a predecoder whose output follows RWL_B's enable and a row's load
 of 15 cells, so it rises with the real RWL_B in every port-B read and in no other cycle.
 
-The detector is a skewed inverter (0.9 um NMOS under a 0.3 um PMOS), which trips near 0.4 VDD, followed by
-a kit buffer. Its output sets a fired flag, a NOR latch that is cleared in the clock-low half once the
+The detector is a skewed inverter (0.9 um NMOS under a 0.3 um PMOS), sized to trip below half the
+supply, followed by a kit buffer. Its output sets a fired flag, a NOR latch that is cleared in the clock-low half once the
 chain's amplify window has closed. AMP_B is high between reads, and in a read it rises when both the
 chain's amplify tap and the fired flag are high and falls with the chain. The output latches of port B
 open in the chain's window only once the flag is set, so a replica that never fires (power-up, sleep, a
 stuck replica) leaves RD_B holding its data. The precharge restores the replica at the clock fall,
 which resets the detector without ending AMP_B.
 
-With k = 2 the replica falls about twice as fast as a real cell, so it crosses 0.4 VDD when a real read
-of a 0 has moved its bitline about 0.3 VDD. In the function bench the bitline of a read of a 0 (row 8, a
+With k = 2 the replica falls about twice as fast as a real cell, so a real read of a 0 has moved its
+bitline about half as far as the replica when the detector trips. In the function bench the bitline of a read of a 0 (row 8, a
 near row) is 468 to 582 mV below VREF when the replica fires, over the five corners. A cell with a third
 less current than the mean would have moved two thirds as far from VDD, which leaves it at least 260 mV
 below VREF (sf 1.08 V -40 C), well beyond the read margin. A read of a 1 is held by the chain's tap, as on
@@ -84,7 +84,7 @@ Timing at the corners
 The function bench prints port B's phases in a read of a 0 that follows a read, from the clock pin's
 rise, and the bitline's distance below VREF when the replica fires and when AMP_B rises.
 
-.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit 44a1668
+.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit aefb2af
    :header-rows: 1
 
    * - Corner
@@ -145,7 +145,7 @@ at any of the five corners.
 Results
 -------
 
-.. list-table:: Port B, extracted slice, sign-off run of commit 44a1668
+.. list-table:: Port B, extracted slice, sign-off run of commit aefb2af
    :header-rows: 1
 
    * - Corner
@@ -158,31 +158,31 @@ Results
      - 0 of 17
      - 2.66 ns
      - 2.66 ns
-     - 0 of 8
+     - 0 of 6
      - 2.54 ns
    * - ss 1.08 V -40 C
      - 0 of 17
      - 3.51 ns
      - 3.50 ns
-     - 0 of 8
+     - 0 of 6
      - 3.32 ns
    * - ff 1.32 V 85 C
      - 0 of 17
      - 2.24 ns
      - 2.23 ns
-     - 0 of 8
+     - 0 of 6
      - 2.15 ns
    * - sf 1.08 V -40 C
      - 0 of 17
      - 2.97 ns
      - 2.97 ns
-     - 0 of 8
+     - 0 of 6
      - 2.81 ns
    * - fs 1.08 V 85 C
      - 0 of 17
      - 3.42 ns
-     - 3.40 ns
-     - 0 of 8
+     - 3.39 ns
+     - 0 of 6
      - 3.29 ns
 
 Port B is 0.09 to 0.19 ns slower than port A, about the delay of the gate that joins the replica's flag
@@ -197,7 +197,7 @@ bitline falls beside a floating 1 on the other's. It also holds the data being w
 port B's reads of a 1 see WBLB fall. The last three cycles have both ports read one row beside a write
 of row 40, and port B read alone beside the writes of a 1 and of a 0 to row 40 while RD holds.
 
-With both ports reading every cycle the macro draws 1.76 mW at tt (power bench, project stretch row
+With both ports reading every cycle the macro draws 1.69 mW at tt (power bench over four read cycles, project stretch row
 active_power_both_ports_mw against 1.0 mW), against about 1.25 mW in the plan. With port B idle it draws
 0.992 mW, the locked active power row. The precharge crowbar of the sense slices, which flows for the
 whole clock-low half, is the first item to cut. Asleep at ff 1.32 V 85 C the macro draws 6.49 uA from

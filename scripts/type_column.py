@@ -8,7 +8,7 @@ import sys
 ROWS = 64
 SEGMENTS = 4
 CELL_HEIGHT_UM = 2.5
-# nine metal2 tracks of a 10T cell: vdd, rbl, vss, wbl, wblb, vss, rbl_b, vss and the stacks below
+# eight metal2 tracks across a 10T cell (vdd, rbl, vss, wbl, wblb, vss, rbl_b, vss) over its two read stacks
 CELL_WIDTH_UM = 4.1
 
 # estimated metal2 loads along the column

@@ -66,8 +66,8 @@ The datasheet (`doc/datasheet.rst`) gives the timing and the rules of each pin.
 
 ## Results at the typical corner
 
-Every figure below comes from the sign-off run of `make ci` on a clean clone of commit 44a1668 (`bash
-.ci/run`, @WALL@ minutes on 8 cores and @CPU@ s of CPU time in all). The sense slice is simulated from its
+Every figure below comes from the sign-off run of `make ci` on a clean clone of commit aefb2af (`bash
+.ci/run`, 25.1 minutes on 8 cores and 10,202 s of CPU time in all). The sense slice is simulated from its
 extraction in every bench, and the other blocks are transistor-level schematics with estimated wire loads.
 The table gives the typical corner, and the last column the worst of all five corners where the row runs at
 every corner. Rows marked port B are the project's own.
@@ -90,8 +90,8 @@ every corner. Rows marked port B are the project's own.
 | port B: port_b_wake_access_ns and port_b_wake_bits_wrong | at most 4.0 ns, 0 | 2.66 ns, 0 | 3.50 ns (ss 1.08 V -40 C), 0 | wake |
 | sleep_current_ua, 16 columns plus shared parts, both ports | at most 25 uA | | 6.49 uA (ff 1.32 V 85 C) | sleep |
 | active_power_mw, a read every cycle at 100 MHz on port A, port B idle | at most 1.0 mW | 0.992 mW | | power |
-| port B: active_power_both_ports_mw, stretch, both ports reading every cycle | at most 1.0 mW | 1.76 mW, missed | | power |
-| model_access_error_pct, model against a transistor read of the far rows | at most 15% | 1.4% | 9.1% (ss 1.08 V -40 C) | model |
+| port B: active_power_both_ports_mw, stretch, both ports reading every cycle, four cycles | at most 1.0 mW | 1.69 mW, missed | | power |
+| model_access_error_pct, model against a transistor read of the far rows (slice without port B) | at most 15% | 1.4% | 9.2% (ss 1.08 V -40 C) | model |
 | model_read_margin_mv, project row: margin beyond the mean offset and 3 sigma of kT/C | at least 48 mV | 140.7 mV | 139.1 mV (fs 1.08 V 85 C) | model |
 | sequencer_bench_failures, Icarus bench and reset test on RTL and netlist | 0 | 0 | | sequencer |
 | sequencer_setup_slack_ns and hold, slow and fast Liberty, 5% derate | at least 0 | 1.03 ns, 0.14 ns | | sequencer_flow |
@@ -112,17 +112,30 @@ The rows on each history are the project's own. At ss cold the threshold after a
 limit, because the memory of the previous read there varies with each sample's mismatch (row
 regfile:spec:offset_after_0_cold of `signoff/pending`). The planted fault that draws port A's read stacks
 in the thick-oxide device no longer takes the model's read margin below its row, because the longer sample
-window tolerates the weaker stack (@THICK@ mV at ss cold with the fault), and it stays in as a listed miss.
+window tolerates the weaker stack (116 mV at ss cold with the fault), and it stays in as a listed miss.
 
-The run took @WALL@ minutes and @CPU@ s of CPU time, within the 30 minutes and 12,000 s that CI is held to.
+The run took 25.1 minutes and 10,202 s of CPU time, within the 30 minutes and 12,000 s that CI is held to.
 Port B nearly doubled the transistors of the critical slice, so its column carries the 53 rows that no
 bench accesses as one lumped instance a bitline segment, the model bench runs its transistor read of port
 A on the slice without port B and beside its block runs, the wake bench reads two cycles after each wake,
 the offset search starts near the mean offset, and the oversized-dummy fault is caught by the slice's own
-read bench (`doc/failures.rst`, Second read port doubled the time of the slice benches). Time of each bench in that run, from the file
-times of its one-thread runs:
+read bench (`doc/failures.rst`, Second read port doubled the time of the slice benches). The slice benches
+release reset before the first clock edge, so their first access comes one cycle earlier. Time of each
+bench in that run, from the file times of its one-thread runs:
 
-@CPUTABLE@
+| Bench | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.08 V -40 C | fs 1.08 V 85 C | In all |
+|---|---|---|---|---|---|---|
+| function | 510 s | 463 s | 505 s | 497 s | 487 s | 2,461 s |
+| wake | 475 s | 453 s | 488 s | 440 s | 443 s | 2,299 s |
+| offset, 40 samples a corner | 1,134 s (24 to 37 s a sample) | 1,500 s (31 to 47 s) | | | | 2,633 s |
+| offset_plain, 40 samples | 840 s (18 to 28 s) | | | | | 840 s |
+| power | 486 s | | | | | 486 s |
+| sleep | | | 16 s | | | 16 s |
+| model, wall-clock with two runs side by side | 89 s | 109 s | 102 s | 100 s | 92 s | 492 s |
+| sequencer and sequencer_flow | 85 s | | | | | 85 s |
+| fault thick_oxide_read_stack (model_read_margin_mv), wall-clock | 89 s | 92 s | 89 s | 93 s | 73 s | 435 s |
+| fault clamped_state_headers_off | 2 s | | | | | 2 s |
+| sense_slice.toml: slice_read, fault oversized_dummy (slice_reads_wrong), DRC, LVS and extraction | 19 s | 16 s | 19 s | | | about 75 s |
 
 Asleep at ff 1.32 V 85 C the macro draws 6.49 uA from VDD (the row's figure) and 2.06 uA from the VREF pin,
 the gate leakage of the VREF MOS decoupling, so all pins together draw 8.55 uA.
@@ -135,12 +148,12 @@ the cold corners, the coupling ratios, the read margin with the drawn NET4 and t
 and 73 to 89 fJ at ss cold (settling bench on the extraction).
 
 Figures that no row bounds, from the same run: VVDD before PD falls at most 1.30 mV (ff) and at E2 at least
-99.99% of VDD, peak VDD current at wake 4.6 mA at tt and 6.9 mA at ff (wake); idle cycles 158 uW and a
+99.99% of VDD, peak VDD current at wake 4.5 mA at tt and 6.7 mA at ff (wake); idle cycles 158 uW and a
 stopped clock 0.34 uA at tt (power). The whole macro, run by `make macro` at tt 1.2 V 27 C and ss 1.08 V -40 C
 on the extracted slice, writes and reads back its three words on both ports with no wrong bit and an access
 of 2.58 and 3.58 ns on port A and 2.68 and 3.54 ns on port B (`doc/macro.rst`, commit 0aa2de7). The
 datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with the transistor read of port
-A within 9.1% at every corner. The million-read run (`doc/million.rst`) was last made on the slice's
+A within 9.2% at every corner. The million-read run (`doc/million.rst`) was last made on the slice's
 schematic before the long-channel sizes and has not been run again. Its kT/C term is an estimate from
 `.noise`.
 
