@@ -107,13 +107,13 @@ measure_failures, and no figure is printed when any measure failed. Words are pr
 Results
 -------
 
-The figures come from transistor-level blocks with estimated wire loads and the extracted sense slice,
-which the macro's leaf cells take from ``benches/targets.toml`` like the sign-off, on commit 0aa2de7 (the
-replica's leaking stacks were later typed as lumped instances, which gives the same circuit). The runs at
-tt_1p20V_27C and ss_1p08V_m40C ran side by side, one thread each beside other runs, and took 25 and 24
-minutes of wall-clock time. No measure failed in either. Both corners read back every word that was
-written, on both ports. The macro has not been run with port B at sf 1.08 V -40 C, ff 1.32 V 85 C or fs
-1.08 V 85 C.
+The figures come from transistor-level blocks with estimated wire loads and the extracted sense slice, which
+the macro's leaf cells take from ``benches/targets.toml`` like the sign-off, on the netlists of commit
+0aa2de7 with the replica's 62 leaking stacks as separate instances, which the lumped instances of that
+commit equal. The runs at tt_1p20V_27C and ss_1p08V_m40C ran side by side, one thread each beside other
+runs, and took 25 and 24 minutes of wall-clock time. No measure failed in either. Both corners read back
+every word that was written, on both ports. The macro has not been run with port B at sf 1.08 V -40 C, ff
+1.32 V 85 C or fs 1.08 V 85 C.
 
 .. list-table:: Words written and read (the same at both corners and on both ports)
    :header-rows: 1

@@ -151,7 +151,7 @@ Figures that no row bounds, from the same run: VVDD before PD falls at most 1.30
 99.99% of VDD, peak VDD current at wake 4.5 mA at tt and 6.7 mA at ff (wake); idle cycles 158 uW and a
 stopped clock 0.34 uA at tt (power). The whole macro, run by `make macro` at tt 1.2 V 27 C and ss 1.08 V -40 C
 on the extracted slice, writes and reads back its three words on both ports with no wrong bit and an access
-of 2.58 and 3.58 ns on port A and 2.68 and 3.54 ns on port B (`doc/macro.rst`, commit 0aa2de7). The
+of 2.58 and 3.58 ns on port A and 2.68 and 3.54 ns on port B (`doc/macro.rst`, netlists of commit 0aa2de7). The
 datasheet is `doc/datasheet.rst`. The read model (`doc/model.rst`) agrees with the transistor read of port
 A within 9.2% at every corner. The million-read run (`doc/million.rst`) was last made on the slice's
 schematic before the long-channel sizes and has not been run again. Its kT/C term is an estimate from
