@@ -36,6 +36,16 @@ def device_width_um(bitcell: str, name: str) -> float:
     return float(match.group(1))
 
 
+def segment_rows(segment):
+    return range(segment * ROWS // SEGMENTS, (segment + 1) * ROWS // SEGMENTS)
+
+
+def idle_counts(built_rows):
+    """Rows of each bitline segment that are not built, which a column holds as one lumped cell."""
+    counts = {segment: sum(1 for row in segment_rows(segment) if row not in built_rows) for segment in range(SEGMENTS)}
+    return {segment: count for segment, count in counts.items() if count}
+
+
 def column_netlist(bitcell: str) -> str:
     lines = ["* typed by scripts/type_column.py, do not edit", ""]
     lines += column_lines(bitcell, "column", range(ROWS))
@@ -105,13 +115,11 @@ def column_lines(bitcell, name, built_rows):
         lines.append(
             f"xcell{row} wwl{row} rwl{row} rwlb{row} wbl_{segment} wblb_{segment} rbl_{segment} rbl_b_{segment} vdd vss bitcell"
         )
-    for segment in range(SEGMENTS):
-        idle = sum(1 for row in range(segment * rows_per_segment, (segment + 1) * rows_per_segment) if row not in built)
-        if idle:
-            lines.append(
-                f"xidle{segment} vss vss vss wbl_{segment} wblb_{segment} rbl_{segment} rbl_b_{segment} vdd vss "
-                f"bitcell_lumped count={idle}"
-            )
+    for segment, idle in idle_counts(built).items():
+        lines.append(
+            f"xidle{segment} vss vss vss wbl_{segment} wblb_{segment} rbl_{segment} rbl_b_{segment} vdd vss "
+            f"bitcell_lumped count={idle}"
+        )
     lines += [".ends"]
     return lines
 
@@ -159,7 +167,6 @@ def replica_netlist(bitcell):
     segment_ohm = OHM_PER_UM * length_um / SEGMENTS
     access_um = device_width_um(bitcell, "xrab")
     data_um = device_width_um(bitcell, "xrbb")
-    rows_per_segment = ROWS // SEGMENTS
     lines = [
         f"* replica column: the {REPLICA_FIRED} farthest stacks fire from rwl, the others keep their wordline gate off and leak "
         "as cells holding 0",
@@ -173,7 +180,7 @@ def replica_netlist(bitcell):
         lines.append(f"crbl_{segment} rbl_{segment} vss {segment_ff:g}f  $ estimated wire load, a column's rbl_b with its coupling")
     # the stacks of a segment that share their gates are one instance each, through the kit's m
     for segment in range(SEGMENTS):
-        rows = range(segment * rows_per_segment, (segment + 1) * rows_per_segment)
+        rows = segment_rows(segment)
         fired = sum(1 for row in rows if row >= ROWS - REPLICA_FIRED)
         for name, gate, count in (("leak", "vss", len(rows) - fired), ("fire", "rwl", fired)):
             if count:

@@ -151,10 +151,8 @@ def initial_states(data):
         q = "{vdd}" if bit else "0"
         qb = "0" if bit else "{vdd}"
         lines.append(f".ic v(xslice.xcolumn.xcell{row}.q)={q} v(xslice.xcolumn.xcell{row}.qb)={qb}")
-    rows_per_segment = ROWS // type_column.SEGMENTS
-    for segment in range(type_column.SEGMENTS):
-        if any(row // rows_per_segment == segment for row in range(ROWS) if row not in BUILT_ROWS):
-            lines.append(f".ic v(xslice.xcolumn.xidle{segment}.q)=0 v(xslice.xcolumn.xidle{segment}.qb)={{vdd}}")
+    for segment in type_column.idle_counts(BUILT_ROWS):
+        lines.append(f".ic v(xslice.xcolumn.xidle{segment}.q)=0 v(xslice.xcolumn.xidle{segment}.qb)={{vdd}}")
     return lines
 
 
