@@ -1380,6 +1380,28 @@ if vref_at_amp = -1e9
 end
 let below_vref_at_fire_mv = (vref_at_fire - rbl_b_at_fire) * 1e3
 let below_vref_at_amp_b_mv = (vref_at_amp - rbl_b_at_amp) * 1e3
+let amp_rise = -1e9
+meas tran amp_rise when v(xslice.amp)=$&half rise=1 from=91.000n
+if amp_rise = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rbl_at_amp = -1e9
+meas tran rbl_at_amp find v(xslice.rbl) at=$&amp_rise
+if rbl_at_amp = -1e9
+  let measure_failures = measure_failures + 1
+end
+let vref_at_amp = -1e9
+meas tran vref_at_amp find v(vref) at=$&amp_rise
+if vref_at_amp = -1e9
+  let measure_failures = measure_failures + 1
+end
+let rbl_least = -1e9
+meas tran rbl_least min v(xslice.rbl) from=91.000n to=96.000n
+if rbl_least = -1e9
+  let measure_failures = measure_failures + 1
+end
+let below_vref_at_amp_mv = (vref_at_amp - rbl_at_amp) * 1e3
+let rbl_swing_mv = (supply_level - rbl_least) * 1e3
 echo measure_failures = $&measure_failures
 if measure_failures = 0
   echo bits_read = $&bits_read
@@ -1403,5 +1425,7 @@ if measure_failures = 0
   echo amp_b_set_by_replica = $&amp_b_set_by_replica
   echo below_vref_at_fire_mv = $&below_vref_at_fire_mv
   echo below_vref_at_amp_b_mv = $&below_vref_at_amp_b_mv
+  echo below_vref_at_amp_mv = $&below_vref_at_amp_mv
+  echo rbl_swing_mv = $&rbl_swing_mv
 end
 .endc

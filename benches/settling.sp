@@ -1,5 +1,6 @@
 sense slice auto-zero settling from either previous read, on the macro's phase generator
 
+.include $ROOT/cells/column.spice
 .include $ROOT/benches/sense_harness.spice
 
 * clock from 1 ns, reads sampled at the second and third rises
@@ -16,12 +17,17 @@ vre_source re_source 0 pwl(0 0 {fall0} 0 {fall0 + edge} {vdd})
 vvdd_one vvdd vvdd_one 0
 vvdd_zero vvdd vvdd_zero 0
 
-* read stacks as in the cell, wordline from the enable after the precharge releases
-vfirst select_first 0 pwl(0 {vdd} {rise1 + period/2} {vdd} {rise1 + period/2 + edge} 0)
-vsecond select_second 0 pwl(0 0 {rise1 + period/2} 0 {rise1 + period/2 + edge} {vdd})
-xpch_b pch_b pch vvdd 0 sg13g2_inv_1
-xword_first word_first en_r pch_b select_first vvdd 0 sg13g2_and3_1
-xword_second word_second en_r pch_b select_second vvdd 0 sg13g2_and3_1
+* read stacks as in the cell, on wordlines from the read enable through a predecoder and row drivers
+* with their loads, so that each wordline has the macro's delay and width, selected at the clock rise
+* as the address registers select them
+vfirst select_first 0 pwl(0 {vdd} {rise2} {vdd} {rise2 + edge} 0)
+vsecond select_second 0 pwl(0 0 {rise2} 0 {rise2 + edge} {vdd})
+xpredecode 0 0 en_r word_enable word_enable1 word_enable2 word_enable3 vvdd 0 wordline_predecoder
+xpredecode_load word_enable vvdd 0 predecode_load gates=14
+xword_first word_enable select_first vvdd 0 word_first vvdd 0 wordline_driver
+xword_second word_enable select_second vvdd 0 word_second vvdd 0 wordline_driver
+xrow_first 0 word_first 0 vdd 0 row_load
+xrow_second 0 word_second 0 vdd 0 row_load
 vstored_high stored_zero 0 {vdd}
 vstored_low stored_one 0 0
 

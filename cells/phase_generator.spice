@@ -43,7 +43,16 @@ xte d_amp_b c12 c8 vvdd vss sg13g2_nand2_1
 xtf d_latch c13 vvdd vss sg13g2_inv_1
 
 * wordline windows, held off by the sequencer until the rail is up
-xenr en_r_raw ck re_l wl_en vvdd vss sg13g2_and3_1
+* The read window closes three long stages after the clock rise. A read of a 0 needs a few hundred mV of
+* bitline swing, and a wordline held to the clock fall takes the bitline to ground, which the precharge
+* then restores from vdd. The pulse has its own short chain, started only in read cycles, so the main
+* chain's taps keep their load.
+xwlcut0 wl_cut0 ck re_l vvdd vss sg13g2_nand2_1
+xwlcut1 wl_cut0 wl_cut1 vvdd vss phase_stage
+xwlcut2 wl_cut1 wl_cut2 vvdd vss phase_stage
+xwlcut3 wl_cut2 wl_cut3 vvdd vss phase_stage
+xwlcut4 wl_open wl_cut3 vvdd vss sg13g2_inv_1
+xenr en_r_raw ck re_l wl_en wl_open vvdd vss sg13g2_and4_1
 xbenr en_r en_r_raw vvdd vss sg13g2_buf_4
 xenw en_w_raw ck we_q wl_en vvdd vss sg13g2_and3_1
 xbenw en_w en_w_raw vvdd vss sg13g2_buf_4

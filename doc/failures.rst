@@ -363,8 +363,10 @@ Thick-oxide read stack no longer caught by the read margin
    27.9 mV at ss 1.08 V -40 C with the three-stage sample window. With the window seven stages long, the
    weak stack (10.5 uA against 84 uA) still develops enough RBL step by AMP, and the sign-off run of
    30ef9f3 and that of dddb356 gave a margin of 117 mV at ss cold and 140 to 142 mV at the other corners with the fault, and
-   a transistor access of 3.97 ns at ss cold. The fault stays in the configuration as a listed miss
-   (regfile:faults:thick_oxide_read_stack in signoff/pending).
+   a transistor access of 3.97 ns at ss cold. The fault stayed in the configuration as a listed miss.
+   Since the read wordline became a pulse (Active power over 1.0 mW on words of zeros), the weak stack
+   moves RBL too little within the pulse, and the model's margin with the fault is -52 mV at ss cold
+   (model bench on a patched copy), so the fault is caught again.
 
 Replica detector of port B followed its bitline
    The first detector of the replica bitline was an inverter followed by a kit inverter, so its output
@@ -421,3 +423,38 @@ Port B idle costs 0.11 mW
    uW), and 0.05 mW is in the 16 bits. Not mended: the row is met. Gating the copied chain's clock with
    RE_B would open the precharge phase of a first read after idle cycles at the rise of RE_B instead of
    five stages after the clock fall, which has not been simulated.
+
+Active power over 1.0 mW on words of zeros
+   The locked active power row was sized and checked only on rows 0 and 1 read alternately, a 0 and a 1,
+   so each read bitline fell in every other read. Two rows of zeros read alternately, so that every read
+   bitline falls in every read, drew 1.030 mW at tt on the power bench.
+   Cause: the read wordline stayed on for the whole clock-high half, so a read of a 0 took its bitline and
+   the sense input to ground, and the precharge restored them from VDD, about 0.09 pJ a bit at tt, where
+   the sense amplifier needs a few hundred mV. Fix: the read wordline is a pulse that closes three long
+   stages after the clock rise, from a short chain of its own that runs only in read cycles
+   (``cells/phase_generator.spice``). On the power bench at tt the zeros then drew 0.929 mW, the locked row
+   0.913 mW and both ports 1.586 mW, against 1.030, 0.960 and 1.695 mW with the level wordline. A pulse of
+   three stages started by the clock alone gave 0.57 V of swing at tt but 0.26 V at sf 1.08 V -40 C,
+   where a read of a 0 was wrong, and did not reach the top of the wordline at ss 1.08 V -40 C, because the
+   decoder's rising edge passes three stacked NMOS and its falling edge none. Three stages and two kit
+   inverters gave 0.69 V at tt and 0.47 V at sf cold. The chosen pulse gives 0.82 V and 0.56 V.
+   The locked row's window used to end in the clock-low half that opened port B's first read of the
+   both-port cycles, whose precharge phase added about 0.03 mW to the 0.992 mW recorded before. Each power
+   window now ends on a clock rise that port A alone reads on.
+   The settling bench took the wordlines of its read stacks from the read enable itself, so its reads of a
+   0 no longer moved RBL with the pulse. Its wordlines now run through a predecoder and two row drivers
+   with their loads and are selected at the clock rise. On that bench INL after a read of a 1 ends 1.64 mV
+   from its trip point at ss 1.08 V -40 C with the pulse against 1.57 mV with the level wordline, and
+   1.36 against 1.33 mV at sf cold.
+   On the whole macro at ss 1.08 V -40 C port A read in 3.67 ns against 3.58 ns with the level wordline.
+   With the level wordline VREF fell from 0.960 to 0.930 V through its 2 kOhm source over the four reads
+   from 81 to 111 ns, which lengthened the step of a 1, and with the pulse it stayed between 0.954 and
+   0.962 V (waveforms of both macro runs).
+
+Function bench stopped at ff 1.32 V -40 C
+   With the pulsed read wordline, ngspice stopped the function bench at the crossing ff 1.32 V -40 C with
+   a timestep too small at 52.06 ns, on VREF, as the RBL gate of a read of a 0 opened. The level wordline
+   had run through there. The same deck with reltol 0.99e-3 in place of 1e-3, or with gmin 1e-13 or trtol
+   5 added, passed that instant, and with reltol 0.99e-3 it ran to the end with no wrong bit and an access
+   of 1.73 ns. The slice benches keep reltol 1e-3, which sets their CPU time, so the crossing stays listed
+   (function_ff_1p32V_m40C in signoff/pending).

@@ -120,14 +120,14 @@ def build_corner(name, vdd, runs):
         if (far > half) != bool(data):
             raise MeasureError(f"the far cell did not hold {data} in the bitline run")
 
-    t_rwl = require(decoder, "t_rwl") - require(decoder, "t_clk")
+    t_rwl, t_rwl_end = (value - require(decoder, "t_clk") for value in require(decoder, "t_rwl", "t_rwl_end"))
     spread = max(after["t_amp"]) - min(after["t_amp"])
     if spread > 0.02e-9:
         raise MeasureError(f"the amplify instant moved by {spread * 1e12:.0f} ps between sense runs")
 
     corner = regfile_model.Corner(
         name=name, vdd=vdd, vref=vdd - 0.13,
-        t_release=sum(after["t_release"]) / count, t_rwl=t_rwl,
+        t_release=sum(after["t_release"]) / count, t_rwl=t_rwl, t_rwl_end=t_rwl_end,
         t_amp=sum(after["t_amp"]) / count, t_le=sum(after["t_le"]) / count,
         i_cell=i_on_zero - i_on_one, i_leak=i_on_one, c_rbl=require(zero_cell, "c_rbl"),
         regeneration_one=fit_log([steps[k] for k in ones], [regeneration[k] for k in ones]),
@@ -206,6 +206,7 @@ def main():
         "model_access_ns": model * 1e9,
         "sense_time_ns": t_sense * 1e9,
         "rwl_ns": corner.t_rwl * 1e9,
+        "rwl_end_ns": corner.t_rwl_end * 1e9,
         "amp_ns": corner.t_amp * 1e9,
         "cell_current_ua": corner.i_cell * 1e6,
         "leakage_na": corner.i_leak * 1e9,

@@ -14,6 +14,7 @@ class Corner:
     # instants after the clock pin's rise, s
     t_release: float
     t_rwl: float
+    t_rwl_end: float
     t_amp: float
     t_le: float
     # read bitline
@@ -41,10 +42,18 @@ def sense_time(corner):
     return corner.t_amp - max(corner.t_rwl, corner.t_release)
 
 
+def wordline_time(corner, t_sense):
+    """The part of the sense time in which the selected cell discharges RBL, which ends when the read wordline closes."""
+    return max(0.0, min(t_sense, corner.t_rwl_end - max(corner.t_rwl, corner.t_release)))
+
+
 def bitline_step(corner, data, t_sense):
-    """RBL against VREF at the amplify instant: the precharge level less the discharge of C_RBL."""
-    current = corner.i_leak + (corner.i_cell if data == 0 else 0.0)
-    step = (corner.vdd - corner.vref) - current * t_sense / corner.c_rbl
+    """RBL against VREF at the amplify instant: the precharge level less the discharge of C_RBL by the other cells'
+    leakage over the sense time and by the selected cell while its wordline is open."""
+    charge = corner.i_leak * t_sense
+    if data == 0:
+        charge += corner.i_cell * wordline_time(corner, t_sense)
+    step = (corner.vdd - corner.vref) - charge / corner.c_rbl
     return max(step, -corner.vref)
 
 

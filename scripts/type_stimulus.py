@@ -23,6 +23,8 @@ READ_ROWS = (0, 1, 7, 8, 31, 32, 62, 63)
 FUNCTION_ORDER = {False: (0, 1, 8, 7, 32, 31, 62, 63), True: (1, 0, 7, 8, 31, 32, 63, 62)}
 SENTINEL = "-1e9"
 AGGRESSOR_ROW = 40
+# two rows of zeros that differ in one address bit, as rows 0 and 1 do
+ZERO_ROWS = (5, 7)
 # reset lets go 0.8 ns before the first clock edge and READY rises at the second edge, so cycle 2 takes
 # the first access
 RESET_RELEASE_NS = 0.2
@@ -271,6 +273,19 @@ def function_plan():
         "echo below_vref_at_fire_mv = $&below_vref_at_fire_mv",
         "echo below_vref_at_amp_b_mv = $&below_vref_at_amp_b_mv",
     ]
+
+    # port a's bitline in its read of far row 62, a 0: below vref when amp rises, and its whole swing, which
+    # the read wordline's pulse bounds and the precharge restores
+    edge = plan.edge_ns(next(index for kind, index, row, _ in plan.checks if kind == "read" and row == 62))
+    plan.extra_control += [
+        f"meas tran amp_rise when v(xslice.amp)=$&half rise=1 from={edge:.3f}n",
+        "meas tran rbl_at_amp find v(xslice.rbl) at=$&amp_rise",
+        "meas tran vref_at_amp find v(vref) at=$&amp_rise",
+        f"meas tran rbl_least min v(xslice.rbl) from={edge:.3f}n to={edge + PERIOD_NS / 2:.3f}n",
+        "let below_vref_at_amp_mv = (vref_at_amp - rbl_at_amp) * 1e3",
+        "let rbl_swing_mv = (supply_level - rbl_least) * 1e3",
+        "echo below_vref_at_amp_mv = $&below_vref_at_amp_mv", "echo rbl_swing_mv = $&rbl_swing_mv",
+    ]
     plan.tail_ns = CHECK_TAIL_NS
     return plan, {row: checkerboard_bit(row, True) for row in READ_ROWS}
 
@@ -350,8 +365,9 @@ def sleep_plan():
 
 
 def power_plan():
-    """A read every cycle on port a, alternating a 0 and a 1 so that rd toggles, then on both ports, each reading the
-    other's data, then idle cycles, then the clock stopped."""
+    """A read every cycle on port a, alternating a 0 and a 1 so that rd toggles, then alternating two rows of zeros
+    so that every read bitline falls in every read, then on both ports, each reading the other's data, then idle
+    cycles, then the clock stopped."""
     plan = Plan()
     for _ in range(WAKE_CYCLES):
         plan.cycle()
@@ -359,6 +375,11 @@ def power_plan():
         row = number & 1
         plan.cycle(read=row, expect=row)
     last_port_a = len(plan.cycles) - 1
+    # the zeros are measured up to the clock rise of their last read, so that the measured clock-low halves
+    # hold port a's precharge alone, as the locked row's do, and not port b's first one
+    for number in range(10):
+        plan.cycle(read=ZERO_ROWS[number & 1], expect=0)
+    last_zeros = len(plan.cycles) - 2
     for number in range(5):
         row = number & 1
         plan.cycle(read=row, expect=row, read_b=1 - row, expect_b=1 - row)
@@ -370,9 +391,10 @@ def power_plan():
     plan.clock_cycles = len(plan.cycles)
     for _ in range(2):
         plan.cycle()
-    # eight read cycles for the locked row, four (two periods of the data) for the both-port figure
+    # eight read cycles for the locked row and for the zeros, four (two periods of the data) for the both-port figure
     cycles, both_cycles = 8, 4
     start, stop = plan.edge_ns(last_port_a + 1 - cycles), plan.edge_ns(last_port_a + 1)
+    zeros_start, zeros_stop = plan.edge_ns(last_zeros + 1 - cycles), plan.edge_ns(last_zeros + 1)
     both_start, both_stop = plan.edge_ns(last_read + 1 - both_cycles), plan.edge_ns(last_read + 1)
     idle_start, idle_stop = plan.edge_ns(last_read + 2), plan.edge_ns(last_read + 4)
     stopped_start, stopped_stop = plan.edge_ns(plan.clock_cycles), plan.stop_ns() - 1
@@ -387,6 +409,12 @@ def power_plan():
         f"let slice_mw = -(q_vdd + q_column) * supply_level / ({cycles} * period) * 1e3",
         f"let bit_mw = (-q_column + q_bit_gated) * supply_level / ({cycles} * period) * 1e3",
         "let power_mw = slice_mw + 15 * bit_mw",
+        f"meas tran q_zeros_vdd integ i(vdd) from={zeros_start:.3f}n to={zeros_stop:.3f}n",
+        f"meas tran q_zeros_column integ i(vdd_col) from={zeros_start:.3f}n to={zeros_stop:.3f}n",
+        f"meas tran flux_zeros_bit integ rail_drop from={zeros_start:.3f}n to={zeros_stop:.3f}n",
+        f"let zeros_slice_mw = -(q_zeros_vdd + q_zeros_column) * supply_level / ({cycles} * period) * 1e3",
+        f"let zeros_bit_mw = (-q_zeros_column + flux_zeros_bit / 10) * supply_level / ({cycles} * period) * 1e3",
+        "let power_zeros_mw = zeros_slice_mw + 15 * zeros_bit_mw",
         f"meas tran q_both_vdd integ i(vdd) from={both_start:.3f}n to={both_stop:.3f}n",
         f"meas tran q_both_column integ i(vdd_col) from={both_start:.3f}n to={both_stop:.3f}n",
         f"meas tran flux_both_bit integ rail_drop from={both_start:.3f}n to={both_stop:.3f}n",
@@ -404,6 +432,8 @@ def power_plan():
         f"meas tran drop_stopped avg rail_drop from={stopped_start:.3f}n to={stopped_stop:.3f}n",
         "let stopped_clock_ua = (-(i_stopped_vdd + i_stopped_column) + 15 * (-i_stopped_column + drop_stopped / 10)) * 1e6",
         "echo slice_mw = $&slice_mw", "echo bit_mw = $&bit_mw", "echo power_mw = $&power_mw",
+        "echo zeros_slice_mw = $&zeros_slice_mw", "echo zeros_bit_mw = $&zeros_bit_mw",
+        "echo power_zeros_mw = $&power_zeros_mw",
         "echo both_slice_mw = $&both_slice_mw", "echo both_bit_mw = $&both_bit_mw",
         "echo power_both_mw = $&power_both_mw",
         "echo idle_power_uw = $&idle_power_uw", "echo stopped_clock_ua = $&stopped_clock_ua",

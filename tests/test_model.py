@@ -14,7 +14,7 @@ from measure import MeasureError, fit_log, parse_figures, require, worst  # noqa
 
 def corner(**changes):
     values = dict(
-        name="test", vdd=1.2, vref=1.07, t_release=0.7e-9, t_rwl=0.6e-9, t_amp=1.5e-9, t_le=1.7e-9,
+        name="test", vdd=1.2, vref=1.07, t_release=0.7e-9, t_rwl=0.6e-9, t_rwl_end=5.6e-9, t_amp=1.5e-9, t_le=1.7e-9,
         i_cell=50e-6, i_leak=1e-9, c_rbl=60e-15,
         regeneration_one=(0.0, -0.1e-9), regeneration_zero=(0.0, -0.1e-9),
         t_dq={"rise": 0.3e-9, "fall": 0.25e-9}, t_gq={"rise": 0.3e-9, "fall": 0.28e-9},
@@ -76,6 +76,18 @@ def test_bitline_step_follows_discharge():
     assert regfile_model.bitline_step(model, 0, 0.9e-9) == pytest.approx(0.13 - 0.75 - 0.9e-9 * 1e-9 / 60e-15, rel=1e-6)
     assert regfile_model.bitline_step(model, 1, 0.9e-9) == pytest.approx(0.13 - 1.5e-5, rel=1e-6)
     assert regfile_model.bitline_step(model, 0, 10e-9) == pytest.approx(-1.07)
+
+
+def test_wordline_pulse_ends_the_cell_discharge():
+    # the wordline closes 0.3 ns after the release, so 50 uA on 60 fF take 250 mV, and the leakage runs on
+    model = corner(t_rwl_end=1.0e-9)
+    assert regfile_model.wordline_time(model, 0.8e-9) == pytest.approx(0.3e-9)
+    assert regfile_model.bitline_step(model, 0, 0.8e-9) == pytest.approx(0.13 - 0.25 - 0.8e-9 * 1e-9 / 60e-15, rel=1e-6)
+    assert regfile_model.bitline_step(model, 1, 0.8e-9) == pytest.approx(0.13 - 0.8e-9 * 1e-9 / 60e-15, rel=1e-6)
+    # a wordline that opens after the release starts the window, and the window never outlasts the sense time
+    assert regfile_model.wordline_time(corner(t_rwl=0.8e-9, t_rwl_end=1.0e-9), 0.7e-9) == pytest.approx(0.2e-9)
+    assert regfile_model.wordline_time(model, 0.1e-9) == pytest.approx(0.1e-9)
+    assert regfile_model.wordline_time(corner(t_rwl_end=0.5e-9), 0.8e-9) == 0.0
 
 
 def test_sense_time_takes_the_later_start():

@@ -1,4 +1,4 @@
-model block: read address registers, predecoders and the far row's read wordline
+model block: read address registers, predecoders and the far row's read wordline pulse
 
 .include $ROOT/benches/sense_harness.spice
 .include $ROOT/cells/column.spice
@@ -62,15 +62,18 @@ let half = supply / 2
 let t_clk = -1e9
 let t_en_r = -1e9
 let t_rwl = -1e9
+let t_rwl_end = -1e9
 let rwl_top = -1e9
 meas tran t_clk when v(clk)=$&half rise=1 from=$&from
 meas tran t_en_r when v(en_r)=$&half rise=1 from=$&rise
 meas tran t_rwl when v(rwl63)=$&half rise=1 from=$&rise
+meas tran t_rwl_end when v(rwl63)=$&half fall=1 from=$&rise
 let late = rise + 2.5e-9
-meas tran rwl_top find v(rwl63) at=$&late
+meas tran rwl_top max v(rwl63) from=$&rise to=$&late
 echo t_clk = $&t_clk
 echo t_en_r = $&t_en_r
 echo t_rwl = $&t_rwl
+echo t_rwl_end = $&t_rwl_end
 echo rwl_top = $&rwl_top
 .endc
 
