@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design by readers who had only the requirements and the architecture
 document. Each finding below names the case that breaks the architecture as first written, its severity, the
 fix that the design carries, and the bench or test that covers it. A second reading added the cases R1 to
-R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit aefb2af unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
+R5, a reading of the first landing with its runs added A0 to A4, and the work on the model, the sequencer's bench and flow and the whole macro at the cold corners added B1 to B6. A run with the extracted sense slice in every bench added B7, a reading of that run added D1 to D4, E3 and E4, and a reading of the plan for the second read port added E1, E2 and E5. Two findings on the landed design added H1 and H2. The slice's extraction is now in every bench, and the figures below come from the sign-off run of commit 504fd2a unless a row names another run. Status gives what has been run so far. "Open" means that the covering run has not been made or has not
 passed yet.
 
 .. list-table::
@@ -32,8 +32,9 @@ passed yet.
      - An always-on NMOS discharges VVDD once both headers are off and lets go when PD falls, before the
        weak header turns on.
      - wake bench (VVDD before PD falls, VVDD at E2, peak VDD current)
-     - met at all five corners: VVDD at most 1.3 mV before PD falls, 99.99% at E2, peak 6.7 mA at ff
-       with port B's periphery
+     - met at all five corners: VVDD at most 1.3 mV before PD falls, 99.99% at E2, peak current of the
+       slice's VDD pin 6.8 mA at ff, which holds the header's inrush but not the 32 outputs that switch to
+       their latches' power-up data at READY
    * - DR3
      - A write and a read sampled together with PD were cut short by clamps and isolation at the same edge.
      - serious
@@ -49,8 +50,8 @@ passed yet.
      - Auto-zero switches are CMOS transmission gates with half-size dummies, and PRE opens at the clock
        fall before the read, so auto-zero lasts half a period at every corner (A1).
      - settling bench (make settling) at ss and sf cold, from both previous states
-     - open at ss cold: 2.35 mV from the trip point (1 mV required) after three recorded attempts; 0.51 mV at
-       sf cold, 0.24 mV at tt
+     - open at ss cold: 1.64 mV from the trip point on INL after a read of a 1 (1 mV required), 1.36 mV at
+       sf cold, 0.86 mV at tt (make settling, autozero_settling_cold)
    * - DR5
      - NMOS latch switches cannot pull a latch node above the trip point at ss -40 C, so the latch never
        regenerates.
@@ -66,8 +67,9 @@ passed yet.
      - Half-size dummies and a 4.1 fF C1, and VREF recentred at VDD - 130 mV. The offset benches print each
        sample, so the mean is reported beside the sigma.
      - offset and offset_plain benches
-     - mean -15.4 mV, sigma 4.15 mV at tt; mean -22.5 mV, sigma 7.01 mV at ss cold (40 samples each,
-       extracted slice, sign-off run of aefb2af)
+     - on the offset bench (one slice with stand-in phase loads): mean -12.2 mV, sigma 4.44 mV at tt;
+       mean -18.0 mV, sigma 7.10 mV at ss cold (40 samples each, extracted slice, sign-off run of 504fd2a);
+       the macro's mean has not been simulated (H2)
    * - DR7
      - A write-bitline edge lands on a floating RBL and moves it by up to 270 mV.
      - serious
@@ -82,7 +84,7 @@ passed yet.
      - The sense inverters stay at the area limit (Wn 0.45 um, Wp 0.9 um at L 0.13 um), and the residual is
        cut with dummies and capacitor size.
      - offset and offset_plain benches at tt
-     - met: 16.2 mV plain against 4.15 mV cancelled, ratio 0.256 (extracted slice, sign-off run of aefb2af)
+     - met: 21.5 mV plain against 4.44 mV cancelled, ratio 0.207 (extracted slice, sign-off run of 504fd2a)
    * - DR9
      - A one-cycle PD pulse made the entry and wake tables collide.
      - moderate
@@ -107,14 +109,15 @@ passed yet.
      - moderate
      - The access budget carries 0.65 ns for the output path, and the latch opens as AMP resolves.
      - function bench access at every corner
-     - met: 3.32 ns at ss 1.08 V -40 C on the extracted slice (port B 3.51 ns), 3.85 ns over the
-       crossings with one port
+     - met: 3.33 ns at ss 1.08 V -40 C on the extracted slice (port B 3.52 ns), 3.87 ns on port A over
+       the crossings
    * - DR13
      - VREF carried a data-dependent load through its source resistance.
      - moderate
      - NET4 returns to VDD with its RBL before PRE, and VREF has 10 pF on chip.
      - function bench feeds VREF through 2 kOhm
-     - met at all five corners
+     - reads right at all five corners with VREF through 2 kOhm; the charge that a read exchanges with
+       VREF still depends on the data and can flow either way (datasheet)
    * - DR14
      - The model's access time carried a bitline term that the circuit does not have.
      - moderate
@@ -155,7 +158,7 @@ passed yet.
      - PRE is qualified by RE from a latch that is transparent while CLK is low. Without a read the sense
        latch stays closed.
      - power bench, idle cycles and a stopped clock after the reads
-     - met at tt: 107 uW idle against 545 uW reading, 0.21 uA with the clock stopped
+     - met at tt: 159 uW idle against 913 uW reading, 0.34 uA with the clock stopped
    * - R5
      - With no reset, first power-up can leave the sequencer with a header and the discharge both on.
      - serious
@@ -170,22 +173,24 @@ passed yet.
      - The column's supply and bitlines lead its port list, so ngspice no longer takes the 132nd terminal
        (vdd) for a parameter. A test holds every instance line to vdd within the first 99 terminals.
      - make macro at tt, reset and woken, three words written and read back, one read during a write
-     - met at tt and ss 1.08 V -40 C on the extracted slice: the four words read right, access 2.57 and 3.54 ns
+     - met at tt and ss 1.08 V -40 C on the extracted slice: the four words read right on both ports,
+       port A's access 2.58 and 3.67 ns
    * - A1
      - The cold auto-zero leaves INR 33 mV from its trip point at the end of PRE.
      - serious
      - PRE opens at the clock fall before the read and lasts half a period. Two wider sizings met 1 mV but
        lost an offset row, so the first-cut sizes stay.
      - make settling at ss and sf cold, offset_sigma_cold
-     - open: 1.63 mV on INL after a read of a 1 at ss cold on the extracted slice (see E3);
-       offset_sigma_cold met at 7.01 mV
+     - open: 1.64 mV on INL after a read of a 1 at ss cold on the extracted slice (see E3);
+       offset_sigma_cold met at 7.10 mV
    * - A2
      - The offset benches' windows and VREF were the macro's at no corner but tt.
      - moderate
      - The offset benches drive the slice from the phase generator with its RE latch, CLK and RE through
        200 Ohm, and VREF through 2 kOhm onto the header's own decoupling.
      - offset and offset_plain benches at every corner of their rows
-     - met: offset_sigma_tt 4.15 mV and offset_sigma_cold 7.01 mV on the phase generator (extracted slice)
+     - met: offset_sigma_tt 4.44 mV and offset_sigma_cold 7.10 mV on the phase generator (extracted slice),
+       whose phase lines carry stand-ins for 15 slices, where the macro's carry 16 slices (H2)
    * - A3
      - A read's memory of the previous read is averaged away by offset_mv.
      - moderate
@@ -202,9 +207,9 @@ passed yet.
      - At ss 1.08 V -40 C the read of a 1 sets the access: the latch resolves the 130 mV step 0.48 ns after
        the amplify instant, after the output latch has opened, where a 0 has resolved before it.
      - moderate
-     - None yet. The access limit holds (3.32 ns), and the 2.5 ns stretch row stays missed.
+     - None yet. The access limit holds (3.33 ns), and the 2.5 ns stretch row stays missed.
      - model bench (regeneration fit and decision instants at every corner)
-     - printed: model access 2.90 ns, transistor 2.97 ns at ss cold
+     - printed: model access 3.61 ns, transistor 3.30 ns at ss cold
    * - B2
      - At ss 1.08 V -40 C the offset after a read of a 1 has a sigma of 11.9 mV over 40 samples (13.1 mV over
        the 16 of make million), above the 8 mV that the offset row holds for the midpoint of the two memories.
@@ -245,7 +250,8 @@ passed yet.
      - The search spans 160 mV either side of VREF on a 0.625 mV grid. It starts narrow and widens
        only from an edge that it has not tried, so it gives the nine-step bisection's answer.
      - offset bench, model bench
-     - met on the extraction (means of -17 to -32 mV by history, see the sense amplifier reference)
+     - met on the extraction (means of -10 to -26 mV by history on the offset bench, see the sense
+       amplifier reference)
    * - B7
      - With the extracted slice in the benches, the offset sigma at tt is 20.3 mV over 40 samples where
        the schematic gives 4.53 mV, and with AMP one stage later the whole macro at ss 1.08 V -40 C reads
@@ -278,7 +284,7 @@ passed yet.
      - Rows of the project's own hold each threshold to 8 mV sigma at tt and ss cold.
      - offset bench, rows offset_after_1_tt, offset_after_1_cold, offset_after_0_tt, offset_after_0_cold
      - tt met on the extraction, and after a read of a 1 at ss cold; after a read of a 0 at ss cold
-       9.17 mV over 40 samples, open (regfile:spec:offset_after_0_cold)
+       8.80 mV over 40 samples, open (regfile:spec:offset_after_0_cold)
    * - D3
      - CI took 59 minutes on 8 cores and about 21,300 s of CPU time, which a 2-core machine would take
        about three hours to run.
@@ -286,7 +292,7 @@ passed yet.
      - Simulated time and saved nodes are cut, and the offset searches start narrow at the same
        resolution. No sample, corner, row or fault is dropped.
      - .ci/run on a clean clone, CPU time of every bench in the README
-     - met: 25.1 minutes and 10,202 s of CPU time with port B (clean run of aefb2af), CPU time of every
+     - met: 25.8 minutes and 9,944 s of CPU time with port B (clean run of 504fd2a), CPU time of every
        bench in the README
    * - D4
      - The slice's schematic was simulated with no wire load on its sense nodes, so every schematic figure
@@ -306,8 +312,8 @@ passed yet.
        are adopted only when the settling bench gives 1 mV from both histories at ss and sf cold.
      - make settling and make design BENCH=settling at ss and sf cold
      - open: the long-channel switch conducts 68 uS at the cold trip point, a 0.3 ns pole on INL, but
-       the extraction ends PRE 1.63 mV from the trip point at ss cold and 1.57 mV at sf cold on INL after
-       a read of a 1, within 0.63 mV elsewhere (autozero_settling_cold)
+       the extraction ends PRE 1.64 mV from the trip point at ss cold and 1.36 mV at sf cold on INL after
+       a read of a 1, within 0.87 mV at tt, ff and fs and within 0.83 mV elsewhere (autozero_settling_cold)
    * - E4
      - NET4 does not follow RBL before AMP at ss cold: steps of plus and minus 50 mV left NET4 4.6 mV
        apart at AMP on the extraction.
@@ -316,7 +322,7 @@ passed yet.
        is 1 um wide (its time constant with the drawn NET4 is below a third of the window in
        ``sizing/first_cut.py``), and AMP comes seven stages after the sample instant.
      - settling bench, net4_split_mv
-     - met: 98.5 mV of the 100 mV at ss cold on the extraction
+     - met: 98.5 mV of the 100 mV at ss cold on the extraction (make settling)
    * - E1
      - A replica that alone sets port B's amplify instant fires near 0.85 ns at tt and earlier at fs,
        inside PRE_B, so the slice would decide as a plain latch, and the detector's reset at the clock fall
@@ -328,7 +334,7 @@ passed yet.
        only once the flag is set.
      - function bench, which prints PRE_B's end, the replica's firing, the chain's tap and AMP_B
        (``doc/read_port_b.rst``)
-     - met: the replica fires before PRE_B ends at tt, ff and fs (1.05 against 1.13 ns at tt) and
+     - met: the replica fires before PRE_B ends at tt, ff and fs (1.08 against 1.14 ns at tt) and
        before the chain's tap at every corner, so the chain sets AMP_B everywhere and port B reads every
        bit right at the five corners
    * - E2
@@ -350,6 +356,17 @@ passed yet.
        (active_power_both_ports_mw). The precharge crowbar, which flows for the whole half period even
        where the loop settles sooner, is the first item to cut. It has not been cut.
      - power bench, which reads on port A alone and then on both ports
-     - stretch row missed: 1.69 mW with both ports reading (four cycles). Port B idle costs 0.11 mW, not the 0.04 mW
-       estimated, so the locked row with port B idle stands at 0.992 mW against 1.0 mW
-       (``doc/failures.rst``)
+     - stretch row missed: 1.59 mW with both ports reading (four cycles)
+   * - H1
+     - Two rows of zeros read alternately at tt drew 1.03 mW, because every read bitline fell to ground.
+     - serious
+     - The read wordline closes three stages after the clock rise.
+     - power bench, active_power_zeros_mw
+     - met: 0.929 mW
+   * - H2
+     - The offset, VREF charge, wake current and RD figures described one slice or held in fewer cases
+       than the documents claimed.
+     - moderate
+     - Each figure names its bench, and the claims were narrowed or withdrawn.
+     - documents only
+     - done

@@ -109,9 +109,8 @@ Results
 
 The figures come from transistor-level blocks with estimated wire loads and the extracted sense slice, which
 the macro's leaf cells take from ``benches/targets.toml`` like the sign-off, on the netlists of commit
-0aa2de7 with the replica's 62 leaking stacks as separate instances, which the lumped instances of that
-commit equal. The runs at tt_1p20V_27C and ss_1p08V_m40C ran side by side, one thread each beside other
-runs, and took 25 and 24 minutes of wall-clock time. No measure failed in either. Both corners read back
+504fd2a. The runs at tt_1p20V_27C and ss_1p08V_m40C ran one thread each beside other runs, and took 22 and
+21 minutes of wall-clock time. No measure failed in either. Both corners read back
 every word that was written, on both ports. The macro has not been run with port B at sf 1.08 V -40 C, ff
 1.32 V 85 C or fs 1.08 V 85 C.
 
@@ -148,16 +147,18 @@ every word that was written, on both ports. The macro has not been run with port
      - 0 of 64
    * - macro_access_ns
      - 2.58 ns
-     - 3.58 ns
+     - 3.67 ns
    * - macro_access_ns_b
-     - 2.68 ns
-     - 3.54 ns
+     - 2.69 ns
+     - 3.57 ns
    * - ready_ns
      - 19.16 ns
      - 19.26 ns
 
-The macro's access at ss cold is 0.26 ns longer on port A than the critical slice's in the function bench
-(3.32 ns), and on port B about the same as the slice's (3.51 ns), both within the 4.0 ns limit. In the
-macro the bits of a word cross half the supply within 10 ps of each other, so the difference lies in the
-shared path (clock, phase generator and decoder with their full loads, which the slice bench lumps), not
-in one bit's column.
+The macro's access at ss cold is 0.34 ns longer on port A than the critical slice's in the function bench
+(3.33 ns), and on port B 0.05 ns longer than the slice's (3.52 ns), both within the 4.0 ns limit. In the
+macro the bits of a word cross half the supply together, so the difference lies in the shared path (clock,
+phase generator and decoder with their full loads, which the slice bench lumps), not in one bit's column.
+The longest read is port A's read of row 63 at 111 ns, a 1 after a 0 in bits 0, 1, 13 and 15. In the
+waveforms of that run VREF stayed between 0.954 and 0.962 V over the reads from 81 ns, against its 0.95 V
+source, and AZ crossed half the supply 1.77 ns after the clock rise, 60 ps after RBLG rose.

@@ -19,11 +19,16 @@ instant::
 
     t_sense = t_amp - max(t_rwl, t_release)
 
-The step on RBL against VREF at that instant, for a read of 0 and of 1, is the precharge level less the
-discharge of the bitline capacitance by the selected cell and by the 63 other cells, which hold the
+The read wordline is a pulse, and the selected cell discharges RBL only while it is open, from the later
+of the precharge release and its rise to its fall at the far end (t_rwl_end)::
+
+    t_wl = min(t_sense, t_rwl_end - max(t_rwl, t_release))
+
+The step on RBL against VREF at the amplify instant, for a read of 0 and of 1, is the precharge level less
+the discharge of the bitline capacitance by the selected cell and by the 63 other cells, which hold the
 leakiest data::
 
-    v_0 = (VDD - VREF) - (I_cell + I_leak) t_sense / C_RBL      (floored at -VREF)
+    v_0 = (VDD - VREF) - (I_cell t_wl + I_leak t_sense) / C_RBL      (floored at -VREF)
     v_1 = (VDD - VREF) - I_leak t_sense / C_RBL
 
 The latch decides (OUT and OUTB half a supply apart) a time after the amplify instant that follows the
@@ -77,7 +82,7 @@ Block simulations
    * - model/decks/decoder.sp
      - Read address registers, the three predecoders with the loads of the rows that are not built, the
        row 63 driver with its row load and one cell
-     - t_rwl
+     - t_rwl and t_rwl_end, the far wordline's rise and fall
    * - model/decks/bitline.sp
      - The column of 64 cells with the sense slice on RBL, RBL held at VDD, row 63 selected, the far cell
        holding 0 and then 1, the others holding 0
@@ -101,9 +106,8 @@ Block simulations
 Results
 -------
 
-These figures come from ``signoff sim signoff/regfile.toml model`` at each corner, run one corner at a time
-outside CI on the schematic (sense slice as its schematic), with about four minutes of CPU time a
-corner. The sign-off run of every landing repeats them.
+These figures come from the model bench of the sign-off run of commit 504fd2a, on the extracted slice,
+with two runs side by side at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -115,29 +119,35 @@ corner. The sign-off run of every landing repeats them.
      - sf 1.08 V -40 C
      - fs 1.08 V 85 C
    * - Model access (ns)
-     - 2.00
+     - 2.50
+     - 3.61
+     - 2.12
      - 2.90
-     - 1.67
-     - 2.23
-     - 2.58
+     - 3.22
    * - Transistor access (ns)
-     - 2.03
-     - 2.97
-     - 1.69
-     - 2.28
-     - 2.62
+     - 2.54
+     - 3.30
+     - 2.14
+     - 2.81
+     - 3.28
    * - Error (%)
      - 1.5
-     - 2.4
-     - 1.3
-     - 2.1
+     - 9.2
+     - 1.0
+     - 3.2
      - 1.6
    * - Sense time (ns)
-     - 0.84
-     - 0.89
-     - 0.76
-     - 0.82
-     - 1.10
+     - 1.37
+     - 1.49
+     - 1.24
+     - 1.35
+     - 1.79
+   * - Far read wordline, rise and fall (ns)
+     - 0.70 / 1.16
+     - 1.10 / 1.69
+     - 0.51 / 0.89
+     - 0.89 / 1.39
+     - 0.89 / 1.48
    * - I_cell (uA)
      - 150
      - 84
@@ -145,45 +155,53 @@ corner. The sign-off run of every landing repeats them.
      - 94
      - 114
    * - I_leak, 63 cells (nA)
-     - 0.89
+     - 0.90
      - 0.004
-     - 68
-     - 0.009
+     - 69
+     - 0.010
      - 26
    * - C_RBL (fF)
-     - 63.4
-     - 64.4
-     - 62.3
-     - 64.1
+     - 64.9
+     - 66.0
      - 63.8
-   * - Offset after a 1 / a 0, no mismatch (mV)
-     - -7.2 / -6.6
-     - -3.4 / -0.3
-     - -10.3 / -10.3
-     - -5.9 / -5.9
-     - -7.2 / -7.2
+     - 65.6
+     - 65.3
+   * - Step of a 0 at the amplify instant (mV)
+     - -930
+     - -629
+     - -979
+     - -587
+     - -899
+   * - Offset after a 1 / a 0, offset bench without mismatch (mV)
+     - -14.1 / -12.8
+     - -27.8 / -15.9
+     - -16.6 / -14.7
+     - -14.7 / -13.4
+     - -13.4 / -12.2
    * - kT/C estimate, input-referred (mV rms)
-     - 1.9
-     - 1.2
-     - 2.5
-     - 1.4
-     - 2.1
+     - 0.70
+     - 0.62
+     - 0.75
+     - 0.64
+     - 0.78
    * - Read margin (mV)
-     - 130.9
-     - 126.6
-     - 132.0
-     - 131.7
-     - 130.5
+     - 140.7
+     - 144.1
+     - 141.1
+     - 141.5
+     - 139.1
 
-The read of a 1 is the binding side everywhere, because in the linear model a 0 has discharged RBL to
-ground by the amplify instant. The linear discharge overstates the step of a 0, which the regeneration fit
-then extrapolates beyond its largest step (700 mV). At every corner
-but ss 1.08 V -40 C the latch has decided before the output latch opens, so the access is the latch
-enable's tap plus the latch's gate-to-output delay. At ss cold the 130 mV step of a 1 takes 0.48 ns to
-resolve after the amplify instant, so the decision of a 1 sets the access there.
+The read of a 1 is the binding side everywhere. The linear discharge overstates the step of a 0, since
+the cell's current falls as RBL does (the function bench gives 0.56 to 0.92 V of swing at these corners),
+but the step of a 0 stays several times the step of a 1. At tt, ff and fs the latch has decided before
+the output latch opens, so the access is the latch enable's tap plus the latch's gate-to-output delay. At
+ss and sf 1.08 V -40 C the 130 mV step of a 1 resolves 0.54 and 0.30 ns after the amplify instant, after
+the output latch opens, so the decision of a 1 sets the access there. The offsets come from the offset bench's own deck, one slice whose
+phase lines carry stand-ins for the other 15, so the margin uses that bench's thresholds, not the macro's.
 
 The model's read margin is held by the project's own row model_read_margin_mv at 48 mV, six times the
 specification's offset sigma limit. The planted fault ``tests/faults/thick_oxide_read_stack.patch`` draws the
-read stack in the thick-oxide device. In a run at ss 1.08 V -40 C on a patched copy, I_cell fell to
-10.5 uA and the margin to 27.9 mV, which misses the row, while the model still agreed with the transistor
-read within 9.4%.
+read stack in the thick-oxide device. In the sign-off run of commit 504fd2a I_cell fell to 10.5 uA at ss
+1.08 V -40 C, where the wordline's pulse then leaves a read of a 0 above VREF, and the margin to -52.4 mV.
+The margin falls below the row at every corner (18.6 mV at most, ff 1.32 V 85 C), and the transistor read
+misreads one bit at each.

@@ -59,7 +59,8 @@ detector, and the logic that sets AMP_B and the output latch window. The two sta
 detector are fired by the replica wordline (k = 2). The other 62 keep their wordline gate off and their
 data gate on, as cells holding 0, the leakiest data. The replica wordline is driven by a wordline driver
 at the far end of the decoder, through a predecoder whose output follows RWL_B's enable and a row's load
-of 15 cells, so it rises with the real RWL_B in every port-B read and in no other cycle.
+of 15 cells, so it rises with the real RWL_B in every port-B read and in no other cycle. Like RWL, RWL_B
+and the replica wordline are pulses that close three delay stages after the clock rise.
 
 The detector is a skewed inverter (0.9 um NMOS under a 0.3 um PMOS), sized to trip below half the
 supply, followed by a kit buffer. Its output sets a fired flag, a NOR latch that is cleared in the clock-low half once the
@@ -70,10 +71,10 @@ stuck replica) leaves RD_B holding its data. The precharge restores the replica 
 which resets the detector without ending AMP_B.
 
 With k = 2 the replica falls about twice as fast as a real cell, so a real read of a 0 has moved its
-bitline about half as far as the replica when the detector trips. In the function bench the bitline of a read of a 0 (row 8, a
-near row) is 468 to 582 mV below VREF when the replica fires, over the five corners. A cell with a third
-less current than the mean would have moved two thirds as far from VDD, which leaves it at least 260 mV
-below VREF (sf 1.08 V -40 C), well beyond the read margin. A read of a 1 is held by the chain's tap, as on
+bitline about half as far as the replica when the detector trips. In the function bench the bitline of a
+read of a 0 (row 8, a near row) is 401 to 590 mV below VREF when the replica fires, over the five corners.
+A cell with a third less current than the mean would have moved two thirds as far from VDD, which leaves
+it at least 220 mV below VREF (sf 1.08 V -40 C), well beyond the read margin. A read of a 1 is held by the chain's tap, as on
 port A, because AMP_B never comes before it. The replica's own mismatch divides by the square root of k
 and the real cell's does not. The replica can only delay port B: where cells are fast against gates, the
 chain's tap comes later and sets AMP_B.
@@ -84,7 +85,7 @@ Timing at the corners
 The function bench prints port B's phases in a read of a 0 that follows a read, from the clock pin's
 rise, and the bitline's distance below VREF when the replica fires and when AMP_B rises.
 
-.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit aefb2af
+.. list-table:: Port B's phases from the clock pin's rise, function bench, sign-off run of commit 504fd2a
    :header-rows: 1
 
    * - Corner
@@ -96,48 +97,48 @@ rise, and the bitline's distance below VREF when the replica fires and when AMP_
      - RBL_B below VREF when the replica fires
      - RBL_B below VREF at AMP_B
    * - tt 1.2 V 27 C
-     - 1.13 ns
-     - 1.05 ns
-     - 2.02 ns
+     - 1.14 ns
+     - 1.08 ns
+     - 2.03 ns
      - 2.20 ns
      - chain
-     - 558 mV
-     - 1061 mV
+     - 573 mV
+     - 538 mV
    * - ss 1.08 V -40 C
      - 1.50 ns
-     - 1.70 ns
-     - 2.52 ns
-     - 2.77 ns
+     - 1.76 ns
+     - 2.53 ns
+     - 2.78 ns
      - chain
-     - 538 mV
-     - 929 mV
+     - 429 mV
+     - 361 mV
    * - ff 1.32 V 85 C
      - 0.95 ns
-     - 0.79 ns
-     - 1.77 ns
-     - 1.90 ns
+     - 0.80 ns
+     - 1.78 ns
+     - 1.91 ns
      - chain
-     - 582 mV
-     - 1179 mV
+     - 590 mV
+     - 631 mV
    * - sf 1.08 V -40 C
-     - 1.26 ns
-     - 1.36 ns
-     - 2.18 ns
+     - 1.27 ns
+     - 1.41 ns
+     - 2.19 ns
      - 2.40 ns
      - chain
-     - 468 mV
-     - 929 mV
+     - 401 mV
+     - 332 mV
    * - fs 1.08 V 85 C
      - 1.46 ns
-     - 1.34 ns
-     - 2.61 ns
-     - 2.83 ns
+     - 1.38 ns
+     - 2.62 ns
+     - 2.84 ns
      - chain
-     - 528 mV
-     - 942 mV
+     - 546 mV
+     - 509 mV
 
 The replica fires inside PRE_B at tt, ff and fs, as the review of the plan expected (E1 of
-``doc/design_review.rst``), and 0.8 to 1.3 ns before the chain's tap at every corner, so the chain sets
+``doc/design_review.rst``), and 0.8 to 1.2 ns before the chain's tap at every corner, so the chain sets
 AMP_B at all five corners. AMP_B follows the tap by 0.13 to 0.25 ns, the delay of the gate that joins the
 flag and of its driver. The replica would set AMP_B only where the cells were much slower against the gates than
 at any of the five corners.
@@ -145,7 +146,7 @@ at any of the five corners.
 Results
 -------
 
-.. list-table:: Port B, extracted slice, sign-off run of commit aefb2af
+.. list-table:: Port B, extracted slice, sign-off run of commit 504fd2a
    :header-rows: 1
 
    * - Corner
@@ -156,39 +157,41 @@ Results
      - Port A's access (function), for comparison
    * - tt 1.2 V 27 C
      - 0 of 17
-     - 2.66 ns
+     - 2.67 ns
      - 2.66 ns
      - 0 of 6
-     - 2.54 ns
+     - 2.55 ns
    * - ss 1.08 V -40 C
      - 0 of 17
-     - 3.51 ns
-     - 3.50 ns
+     - 3.52 ns
+     - 3.52 ns
      - 0 of 6
-     - 3.32 ns
+     - 3.33 ns
    * - ff 1.32 V 85 C
      - 0 of 17
      - 2.24 ns
-     - 2.23 ns
+     - 2.24 ns
      - 0 of 6
-     - 2.15 ns
+     - 2.16 ns
    * - sf 1.08 V -40 C
      - 0 of 17
-     - 2.97 ns
+     - 2.98 ns
      - 2.97 ns
      - 0 of 6
-     - 2.81 ns
+     - 2.82 ns
    * - fs 1.08 V 85 C
      - 0 of 17
-     - 3.42 ns
-     - 3.39 ns
+     - 3.43 ns
+     - 3.43 ns
      - 0 of 6
      - 3.29 ns
 
-Port B is 0.09 to 0.19 ns slower than port A, about the delay of the gate that joins the replica's flag
+Port B is 0.08 to 0.19 ns slower than port A, about the delay of the gate that joins the replica's flag
 into AMP_B and of the AND gate in its output-latch window. Its rows (port_b_function_tt,
 port_b_function_corners, port_b_access_ns, port_b_wake_bits_wrong and port_b_wake_access_ns) are the
-project's own and are met at every corner.
+project's own and are met at every corner. At the crossing ss 1.08 V 85 C, outside the sign-off's
+corners, port B reads 14 of 17 bits wrong in the function bench and 2 of 6 in the wake bench, because
+RD_B is still switching at the 4.0 ns strobe (``make crossings``, ``signoff/pending``).
 
 The function bench's pattern has port B read, in the cycle that port A reads the row written before,
 the row written two cycles before. That row holds the complement of port A's data, and in half the
@@ -197,9 +200,10 @@ bitline falls beside a floating 1 on the other's. It also holds the data being w
 port B's reads of a 1 see WBLB fall. The last three cycles have both ports read one row beside a write
 of row 40, and port B read alone beside the writes of a 1 and of a 0 to row 40 while RD holds.
 
-With both ports reading every cycle the macro draws 1.69 mW at tt (power bench over four read cycles, project stretch row
-active_power_both_ports_mw against 1.0 mW), against about 1.25 mW in the plan. With port B idle it draws
-0.992 mW, the locked active power row. The precharge crowbar of the sense slices, which flows for the
+With both ports reading every cycle, port A on rows 0 and 1 alternately and port B on the other of the
+two, the macro draws 1.59 mW at tt (power bench over four read cycles, project stretch row
+active_power_both_ports_mw against 1.0 mW), against about 1.25 mW in the plan. With port B idle and port A
+reading the same rows it draws 0.913 mW, the locked active power row. The precharge crowbar of the sense slices, which flows for the
 whole clock-low half, is the first item to cut. Asleep at ff 1.32 V 85 C the macro draws 6.49 uA from
 VDD with port B's stacks, decoder, clamps and slices counted (sleep bench), against 4.74 uA with one
 port. The whole macro reads every word right on both ports at tt and ss cold (``doc/macro.rst``).

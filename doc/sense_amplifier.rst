@@ -69,9 +69,9 @@ registered read enable.
        first three stages, which equalizes INL, OUT, INR and OUTB.
    * - Sample (SMP)
      - From the end of PRE to the twelfth stage after the clock rise
-     - Auto-zero switches open, then the reference gate, then the RBL gate turns on. The RBL step
-       against VREF is coupled through C1, amplified by the first inverter, coupled through C2 and
-       amplified again.
+     - Auto-zero switches open, then the reference gate, then the RBL gate turns on, in the slice benches.
+       The RBL step against VREF is coupled through C1, amplified by the first inverter, coupled through
+       C2 and amplified again.
    * - Amplify (AMP)
      - From the twelfth stage after the clock rise to the eighth stage after the clock fall
      - Latch switches closed, the pair regenerates to the rails, and the output latch takes SAO from the
@@ -82,9 +82,21 @@ because both inverters integrate the coupled step into the load on OUT and OUTB,
 gain, not the inverters' DC gain, sets how much of the latch's own mismatch reaches the input. It falls
 three stages after auto-zero starts, so that the equalization does not take the auto-zero's window.
 
+The slice benches load the phase lines with one slice and inverter-input stand-ins for the other 15. In
+the macro one phase generator drives 16 slices, whose auto-zero switches and dummies (3 um of 0.5 um gate
+a slice) and latch switches load AZ and AMP several times more. At ss 1.08 V -40 C in ``make macro`` AZ
+crosses half supply 1.77 ns after the clock rise, about 0.2 ns later than in the slice benches, 0.22 ns
+after REFG and 60 ps after RBLG rises, so there the RBL gate opens while the auto-zero switches still
+conduct. The offset figures of this page and the README come from the offset bench and have not been
+simulated with that order.
+
+The read wordline is a pulse that closes three delay stages after the clock rise, so a read of a 0 moves
+RBL by 0.56 V (sf 1.08 V -40 C) to 0.92 V (ff 1.32 V 85 C) at the five corners and then leaves it
+floating until the precharge (function bench). NET4 follows RBL through the RBL gate until AMP.
+
 The precharge window is half a clock period at every corner, because it opens on the falling wave of
 the chain and closes on its rising wave. The settling bench on the extraction measured 4.60 ns at ss
-1.08 V -40 C, 4.69 ns at sf 1.08 V -40 C, 4.72 ns at tt, 4.79 ns at ff 1.32 V 85 C and 4.63 ns at fs
+1.08 V -40 C, 4.67 ns at sf 1.08 V -40 C, 4.72 ns at tt, 4.79 ns at ff 1.32 V 85 C and 4.63 ns at fs
 1.08 V 85 C (``signoff sim benches/targets.toml settling --corner NAME``).
 
 Note that a clock held low with RE high keeps both inverters at their trip points, which draws the
@@ -153,7 +165,9 @@ Settling results
 
 The settling bench reads a 1 and then a 0 in one slice and a 0 and then a 1 in another, driven by the
 macro's phase generator and header, and compares INL and INR at the end of PRE (as the az driver starts
-to switch) with a third slice held in auto-zero. Extracted slice, in mV:
+to switch) with a third slice held in auto-zero. The read stacks sit on wordlines that run from the read
+enable through a predecoder and row drivers with their loads, selected at the clock rise. Extracted slice,
+``signoff sim benches/targets.toml settling`` at each corner on the tree of commit 504fd2a, in mV:
 
 .. list-table::
    :header-rows: 1
@@ -167,47 +181,49 @@ to switch) with a third slice held in auto-zero. Extracted slice, in mV:
      - NET4 split
      - Latch, read of 1
    * - ss 1.08 V -40 C
-     - -1.63
-     - -0.26
-     - -0.63
-     - -0.39
+     - -1.64
+     - -0.19
+     - -0.83
+     - -0.21
      - 98.5 mV
-     - 1.08 ns
+     - 1.11 ns
    * - sf 1.08 V -40 C, typical passives
-     - -1.70
-     - -0.45
-     - -0.42
-     - -0.43
-     - not printed
-     - not printed
+     - -1.36
+     - -0.36
+     - -0.34
+     - -0.32
+     - 98.8 mV
+     - 0.74 ns
    * - tt 1.2 V 27 C
-     - -1.91
-     - -0.59
-     - -0.46
-     - -0.46
+     - -0.86
+     - -0.43
+     - -0.39
+     - -0.39
      - 99.0 mV
      - 0.58 ns
    * - ff 1.32 V 85 C
-     - -1.19
-     - -0.47
-     - -0.32
-     - -0.38
+     - 0.02
+     - -0.28
+     - -0.25
+     - -0.30
      - 99.2 mV
      - 0.48 ns
    * - fs 1.08 V 85 C
-     - -1.89
-     - -0.63
+     - -0.70
      - -0.42
-     - -0.46
+     - -0.37
+     - -0.38
      - 98.9 mV
-     - 0.74 ns
+     - 0.75 ns
 
-The sf cold row comes from the crossings page (``make crossings``), which prints the settle figures only. NET4 split is the difference of NET4
-between a slice on an RBL step of +50 mV and one on -50 mV when AMP crosses half the supply. Only INL
-after a read of a 1 misses 1 mV, at every corner alike, including tt and ff where the loop is several
-times faster. The slice on which it is measured reads a 0 in the second read, whose RBL is already
-falling when PRE ends, which points at that RBL coupled onto NET4 and INL rather than at memory. It
-stays open (``autozero_settling_cold`` in ``signoff/pending``). The offset rows for each history are met.
+NET4 split is the difference of NET4 between a slice on an RBL step of +50 mV and one on -50 mV when AMP
+crosses half the supply. Only INL after a read of a 1 misses 1 mV, at ss and sf cold here and at eight of
+the crossings (``doc/crossings.rst``). The slice on which it is measured reads a 0 in the second read, whose
+wordline rises before PRE ends. In the waveforms of the run at ss cold INL moves 1.4 mV in the last
+0.15 ns of PRE, while that read's RBL falls from 0.79 to 0.51 V, so the error is that RBL coupled onto NET4
+and INL rather than the memory of the last read. It stays open
+(``autozero_settling_cold`` in ``signoff/pending``). The offset rows for each history are met except the
+threshold after a read of a 0 at ss cold.
 
 Coupling ratios
 ---------------
@@ -275,7 +291,8 @@ against the 62 fF of RBL, so NET4 takes 15% of the step when the RBL gate opens.
      - Read of a 0
    * - RBL beyond VREF at the sample instant
      - 130
-     - at least 300
+     - at least 300, where the wordline's pulse leaves RBL 349 mV below VREF at AMP (sf 1.08 V -40 C,
+       function bench)
    * - Loss to leakage droop of 63 cells (fs hot)
      - 10
      - 0
@@ -311,15 +328,16 @@ column's VDD line, which gives 0.1 / 62 x 1.08 V, about 2 mV. A read of a 0 only
 row holds for port B's slice, whose RBL_B sees port A's RBL through the same 0.1 fF, and RBL_B meets WBLB
 through one shield as RBL meets WBL.
 
-The measured mean offset of the extraction lies between -15 and -29 mV by corner and history (README),
-below VREF, so it adds to the margin of a read of a 1 and takes at most 29 mV from that of a 0. The
+The mean offset on the offset bench (one extracted slice with stand-in phase loads) lies between -10 and
+-26 mV by corner and history (README), below VREF, so on that bench it adds to the margin of a read of a 1
+and takes at most 26 mV from that of a 0. The macro's mean offset has not been simulated. The
 model's own read margin (``model_read_margin_mv``) is given in the README.
 
 Energy
 ------
 
 A read spends, in the gated supply of one slice from the clock fall before it to the clock fall after it
-(settling bench on the extraction):
+(settling bench on the extraction, the runs of the settling table above):
 
 .. list-table::
    :header-rows: 1
@@ -329,24 +347,29 @@ A read spends, in the gated supply of one slice from the clock fall before it to
      - Read of a 0
      - Read of a 1
    * - tt 1.2 V 27 C
-     - 211 fJ
-     - 242 fJ
+     - 210 fJ
+     - 243 fJ
    * - ss 1.08 V -40 C
-     - 73 fJ
-     - 89 fJ
+     - 72 fJ
+     - 91 fJ
+   * - sf 1.08 V -40 C
+     - 101 fJ
+     - 123 fJ
    * - ff 1.32 V 85 C
-     - 519 fJ
-     - 581 fJ
+     - 521 fJ
+     - 582 fJ
    * - fs 1.08 V 85 C
-     - 149 fJ
-     - 173 fJ
+     - 148 fJ
+     - 174 fJ
 
-Most of it is the crowbar current of the two inverters during PRE. The active power row is met at tt
-with these figures (README).
+Most of it is the crowbar current of the two inverters during PRE. The bitline's own restore is drawn
+from VDD and depends on the data. The power bench gives the whole macro's figure for each kind of data
+(README).
 
 VREF charge
 -----------
 
-NET4 follows RBL back to VDD after every read and is then taken to VREF, 0.13 V lower, with C1 held at
-the trip point behind it. Each slice therefore gives about (16.4 + 2.3 + 1.3) fF x 0.13 V, 2.6 fC, to
-VREF a read, and 16 slices about 42 fC, whatever the data (estimate from the capacitances above).
+NET4 follows RBL during a read, so it leaves the read at a level that depends on the data, returns
+toward VDD with RBL in the precharge and is then taken to VREF with C1 held at the trip point behind it.
+The charge that the slices exchange with VREF in a read therefore depends on the data read and can flow
+in either direction, so the reference must both source and sink it. No bench prints that charge.

@@ -21,8 +21,9 @@ PINS = [
     ("RE_B, RA_B", [(0, 0), (5, 1), (15, 0), (75, 1), (85, 0)]),
     ("WE, WA, WD", [(0, 0), (5, 1), (15, 0)]),
     ("headers (weak, main)", [(0, 1), (40, 0), (51, 0.5), (60, 1)]),
-    ("RD", [(0, 0.5), (12.5, 1), (82.5, 0)]),
-    ("RD_B", [(0, 0.5), (12.7, 0), (82.7, 1)]),
+    # low while isolated asleep, unknown from READY until the first read completes
+    ("RD", [(0, 0.5), (12.5, 1), (40, 0), (70, 0.5), (82.5, 0)]),
+    ("RD_B", [(0, 0.5), (12.7, 0), (70, 0.5), (82.7, 1)]),
 ]
 NOTES = [
     (10, "reads on both\nports and write\nsampled"), (20, "N: PD high,\nREADY falls"), (30, "N+1: clamps on"),
