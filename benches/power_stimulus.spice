@@ -1142,6 +1142,8 @@ end
 let bits_read_b = bits_read_b + 1
 let bits_wrong_b = bits_wrong_b + hold_wrong_b
 * the bit's gated current is read across its estimated 10 ohm rail
+let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)
+let period = 10.0e-9
 let q_vdd = -1e9
 meas tran q_vdd integ i(vdd) from=31.000n to=111.000n
 if q_vdd = -1e9
@@ -1152,16 +1154,13 @@ meas tran q_column integ i(vdd_col) from=31.000n to=111.000n
 if q_column = -1e9
   let measure_failures = measure_failures + 1
 end
-let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)
 let flux_bit = -1e9
 meas tran flux_bit integ rail_drop from=31.000n to=111.000n
 if flux_bit = -1e9
   let measure_failures = measure_failures + 1
 end
-let q_bit_gated = flux_bit / 10
-let period = 10.0e-9
 let slice_mw = -(q_vdd + q_column) * supply_level / (8 * period) * 1e3
-let bit_mw = (-q_column + q_bit_gated) * supply_level / (8 * period) * 1e3
+let bit_mw = (-q_column + flux_bit / 10) * supply_level / (8 * period) * 1e3
 let power_mw = slice_mw + 15 * bit_mw
 let q_zeros_vdd = -1e9
 meas tran q_zeros_vdd integ i(vdd) from=121.000n to=201.000n

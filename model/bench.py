@@ -120,7 +120,8 @@ def build_corner(name, vdd, runs):
         if (far > half) != bool(data):
             raise MeasureError(f"the far cell did not hold {data} in the bitline run")
 
-    t_rwl, t_rwl_end = (value - require(decoder, "t_clk") for value in require(decoder, "t_rwl", "t_rwl_end"))
+    clock_rise = require(decoder, "t_clk")
+    t_rwl, t_rwl_end = (value - clock_rise for value in require(decoder, "t_rwl", "t_rwl_end"))
     spread = max(after["t_amp"]) - min(after["t_amp"])
     if spread > 0.02e-9:
         raise MeasureError(f"the amplify instant moved by {spread * 1e12:.0f} ps between sense runs")

@@ -400,27 +400,13 @@ def power_plan():
     stopped_start, stopped_stop = plan.edge_ns(plan.clock_cycles), plan.stop_ns() - 1
     plan.extra_control = [
         "* the bit's gated current is read across its estimated 10 ohm rail",
-        f"meas tran q_vdd integ i(vdd) from={start:.3f}n to={stop:.3f}n",
-        f"meas tran q_column integ i(vdd_col) from={start:.3f}n to={stop:.3f}n",
         "let rail_drop = v(xslice.vvdd) - v(xslice.vvdd_bit)",
-        f"meas tran flux_bit integ rail_drop from={start:.3f}n to={stop:.3f}n",
-        "let q_bit_gated = flux_bit / 10",
         f"let period = {PERIOD_NS}e-9",
-        f"let slice_mw = -(q_vdd + q_column) * supply_level / ({cycles} * period) * 1e3",
-        f"let bit_mw = (-q_column + q_bit_gated) * supply_level / ({cycles} * period) * 1e3",
-        "let power_mw = slice_mw + 15 * bit_mw",
-        f"meas tran q_zeros_vdd integ i(vdd) from={zeros_start:.3f}n to={zeros_stop:.3f}n",
-        f"meas tran q_zeros_column integ i(vdd_col) from={zeros_start:.3f}n to={zeros_stop:.3f}n",
-        f"meas tran flux_zeros_bit integ rail_drop from={zeros_start:.3f}n to={zeros_stop:.3f}n",
-        f"let zeros_slice_mw = -(q_zeros_vdd + q_zeros_column) * supply_level / ({cycles} * period) * 1e3",
-        f"let zeros_bit_mw = (-q_zeros_column + flux_zeros_bit / 10) * supply_level / ({cycles} * period) * 1e3",
-        "let power_zeros_mw = zeros_slice_mw + 15 * zeros_bit_mw",
-        f"meas tran q_both_vdd integ i(vdd) from={both_start:.3f}n to={both_stop:.3f}n",
-        f"meas tran q_both_column integ i(vdd_col) from={both_start:.3f}n to={both_stop:.3f}n",
-        f"meas tran flux_both_bit integ rail_drop from={both_start:.3f}n to={both_stop:.3f}n",
-        f"let both_slice_mw = -(q_both_vdd + q_both_column) * supply_level / ({both_cycles} * period) * 1e3",
-        f"let both_bit_mw = (-q_both_column + flux_both_bit / 10) * supply_level / ({both_cycles} * period) * 1e3",
-        "let power_both_mw = both_slice_mw + 15 * both_bit_mw",
+    ]
+    plan.extra_control += read_power_lines("", start, stop, cycles)
+    plan.extra_control += read_power_lines("zeros", zeros_start, zeros_stop, cycles)
+    plan.extra_control += read_power_lines("both", both_start, both_stop, both_cycles)
+    plan.extra_control += [
         f"meas tran q_idle_vdd integ i(vdd) from={idle_start:.3f}n to={idle_stop:.3f}n",
         f"meas tran q_idle_column integ i(vdd_col) from={idle_start:.3f}n to={idle_stop:.3f}n",
         f"meas tran flux_idle_bit integ rail_drop from={idle_start:.3f}n to={idle_stop:.3f}n",
@@ -431,14 +417,27 @@ def power_plan():
         f"meas tran i_stopped_column avg i(vdd_col) from={stopped_start:.3f}n to={stopped_stop:.3f}n",
         f"meas tran drop_stopped avg rail_drop from={stopped_start:.3f}n to={stopped_stop:.3f}n",
         "let stopped_clock_ua = (-(i_stopped_vdd + i_stopped_column) + 15 * (-i_stopped_column + drop_stopped / 10)) * 1e6",
-        "echo slice_mw = $&slice_mw", "echo bit_mw = $&bit_mw", "echo power_mw = $&power_mw",
-        "echo zeros_slice_mw = $&zeros_slice_mw", "echo zeros_bit_mw = $&zeros_bit_mw",
-        "echo power_zeros_mw = $&power_zeros_mw",
-        "echo both_slice_mw = $&both_slice_mw", "echo both_bit_mw = $&both_bit_mw",
-        "echo power_both_mw = $&power_both_mw",
         "echo idle_power_uw = $&idle_power_uw", "echo stopped_clock_ua = $&stopped_clock_ua",
     ]
     return plan, {1: 1}
+
+
+def read_power_lines(name, start_ns, stop_ns, cycles):
+    """Power over whole read cycles: the slice's own supplies, and the critical bit's column and gated current once
+    more for each of the 15 bits that are not built."""
+    first, last = (f"{name}_", f"_{name}") if name else ("", "")
+    window = f"from={start_ns:.3f}n to={stop_ns:.3f}n"
+    scale = f"supply_level / ({cycles} * period) * 1e3"
+    return [
+        f"meas tran q_{first}vdd integ i(vdd) {window}",
+        f"meas tran q_{first}column integ i(vdd_col) {window}",
+        f"meas tran flux_{first}bit integ rail_drop {window}",
+        f"let {first}slice_mw = -(q_{first}vdd + q_{first}column) * {scale}",
+        f"let {first}bit_mw = (-q_{first}column + flux_{first}bit / 10) * {scale}",
+        f"let power{last}_mw = {first}slice_mw + 15 * {first}bit_mw",
+        f"echo {first}slice_mw = $&{first}slice_mw", f"echo {first}bit_mw = $&{first}bit_mw",
+        f"echo power{last}_mw = $&power{last}_mw",
+    ]
 
 
 def model_read_plan():
